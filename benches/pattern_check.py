@@ -1,0 +1,85 @@
+"""Post-processing of the whole-macro benches: counts the bit errors at the output
+latches against the data written.
+
+Usage: pattern_check.py [SCHEDULE], SCHEDULE one of pattern (default), writehold,
+disabled (benches/patterns.py). Reads, from the run folder ($SIGNOFF_DIR, else the
+current folder):
+  SCHEDULE_q.txt      ngspice wrdata (single scale, with names): time, CLK, QA0-7, QB0-7
+  SCHEDULE_split.txt  "<smallest storage-node split from mid-rail, mV> <VDD at the end, V>"
+Prints `bit_errors = N` (and the number of bits compared). Exits non-zero, printing
+nothing under a figure's name, where an input is missing or garbled, the run ends
+before the schedule does, or a storage node sits within VDD/4 of mid-rail at the end
+(design review R2).
+
+Sampling: the read of cycle k is latched at the CLK rise that ends cycle k. Q is read
+at that rise (the integrator's edge) and again SAMPLE_BEFORE_FALL_NS before the next
+CLK fall, when the latches reopen; a bit counts as an error if either sample differs
+from the data written (or from 0 for a disabled port) by being on the wrong side of
+VDD/2, or is within VDD/10 of mid-rail.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import patterns  # noqa: E402
+import waves     # noqa: E402
+
+SAMPLE_BEFORE_FALL_NS = 0.2
+
+
+def bit_errors(table, vdd, expected):
+    """table: dict of name -> list (time, CLK, QA0..QB7); expected: list of (qa, qb)
+    bytes, one a cycle. Returns (errors, bits compared)."""
+    t = table["time"]
+    clk = table["v(clk)"]
+    rises = waves.crossings(t, clk, vdd / 2, "rise")
+    falls = waves.crossings(t, clk, vdd / 2, "fall")
+    if len(rises) < len(expected):
+        raise ValueError("the run has %d CLK rises, the schedule needs %d"
+                         % (len(rises), len(expected)))
+    errors = 0
+    compared = 0
+    for k, (qa, qb) in enumerate(expected):
+        t_rise = rises[k]
+        later = [f for f in falls if f > t_rise]
+        if not later:
+            raise ValueError("no CLK fall after rise %d" % (k + 1))
+        t_hold = later[0] - SAMPLE_BEFORE_FALL_NS * 1e-9
+        for port, byte in (("qa", qa), ("qb", qb)):
+            for j in range(patterns.NBITS):
+                want = (byte >> j) & 1
+                q = table["v(%s%d)" % (port, j)]
+                for ts in (t_rise, t_hold):
+                    v = waves.value_at(t, q, ts)
+                    compared += 1
+                    if waves.logic_level(v, vdd) != want:
+                        errors += 1
+    return errors, compared
+
+
+SCHEDULES = {"pattern": patterns.schedule,
+             "writehold": patterns.writehold_schedule,
+             "disabled": patterns.disabled_schedule}
+
+
+def main(folder, name="pattern"):
+    if name not in SCHEDULES:
+        raise ValueError("unknown schedule %r (one of %s)" % (name, ", ".join(SCHEDULES)))
+    table = waves.read_wrdata(os.path.join(folder, name + "_q.txt"))
+    split_mv, vdd = waves.read_numbers(os.path.join(folder, name + "_split.txt"), 2)
+    if split_mv < vdd * 1000 / 4:
+        raise ValueError("a storage node sits %.0f mV from mid-rail at the end, within "
+                         "VDD/4 (design review R2)" % split_mv)
+    errors, compared = bit_errors(table, vdd, patterns.expected_reads(SCHEDULES[name]()))
+    print("bits_compared = %d" % compared)
+    print("bit_errors = %d" % errors)
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) > 2:
+            raise ValueError("usage: pattern_check.py [SCHEDULE]")
+        main(os.environ.get("SIGNOFF_DIR", "."), *sys.argv[1:])
+    except (OSError, ValueError, KeyError) as e:
+        print("pattern_check: %s" % e, file=sys.stderr)
+        sys.exit(1)

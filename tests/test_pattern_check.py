@@ -1,0 +1,141 @@
+"""Tests of the pattern bench's bit-error count on synthetic waveforms with a known
+answer: a clean run, flipped bits, a bit wrong only in the hold window, a late run end,
+and missing or garbled files."""
+import os
+
+import pytest
+
+import pattern_check
+import patterns
+
+VDD = 1.8
+TCLK = 20e-9
+
+
+def synthetic(expected, flips=(), hold_flips=(), ncycles=None, mid=()):
+    """A sampled run: CLK high in each first half cycle; the read of cycle k appears at
+    the outputs during its low phase (at 0.6 of the cycle) and holds until the same
+    point of the next cycle, as the transparent-low output latches do. flips: (cycle, 'qa'|'qb', bit) wrong for the whole cycle;
+    hold_flips: wrong only in the last quarter before the next fall; mid: at mid-rail."""
+    ncycles = len(expected) + 1 if ncycles is None else ncycles
+    step = TCLK / 40
+    npts = int(round((ncycles + 0.5) * TCLK / step)) + 1
+    t = [i * step for i in range(npts)]
+    cols = {"time": t, "v(clk)": [], "v(vdd)": [VDD] * npts}
+    for p in ("qa", "qb"):
+        for j in range(8):
+            cols["v(%s%d)" % (p, j)] = []
+    for x in t:
+        phase = (x % TCLK) / TCLK
+        cols["v(clk)"].append(VDD if phase < 0.5 else 0.0)
+        k = int((x - 0.6 * TCLK) // TCLK)     # the read whose result is held now
+        held = expected[k] if 0 <= k < len(expected) else (0, 0)
+        for p, byte in zip(("qa", "qb"), held):
+            for j in range(8):
+                bit = (byte >> j) & 1
+                if (k, p, j) in flips:
+                    bit ^= 1
+                if (k, p, j) in hold_flips and 0.3 < phase < 0.5:
+                    bit ^= 1
+                v = VDD * bit
+                if (k, p, j) in mid:
+                    v = VDD / 2
+                cols["v(%s%d)" % (p, j)].append(v)
+    return cols
+
+
+EXP = patterns.expected_reads()
+
+
+def test_clean_run_has_no_error():
+    errors, compared = pattern_check.bit_errors(synthetic(EXP), VDD, EXP)
+    assert errors == 0
+    assert compared == len(EXP) * 16 * 2
+
+
+def test_flipped_bits_are_counted_at_both_samples():
+    flips = {(3, "qa", 0), (20, "qb", 7)}
+    errors, _ = pattern_check.bit_errors(synthetic(EXP, flips=flips), VDD, EXP)
+    assert errors == 4                          # two bits, two samples each
+
+
+def test_bit_wrong_only_in_hold_window_is_caught():
+    errors, _ = pattern_check.bit_errors(
+        synthetic(EXP, hold_flips={(10, "qb", 3)}), VDD, EXP)
+    assert errors == 1
+
+
+def test_mid_rail_output_is_an_error():
+    errors, _ = pattern_check.bit_errors(synthetic(EXP, mid={(5, "qa", 2)}), VDD, EXP)
+    assert errors == 2
+
+
+def test_complemented_outputs_fail():
+    # a read chain that inverts once too often (design review R8)
+    inverted = [(a ^ 0xFF, b ^ 0xFF) for a, b in EXP]
+    errors, _ = pattern_check.bit_errors(synthetic(inverted), VDD, EXP)
+    assert errors == len(EXP) * 16 * 2
+
+
+def test_run_shorter_than_schedule_fails():
+    with pytest.raises(ValueError):
+        pattern_check.bit_errors(synthetic(EXP, ncycles=10), VDD, EXP)
+
+
+def write_run(folder, cols, split="900 1.8"):
+    names = list(cols)
+    with open(os.path.join(folder, "pattern_q.txt"), "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in zip(*(cols[n] for n in names)):
+            f.write(" ".join("%.6e" % x for x in row) + "\n")
+    if split is not None:
+        with open(os.path.join(folder, "pattern_split.txt"), "w") as f:
+            f.write(split + "\n")
+
+
+def test_main_prints_figure(tmp_path, capsys):
+    write_run(str(tmp_path), synthetic(EXP))
+    pattern_check.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out
+
+
+def test_main_fails_on_storage_node_near_mid_rail(tmp_path):
+    write_run(str(tmp_path), synthetic(EXP), split="300 1.8")   # 300 mV < VDD/4
+    with pytest.raises(ValueError):
+        pattern_check.main(str(tmp_path))
+
+
+def test_main_fails_without_split_file(tmp_path):
+    write_run(str(tmp_path), synthetic(EXP), split=None)
+    with pytest.raises(OSError):
+        pattern_check.main(str(tmp_path))
+
+
+def test_main_fails_on_garbled_split_file(tmp_path):
+    write_run(str(tmp_path), synthetic(EXP), split="900")
+    with pytest.raises(ValueError):
+        pattern_check.main(str(tmp_path))
+
+
+def test_main_rejects_unknown_schedule(tmp_path):
+    write_run(str(tmp_path), synthetic(EXP))
+    with pytest.raises(ValueError):
+        pattern_check.main(str(tmp_path), "nokind")
+
+
+def test_disabled_schedule_checked_against_its_own_reads(tmp_path):
+    exp = patterns.expected_reads(patterns.disabled_schedule())
+    cols = synthetic(exp)
+    names = list(cols)
+    with open(os.path.join(str(tmp_path), "disabled_q.txt"), "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in zip(*(cols[n] for n in names)):
+            f.write(" ".join("%.6e" % x for x in row) + "\n")
+    with open(os.path.join(str(tmp_path), "disabled_split.txt"), "w") as f:
+        f.write("900 1.8\n")
+    pattern_check.main(str(tmp_path), "disabled")
+    # the pattern's expectations do not fit this run
+    errors, _ = pattern_check.bit_errors(cols, VDD, exp)
+    assert errors == 0
+    assert exp[2] == (0, 0xFF) and exp[3] == (0, 0)
