@@ -1,0 +1,345 @@
+tonlatch write bench: tl_bit written through tl_wdrv and tl_dec, both directions
+* The DUT XD sits on a column line WBL with 15 more cells (idle rows, WWL low) and on a
+* write wordline WWL with the 7 other cells of its row (each on its own column, tied to
+* a rail). WBL is driven by tl_wdrv; WWL by tl_dec (WL = A & B & C & D, with A = B = C
+* high and D the write strobe). Estimated wires, plain C ("estimated wire", tl_row and
+* tl_array): 10 fF on the wordline, 20 fF on the column line. A sample is a mismatch draw
+* of every device here: the DUT, its driver, its decoder and the load cells.
+* Inputs through 50 ohm, 100 ps edges. Timeline (ns):
+*   0     D = 1, data latch transparent (CKL = 1); DUT preset to S = 0 by .ic
+*   1.0   strobe 1: WWL high for 2 ns at its 50 % points (write 1 over 0)
+*   3.2   CKL falls with the strobe (the latch holds WBL = 1, as at CLK rise, R1)
+*   4.2   D falls; WBL stays
+*   5.6   CKL rises: WBL falls to 0
+*   7.0   strobe 2: WWL high for 2 ns (write 0 over 1)
+*   9.2   CKL falls
+* Each write is judged 2 ns after WWL falls through 50 %, when the feedback has closed
+* (design review R4); each preset is checked at its strobe's start (R2), so a sample
+* that already held the target can't pass. The strobe's width at the decoder input is
+* trimmed in a first run so that WWL's own 50 %-to-50 % width is 2 ns in this sample.
+* Prints flipped (1 only if both writes ended right, every storage node beyond VDD/4 of
+* mid-rail on its side, and every load cell held or took its value), split_mv (the
+* smaller written split S - SB, or SB - S, at the judge times) and, where both writes
+* passed, settle_ps (the slower of the two, WWL's rise to F at the written value).
+XD WWL WBL 0 0 0 0 VDD 0 tl_bit
+* 15 more cells on WBL: idle rows, their write wordline low; presets alternate.
+XC1 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC2 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC3 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC4 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC5 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC6 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC7 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC8 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC9 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC10 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC11 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC12 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC13 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC14 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC15 0 WBL 0 0 0 0 VDD 0 tl_bit
+* The other 7 cells of the row, on columns tied to VDD (XR1-XR4) or VSS (XR5-XR7).
+XR1 WWL VDD 0 0 0 0 VDD 0 tl_bit
+XR2 WWL VDD 0 0 0 0 VDD 0 tl_bit
+XR3 WWL VDD 0 0 0 0 VDD 0 tl_bit
+XR4 WWL VDD 0 0 0 0 VDD 0 tl_bit
+XR5 WWL 0 0 0 0 0 VDD 0 tl_bit
+XR6 WWL 0 0 0 0 0 VDD 0 tl_bit
+XR7 WWL 0 0 0 0 0 VDD 0 tl_bit
+* Estimated wires.
+CWWL WWL 0 10f
+CWBL WBL 0 20f
+XWD DIN CKL CKLB WBL VDD 0 tl_wdrv
+XDEC AA AB AC STB WWL VDD 0 tl_dec
+VDD VDD 0 {vdd}
+* 50 ohm sources, 100 ps edges.
+VAA a0 0 {vdd}
+RAA a0 AA 50
+VAB b0 0 {vdd}
+RAB b0 AB 50
+VAC c0 0 {vdd}
+RAC c0 AC 50
+VDIN d0 0 PWL(0 {vdd} 4.2n {vdd} 4.3n 0)
+RDIN d0 DIN 50
+VCKL k0 0 PWL(0 {vdd} 3.2n {vdd} 3.3n 0 5.6n 0 5.7n {vdd} 9.2n {vdd} 9.3n 0)
+RCKL k0 CKL 50
+VCKLB kb0 0 PWL(0 0 3.2n 0 3.3n {vdd} 5.6n {vdd} 5.7n 0 9.2n 0 9.3n {vdd})
+RCKLB kb0 CKLB 50
+* Strobe: 2.0 ns wide at first (from 50 % to 50 % of its 100 ps edges); trimmed below.
+VSTB s0 0 PWL(0 0 1n 0 1.1n {vdd} 3.1n {vdd} 3.2n 0 7n 0 7.1n {vdd} 9.1n {vdd} 9.2n 0)
+RSTB s0 STB 50
+* Known start (R2): the DUT stores 0, the idle cells alternate, and the rest of the row
+* stores the opposite of its column's rail (so they are written too).
+.ic v(xd.s)=0 v(xd.sb)={vdd} v(xd.f)=0
++ v(xc1.s)=0 v(xc1.sb)={vdd} v(xc1.f)=0
++ v(xc2.s)={vdd} v(xc2.sb)=0 v(xc2.f)={vdd}
++ v(xc3.s)=0 v(xc3.sb)={vdd} v(xc3.f)=0
++ v(xc4.s)={vdd} v(xc4.sb)=0 v(xc4.f)={vdd}
++ v(xc5.s)=0 v(xc5.sb)={vdd} v(xc5.f)=0
++ v(xc6.s)={vdd} v(xc6.sb)=0 v(xc6.f)={vdd}
++ v(xc7.s)=0 v(xc7.sb)={vdd} v(xc7.f)=0
++ v(xc8.s)={vdd} v(xc8.sb)=0 v(xc8.f)={vdd}
++ v(xc9.s)=0 v(xc9.sb)={vdd} v(xc9.f)=0
++ v(xc10.s)={vdd} v(xc10.sb)=0 v(xc10.f)={vdd}
++ v(xc11.s)=0 v(xc11.sb)={vdd} v(xc11.f)=0
++ v(xc12.s)={vdd} v(xc12.sb)=0 v(xc12.f)={vdd}
++ v(xc13.s)=0 v(xc13.sb)={vdd} v(xc13.f)=0
++ v(xc14.s)={vdd} v(xc14.sb)=0 v(xc14.f)={vdd}
++ v(xc15.s)=0 v(xc15.sb)={vdd} v(xc15.f)=0
++ v(xr1.s)=0 v(xr1.sb)={vdd} v(xr1.f)=0
++ v(xr2.s)=0 v(xr2.sb)={vdd} v(xr2.f)=0
++ v(xr3.s)=0 v(xr3.sb)={vdd} v(xr3.f)=0
++ v(xr4.s)=0 v(xr4.sb)={vdd} v(xr4.f)=0
++ v(xr5.s)={vdd} v(xr5.sb)=0 v(xr5.f)={vdd}
++ v(xr6.s)={vdd} v(xr6.sb)=0 v(xr6.f)={vdd}
++ v(xr7.s)={vdd} v(xr7.sb)=0 v(xr7.f)={vdd}
+.control
+* Save only the nodes that are judged.
+save v(wwl) v(wbl) v(xd.s) v(xd.sb) v(xd.f) v(xc1.s) v(xc1.sb) v(xc2.s)
+save v(xc2.sb) v(xc3.s) v(xc3.sb) v(xc4.s) v(xc4.sb) v(xc5.s) v(xc5.sb) v(xc6.s)
+save v(xc6.sb) v(xc7.s) v(xc7.sb) v(xc8.s) v(xc8.sb) v(xc9.s) v(xc9.sb) v(xc10.s)
+save v(xc10.sb) v(xc11.s) v(xc11.sb) v(xc12.s) v(xc12.sb) v(xc13.s) v(xc13.sb) v(xc14.s)
+save v(xc14.sb) v(xc15.s) v(xc15.sb) v(xr1.s) v(xr1.sb) v(xr2.s) v(xr2.sb) v(xr3.s)
+save v(xr3.sb) v(xr4.s) v(xr4.sb) v(xr5.s) v(xr5.sb) v(xr6.s) v(xr6.sb) v(xr7.s)
+save v(xr7.sb)
+let vd = @vdd[dc]
+let vh = vd / 2
+let vlo = vd / 4
+let vhi = 3 * vd / 4
+* Run 1, to 10.5 ns: WWL's 50 %-to-50 % widths under 2.0 ns strobes. A failed meas keeps
+* its old value, so each starts from a sentinel and is checked.
+tran 50p 10.5n
+let tr1 = -1
+let tf1 = -1
+let tr2 = -1
+let tf2 = -1
+meas tran tr1 when v(wwl)=$&vh rise=1
+meas tran tf1 when v(wwl)=$&vh fall=1
+meas tran tr2 when v(wwl)=$&vh rise=2
+meas tran tf2 when v(wwl)=$&vh fall=2
+if tr1 lt 0 | tf1 lt 0 | tr2 lt 0 | tf2 lt 0
+  echo "write: WWL made no two pulses in the trim run"
+  quit 1
+end
+* Run 2, the judged one (the same sample): each strobe's end moved by its WWL's error.
+let e1 = 3.1n + (2n - (tf1 - tr1))
+let e1b = e1 + 0.1n
+let e2 = 9.1n + (2n - (tf2 - tr2))
+let e2b = e2 + 0.1n
+alter @vstb[pwl] = [ 0 0 1n 0 1.1n $&vd $&e1 $&vd $&e1b 0 7n 0 7.1n $&vd $&e2 $&vd $&e2b 0 ]
+tran 50p 11.8n
+let tr1 = -1
+let tf1 = -1
+let tr2 = -1
+let tf2 = -1
+meas tran tr1 when v(wwl)=$&vh rise=1
+meas tran tf1 when v(wwl)=$&vh fall=1
+meas tran tr2 when v(wwl)=$&vh rise=2
+meas tran tf2 when v(wwl)=$&vh fall=2
+if tr1 lt 0 | tf1 lt 0 | tr2 lt 0 | tf2 lt 0
+  echo "write: WWL made no two pulses"
+  quit 1
+end
+let w1_ps = 1e12 * (tf1 - tr1)
+let w2_ps = 1e12 * (tf2 - tr2)
+echo "write: WWL pulses $&w1_ps ps and $&w2_ps ps wide at 50 %"
+let ok = 1
+* A pulse wider than 2 ns would ease the test: none may exceed 2010 ps. A narrower one
+* only makes it harder; under 1950 ps the trim has gone wrong.
+if w1_ps gt 2010 | w2_ps gt 2010 | w1_ps lt 1950 | w2_ps lt 1950
+  echo "write: a WWL pulse is outside 1950 to 2010 ps"
+  let ok = 0
+end
+let tj1 = tf1 + 2n
+let tj2 = tf2 + 2n
+if tj2 gt 11.7n
+  echo "write: the second judge time falls after the run"
+  quit 1
+end
+meas tran s_p1 find v(xd.s) at=1n
+meas tran sb_p1 find v(xd.sb) at=1n
+meas tran f_p1 find v(xd.f) at=1n
+meas tran s_j1 find v(xd.s) at=$&tj1
+meas tran sb_j1 find v(xd.sb) at=$&tj1
+meas tran f_j1 find v(xd.f) at=$&tj1
+meas tran s_p2 find v(xd.s) at=7n
+meas tran sb_p2 find v(xd.sb) at=7n
+meas tran f_p2 find v(xd.f) at=7n
+meas tran s_j2 find v(xd.s) at=$&tj2
+meas tran sb_j2 find v(xd.sb) at=$&tj2
+meas tran f_j2 find v(xd.f) at=$&tj2
+if s_p1 gt vlo | f_p1 gt vlo | sb_p1 lt vhi
+  echo "write: preset 0 not held at strobe 1"
+  let ok = 0
+end
+if s_j1 lt vhi | f_j1 lt vhi | sb_j1 gt vlo
+  echo "write: write 1 over 0 failed"
+  let ok = 0
+end
+if s_p2 lt vhi | f_p2 lt vhi | sb_p2 gt vlo
+  echo "write: preset 1 not held at strobe 2"
+  let ok = 0
+end
+if s_j2 gt vlo | f_j2 gt vlo | sb_j2 lt vhi
+  echo "write: write 0 over 1 failed"
+  let ok = 0
+end
+let split1 = s_j1 - sb_j1
+let split2 = sb_j2 - s_j2
+let split_mv = 1000 * split1
+if split2 lt split1
+  let split_mv = 1000 * split2
+end
+* Every other cell at the end of the run: the idle cells keep their presets through two
+* writes on their WBL; the rest of the row holds its column's rail.
+meas tran c_s find v(xc1.s) at=11.7n
+meas tran c_sb find v(xc1.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: idle cell xc1 lost its 0"
+  let ok = 0
+end
+meas tran c_s find v(xc2.s) at=11.7n
+meas tran c_sb find v(xc2.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: idle cell xc2 lost its 1"
+  let ok = 0
+end
+meas tran c_s find v(xc3.s) at=11.7n
+meas tran c_sb find v(xc3.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: idle cell xc3 lost its 0"
+  let ok = 0
+end
+meas tran c_s find v(xc4.s) at=11.7n
+meas tran c_sb find v(xc4.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: idle cell xc4 lost its 1"
+  let ok = 0
+end
+meas tran c_s find v(xc5.s) at=11.7n
+meas tran c_sb find v(xc5.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: idle cell xc5 lost its 0"
+  let ok = 0
+end
+meas tran c_s find v(xc6.s) at=11.7n
+meas tran c_sb find v(xc6.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: idle cell xc6 lost its 1"
+  let ok = 0
+end
+meas tran c_s find v(xc7.s) at=11.7n
+meas tran c_sb find v(xc7.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: idle cell xc7 lost its 0"
+  let ok = 0
+end
+meas tran c_s find v(xc8.s) at=11.7n
+meas tran c_sb find v(xc8.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: idle cell xc8 lost its 1"
+  let ok = 0
+end
+meas tran c_s find v(xc9.s) at=11.7n
+meas tran c_sb find v(xc9.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: idle cell xc9 lost its 0"
+  let ok = 0
+end
+meas tran c_s find v(xc10.s) at=11.7n
+meas tran c_sb find v(xc10.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: idle cell xc10 lost its 1"
+  let ok = 0
+end
+meas tran c_s find v(xc11.s) at=11.7n
+meas tran c_sb find v(xc11.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: idle cell xc11 lost its 0"
+  let ok = 0
+end
+meas tran c_s find v(xc12.s) at=11.7n
+meas tran c_sb find v(xc12.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: idle cell xc12 lost its 1"
+  let ok = 0
+end
+meas tran c_s find v(xc13.s) at=11.7n
+meas tran c_sb find v(xc13.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: idle cell xc13 lost its 0"
+  let ok = 0
+end
+meas tran c_s find v(xc14.s) at=11.7n
+meas tran c_sb find v(xc14.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: idle cell xc14 lost its 1"
+  let ok = 0
+end
+meas tran c_s find v(xc15.s) at=11.7n
+meas tran c_sb find v(xc15.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: idle cell xc15 lost its 0"
+  let ok = 0
+end
+meas tran c_s find v(xr1.s) at=11.7n
+meas tran c_sb find v(xr1.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: row cell xr1 not written to 1"
+  let ok = 0
+end
+meas tran c_s find v(xr2.s) at=11.7n
+meas tran c_sb find v(xr2.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: row cell xr2 not written to 1"
+  let ok = 0
+end
+meas tran c_s find v(xr3.s) at=11.7n
+meas tran c_sb find v(xr3.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: row cell xr3 not written to 1"
+  let ok = 0
+end
+meas tran c_s find v(xr4.s) at=11.7n
+meas tran c_sb find v(xr4.sb) at=11.7n
+if c_s lt vhi | c_sb gt vlo
+  echo "write: row cell xr4 not written to 1"
+  let ok = 0
+end
+meas tran c_s find v(xr5.s) at=11.7n
+meas tran c_sb find v(xr5.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: row cell xr5 not written to 0"
+  let ok = 0
+end
+meas tran c_s find v(xr6.s) at=11.7n
+meas tran c_sb find v(xr6.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: row cell xr6 not written to 0"
+  let ok = 0
+end
+meas tran c_s find v(xr7.s) at=11.7n
+meas tran c_sb find v(xr7.sb) at=11.7n
+if c_s gt vlo | c_sb lt vhi
+  echo "write: row cell xr7 not written to 0"
+  let ok = 0
+end
+* How fast the loop settles (the plan's budget: F at the written value within 1.0 ns of
+* WWL), from WWL's rise through 50 % to F past 3/4 VDD (write 1) or VDD/4 (write 0).
+* Only where both writes passed, so these crossings exist.
+if ok eq 1
+  meas tran f_up when v(xd.f)=$&vhi rise=1
+  meas tran f_dn when v(xd.f)=$&vlo fall=1
+  let f1_ps = 1e12 * (f_up - tr1)
+  let f2_ps = 1e12 * (f_dn - tr2)
+  echo "write: F settled $&f1_ps ps (write 1) and $&f2_ps ps (write 0) after WWL rises"
+  let settle_ps = f1_ps
+  if f2_ps gt f1_ps
+    let settle_ps = f2_ps
+  end
+  echo "settle_ps = $&settle_ps"
+end
+echo "flipped = $&ok"
+echo "split_mv = $&split_mv"
+.endc
+.end
