@@ -1,0 +1,334 @@
+tonlatch access: read access, read-address change to valid data at the output latch input
+* The whole macro (every block as transistors). Four words are written first, then both
+* read ports step through six address changes, and every change flips all eight bits
+* of the port's read, so each change gives four reads of 1 after 0 and four reads of 0
+* after 1 on each port (design review R8: each edge in its own direction).
+*
+* Access of one bit = t(OUT crosses VDD/2 in its own direction) - t(the first of the
+* port's changing RAA/RAB pins crosses VDD/2), where OUT = xdut.oaJ / xdut.obJ is the
+* receiver output (OUT = !S), the output latch's input. read_access_ns is the worst of
+* the 96 edges. For the worst edge the deck also prints where the time goes:
+*   acc_line_ns  pin to the last of the new word's address lines (AT/AC) at VDD/2 (tl_adrv)
+*   acc_nand_ns  ... to the new word's NAND4 output falling through VDD/2      (tl_dec)
+*   acc_rwl_ns   ... to the new word's read wordline rising through VDD/2      (tl_dec)
+*   acc_rbl_ns   ... to the read line crossing the receiver's trip point        (tl_bit)
+*   read_access_ns ... to OUT crossing VDD/2                                   (tl_rx)
+* All are times from the same pin crossing. The trip is the receiver's DC trip
+* (OUT = RBL, keeper off, as the readline bench defines it), taken from a separate
+* tl_rx copy with its input tied to its output, which holds it at that point: trip_mv.
+* (A ramp is no substitute: near its trip the receiver's output settles in hundreds of
+* ns, and a 7.5 mV/ns ramp read 554 mV at ss, -20 C against the DC 489 mV.)
+*
+* Words and data (word: address bits 3..0):
+*   5 (0101) = 0x55, 10 (1010) = 0xAA, 4 (0100) = 0xAA, 13 (1101) = 0xAA
+* so every change from word 5 to another word, or back, flips every bit.
+* Schedule (one cycle = 20 ns, CLK high in the first half; inputs change 1 ns after
+* CLK rises; 50 ohm sources with 100 ps edges; outputs load one inv_1 each):
+*   cycle 0..3  WE = 1, WA = 5, 10, 4, 13, D = 0x55, 0xAA, 0xAA, 0xAA; RAA = RAB = 5
+*   cycle 4     RAA 5 -> 10   RAB 5 -> 10    same word, all four address bits change
+*   cycle 5     RAA 10 -> 5   RAB 10 -> 5    same word, all four bits back
+*   cycle 6     RAA 5 -> 4    RAB 5 -> 13    different words, one bit each; A: bit 0
+*                                            (EN-gated) falls; B: bit 3 (the bottom of
+*                                            the NAND4 stack) rises
+*   cycle 7     RAA 4 -> 5    RAB 13 -> 5    same word; A: bit 0 rises; B: bit 3 falls
+*   cycle 8     RAA 5 -> 13   RAB 5 -> 4     different words; the ports swap roles
+*   cycle 9     RAA 13 -> 5   RAB 4 -> 5     same word
+* A falling address bit raises its complement line one stage before its true line
+* falls (tl_adrv), the case where the old and new wordlines could overlap; a rising
+* bit is the slow case for the new wordline. Same-word reads load each cell's read
+* buffer with both read lines.
+* WE = 0 from cycle 4: no write overlaps a measured read. Both ports stay enabled.
+* Length: 10 cycles (200 ns), about 65 s a run on one thread.
+*
+* The checks (the deck prints no read_access_ns and exits 1 if any fails):
+*  - every stored bit read (S of words 5, 10, 4, 13) is more than VDD/4 from mid-rail
+*    where it is used, before and after each change (design review R2);
+*  - every measured bit is read after the opposite (old and new S differ);
+*  - OUT holds the old word's value just before the change and the new word's value
+*    1.5 ns before the next change; the access is taken at OUT's LAST crossing of VDD/2
+*    in its own direction within the cycle (valid data), and a note is printed where
+*    an earlier crossing shows a glitch;
+*  - every value used is found (measures are preset to an impossible value and tested,
+*    since a failed measure keeps its old value).
+* Cycle length: tcyc in the .control section must equal tclk_ns * 1 ns.
+.param tclk_ns=20
+.param tc={tclk_ns*1n}
+.include cells/tonlatch.spice
+.include cells/tl_array.spice
+.include cells/tl_row.spice
+.include benches/loads.spice
+
+VDD VDD 0 {vdd}
+
+XDUT CLK WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7
++ REA REB RAA0 RAA1 RAA2 RAA3 RAB0 RAB1 RAB2 RAB3
++ QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDD 0 tonlatch
+* The loads have their own supply: their current is not the macro's.
+VDDQ VDDQ 0 {vdd}
+XLOAD QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDDQ 0 tl_qloads
+
+* ---- Stimulus: each pin through its own 50 ohm; 100 ps edges starting 1 ns after the
+* rise of the cycle named in the comment.
+* CLK: high, falls at half a cycle, rises at the cycle's end (edges centred there).
+VSCLK SCLK 0 PULSE({vdd} 0 {0.5*tc-50p} 100p 100p {0.5*tc-100p} {tc})
+RSCLK SCLK CLK 50
+* WE: 1 in cycles 0..3, 0 from cycle 4.
+VSWE SWE 0 PWL(0 {vdd} {4*tc+1n} {vdd} {4*tc+1.1n} 0)
+RSWE SWE WE 50
+* Read ports enabled throughout.
+VSRE SRE 0 {vdd}
+RSREA SRE REA 50
+RSREB SRE REB 50
+* WA = 5, 10, 4, 13 in cycles 0..3 (then held).
+VSWA0 SWA0 0 PWL(0 {vdd} {1*tc+1n} {vdd} {1*tc+1.1n} 0 {3*tc+1n} 0 {3*tc+1.1n} {vdd})
+RSWA0 SWA0 WA0 50
+VSWA1 SWA1 0 PWL(0 0 {1*tc+1n} 0 {1*tc+1.1n} {vdd} {2*tc+1n} {vdd} {2*tc+1.1n} 0)
+RSWA1 SWA1 WA1 50
+VSWA2 SWA2 0 PWL(0 {vdd} {1*tc+1n} {vdd} {1*tc+1.1n} 0 {2*tc+1n} 0 {2*tc+1.1n} {vdd})
+RSWA2 SWA2 WA2 50
+VSWA3 SWA3 0 PWL(0 0 {1*tc+1n} 0 {1*tc+1.1n} {vdd} {2*tc+1n} {vdd} {2*tc+1.1n} 0
++ {3*tc+1n} 0 {3*tc+1.1n} {vdd})
+RSWA3 SWA3 WA3 50
+* D = 0x55 in cycle 0, 0xAA from cycle 1: even bits 1 then 0, odd bits 0 then 1.
+VSDE SDE 0 PWL(0 {vdd} {1*tc+1n} {vdd} {1*tc+1.1n} 0)
+VSDO SDO 0 PWL(0 0 {1*tc+1n} 0 {1*tc+1.1n} {vdd})
+RSD0 SDE D0 50
+RSD1 SDO D1 50
+RSD2 SDE D2 50
+RSD3 SDO D3 50
+RSD4 SDE D4 50
+RSD5 SDO D5 50
+RSD6 SDE D6 50
+RSD7 SDO D7 50
+* RAA = 5 in cycles 0..3, then 10, 5, 4, 5, 13, 5 in cycles 4..9.
+VSRAA0 SRAA0 0 PWL(0 {vdd} {4*tc+1n} {vdd} {4*tc+1.1n} 0 {5*tc+1n} 0 {5*tc+1.1n} {vdd}
++ {6*tc+1n} {vdd} {6*tc+1.1n} 0 {7*tc+1n} 0 {7*tc+1.1n} {vdd})
+RSRAA0 SRAA0 RAA0 50
+VSRAA1 SRAA1 0 PWL(0 0 {4*tc+1n} 0 {4*tc+1.1n} {vdd} {5*tc+1n} {vdd} {5*tc+1.1n} 0)
+RSRAA1 SRAA1 RAA1 50
+VSRAA2 SRAA2 0 PWL(0 {vdd} {4*tc+1n} {vdd} {4*tc+1.1n} 0 {5*tc+1n} 0 {5*tc+1.1n} {vdd})
+RSRAA2 SRAA2 RAA2 50
+VSRAA3 SRAA3 0 PWL(0 0 {4*tc+1n} 0 {4*tc+1.1n} {vdd} {5*tc+1n} {vdd} {5*tc+1.1n} 0
++ {8*tc+1n} 0 {8*tc+1.1n} {vdd} {9*tc+1n} {vdd} {9*tc+1.1n} 0)
+RSRAA3 SRAA3 RAA3 50
+* RAB = 5 in cycles 0..3, then 10, 5, 13, 5, 4, 5 in cycles 4..9.
+VSRAB0 SRAB0 0 PWL(0 {vdd} {4*tc+1n} {vdd} {4*tc+1.1n} 0 {5*tc+1n} 0 {5*tc+1.1n} {vdd}
++ {8*tc+1n} {vdd} {8*tc+1.1n} 0 {9*tc+1n} 0 {9*tc+1.1n} {vdd})
+RSRAB0 SRAB0 RAB0 50
+VSRAB1 SRAB1 0 PWL(0 0 {4*tc+1n} 0 {4*tc+1.1n} {vdd} {5*tc+1n} {vdd} {5*tc+1.1n} 0)
+RSRAB1 SRAB1 RAB1 50
+VSRAB2 SRAB2 0 PWL(0 {vdd} {4*tc+1n} {vdd} {4*tc+1.1n} 0 {5*tc+1n} 0 {5*tc+1.1n} {vdd})
+RSRAB2 SRAB2 RAB2 50
+VSRAB3 SRAB3 0 PWL(0 0 {4*tc+1n} 0 {4*tc+1.1n} {vdd} {5*tc+1n} {vdd} {5*tc+1.1n} 0
++ {6*tc+1n} 0 {6*tc+1.1n} {vdd} {7*tc+1n} {vdd} {7*tc+1.1n} 0)
+RSRAB3 SRAB3 RAB3 50
+
+* ---- Trip reference: a separate tl_rx, keeper off (KEEPB = VDD), clamp off (ENB = 0),
+* its input tied to its output, so it sits where OUT = RBL: its DC trip, solved by the
+* operating point and held through the run. Not part of the macro; its own supply, as
+* it draws a standing current.
+VDDT VDDT 0 {vdd}
+XRXT TRIPN VDDT 0 TRIPN VDDT 0 tl_rx
+
+.save v(VDD) v(CLK) v(TRIPN)
++ v(RAA0) v(RAA1) v(RAA2) v(RAA3) v(RAB0) v(RAB1) v(RAB2) v(RAB3)
++ v(xdut.at0) v(xdut.at1) v(xdut.at2) v(xdut.at3) v(xdut.ac0) v(xdut.ac1) v(xdut.ac2) v(xdut.ac3)
++ v(xdut.bt0) v(xdut.bt1) v(xdut.bt2) v(xdut.bt3) v(xdut.bc0) v(xdut.bc1) v(xdut.bc2) v(xdut.bc3)
++ v(xdut.rbla0) v(xdut.rbla1) v(xdut.rbla2) v(xdut.rbla3)
++ v(xdut.rbla4) v(xdut.rbla5) v(xdut.rbla6) v(xdut.rbla7)
++ v(xdut.rblb0) v(xdut.rblb1) v(xdut.rblb2) v(xdut.rblb3)
++ v(xdut.rblb4) v(xdut.rblb5) v(xdut.rblb6) v(xdut.rblb7)
++ v(xdut.oa0) v(xdut.oa1) v(xdut.oa2) v(xdut.oa3) v(xdut.oa4) v(xdut.oa5) v(xdut.oa6) v(xdut.oa7)
++ v(xdut.ob0) v(xdut.ob1) v(xdut.ob2) v(xdut.ob3) v(xdut.ob4) v(xdut.ob5) v(xdut.ob6) v(xdut.ob7)
++ v(xdut.xarr.xr5.rwla) v(xdut.xarr.xr10.rwla) v(xdut.xarr.xr4.rwla) v(xdut.xarr.xr13.rwla)
++ v(xdut.xarr.xr5.rwlb) v(xdut.xarr.xr10.rwlb) v(xdut.xarr.xr4.rwlb) v(xdut.xarr.xr13.rwlb)
++ v(xdut.xarr.xr5.xda.n) v(xdut.xarr.xr10.xda.n) v(xdut.xarr.xr4.xda.n) v(xdut.xarr.xr13.xda.n)
++ v(xdut.xarr.xr5.xdb.n) v(xdut.xarr.xr10.xdb.n) v(xdut.xarr.xr4.xdb.n) v(xdut.xarr.xr13.xdb.n)
++ v(xdut.xarr.xr5.xb0.s) v(xdut.xarr.xr5.xb1.s) v(xdut.xarr.xr5.xb2.s) v(xdut.xarr.xr5.xb3.s)
++ v(xdut.xarr.xr5.xb4.s) v(xdut.xarr.xr5.xb5.s) v(xdut.xarr.xr5.xb6.s) v(xdut.xarr.xr5.xb7.s)
++ v(xdut.xarr.xr10.xb0.s) v(xdut.xarr.xr10.xb1.s) v(xdut.xarr.xr10.xb2.s) v(xdut.xarr.xr10.xb3.s)
++ v(xdut.xarr.xr10.xb4.s) v(xdut.xarr.xr10.xb5.s) v(xdut.xarr.xr10.xb6.s) v(xdut.xarr.xr10.xb7.s)
++ v(xdut.xarr.xr4.xb0.s) v(xdut.xarr.xr4.xb1.s) v(xdut.xarr.xr4.xb2.s) v(xdut.xarr.xr4.xb3.s)
++ v(xdut.xarr.xr4.xb4.s) v(xdut.xarr.xr4.xb5.s) v(xdut.xarr.xr4.xb6.s) v(xdut.xarr.xr4.xb7.s)
++ v(xdut.xarr.xr13.xb0.s) v(xdut.xarr.xr13.xb1.s) v(xdut.xarr.xr13.xb2.s) v(xdut.xarr.xr13.xb3.s)
++ v(xdut.xarr.xr13.xb4.s) v(xdut.xarr.xr13.xb5.s) v(xdut.xarr.xr13.xb6.s) v(xdut.xarr.xr13.xb7.s)
+
+* As the pattern bench: Gear and KLU (trapezoidal rang at the clock edges); steps capped
+* at 0.5 ns and refined by truncation error at every edge. A 0.05 ns cap read
+* 2.275 ns against this cap's 2.298 ns at ss, -20 C: 1 % on the slow side, at twice
+* the run time.
+.options method=gear klu
+.tran 0.1n {10*tc} 0 0.5n
+
+.control
+run
+let tcyc = 20e-9
+let last = length(time) - 1
+let vsup = v(vdd)[last]
+let half = vsup / 2
+let quarter = vsup / 4
+let nbad = 0
+let nedge = 0
+
+* Receiver trip: the self-biased copy's node at the end (it sits at a DC point).
+let trip = v(tripn)[last]
+let trip0 = v(tripn)[0]
+if (trip lt 0.1 * vsup) or (trip gt 0.9 * vsup) or (abs(trip - trip0) gt 1e-3)
+  echo "error: the receiver copy is not at a steady trip point"
+  let nbad = nbad + 1
+  let trip = half
+end
+let trip_mv = 1000 * trip
+echo "trip_mv = $&trip_mv"
+
+let worst = 0
+set worst_case = "none"
+foreach p a b
+  foreach k 4 5 6 7 8 9
+    * Window of this change: tb just before the pins move, ta 1.5 ns before the next change.
+    let t0 = $k * tcyc + 1e-9
+    let tb = t0 - 0.2e-9
+    let ta = t0 + tcyc - 1.5e-9
+    * Old and new word from the pins themselves; first pin crossing; last line rise.
+    let wold = 0
+    let wnew = 0
+    let tpin = 1
+    let tline = 0
+    foreach i 0 1 2 3
+      let vo = -1
+      let vn = -1
+      meas tran vo find v(ra{$p}{$i}) at=$&tb
+      meas tran vn find v(ra{$p}{$i}) at=$&ta
+      if (vo lt -0.5) or (vn lt -0.5)
+        echo "error: port $p cycle $k pin $i not sampled"
+        let nbad = nbad + 1
+      end
+      let bo = vo gt half
+      let bn = vn gt half
+      let wold = wold + bo * 2^$i
+      let wnew = wnew + bn * 2^$i
+      if bo ne bn
+        let tp = -1
+        meas tran tp when v(ra{$p}{$i})=$&half cross=1 from=$&tb to=$&ta
+        if tp le 0
+          echo "error: port $p cycle $k pin $i crossing not found"
+          let nbad = nbad + 1
+        end
+        let tpin = min(tpin, tp)
+        * The new word's line of this bit (true if the bit is now 1) rises.
+        if bn
+          set ln = xdut.{$p}t{$i}
+        else
+          set ln = xdut.{$p}c{$i}
+        end
+        let tl = -1
+        meas tran tl when v($ln)=$&half rise=last from=$&tb to=$&ta
+        if tl le 0
+          echo "error: port $p cycle $k line $ln did not rise"
+          let nbad = nbad + 1
+        end
+        let tline = max(tline, tl)
+      end
+    end
+    set wo = "$&wold"
+    set wn = "$&wnew"
+    if wold eq wnew
+      echo "error: port $p cycle $k: the address did not change"
+      let nbad = nbad + 1
+    end
+    * The new word's NAND4 output falls and its read wordline rises.
+    let tnand = -1
+    meas tran tnand when v(xdut.xarr.xr{$wn}.xd{$p}.n)=$&half fall=last from=$&tb to=$&ta
+    let trwl = -1
+    meas tran trwl when v(xdut.xarr.xr{$wn}.rwl{$p})=$&half rise=last from=$&tb to=$&ta
+    if (tnand le 0) or (trwl le 0)
+      echo "error: port $p cycle $k word $wn: the wordline did not rise"
+      let nbad = nbad + 1
+    end
+    foreach j 0 1 2 3 4 5 6 7
+      * Stored bits, old word before the change and new word at the cycle's end.
+      let so = half
+      let sn = half
+      meas tran so find v(xdut.xarr.xr{$wo}.xb{$j}.s) at=$&tb
+      meas tran sn find v(xdut.xarr.xr{$wn}.xb{$j}.s) at=$&ta
+      if (abs(so - half) lt quarter) or (abs(sn - half) lt quarter)
+        echo "error: port $p cycle $k bit $j: a storage node is within VDD/4 of mid-rail (R2)"
+        let nbad = nbad + 1
+      end
+      if (so gt half) eq (sn gt half)
+        echo "error: port $p cycle $k bit $j: not a read after the opposite"
+        let nbad = nbad + 1
+      end
+      * OUT = !S: a stored 1 read makes OUT fall and the read line rise.
+      if sn gt half
+        set odir = fall
+        set rdir = rise
+        set what = "read 1 after 0"
+      else
+        set odir = rise
+        set rdir = fall
+        set what = "read 0 after 1"
+      end
+      * OUT before the change (old value) and 1.5 ns before the next (new value).
+      let ob = -1
+      let oa = -1
+      meas tran ob find v(xdut.o{$p}{$j}) at=$&tb
+      meas tran oa find v(xdut.o{$p}{$j}) at=$&ta
+      if (ob lt -0.5) or (oa lt -0.5)
+        echo "error: port $p cycle $k bit $j: OUT not sampled"
+        let nbad = nbad + 1
+      end
+      if ((ob gt half) ne (so lt half)) or ((oa gt half) ne (sn lt half))
+        echo "error: port $p cycle $k bit $j: OUT does not hold the old read before the change or the new read after it"
+        let nbad = nbad + 1
+      end
+      * Valid data: OUT's last crossing in its own direction; the read line's last
+      * crossing of the trip in its own direction.
+      let tout = -1
+      let tout1 = -1
+      let trbl = -1
+      meas tran tout when v(xdut.o{$p}{$j})=$&half $odir=last from=$&tb to=$&ta
+      meas tran tout1 when v(xdut.o{$p}{$j})=$&half $odir=1 from=$&tb to=$&ta
+      meas tran trbl when v(xdut.rbl{$p}{$j})=$&trip $rdir=last from=$&tb to=$&ta
+      if (tout le 0) or (tout1 le 0) or (trbl le 0)
+        echo "error: port $p cycle $k bit $j: OUT or the read line did not cross"
+        let nbad = nbad + 1
+      end
+      if tout1 lt tout
+        echo "note: port $p cycle $k bit $j: OUT crossed more than once (a glitch); the last crossing is used"
+      end
+      let acc = 1e9 * (tout - tpin)
+      let nedge = nedge + 1
+      let a_line = 1e9 * (tline - tpin)
+      let a_nand = 1e9 * (tnand - tpin)
+      let a_rwl = 1e9 * (trwl - tpin)
+      let a_rbl = 1e9 * (trbl - tpin)
+      echo "edge port $p cycle $k word $wo to $wn bit $j $what: line $&a_line nand $&a_nand rwl $&a_rwl rbl $&a_rbl out $&acc ns"
+      if acc gt worst
+        let worst = acc
+        let w_line = a_line
+        let w_nand = a_nand
+        let w_rwl = a_rwl
+        let w_rbl = a_rbl
+        set worst_case = "port $p cycle $k word $wo to $wn bit $j $what"
+      end
+    end
+  end
+end
+
+echo "edges measured: $&nedge; worst: $worst_case"
+if nedge ne 96
+  echo "error: $&nedge edges measured, 96 expected"
+  let nbad = nbad + 1
+end
+if nbad gt 0
+  echo "error: $&nbad checks failed; read_access_ns is not printed"
+  quit 1
+end
+echo "acc_line_ns = $&w_line"
+echo "acc_nand_ns = $&w_nand"
+echo "acc_rwl_ns = $&w_rwl"
+echo "acc_rbl_ns = $&w_rbl"
+echo "read_access_ns = $&worst"
+.endc
+.end

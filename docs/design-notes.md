@@ -33,7 +33,66 @@ name the run that made them (bench, corner, schematic or extracted).
 - Cause: in hold, the feedback pass's gate (WWL) is at 0 V and F = 0, so the pMOS
   passes a 0 only towards its threshold; S is held by subthreshold currents alone
   (design review R5).
-- Fix: none needed at this point; the hold bench prints S's settled low (s_low_mv)
-  and the hold margin with WBL opposite, and the standby bench prints the highest
-  stored 0 in the macro after writes (17 mV at ff_hot, schematic): a transient that
-  starts from writes settles far lower than that operating point.
+- Consequence: see note 4, where the hold bench showed it costs the hold margin.
+
+## 4. Hold margin missed at ss_cold with the published pMOS-only feedback
+
+- Symptom: hold bench, ss_cold, 200 mismatch samples, first-cut cell (schematic): hold
+  noise margin 312.0 mV mean, 26.5 mV sigma, mean - 5 sigma = 179.6 mV against 250 mV;
+  S's settled low 279 mV mean, 336 mV worst. ss_hot passed (416.8 mV).
+- Cause: note 3. Cold, the pMOS feedback (body at VDD) sinks S only by subthreshold
+  current, so S floats up to where picoamps balance (the simulator's gmin among
+  them), and the lobe that stores 0 shrinks to I1's trip minus that level. A four
+  times wider lvt pMOS reached only 249 mV over 40 samples.
+- Fix: the plan's fallback for R5: the feedback is a transmission gate, an nMOS gated
+  by WWLB beside the pMOS, with WWLB made inside the cell by a minimum inverter, so
+  the ports stay the published cell's (12 devices, stated as a change from the
+  published cell). Hold bench, 200 samples (schematic): 524.3 mV mean, 10.45 mV sigma,
+  472 mV at mean - 5 sigma (ss_cold); 522.6 mV, 9.42 mV, 476 mV (ss_hot); S's stored
+  0 settles at 0.02 to 0.18 mV.
+
+## 5. Write of 1 failed after the structure change
+
+- Symptom: write bench, ss_cold, nominal (schematic), first-cut sizes with the new
+  feedback: the write of a 1 did not hold.
+- Cause: the lvt write pass lifts S only to about 0.75 V at ss, -20 C; a standard-Vt
+  I1 (trip about 0.6 V) brought SB down only to 0.77 V within 2 ns, so F never rose
+  and the closing loop restored the 0.
+- Fix: I1's pull-down nfet_01v8_lvt at 1.68 um and the write pass at 0.84 um: F
+  settles 0.97 ns after WWL rises (nominal), 1.49 ns at worst over 200 samples; every
+  one of 200 samples flipped in both directions at ss_cold and ss_hot. Cost: 3.1 nA
+  a cell under a stored 0 at ff_hot, inside the cell's standby budget.
+
+## 6. Hold bench read a settled low far too soon
+
+- Symptom: S's "settled" low read 1.6 mV after a 2 us settle on the first-cut cell,
+  whose operating point sits at 0.28 V.
+- Cause: picoamp currents charge the femtofarad node over fractions of a second.
+- Fix: a 1 s transient from .ic, checked at 0.5 s and 1 s; no figure if it moved.
+
+## 7. Read-line receiver slow and its trip too spread
+
+- Symptom: readline bench with the first-cut tl_rx: from the trip to OUT on a read of 1
+  took 1.09 ns at ss_cold and 1.31 ns at fs_cold (keeper on, nominal, schematic), and
+  at fs_cold the margin was about 200 mV mean, 22 mV sigma over 10 samples (about
+  90 mV at mean - 5 sigma, an estimate from 10 samples).
+- Cause: the trip sits near the pull-down's threshold, so a small pull-down's mismatch
+  is the trip's; and the first cut's L = 1 um keeper loaded OUT and took most of a
+  cycle to restore a high line at ss_cold.
+- Fix: pull-down nfet_01v8_lvt 5.04/0.15 um (trip sigma 5.5 mV), pull-up hvt 0.84/0.30
+  um, keeper and its series device at 0.42/0.15 um. readline, ss_cold, 200 samples
+  (schematic): 339.7 mV mean, 14.15 mV sigma, 269 mV at mean - 5 sigma against 120 mV.
+  The receiver's own share of the read (trip to OUT) is still 0.42 to 0.60 ns at
+  ss_cold, fs_cold and ss_hot against the plan's 0.4 ns sub-budget; the cell's share
+  is far under its 1.8 ns, so the pair meets its 2.2 ns sum.
+
+## 8. The kit's pfet_01v8_hvt is abnormally strong at W = 0.42 um, L = 0.4 to 0.5 um, ss
+
+- Symptom: a receiver pull-up candidate of 0.42/0.45 um put the trip at 0.69 V at
+  ss_cold but 0.55 V at fs_cold; a tl_bit candidate at L = 0.5 um failed BSIM4's
+  parameter check at ss (Dsub < 0).
+- Cause: in the kit's ss section only, pfet_01v8_hvt at W = 0.42 um and L from 0.4 to
+  0.5 um carries 76.6 uA at |Vgs| = |Vds| = 1.5 V, -20 C, against 19.2 uA at
+  L = 0.15 um (also at 85 C; tt, ff and fs do not show it; L >= 0.55 um and W = 0.5 um
+  behave).
+- Fix: no device of tonlatch uses that size (the receiver's pull-up is 0.84/0.30 um).
