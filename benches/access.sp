@@ -53,19 +53,7 @@ tonlatch access: read access, read-address change to valid data at the output la
 * Cycle length: tcyc in the .control section must equal tclk_ns * 1 ns.
 .param tclk_ns=20
 .param tc={tclk_ns*1n}
-.include cells/tonlatch.spice
-.include cells/tl_array.spice
-.include cells/tl_row.spice
-.include benches/loads.spice
-
-VDD VDD 0 {vdd}
-
-XDUT CLK WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7
-+ REA REB RAA0 RAA1 RAA2 RAA3 RAB0 RAB1 RAB2 RAB3
-+ QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDD 0 tonlatch
-* The loads have their own supply: their current is not the macro's.
-VDDQ VDDQ 0 {vdd}
-XLOAD QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDDQ 0 tl_qloads
+.include benches/macro_tb.spice
 
 * ---- Stimulus: each pin through its own 50 ohm; 100 ps edges starting 1 ns after the
 * rise of the cycle named in the comment.

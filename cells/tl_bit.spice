@@ -2,8 +2,8 @@
 * Published cell ("4-Bit SRAM Memory Cell"): I1 (S to SB) and I2 (SB to F) hold the bit,
 * a pMOS pass (F to S, gate WWL) closes the loop, an nMOS pass (WBL to S, gate WWL)
 * forces the data in, and an inverting read buffer I3 (SB to R, so R = S) drives two
-* nMOS read passes. Changes for SKY130 (datasheet, section "Changes from the published
-* cell"):
+* nMOS read passes. Changes for SKY130 (their failing cases are in the design notes,
+* notes 4 and 5; the datasheet is not written yet):
 * - both nMOS passes and I1's pull-down are nfet_01v8_lvt, for the threshold drop at
 *   1.5 V, slow, cold: the write pass lifts S only to about 0.75 V there;
 * - the feedback pass is a transmission gate (pMOS gated by WWL beside an nMOS gated by

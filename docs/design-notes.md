@@ -96,3 +96,33 @@ name the run that made them (bench, corner, schematic or extracted).
   L = 0.15 um (also at 85 C; tt, ff and fs do not show it; L >= 0.55 um and W = 0.5 um
   behave).
 - Fix: no device of tonlatch uses that size (the receiver's pull-up is 0.84/0.30 um).
+
+## 9. Read wordlines overlapped at an address change
+
+- Symptom: access bench, ss_cold (schematic), first-cut tl_dec and tl_adrv: a read of
+  1 for an address step 4 to 5 (bit 0 rising) or 13 to 5 (bit 3 falling) took 0.25 ns
+  longer from wordline to OUT than a step that changes every bit; the old read
+  wordline fell 0.19 to 0.37 ns after the new one rose, and the old cell, storing 0,
+  held the read line down meanwhile.
+- Cause: tl_dec turned a wordline off through one 0.42 um hvt NAND4 pull-up, slower
+  than its driver turned the next one on; in tl_adrv the gated bit's complement line
+  AC0 went through a third stage (inverter, NAND2, driver) and fell after AT0 rose.
+- Fix: tl_dec's NAND4 pull-ups 0.84 um, driver 3 um hvt / 1.5 um; tl_adrv drives every
+  complement line one stage from its pin and every true line two, and gates bit 0 by
+  a NOR2 line driver with a shared ENB header, so a line always falls before its
+  partner rises. The old wordline now falls at least 0.09 ns before the new one rises
+  (ss_cold, rising bit); worst read access at ss_cold went from 2.48 ns to 2.30 ns
+  (access, schematic).
+
+## 10. The receiver settles slowly near its trip
+
+- Symptom: a ramped copy of tl_rx, used to time the read line's crossing in the access
+  bench, read the trip 65 mV above the DC sweep's 489 mV (ss_cold, schematic); after a
+  step to 0.50 V, OUT still sat at 0.97 V 10 ns later.
+- Cause: near its trip the skewed inverter's output is pulled by two nearly balanced
+  weak currents, so it settles over hundreds of nanoseconds.
+- Fix: the access bench takes the trip for its stage breakdown from a copy of tl_rx
+  with its input tied to its output (488.7 mV, equal to the DC sweep). The figure
+  read_access_ns is measured to OUT itself, so it is not affected. The receiver's
+  share of a read (0.55 to 0.64 ns at ss) stays over the plan's 0.4 ns sub-budget,
+  while the whole read is 2.30 ns against the 4.0 ns schematic target.
