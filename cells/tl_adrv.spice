@@ -14,7 +14,7 @@
 * The first cut gated bit 0 with NAND2 gates, which put a third stage (an inverter)
 * before AC0: AC0 rose 0.40 ns after the pin at ss, -20 C (the slowest line) and fell
 * 0.07 ns after AT0 rose, so the new wordline rose 0.19 ns before the old one fell and a
-* read of 1 lost 0.2 ns (docs/design-notes.md).
+* read of 1 lost 0.2 ns (design notes, note 9).
 * Junction areas: AD = AS = W * 0.29 um, PD = PS = 2 * (W + 0.29) um.
 .subckt tl_adrv A0 A1 A2 A3 EN AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 VDD VSS
 * ---- EN, bit 0's gate. ENB = !EN drives the header (8 um) and the two line clamps

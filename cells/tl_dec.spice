@@ -7,7 +7,7 @@
 * that on an address change the old word's read wordline falls before the new one
 * rises; otherwise an old cell storing 0 holds the read line down against the new cell
 * reading 1 (the first cut's 0.42 um pull-ups let the wordlines overlap by up to
-* 0.37 ns at ss, -20 C, and a read of 1 lost 0.2 ns; docs/design-notes.md).
+* 0.37 ns at ss, -20 C, and a read of 1 lost 0.2 ns; design notes, note 9).
 * Junction areas: AD = AS = W * 0.29 um, PD = PS = 2 * (W + 0.29) um.
 .subckt tl_dec A B C D WL VDD VSS
 * NAND4 pull-down: four in series, each 1.0 um; the stack pulls N down in 0.17 to
