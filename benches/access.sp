@@ -50,7 +50,7 @@ tonlatch access: read access, read-address change to valid data at the output la
 *    an earlier crossing shows a glitch;
 *  - every value used is found (measures are preset to an impossible value and tested,
 *    since a failed measure keeps its old value).
-* Cycle length: tcyc in the .control section must equal tclk_ns * 1 ns.
+* The cycle length in the .control section is read from CLK's first rise.
 .param tclk_ns=20
 .param tc={tclk_ns*1n}
 .include benches/macro_tb.spice
@@ -150,10 +150,16 @@ XRXT TRIPN VDDT 0 TRIPN VDDT 0 tl_rx
 
 .control
 run
-let tcyc = 20e-9
 let last = length(time) - 1
 let vsup = v(vdd)[last]
 let half = vsup / 2
+* The cycle, from CLK itself: it starts high, so its first rise ends cycle 0.
+let tcyc = -1
+meas tran tcyc when v(clk)=$&half rise=1 > /dev/null
+if tcyc le 0
+  echo "error: no CLK rise found"
+  quit 1
+end
 let quarter = vsup / 4
 let nbad = 0
 let nedge = 0
@@ -185,8 +191,8 @@ foreach p a b
     foreach i 0 1 2 3
       let vo = -1
       let vn = -1
-      meas tran vo find v(ra{$p}{$i}) at=$&tb
-      meas tran vn find v(ra{$p}{$i}) at=$&ta
+      meas tran vo find v(ra{$p}{$i}) at=$&tb > /dev/null
+      meas tran vn find v(ra{$p}{$i}) at=$&ta > /dev/null
       if (vo lt -0.5) or (vn lt -0.5)
         echo "error: port $p cycle $k pin $i not sampled"
         let nbad = nbad + 1
@@ -197,7 +203,7 @@ foreach p a b
       let wnew = wnew + bn * 2^$i
       if bo ne bn
         let tp = -1
-        meas tran tp when v(ra{$p}{$i})=$&half cross=1 from=$&tb to=$&ta
+        meas tran tp when v(ra{$p}{$i})=$&half cross=1 from=$&tb to=$&ta > /dev/null
         if tp le 0
           echo "error: port $p cycle $k pin $i crossing not found"
           let nbad = nbad + 1
@@ -210,7 +216,7 @@ foreach p a b
           set ln = xdut.{$p}c{$i}
         end
         let tl = -1
-        meas tran tl when v($ln)=$&half rise=last from=$&tb to=$&ta
+        meas tran tl when v($ln)=$&half rise=last from=$&tb to=$&ta > /dev/null
         if tl le 0
           echo "error: port $p cycle $k line $ln did not rise"
           let nbad = nbad + 1
@@ -226,9 +232,9 @@ foreach p a b
     end
     * The new word's NAND4 output falls and its read wordline rises.
     let tnand = -1
-    meas tran tnand when v(xdut.xarr.xr{$wn}.xd{$p}.n)=$&half fall=last from=$&tb to=$&ta
+    meas tran tnand when v(xdut.xarr.xr{$wn}.xd{$p}.n)=$&half fall=last from=$&tb to=$&ta > /dev/null
     let trwl = -1
-    meas tran trwl when v(xdut.xarr.xr{$wn}.rwl{$p})=$&half rise=last from=$&tb to=$&ta
+    meas tran trwl when v(xdut.xarr.xr{$wn}.rwl{$p})=$&half rise=last from=$&tb to=$&ta > /dev/null
     if (tnand le 0) or (trwl le 0)
       echo "error: port $p cycle $k word $wn: the wordline did not rise"
       let nbad = nbad + 1
@@ -237,8 +243,8 @@ foreach p a b
       * Stored bits, old word before the change and new word at the cycle's end.
       let so = half
       let sn = half
-      meas tran so find v(xdut.xarr.xr{$wo}.xb{$j}.s) at=$&tb
-      meas tran sn find v(xdut.xarr.xr{$wn}.xb{$j}.s) at=$&ta
+      meas tran so find v(xdut.xarr.xr{$wo}.xb{$j}.s) at=$&tb > /dev/null
+      meas tran sn find v(xdut.xarr.xr{$wn}.xb{$j}.s) at=$&ta > /dev/null
       if (abs(so - half) lt quarter) or (abs(sn - half) lt quarter)
         echo "error: port $p cycle $k bit $j: a storage node is within VDD/4 of mid-rail (R2)"
         let nbad = nbad + 1
@@ -260,8 +266,8 @@ foreach p a b
       * OUT before the change (old value) and 1.5 ns before the next (new value).
       let ob = -1
       let oa = -1
-      meas tran ob find v(xdut.o{$p}{$j}) at=$&tb
-      meas tran oa find v(xdut.o{$p}{$j}) at=$&ta
+      meas tran ob find v(xdut.o{$p}{$j}) at=$&tb > /dev/null
+      meas tran oa find v(xdut.o{$p}{$j}) at=$&ta > /dev/null
       if (ob lt -0.5) or (oa lt -0.5)
         echo "error: port $p cycle $k bit $j: OUT not sampled"
         let nbad = nbad + 1
@@ -275,9 +281,9 @@ foreach p a b
       let tout = -1
       let tout1 = -1
       let trbl = -1
-      meas tran tout when v(xdut.o{$p}{$j})=$&half $odir=last from=$&tb to=$&ta
-      meas tran tout1 when v(xdut.o{$p}{$j})=$&half $odir=1 from=$&tb to=$&ta
-      meas tran trbl when v(xdut.rbl{$p}{$j})=$&trip $rdir=last from=$&tb to=$&ta
+      meas tran tout when v(xdut.o{$p}{$j})=$&half $odir=last from=$&tb to=$&ta > /dev/null
+      meas tran tout1 when v(xdut.o{$p}{$j})=$&half $odir=1 from=$&tb to=$&ta > /dev/null
+      meas tran trbl when v(xdut.rbl{$p}{$j})=$&trip $rdir=last from=$&tb to=$&ta > /dev/null
       if (tout le 0) or (tout1 le 0) or (trbl le 0)
         echo "error: port $p cycle $k bit $j: OUT or the read line did not cross"
         let nbad = nbad + 1

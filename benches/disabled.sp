@@ -29,12 +29,12 @@ let last = length(time) - 1
 let vdd_end = v(VDD)[last]
 let half = vdd_end/2
 * From the CLK rise that starts cycle 2 (port B's first read) to the end.
-meas tran t_from when v(CLK)=$&half rise=2
+meas tran t_from when v(CLK)=$&half rise=2 > /dev/null
 let tend = time[last]
 let rbla_max = 0
 foreach b 0 1 2 3 4 5 6 7
-  meas tran rmax max v(xdut.rbla{$b}) from=$&t_from to=$&tend
-  if rmax > rbla_max
+  meas tran rmax max v(xdut.rbla{$b}) from=$&t_from to=$&tend > /dev/null
+  if rmax gt rbla_max
     let rbla_max = rmax
   end
   unlet rmax
@@ -43,7 +43,7 @@ let split_min = vdd_end
 foreach r 0 1
   foreach b 0 1 2 3 4 5 6 7
     let split = abs(v(xdut.xarr.xr{$r}.xb{$b}.s)[last] - half)
-    if split < split_min
+    if split lt split_min
       let split_min = split
     end
   end

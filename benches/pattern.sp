@@ -34,7 +34,7 @@ let split_min = vdd_end
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach b 0 1 2 3 4 5 6 7
     let split = abs(v(xdut.xarr.xr{$r}.xb{$b}.s)[last] - vdd_end/2)
-    if split < split_min
+    if split lt split_min
       let split_min = split
     end
   end

@@ -24,19 +24,19 @@ let last = length(time) - 1
 let vdd_end = v(VDD)[last]
 let half = vdd_end/2
 * 16 whole periods, from the 16th CLK rise to the 32nd.
-meas tran t16 when v(CLK)=$&half rise=16
-meas tran t32 when v(CLK)=$&half rise=32
-meas tran iavg avg i(VDD) from=$&t16 to=$&t32
+meas tran t16 when v(CLK)=$&half rise=16 > /dev/null
+meas tran t32 when v(CLK)=$&half rise=32 > /dev/null
+meas tran iavg avg i(VDD) from=$&t16 to=$&t32 > /dev/null
 let split_min = vdd_end
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach b 0 1 2 3 4 5 6 7
     let split = abs(v(xdut.xarr.xr{$r}.xb{$b}.s)[last] - vdd_end/2)
-    if split < split_min
+    if split lt split_min
       let split_min = split
     end
   end
 end
-if split_min > vdd_end/4
+if split_min gt vdd_end/4
   let idd_ua = -iavg*1e6
   echo "idd_ua = $&idd_ua"
 else

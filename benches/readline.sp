@@ -141,7 +141,7 @@ alter rforce = 1
 dc vforce 0.1 1.0 20m
 let tripc = -1
 meas dc tripc find v(rbla) when v(out)=v(rbla) cross=1 > /dev/null
-if tripc < 0
+if tripc lt 0
   echo "error: the coarse trip sweep found no crossing of OUT = RBL"
 else
   let lo = tripc - 0.01
@@ -151,7 +151,7 @@ else
   dc vforce $lo_v $hi_v 1m
   let trip = -1
   meas dc trip find v(rbla) when v(out)=v(rbla) cross=1 > /dev/null
-  if trip < 0
+  if trip lt 0
     echo "error: the fine trip sweep found no crossing of OUT = RBL"
   else
     let trip_mv = 1000 * trip

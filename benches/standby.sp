@@ -27,20 +27,20 @@ let last = length(time) - 1
 let tend = time[last]
 let t_early = tend - 400n
 let t_late = tend - 200n
-meas tran iearly avg i(VDD) from=$&t_early to=$&t_late
-meas tran ilate avg i(VDD) from=$&t_late to=$&tend
+meas tran iearly avg i(VDD) from=$&t_early to=$&t_late > /dev/null
+meas tran ilate avg i(VDD) from=$&t_late to=$&tend > /dev/null
 * Design review R2 and R5: every cell must hold a clean 0.
 let vdd_end = v(VDD)[last]
 let s0_max = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach b 0 1 2 3 4 5 6 7
     let s = v(xdut.xarr.xr{$r}.xb{$b}.s)[last]
-    if s > s0_max
+    if s gt s0_max
       let s0_max = s
     end
   end
 end
-if s0_max < vdd_end/4
+if s0_max lt vdd_end/4
   let idd_ua = -ilate*1e6
   let idd_early_ua = -iearly*1e6
   let s0_max_mv = s0_max*1000

@@ -32,12 +32,12 @@ let lo = vdd_end*0.1
 let hi = vdd_end*0.9
 * The first CLK rise ends word 0's write; WBL0 (bit 0 of 0x55) falls and WBL1 rises
 * only once the next low phase opens the write-data latches.
-meas tran t_rise when v(CLK)=$&half rise=1
-meas tran t_off when v(xdut.xarr.xr0.wwl)=0.3 fall=1
-meas tran t_wbl0 when v(xdut.wbl0)=$&hi fall=1
-meas tran t_wbl1 when v(xdut.wbl1)=$&lo rise=1
+meas tran t_rise when v(CLK)=$&half rise=1 > /dev/null
+meas tran t_off when v(xdut.xarr.xr0.wwl)=0.3 fall=1 > /dev/null
+meas tran t_wbl0 when v(xdut.wbl0)=$&hi fall=1 > /dev/null
+meas tran t_wbl1 when v(xdut.wbl1)=$&lo rise=1 > /dev/null
 let t_move = t_wbl0
-if t_wbl1 < t_move
+if t_wbl1 lt t_move
   let t_move = t_wbl1
 end
 * Words 0 and 1 must hold what was written, well away from mid-rail.
@@ -45,14 +45,14 @@ let split_min = vdd_end
 foreach r 0 1
   foreach b 0 1 2 3 4 5 6 7
     let split = abs(v(xdut.xarr.xr{$r}.xb{$b}.s)[last] - half)
-    if split < split_min
+    if split lt split_min
       let split_min = split
     end
   end
 end
 let split_min_mv = split_min*1000
 echo "$&split_min_mv $&vdd_end" > writehold_split.txt
-if t_off > t_rise
+if t_off gt t_rise
   let wwl_off_ns = (t_off - t_rise)*1e9
   let wbl_hold_ns = (t_move - t_off)*1e9
   echo "wwl_off_ns = $&wwl_off_ns"

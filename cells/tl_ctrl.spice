@@ -17,8 +17,8 @@ XMN3 CKLB C1 VSS VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 AD=0.58 AS=0.58 PD=4.5
 XMP3 CKLB C1 VDD VDD sky130_fd_pr__pfet_01v8_hvt W=4.0 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XMN4 CKL C2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMP4 CKL C2 VDD VDD sky130_fd_pr__pfet_01v8_hvt W=4.0 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-* WEN = WE & C1: NAND2 then inverter. WEN drives two NAND2 inputs of the write port's
-* tl_adrv (4 um of gate); 1 um stack, 0.84/1.68 um inverter.
+* WEN = WE & C1: NAND2 then inverter. WEN drives the EN inverter of the write port's
+* tl_adrv (3 um of gate); 1 um stack, 0.84/1.68 um inverter.
 XMN5 WN WE WNM VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMN6 WNM C1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMP5 WN WE VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
