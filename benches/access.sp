@@ -41,6 +41,7 @@ tonlatch access: read access, read-address change to valid data at the output la
 * Length: 10 cycles (200 ns), about 65 s a run on one thread.
 *
 * The checks (the deck prints no read_access_ns and exits 1 if any fails):
+*  - all 128 storage nodes are found by their flat-row names (xb0_s, design review R9);
 *  - every stored bit read (S of words 5, 10, 4, 13) is more than VDD/4 from mid-rail
 *    where it is used, before and after each change (design review R2);
 *  - every measured bit is read after the opposite (old and new S differ);
@@ -130,16 +131,9 @@ XRXT TRIPN VDDT 0 TRIPN VDDT 0 tl_rx
 + v(xdut.ob0) v(xdut.ob1) v(xdut.ob2) v(xdut.ob3) v(xdut.ob4) v(xdut.ob5) v(xdut.ob6) v(xdut.ob7)
 + v(xdut.xarr.xr5.rwla) v(xdut.xarr.xr10.rwla) v(xdut.xarr.xr4.rwla) v(xdut.xarr.xr13.rwla)
 + v(xdut.xarr.xr5.rwlb) v(xdut.xarr.xr10.rwlb) v(xdut.xarr.xr4.rwlb) v(xdut.xarr.xr13.rwlb)
-+ v(xdut.xarr.xr5.xda.n) v(xdut.xarr.xr10.xda.n) v(xdut.xarr.xr4.xda.n) v(xdut.xarr.xr13.xda.n)
-+ v(xdut.xarr.xr5.xdb.n) v(xdut.xarr.xr10.xdb.n) v(xdut.xarr.xr4.xdb.n) v(xdut.xarr.xr13.xdb.n)
-+ v(xdut.xarr.xr5.xb0.s) v(xdut.xarr.xr5.xb1.s) v(xdut.xarr.xr5.xb2.s) v(xdut.xarr.xr5.xb3.s)
-+ v(xdut.xarr.xr5.xb4.s) v(xdut.xarr.xr5.xb5.s) v(xdut.xarr.xr5.xb6.s) v(xdut.xarr.xr5.xb7.s)
-+ v(xdut.xarr.xr10.xb0.s) v(xdut.xarr.xr10.xb1.s) v(xdut.xarr.xr10.xb2.s) v(xdut.xarr.xr10.xb3.s)
-+ v(xdut.xarr.xr10.xb4.s) v(xdut.xarr.xr10.xb5.s) v(xdut.xarr.xr10.xb6.s) v(xdut.xarr.xr10.xb7.s)
-+ v(xdut.xarr.xr4.xb0.s) v(xdut.xarr.xr4.xb1.s) v(xdut.xarr.xr4.xb2.s) v(xdut.xarr.xr4.xb3.s)
-+ v(xdut.xarr.xr4.xb4.s) v(xdut.xarr.xr4.xb5.s) v(xdut.xarr.xr4.xb6.s) v(xdut.xarr.xr4.xb7.s)
-+ v(xdut.xarr.xr13.xb0.s) v(xdut.xarr.xr13.xb1.s) v(xdut.xarr.xr13.xb2.s) v(xdut.xarr.xr13.xb3.s)
-+ v(xdut.xarr.xr13.xb4.s) v(xdut.xarr.xr13.xb5.s) v(xdut.xarr.xr13.xb6.s) v(xdut.xarr.xr13.xb7.s)
++ v(xdut.xarr.xr5.xda_n) v(xdut.xarr.xr10.xda_n) v(xdut.xarr.xr4.xda_n) v(xdut.xarr.xr13.xda_n)
++ v(xdut.xarr.xr5.xdb_n) v(xdut.xarr.xr10.xdb_n) v(xdut.xarr.xr4.xdb_n) v(xdut.xarr.xr13.xdb_n)
+.include benches/storage_saves.spice
 
 * As the pattern bench: Gear and KLU (trapezoidal rang at the clock edges); steps capped
 * at 0.5 ns and refined by truncation error at every edge. A 0.05 ns cap read
@@ -163,6 +157,23 @@ end
 let quarter = vsup / 4
 let nbad = 0
 let nedge = 0
+
+* Every storage node by its flat-row name (design review R9)
+let found = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach b 0 1 2 3 4 5 6 7
+    let s = -1e9
+    let s = v(xdut.xarr.xr{$r}.xb{$b}_s)[last]
+    if s gt -1e8
+      let found = found + 1
+    end
+  end
+end
+echo "storage nodes found: $&found of 128"
+if found lt 128
+  echo "error: storage nodes missing from the netlist (R9)"
+  let nbad = nbad + 1
+end
 
 * Receiver trip: the self-biased copy's node at the end (it sits at a DC point).
 let trip = v(tripn)[last]
@@ -232,7 +243,7 @@ foreach p a b
     end
     * The new word's NAND4 output falls and its read wordline rises.
     let tnand = -1
-    meas tran tnand when v(xdut.xarr.xr{$wn}.xd{$p}.n)=$&half fall=last from=$&tb to=$&ta > /dev/null
+    meas tran tnand when v(xdut.xarr.xr{$wn}.xd{$p}_n)=$&half fall=last from=$&tb to=$&ta > /dev/null
     let trwl = -1
     meas tran trwl when v(xdut.xarr.xr{$wn}.rwl{$p})=$&half rise=last from=$&tb to=$&ta > /dev/null
     if (tnand le 0) or (trwl le 0)
@@ -243,8 +254,8 @@ foreach p a b
       * Stored bits, old word before the change and new word at the cycle's end.
       let so = half
       let sn = half
-      meas tran so find v(xdut.xarr.xr{$wo}.xb{$j}.s) at=$&tb > /dev/null
-      meas tran sn find v(xdut.xarr.xr{$wn}.xb{$j}.s) at=$&ta > /dev/null
+      meas tran so find v(xdut.xarr.xr{$wo}.xb{$j}_s) at=$&tb > /dev/null
+      meas tran sn find v(xdut.xarr.xr{$wn}.xb{$j}_s) at=$&ta > /dev/null
       if (abs(so - half) lt quarter) or (abs(sn - half) lt quarter)
         echo "error: port $p cycle $k bit $j: a storage node is within VDD/4 of mid-rail (R2)"
         let nbad = nbad + 1

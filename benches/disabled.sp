@@ -39,17 +39,25 @@ foreach b 0 1 2 3 4 5 6 7
   end
   unlet rmax
 end
+* Every storage node found by its flat-row name (R9); words 0 and 1 away from
+* mid-rail (R2). The post fails unless all 128 are found.
 let split_min = vdd_end
-foreach r 0 1
+let found = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach b 0 1 2 3 4 5 6 7
-    let split = abs(v(xdut.xarr.xr{$r}.xb{$b}.s)[last] - half)
-    if split lt split_min
-      let split_min = split
+    let s = -1e9
+    let s = v(xdut.xarr.xr{$r}.xb{$b}_s)[last]
+    if s gt -1e8
+      let found = found + 1
+      if $r lt 2
+        let split_min = min(split_min, abs(s - half))
+      end
     end
   end
 end
 let split_min_mv = split_min*1000
-echo "$&split_min_mv $&vdd_end" > disabled_split.txt
+echo "storage nodes found: $&found of 128"
+echo "$&split_min_mv $&vdd_end $&found" > disabled_split.txt
 let rbla_max_mv = rbla_max*1000
 echo "rbla_max_mv = $&rbla_max_mv"
 .endc

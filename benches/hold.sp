@@ -5,14 +5,19 @@ tonlatch hold bench: tl_bit butterfly with the write line opposite the stored va
 * one instance XC, so all share its mismatch draw (alter changes no device of XC).
 * The storage nodes are forced through RFS (on xc.s) and RFB (on xc.sb), whose values
 * are switched by alter: 1 ohm forces the node, 1e15 ohm leaves it free (1.5 fA at most).
-* Idle cell: WWL low, read word lines low, read lines clamped low as by a disabled port;
-* WBL high for the lobe that stores S = 0 and low for the lobe that stores S = 1.
+* Idle cell: WWL low (WWLB high from tl_wwlb), read word lines low, read lines clamped
+* low as by a disabled port; WBL high for the lobe that stores S = 0 and low for the
+* lobe that stores S = 1.
 * Prints hnm_mv, s_low_mv (S's settled low, storing 0 with WBL high, from a transient)
 * and split_mv (SB minus the higher of S and F there); none where a storage node sits
 * within VDD/4 of mid-rail or S has not settled (design review R2).
-XC WWL WBL RWLA RWLB RBLA RBLB VDD 0 tl_bit
+XC WWL WWLB WBL RWLA RWLB RBLA RBLB VDD 0 tl_bit
 VDD VDD 0 {vdd}
 VWWL WWL 0 0
+* Row WWLB driver; its bench load stands for the seven other cells' gates (about 6 fF)
+* and the row wire (10 fF).
+XWB WWL WWLB VDD 0 tl_wwlb
+CWWLB WWLB 0 16f
 VWBL WBL 0 {vdd}
 VRWA RWLA 0 0
 VRWB RWLB 0 0

@@ -27,20 +27,26 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata pattern_q.txt v(CLK) v(QA0) v(QA1) v(QA2) v(QA3) v(QA4) v(QA5) v(QA6) v(QA7) v(QB0) v(QB1) v(QB2) v(QB3) v(QB4) v(QB5) v(QB6) v(QB7)
-* Design review R2: every storage node must sit away from mid-rail at the end.
+* Design review R2: every storage node must sit away from mid-rail at the end. A node
+* missing from the netlist keeps the sentinel and is not counted (R9); the post fails
+* unless all 128 are found.
 let last = length(time) - 1
 let vdd_end = v(VDD)[last]
 let split_min = vdd_end
+let found = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach b 0 1 2 3 4 5 6 7
-    let split = abs(v(xdut.xarr.xr{$r}.xb{$b}.s)[last] - vdd_end/2)
-    if split lt split_min
-      let split_min = split
+    let s = -1e9
+    let s = v(xdut.xarr.xr{$r}.xb{$b}_s)[last]
+    if s gt -1e8
+      let found = found + 1
+      let split_min = min(split_min, abs(s - vdd_end/2))
     end
   end
 end
 let split_min_mv = split_min * 1000
+echo "storage nodes found: $&found of 128"
 echo "min_split_mv = $&split_min_mv"
-echo "$&split_min_mv $&vdd_end" > pattern_split.txt
+echo "$&split_min_mv $&vdd_end $&found" > pattern_split.txt
 .endc
 .end

@@ -5,11 +5,12 @@ Usage: pattern_check.py [SCHEDULE], SCHEDULE one of pattern (default), writehold
 disabled (benches/patterns.py). Reads, from the run folder ($SIGNOFF_DIR, else the
 current folder):
   SCHEDULE_q.txt      ngspice wrdata (single scale, with names): time, CLK, QA0-7, QB0-7
-  SCHEDULE_split.txt  "<smallest storage-node split from mid-rail, mV> <VDD at the end, V>"
+  SCHEDULE_split.txt  "<smallest storage-node split from mid-rail, mV> <VDD at the end, V>
+                      <storage nodes found>"
 Prints `bit_errors = N` (and the number of bits compared). Exits non-zero, printing
 nothing under a figure's name, where an input is missing or garbled, the run ends
-before the schedule does, or a storage node sits within VDD/4 of mid-rail at the end
-(design review R2).
+before the schedule does, the deck found fewer than all 128 storage nodes (design
+review R9), or a storage node sits within VDD/4 of mid-rail at the end (R2).
 
 Sampling: the read of cycle k is latched at the CLK rise that ends cycle k. Q is read
 at that rise (the integrator's edge) and again SAMPLE_BEFORE_FALL_NS before the next
@@ -66,7 +67,12 @@ def main(folder, name="pattern"):
     if name not in SCHEDULES:
         raise ValueError("unknown schedule %r (one of %s)" % (name, ", ".join(SCHEDULES)))
     table = waves.read_wrdata(os.path.join(folder, name + "_q.txt"))
-    split_mv, vdd = waves.read_numbers(os.path.join(folder, name + "_split.txt"), 2)
+    split_mv, vdd, found = waves.read_numbers(os.path.join(folder, name + "_split.txt"), 3)
+    nodes = patterns.NWORDS * patterns.NBITS
+    print("pattern_check: %d of %d storage nodes found" % (found, nodes))
+    if found != nodes:
+        raise ValueError("the deck found %d of the %d storage nodes (design review R9)"
+                         % (found, nodes))
     if split_mv < vdd * 1000 / 4:
         raise ValueError("a storage node sits %.0f mV from mid-rail at the end, within "
                          "VDD/4 (design review R2)" % split_mv)

@@ -25,6 +25,10 @@ VDD VDD 0 {vdd}
 * Write port idle: WWL low, WBL low (opposite the selected cell's stored 1).
 VWWL WWL 0 0
 VWBL WBL 0 0
+* One row WWLB driver holds every cell's WWLB high, as the 16 rows' drivers do; its
+* load is the row wire (10 fF) and the 16 cells' gates.
+XWB WWL WWLB VDD 0 tl_wwlb
+CWWLB WWLB 0 10f
 
 * Read wordline of the selected row: 50 ohm source, 100 ps edges.
 VRWL RWLS 0 PULSE(0 {vdd} 2.45n 100p 100p 30n 60n)
@@ -38,22 +42,22 @@ VCKLB CKLBS 0 PULSE({vdd} 0 10n 100p 100p 9.9n 20n)
 RCKLB CKLBS CKLB 50
 
 * 16 cells on RBLA; RWLB low and RBLB held at VSS (port B disabled).
-XB0  WWL WBL RWL0 0 RBLA 0 VDD 0 tl_bit
-XB1  WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB2  WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB3  WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB4  WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB5  WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB6  WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB7  WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB8  WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB9  WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB10 WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB11 WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB12 WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB13 WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB14 WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
-XB15 WWL WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB0  WWL WWLB WBL RWL0 0 RBLA 0 VDD 0 tl_bit
+XB1  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB2  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB3  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB4  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB5  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB6  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB7  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB8  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB9  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB10 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB11 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB12 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB13 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB14 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
+XB15 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
 
 * Estimated wire of the column's read line (as in tl_array).
 CRBLA RBLA 0 20f

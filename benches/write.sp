@@ -2,9 +2,11 @@ tonlatch write bench: tl_bit written through tl_wdrv and tl_dec, both directions
 * The DUT XD sits on a column line WBL with 15 more cells (idle rows, WWL low) and on a
 * write wordline WWL with the 7 other cells of its row (each on its own column, tied to
 * a rail). WBL is driven by tl_wdrv; WWL by tl_dec (WL = A & B & C & D, with A = B = C
-* high and D the write strobe). Estimated wires, plain C ("estimated wire", tl_row and
-* tl_array): 10 fF on the wordline, 20 fF on the column line. A sample is a mismatch draw
-* of every device here: the DUT, its driver, its decoder and the load cells.
+* high and D the write strobe), and WWLB by tl_wwlb from WWL, as in the row. The eight
+* cells of the row are the real load of WWL and WWLB; the row's wire is a bench load of
+* 10 fF on each, and 20 fF on the column line. The idle cells' WWLB comes from one more
+* tl_wwlb with its input low. A sample is a mismatch draw of every device here: the
+* DUT, its drivers, its decoder and the load cells.
 * Inputs through 50 ohm, 100 ps edges. Timeline (ns):
 *   0     D = 1, data latch transparent (CKL = 1); DUT preset to S = 0 by .ic
 *   1.0   strobe 1: WWL high for 2 ns at its 50 % points (write 1 over 0)
@@ -20,35 +22,40 @@ tonlatch write bench: tl_bit written through tl_wdrv and tl_dec, both directions
 * Prints flipped (1 only if both writes ended right, every storage node beyond VDD/4 of
 * mid-rail on its side, and every load cell held or took its value), split_mv (the
 * smaller written split S - SB, or SB - S, at the judge times) and, where both writes
-* passed, settle_ps (the slower of the two, WWL's rise to F at the written value).
-XD WWL WBL 0 0 0 0 VDD 0 tl_bit
+* passed, settle_ps (the slower of the two, WWL's rise to F at the written value);
+* wwlb_ps is WWL's rise to WWLB's fall (50 %), write 1.
+XD WWL WWLB WBL 0 0 0 0 VDD 0 tl_bit
 * 15 more cells on WBL: idle rows, their write wordline low; presets alternate.
-XC1 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC2 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC3 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC4 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC5 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC6 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC7 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC8 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC9 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC10 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC11 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC12 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC13 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC14 0 WBL 0 0 0 0 VDD 0 tl_bit
-XC15 0 WBL 0 0 0 0 VDD 0 tl_bit
+XC1 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC2 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC3 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC4 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC5 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC6 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC7 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC8 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC9 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC10 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC11 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC12 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC13 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC14 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
+XC15 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 * The other 7 cells of the row, on columns tied to VDD (XR1-XR4) or VSS (XR5-XR7).
-XR1 WWL VDD 0 0 0 0 VDD 0 tl_bit
-XR2 WWL VDD 0 0 0 0 VDD 0 tl_bit
-XR3 WWL VDD 0 0 0 0 VDD 0 tl_bit
-XR4 WWL VDD 0 0 0 0 VDD 0 tl_bit
-XR5 WWL 0 0 0 0 0 VDD 0 tl_bit
-XR6 WWL 0 0 0 0 0 VDD 0 tl_bit
-XR7 WWL 0 0 0 0 0 VDD 0 tl_bit
-* Estimated wires.
+XR1 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
+XR2 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
+XR3 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
+XR4 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
+XR5 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
+XR6 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
+XR7 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
+* Estimated wires
 CWWL WWL 0 10f
+CWWLB WWLB 0 10f
 CWBL WBL 0 20f
+* Row WWLB driver, and the idle rows' own
+XWB WWL WWLB VDD 0 tl_wwlb
+XWI 0 WWLBI VDD 0 tl_wwlb
 XWD DIN CKL CKLB WBL VDD 0 tl_wdrv
 XDEC AA AB AC STB WWL VDD 0 tl_dec
 VDD VDD 0 {vdd}
@@ -95,7 +102,7 @@ RSTB s0 STB 50
 + v(xr7.s)={vdd} v(xr7.sb)=0 v(xr7.f)={vdd}
 .control
 * Save only the nodes that are judged.
-save v(wwl) v(wbl) v(xd.s) v(xd.sb) v(xd.f) v(xc1.s) v(xc1.sb) v(xc2.s)
+save v(wwl) v(wwlb) v(wbl) v(xd.s) v(xd.sb) v(xd.f) v(xc1.s) v(xc1.sb) v(xc2.s)
 save v(xc2.sb) v(xc3.s) v(xc3.sb) v(xc4.s) v(xc4.sb) v(xc5.s) v(xc5.sb) v(xc6.s)
 save v(xc6.sb) v(xc7.s) v(xc7.sb) v(xc8.s) v(xc8.sb) v(xc9.s) v(xc9.sb) v(xc10.s)
 save v(xc10.sb) v(xc11.s) v(xc11.sb) v(xc12.s) v(xc12.sb) v(xc13.s) v(xc13.sb) v(xc14.s)
@@ -322,6 +329,16 @@ meas tran c_s find v(xr7.s) at=11.7n
 meas tran c_sb find v(xr7.sb) at=11.7n
 if c_s gt vlo | c_sb lt vhi
   echo "write: row cell xr7 not written to 0"
+  let ok = 0
+end
+* WWLB's fall after WWL's rise, write 1
+let twb = -1
+meas tran twb when v(wwlb)=$&vh fall=1 > /dev/null
+if twb gt tr1
+  let wwlb_ps = 1e12 * (twb - tr1)
+  echo "wwlb_ps = $&wwlb_ps"
+else
+  echo "write: WWLB did not fall after WWL rose"
   let ok = 0
 end
 * How fast the loop settles (the plan's budget: F at the written value within 1.0 ns of

@@ -82,7 +82,7 @@ def test_run_shorter_than_schedule_fails():
         pattern_check.bit_errors(synthetic(EXP, ncycles=10), VDD, EXP)
 
 
-def write_run(folder, cols, split="900 1.8"):
+def write_run(folder, cols, split="900 1.8 128"):
     names = list(cols)
     with open(os.path.join(folder, "pattern_q.txt"), "w") as f:
         f.write(" ".join(names) + "\n")
@@ -101,7 +101,20 @@ def test_main_prints_figure(tmp_path, capsys):
 
 
 def test_main_fails_on_storage_node_near_mid_rail(tmp_path):
-    write_run(str(tmp_path), synthetic(EXP), split="300 1.8")   # 300 mV < VDD/4
+    write_run(str(tmp_path), synthetic(EXP), split="300 1.8 128")   # 300 mV < VDD/4
+    with pytest.raises(ValueError):
+        pattern_check.main(str(tmp_path))
+
+
+def test_main_fails_where_storage_nodes_are_missing(tmp_path):
+    # the deck probed 120 of 128 storage nodes by names that the netlist lacks (R9)
+    write_run(str(tmp_path), synthetic(EXP), split="900 1.8 120")
+    with pytest.raises(ValueError, match="120 of the 128"):
+        pattern_check.main(str(tmp_path))
+
+
+def test_main_fails_on_a_split_file_without_the_count(tmp_path):
+    write_run(str(tmp_path), synthetic(EXP), split="900 1.8")
     with pytest.raises(ValueError):
         pattern_check.main(str(tmp_path))
 
@@ -133,7 +146,7 @@ def test_disabled_schedule_checked_against_its_own_reads(tmp_path):
         for row in zip(*(cols[n] for n in names)):
             f.write(" ".join("%.6e" % x for x in row) + "\n")
     with open(os.path.join(str(tmp_path), "disabled_split.txt"), "w") as f:
-        f.write("900 1.8\n")
+        f.write("900 1.8 128\n")
     pattern_check.main(str(tmp_path), "disabled")
     # the pattern's expectations do not fit this run
     errors, _ = pattern_check.bit_errors(cols, VDD, exp)

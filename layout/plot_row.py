@@ -1,0 +1,68 @@
+"""tl_row picture
+
+Draws build/layout/tl_row.gds (from layout/tl_row.py) into doc/tl_row.png: the whole
+row above, the WWLB driver and first two bit cells below. Run with the Python that
+has the klayout module:
+
+    $PYTHON_EXE layout/plot_row.py [GDS] [PNG]
+"""
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+# layer, datatype, fill colour, shown
+LAYERS = [
+    ((64, 20), 0xd8d8d8, "nwell"),
+    ((65, 20), 0x33aa33, "diff"),
+    ((65, 44), 0x228822, "tap"),
+    ((125, 44), 0xaaaa00, "lvtn"),
+    ((66, 20), 0xdd2222, "poly"),
+    ((67, 20), 0x6f5fd0, "li1"),
+    ((68, 20), 0x2277ff, "met1"),
+    ((69, 20), 0xee8800, "met2"),
+    ((70, 20), 0x00aaaa, "met3"),
+    ((66, 44), 0x000000, "licon"),
+    ((68, 44), 0x000000, "via"),
+    ((69, 44), 0x000000, "via2"),
+]
+
+
+def view(gds):
+    v = lay.LayoutView()
+    v.set_config("background-color", "#ffffff")
+    v.set_config("grid-visible", "false")
+    v.set_config("text-visible", "false")
+    v.load_layout(gds, False)
+    v.clear_layers()
+    for (layer, datatype), colour, name in LAYERS:
+        node = lay.LayerPropertiesNode()
+        node.source = "%d/%d@1" % (layer, datatype)
+        node.name = name
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = 1 if name == "nwell" else 5
+        node.transparent = True
+        v.insert_layer(v.end_layers(), node)
+    v.max_hier()
+    return v
+
+
+def main():
+    gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/tl_row.gds"
+    png = sys.argv[2] if len(sys.argv) > 2 else "doc/tl_row.png"
+    if not os.path.exists(gds):
+        raise SystemExit("plot_row: %s is missing (make layout)" % gds)
+    v = view(gds)
+    box = v.active_cellview().cell.dbbox()
+    whole, detail = png.replace(".png", "_whole.png"), png
+    v.zoom_box(box)
+    v.save_image(whole, 1600, int(1600 * box.height() / box.width()) + 20)
+    v.zoom_box(db.DBox(13.4, box.bottom, 24.4, box.top))
+    v.save_image(detail, 1100, int(1100 * box.height() / 11.0) + 20)
+    print("plot_row: wrote %s and %s" % (whole, detail))
+
+
+if __name__ == "__main__":
+    main()

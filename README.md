@@ -12,8 +12,8 @@ buffer drives two nMOS read passes. In SKY130 at low supply, slow and cold, the 
 line's high (a threshold under the rail) and the single-nMOS write fail first; the
 design answers with low-Vt (nfet_01v8_lvt) write and read passes and a low-Vt
 pull-down in the first inverter, a transmission-gate feedback pass (an nMOS beside
-the published pMOS, so a stored 0 is held at ground; 12 devices a cell), high-Vt
-pull-ups for standby leakage, and a receiver skewed well below the read line's high.
+the published pMOS, so a stored 0 is held at ground; 11 devices a cell, with WWLB
+made once a row), high-Vt pull-ups for standby leakage, and a receiver skewed well below the read line's high.
 
 ## Block diagram
 
@@ -125,4 +125,4 @@ One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
   each: a `tonlatch:CHECK:ITEM` key for an item that signoff runs and that fails, a
   key without a colon for a part not built yet.
 - `tests/`: pytest for the project's own measurement code.
-- `docs/`: design notes (each failure: symptom, cause, fix) and the review table.
+- `doc/`: design notes (each failure: symptom, cause, fix) and the review table.

@@ -126,3 +126,18 @@ name the run that made them (bench, corner, schematic or extracted).
   read_access_ns is measured to OUT itself, so it is not affected. The receiver's
   share of a read (0.55 to 0.64 ns at ss) stays over the plan's 0.4 ns sub-budget,
   while the whole read is 2.30 ns against the 4.0 ns schematic target.
+
+## 11. The cell held 13 devices where the documents said 12
+
+- Symptom: review of the first landing: tl_bit held the 11 devices of the cell plus
+  the in-cell WWLB inverter of note 4, 13 devices, while the README, the cell's header
+  and note 4 said 12.
+- Cause: note 4 counted the inverter as one device.
+- Fix: the plan's fallback for R5 taken whole: WWLB is made once a row by tl_wwlb
+  (nfet_01v8 0.84 um, pfet_01v8_hvt 0.84 um) for the eight feedback nMOS of the row,
+  and tl_bit has 11 devices with a WWLB port. The hold and write benches drive WWLB
+  through tl_wwlb, loaded as in the row. Runs, 200 samples, schematic: hold noise
+  margin 524.3 mV mean, 10.45 mV sigma (ss_cold), 522.6 mV, 9.42 mV (ss_hot); write:
+  all 200 samples flipped in both directions at ss_cold and ss_hot, settle 0.67 to
+  1.54 ns (ss_cold), 0.44 to 0.65 ns (ss_hot), WWLB falls 0.13 to 0.18 ns after WWL
+  rises (ss_cold); read line, ss_cold: margin 340.0 mV mean, 14.3 mV sigma.
