@@ -88,16 +88,52 @@ def disabled_schedule():
     return cycles
 
 
-def expected_reads(cycles=None):
+ROW_WORD = 5                       # the row bench's one row
+OTHER_WORD = 10                    # every address bit opposite to ROW_WORD's
+ROW_DATA = 0xA5
+
+
+def row_schedule():
+    """The row bench: ROW_WORD written with ROW_DATA and read through both ports, then
+    written with the inverse while both ports read OTHER_WORD, which has no row there,
+    so their read lines keep ROW_DATA and every one of them flips on the next read of
+    ROW_WORD. Then OTHER_WORD is written with ROW_DATA, every write line opposite to the
+    stored bit, while both ports read ROW_WORD, and each port is disabled in turn (at
+    ROW_WORD's address) while the other reads it."""
+    inverse = ROW_DATA ^ 0xFF
+    row, other = ROW_WORD, OTHER_WORD
+    table = [
+        # we  wa     d         rea raa    reb rab
+        (1, row, ROW_DATA, 0, row, 0, row),
+        (0, row, ROW_DATA, 1, row, 1, row),
+        (1, row, inverse, 1, other, 1, other),
+        (0, row, inverse, 1, row, 1, row),
+        (1, other, ROW_DATA, 1, row, 1, row),
+        (0, other, ROW_DATA, 0, row, 1, row),
+        (0, other, ROW_DATA, 1, row, 0, row),
+    ]
+    return [dict(we=we, wa=wa, d=d, rea=rea, raa=raa, reb=reb, rab=rab)
+            for we, wa, d, rea, raa, reb, rab in table]
+
+
+def expected_reads(cycles=None, words=None):
     """For each cycle, the bytes that QA and QB must hold once its read is latched:
-    the last data written to the word before that cycle, or 0 for a disabled port."""
+    the last data written to the word before that cycle, or 0 for a disabled port.
+    words: the words that have a row in the bench (default all); an enabled read of
+    any other word is not compared, and its byte is None."""
     cycles = schedule() if cycles is None else cycles
     memory = {}
     out = []
     for c in cycles:
-        qa = memory[c["raa"]] if c["rea"] else 0
-        qb = memory[c["rab"]] if c["reb"] else 0
-        out.append((qa, qb))
+        read = []
+        for enable, address in ((c["rea"], c["raa"]), (c["reb"], c["rab"])):
+            if not enable:
+                read.append(0)
+            elif words is not None and address not in words:
+                read.append(None)
+            else:
+                read.append(memory[address])
+        out.append(tuple(read))
         if c["we"]:
             memory[c["wa"]] = c["d"]   # written in this cycle's low phase
     return out
@@ -191,5 +227,7 @@ if __name__ == "__main__":
     with open(os.path.join(here, "disabled_stim.spice"), "w") as f:
         f.write(stimulus_spice(disabled_schedule(), "disabled-port case (R3)",
                                len(disabled_schedule()) + 1))
+    with open(os.path.join(here, "row_stim.spice"), "w") as f:
+        f.write(stimulus_spice(row_schedule(), "row bench", len(row_schedule()) + 1))
     with open(os.path.join(here, "storage_saves.spice"), "w") as f:
         f.write(storage_saves())
