@@ -128,6 +128,7 @@ VDDQ VDDQ 0 {vdd}
 XLOAD QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDDQ 0 tl_qloads
 
 * Address-line wire, as tl_array
+* The other rows' NAND4 inputs, 7 or 8 a line and about 20 fF of gate, are left out.
 CWT0 WT0 0 20f
 CWT1 WT1 0 20f
 CWT2 WT2 0 20f
@@ -164,10 +165,10 @@ CENBB ENBB 0 20f
 + v(WBL0) v(WBL1) v(WBL2) v(WBL3) v(WBL4) v(WBL5) v(WBL6) v(WBL7)
 + v(RBLA0) v(RBLA1) v(RBLA2) v(RBLA3) v(RBLA4) v(RBLA5) v(RBLA6) v(RBLA7)
 + v(RBLB0) v(RBLB1) v(RBLB2) v(RBLB3) v(RBLB4) v(RBLB5) v(RBLB6) v(RBLB7)
-+ v(xrow.wwl) v(xrow.rwla) v(xrow.rwlb)
 
-* Seven cycles of inputs and the eighth clock's high half
+* Gear and KLU, as the pattern bench
 .options method=gear klu
+* Seven cycles of inputs and the eighth clock's high half
 .tran 0.1n {7.6*tclk_ns*1n} 0 0.5n
 
 .control
@@ -175,7 +176,8 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata row_q.txt v(VDD) v(CLK) v(QA0) v(QA1) v(QA2) v(QA3) v(QA4) v(QA5) v(QA6) v(QA7) v(QB0) v(QB1) v(QB2) v(QB3) v(QB4) v(QB5) v(QB6) v(QB7)
-* Keep the row's lines for a failed corner
-wrdata row_lines.txt v(CLK) v(xrow.wwl) v(xrow.rwla) v(xrow.rwlb) v(WBL0) v(WBL1) v(WBL2) v(WBL3) v(WBL4) v(WBL5) v(WBL6) v(WBL7) v(RBLA0) v(RBLA1) v(RBLA2) v(RBLA3) v(RBLA4) v(RBLA5) v(RBLA6) v(RBLA7) v(RBLB0) v(RBLB1) v(RBLB2) v(RBLB3) v(RBLB4) v(RBLB5) v(RBLB6) v(RBLB7)
+* Keep the column lines for a failed corner. Inner nets of the row are not probed,
+* because a planted layout fault keeps only the labelled ports' names.
+wrdata row_lines.txt v(CLK) v(WBL0) v(WBL1) v(WBL2) v(WBL3) v(WBL4) v(WBL5) v(WBL6) v(WBL7) v(RBLA0) v(RBLA1) v(RBLA2) v(RBLA3) v(RBLA4) v(RBLA5) v(RBLA6) v(RBLA7) v(RBLB0) v(RBLB1) v(RBLB2) v(RBLB3) v(RBLB4) v(RBLB5) v(RBLB6) v(RBLB7)
 .endc
 .end

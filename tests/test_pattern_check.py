@@ -152,3 +152,59 @@ def test_disabled_schedule_checked_against_its_own_reads(tmp_path):
     errors, _ = pattern_check.bit_errors(cols, VDD, exp)
     assert errors == 0
     assert exp[2] == (0, 0xFF) and exp[3] == (0, 0)
+
+
+ROW_EXP = patterns.expected_reads(patterns.row_schedule(), [patterns.ROW_WORD])
+# Reads of the word with no row leave Q at the last word read.
+ROW_OUT = [(0xA5 if qa is None else qa, 0xA5 if qb is None else qb) for qa, qb in ROW_EXP]
+
+
+def write_row_run(folder, cols):
+    names = list(cols)
+    with open(os.path.join(folder, "row_q.txt"), "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in zip(*(cols[n] for n in names)):
+            f.write(" ".join("%.6e" % x for x in row) + "\n")
+
+
+def test_row_clean_run_without_split_file(tmp_path, capsys):
+    write_row_run(str(tmp_path), synthetic(ROW_OUT))
+    pattern_check.main(str(tmp_path), "row")
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out
+    assert "bits_compared = %d" % (6 * 16 * 2) in out
+
+
+def test_row_read_of_a_word_without_row_is_not_compared():
+    # whatever Q shows then, no error is counted
+    out = list(ROW_OUT)
+    out[2] = (0x00, 0xFF)
+    errors, _ = pattern_check.bit_errors(synthetic(out), VDD, ROW_EXP)
+    assert errors == 0
+
+
+def test_row_disturbed_by_the_other_write_is_counted():
+    # the write of the other word lands in the row: from cycle 4 on it reads 0xA5
+    out = [(qa, qb) for qa, qb in ROW_OUT[:4]] + [(0xA5, 0xA5), (0, 0xA5), (0xA5, 0)]
+    errors, _ = pattern_check.bit_errors(synthetic(out), VDD, ROW_EXP)
+    assert errors == 4 * 8 * 2
+
+
+def test_row_fails_without_vdd_column(tmp_path):
+    cols = synthetic(ROW_OUT)
+    del cols["v(vdd)"]
+    write_row_run(str(tmp_path), cols)
+    with pytest.raises(ValueError, match="v\\(vdd\\)"):
+        pattern_check.main(str(tmp_path), "row")
+
+
+def test_row_fails_on_garbled_q_file(tmp_path):
+    write_row_run(str(tmp_path), synthetic(ROW_OUT))
+    path = os.path.join(str(tmp_path), "row_q.txt")
+    with open(path) as f:
+        lines = f.readlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    with open(path, "w") as f:
+        f.writelines(lines)
+    with pytest.raises(ValueError):
+        pattern_check.main(str(tmp_path), "row")
