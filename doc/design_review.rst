@@ -26,8 +26,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - tl_wdrv latches D while CLK is high, so WBL cannot move from the CLK rise to the
        CLK fall.
      - Bench writehold (D inverted 1 ns after the CLK rise that ends a write), row
-       r1_writehold_reads and r1_wbl_hold at tt in CI: 0 bit errors, WBL held 9.8 ns
-       after WWL falls (schematic). Outside CI, ss_cold and fs_cold: 0 bit errors
+       r1_writehold_reads and r1_wbl_hold at tt in CI: 0 bit errors, WBL held 9.7 ns
+       after WWL falls (extracted). Outside CI, ss_cold and fs_cold: 0 bit errors
        (schematic). Pattern at every corner in CI.
    * - R2
      - Benches start from unknown states: standby from an operating point leaves cells
@@ -45,8 +45,9 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - high
      - tl_rx has a clamp to VSS gated by ENB = !RE; a disabled port reads 0.
      - Bench disabled, rows r3_disabled_reads and r3_clamp at tt in CI: 0 bit errors,
-       port A's lines within 0.07 mV of ground (schematic); standby ends with both
-       ports disabled after reads of 0.
+       port A's lines at most 14.8 mV above ground (extracted; 0.07 mV on the
+       schematic, the rest is coupling from port B's read line beside it and its
+       wordline above); standby ends with both ports disabled after reads of 0.
    * - R4
      - The pass hands over to the feedback before the loop settles: write_flip at
        ss_cold, a cell judged while WWL is still high.
@@ -93,7 +94,9 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - tl_row's schematic is flat, typed by cells/netlists.py from tl_bit, tl_dec and
        tl_wwlb, with inner nets named as the extraction names them; every mid-rail
        check counts the storage nodes it found and fails below 128.
-     - PATTERN_R9
+     - Pattern at all five corners, access at ss_cold and ss_hot, standby, power,
+       writehold and disabled, each on the extracted row: every run printed 128 of
+       128 storage nodes found. A run that finds fewer fails.
    * - R10
      - One drawn row cannot carry the address lines of all 16 words: identical rows
        would tap the same lines and decode the wrong words.
@@ -101,14 +104,18 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - The row's twelve decoder inputs are pins at its decoder end; the address-line
        bus and its taps stay in tl_array with their whole wire estimate; only the bit
        lines run through the row.
-     - ROW_R10
+     - Bench row (the extracted row alone, its twelve pins driven by tl_adrv as in
+       the macro): 0 bit errors at tt, ss_cold, ss_hot, ff_hot and fs_cold (row
+       row_function). Pattern, 0 bit errors at every corner with 16 extracted rows.
    * - R11
      - Listing tl_row takes tl_dec and the WWLB driver out of their benches, and would
        leave an ideal source for WWLB in the write bench.
      - medium
      - tl_wwlb is a leaf cell, used by tl_row and by the write and hold benches;
        tl_dec's stand-in bench is write.
-     - CELLS_R11
+     - tl_dec and tl_wwlb are judged on bench write, tl_wwlb on hold too: write_flip
+       200 of 200 at ss_cold and ss_hot, hold 472 mV at mean - 5 sigma (schematic).
+       No bench drives WWLB from an ideal source.
    * - R12
      - The model cannot fit a sigma from its own bench: its row has no samples, so
        every sigma and failure probability is 0.

@@ -29,7 +29,8 @@ REA,REB -->| tl_adrv  | | tl_adrv  | | tl_adrv  |   true/complement address line
 +-------+  +---------------------------------------------------------+
  WEN,CKL,  | 16 x tl_row: 3 x tl_dec (NAND4 + driver: WWL, RWLA, RWLB)|
  CKLB,     |              8 x tl_bit (10T latch cell)                 |
- ENBA,ENBB +---------------------------------------------------------+
+ ENBA,ENBB |              1 x tl_wwlb (WWLB for the row)              |
+           +---------------------------------------------------------+
    |          ^ WBL[7:0]          | RBLA[7:0]           | RBLB[7:0]
    |    +-----------+       +-----------+         +-----------+
 D[7:0]->| 8 tl_wdrv |       | 8 tl_rx   |         | 8 tl_rx   |  skewed receiver,
@@ -42,9 +43,72 @@ D[7:0]->| 8 tl_wdrv |       | 8 tl_rx   |         | 8 tl_rx   |  skewed receiver
                             +-----------+ [7:0]   +-----------+ [7:0]
 ```
 
-Leaf blocks, one a file in `cells/`: tl_bit, tl_dec, tl_adrv, tl_ctrl, tl_wdrv, tl_rx,
-tl_olat. The levels above (tl_row, tl_array, tonlatch) are SPICE files that the benches
-include.
+Leaf blocks, one a file in `cells/`: tl_bit, tl_wwlb, tl_dec, tl_adrv, tl_ctrl, tl_wdrv,
+tl_rx, tl_olat. A word row (tl_row) holds eight tl_bit, three tl_dec and one tl_wwlb,
+which makes WWLB for the row's eight feedback gates. tl_row, tl_array and tonlatch are
+regular netlists typed by `cells/netlists.py` from the leaf cells (their first lines
+say so); tl_row is flat, so a storage node has one name (xb0_s) in the schematic and
+in the extraction. The word row is drawn (`layout/tl_row.py`), and every macro bench
+simulates its extraction in all 16 rows.
+
+## Results
+
+From `signoff run signoff/tonlatch.toml` and `signoff run signoff/tonlatch_row.toml`
+on this tree. "extracted" means the drawn word row extracted by signoff (Magic, wiring
+capacitance) in all 16 rows, with the periphery (tl_ctrl, tl_adrv, tl_wdrv, tl_rx,
+tl_olat) from its hand-written netlists and estimated wires. "schematic" means a
+block bench on the hand-written leaf cells with junction areas and estimated wire
+loads. Mismatch rows use 200 fixed-seed samples.
+
+| row (specification) | limit | figure | run |
+|---|---|---|---|
+| pattern_tt | 0 bit errors | 0 of 1088 bits | pattern, tt, extracted |
+| pattern | 0 bit errors at every corner, extracted row | 0 at tt, ss_cold, ss_hot, ff_hot, fs_cold (128 of 128 storage nodes found at each) | pattern, each corner, extracted |
+| read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C, extracted | 2.26 ns (ss_cold), 1.85 ns (ss_hot) | access, extracted |
+| write_flip | 2 ns pulse flips all 200 samples | 200 of 200 at ss_cold and at ss_hot | write, 200 samples a corner, schematic |
+| hold margin, mean - 5 sigma | >= 250 mV | 472 mV (ss_cold: 524.3 mean, 10.45 sigma); 475 mV (ss_hot: 522.6, 9.42) | hold, 200 samples a corner, schematic |
+| read-line margin, mean - 5 sigma | >= 120 mV | 268 mV (340.0 mean, 14.33 sigma) | readline, ss_cold, 200 samples, schematic |
+| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.19 uA | standby, ff_hot, extracted |
+| supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 117.5 uA | power, tt, extracted |
+| row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot, fs_cold | row, each corner, extracted |
+| model_read_access | <= 15 % | not built (pending) | none |
+| stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted |
+| stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, extracted |
+
+The drawn row has zero DRC errors in the kit's KLayout deck and in Magic's full rules,
+and its extraction matches the schematic in netgen (tonlatch_row, drc and lvs). The
+project's own rows for the design review's findings (tt in CI): write-hold case (R1) 0
+bit errors, WBL held 9.7 ns after the write wordline falls (writehold, tt, extracted);
+disabled port (R3) 0 bit errors, its read lines at most 14.8 mV above ground while
+port B toggles (disabled, tt, extracted; 0.07 mV on the schematic, the rest is
+coupling from port B's read line beside it and its wordline above). Both planted
+faults are caught: a feedback nMOS gated by WWL (write_flip missed at ss_cold and
+ss_hot) and a via2 left out of the row (LVS fails). What is not met or not built yet
+is listed in `signoff/pending`: the model, the datasheet and the model's fault.
+
+## Commands
+
+Needs the tools of this machine's image: ngspice, the sky130A kit under `PDK_ROOT`,
+Python 3 with pytest, a Python with the klayout module in `PYTHON_EXE` (it draws the
+row), and `signoff`, the project's sign-off command, which runs KLayout, Magic and
+netgen on the drawn row. signoff judges every row of the specification; its last line
+is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every
+failure is on the list in `signoff/pending`).
+
+Main job, the drawn row and the whole-macro pattern at the typical corner on its
+extraction (about 4 minutes):
+
+    make
+
+Tests (the project's own measurement code; `.ci/run` calls this, draws the row, then
+runs `signoff run` whole on both configurations and prints `signoff/pending`):
+
+    make test
+
+One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
+(`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then
+`signoff run signoff/tonlatch_row.toml`. The whole sign-off: `make signoff`. The
+crossing corners, outside CI: `make crossings` (table in `doc/crossings.md`).
 
 ## Pins and cycle
 
@@ -66,63 +130,38 @@ and closes the output latches; read data are taken at the next rising edge (one 
 of latency). A read of the word being written in the same cycle is undefined.
 Standby: clock stopped high, WE = REA = REB = 0.
 
-## Results
+## Drawn row
 
-From one whole `signoff run signoff/tonlatch.toml` on this tree (13 min 25 s on
-8 cores). "schematic" means the hand-written leaf netlists with junction areas and
-estimated wire loads: no layout is drawn yet, so nothing here is extracted. Mismatch
-rows use 200 fixed-seed samples.
+![tl_row, WWLB driver and the first bit cells](doc/tl_row.png)
 
-| row (specification) | limit | figure | run |
-|---|---|---|---|
-| pattern_tt | 0 bit errors | 0 of 1088 bits | pattern, tt, schematic |
-| pattern | 0 bit errors at every corner, extracted row | 0 at tt, ss_cold, ss_hot, ff_hot, fs_cold | pattern, each corner, schematic (extracted row not built) |
-| read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C, extracted | 2.30 ns (ss_cold), 1.82 ns (ss_hot) | access, schematic (not extracted) |
-| write_flip | 2 ns pulse flips all 200 samples | 200 of 200 at ss_cold and at ss_hot | write, 200 samples a corner, schematic |
-| hold margin, mean - 5 sigma | >= 250 mV | 472 mV (ss_cold: 524.3 mean, 10.45 sigma); 475 mV (ss_hot: 522.6, 9.42) | hold, 200 samples a corner, schematic |
-| read-line margin, mean - 5 sigma | >= 120 mV | 269 mV (339.7 mean, 14.15 sigma) | readline, ss_cold, 200 samples, schematic |
-| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.51 uA | standby, ff_hot, schematic |
-| supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 112.2 uA | power, tt, schematic |
-| model_read_access | <= 15 % | not built (pending) | none |
-| stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, schematic |
-| stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, schematic |
+![tl_row, whole](doc/tl_row_whole.png)
 
-The project's own rows for the design review's findings (tt in CI): write-hold case
-(R1) 0 bit errors, WBL held 9.8 ns after the write wordline falls (writehold, tt,
-schematic); disabled port (R3) 0 bit errors, its read lines within 0.05 mV of ground
-(disabled, tt, schematic). What is not met or not built yet is listed in
-`signoff/pending`: the model, the drawn and extracted word row, the datasheet and the
-planted faults.
-
-## Commands
-
-Needs the tools of this machine's image: ngspice, the sky130A kit under `PDK_ROOT`,
-Python 3 with pytest, and `signoff`, the project's sign-off command. signoff judges
-every row of the specification; its last line is the verdict, and only
-`SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure is on the list in
-`signoff/pending`).
-
-Main job, the whole-macro pattern at the typical corner (about 3 minutes):
-
-    make
-
-Tests (the project's own measurement code; `.ci/run` calls this, then `signoff run`
-whole and prints `signoff/pending`):
-
-    make test
-
-One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
-(`SAMPLES=20` for a mismatch run). The whole sign-off: `make signoff`.
+`layout/tl_row.py` draws one word row with klayout.db: the three decoders at the left
+end, the WWLB inverter, then the eight bit cells, all drawn alike in the same
+orientation. The row is 55.93 um x 4.10 um between rail centres (229.3 um2, 28.7 um2 a
+bit; a bit cell is 5.16 um x 4.10 um, 21.2 um2). signoff reports tl_row.area_um2 =
+247.96, the bounding box with the well and implant overhang: 31.0 um2 a bit. For
+comparison, a register file built from sky130_fd_sc_hd latches takes about 30 um2 a
+bit in cells alone. Rows abut on their rails (mirrored in pairs) and on the bit lines
+(WBL, RBLA, RBLB in metal 2, vertical); the wordlines run in metal 3 over the cells.
+The twelve decoder inputs are metal-1 pins at the decoder end, since the address-line
+bus and its taps stay in tl_array. The pictures are made by `make pictures`
+(`layout/plot_row.py`).
 
 ## Layout of the repository
 
 - `cells/`: one block a file, hand-written SPICE, the reason for each size beside the
-  device; `tl_row`, `tl_array`, `tonlatch` are the levels above.
+  device; `netlists.py` types the levels above (`tl_row`, `tl_array`, `tonlatch`).
+- `layout/`: `tl_row.py`, the drawn word row (klayout.db); `plot_row.py`, its pictures.
 - `benches/`: plain ngspice decks, one a bench; `patterns.py` generates the stimuli
   (`*_stim.spice`) and the storage-node save list; `pattern_check.py` counts bit errors.
-- `signoff/`: `tonlatch.toml` (cells, benches, the project's own rows) including the
-  locked `tonlatch.limits.toml`; `pending`, what is not met or not built yet, a row
-  each: a `tonlatch:CHECK:ITEM` key for an item that signoff runs and that fails, a
-  key without a colon for a part not built yet.
-- `tests/`: pytest for the project's own measurement code.
-- `doc/`: design notes (each failure: symptom, cause, fix) and the review table.
+- `signoff/`: `tonlatch.toml` (cells, benches, faults, the project's own rows)
+  including the locked `tonlatch.limits.toml`; `tonlatch_row.toml` (the drawn row, its
+  bench and fault) including the locked `tonlatch_row.limits.toml`; `pending`, what is
+  not met or not built yet, a row each: a `tonlatch:CHECK:ITEM` key for an item that
+  signoff runs and that fails, a key without a colon for a part not built yet.
+- `crossings/`: the crossing-corner runs, outside CI, and their configuration.
+- `tests/`: pytest for the project's own code (`cases/`, its inputs); `faults/`, the
+  planted faults, each a patch that signoff applies to a copy.
+- `doc/`: design notes (each failure: symptom, cause, fix), the design review table
+  (`design_review.rst`), the crossings table and the row's pictures.
