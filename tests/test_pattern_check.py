@@ -113,21 +113,14 @@ def test_main_fails_where_storage_nodes_are_missing(tmp_path):
         pattern_check.main(str(tmp_path))
 
 
-def test_main_fails_on_a_split_file_without_the_count(tmp_path):
-    write_run(str(tmp_path), synthetic(EXP), split="900 1.8")
-    with pytest.raises(ValueError):
-        pattern_check.main(str(tmp_path))
-
-
-def test_main_fails_without_split_file(tmp_path):
-    write_run(str(tmp_path), synthetic(EXP), split=None)
-    with pytest.raises(OSError):
-        pattern_check.main(str(tmp_path))
-
-
-def test_main_fails_on_garbled_split_file(tmp_path):
-    write_run(str(tmp_path), synthetic(EXP), split="900")
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("split, error", [
+    ("900 1.8", ValueError),      # no storage-node count
+    ("900", ValueError),          # garbled
+    (None, OSError),              # missing
+])
+def test_main_fails_on_a_bad_split_file(tmp_path, split, error):
+    write_run(str(tmp_path), synthetic(EXP), split=split)
+    with pytest.raises(error):
         pattern_check.main(str(tmp_path))
 
 
