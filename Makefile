@@ -7,6 +7,7 @@
 #   make layout               draw the word row (build/layout/tl_row.gds)
 #   make pictures             the drawn row's pictures in doc/ (committed)
 #   make signoff              signoff run, whole (as CI runs it)
+#   make crossings            short benches at the crossing corners, doc/crossings.md (not in CI)
 CONFIG  := signoff/tonlatch.toml
 BENCH   ?= pattern
 CORNER  ?= tt
@@ -14,7 +15,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= $(error PYTHON_EXE, a Python with the klayout module, is not set)
 SAMPLES ?=
 
-.PHONY: all pattern test sim stim netlists layout pictures signoff
+.PHONY: all pattern test sim stim netlists layout pictures signoff crossings
 all: pattern
 
 pattern: layout
@@ -40,3 +41,6 @@ pictures: layout
 
 signoff: layout
 	signoff run $(CONFIG)
+
+crossings: layout
+	$(PYTHON) crossings/run.py
