@@ -110,6 +110,19 @@ def cell(texts):
     return "<br>".join(texts).replace("|", "\\|") or "none"
 
 
+def passives_unseen(corners, results):
+    """A sentence naming the cases whose figures did not move when res and cap alone
+    changed, since such a crossing tests nothing."""
+    def place(name):
+        return tuple(corners[name].get(key) for key in ("process", "vdd", "temp"))
+    same = ["%s at %s and %s" % (one[0], one[1], other[1]) for one in results for other in results
+            if one[0::2] == other[0::2] and one[1] < other[1] and place(one[1]) == place(other[1])
+            and results[one][2] == results[other][2]]
+    if not same:
+        return []
+    return ["", "Res and cap alone changed, and no figure moved: %s." % ", ".join(same)]
+
+
 def write_table(path, config, results, wall, command):
     corners = {corner["name"]: corner for corner in config["corner"]}
     failed = sum(bool(reasons) for *_, reasons in results.values())
@@ -140,6 +153,7 @@ def write_table(path, config, results, wall, command):
         lines.append("| %s | %s | %s | %s | %s | %s |" % (
             name, corner["process"], corner["vdd"], corner["temp"],
             corner.get("res", "typical"), corner.get("cap", "typical")))
+    lines += passives_unseen(corners, results)
     lines += ["", "| bench | corner | exit | time (s) | figures | rows | verdict |",
               "|---|---|---|---|---|---|---|"]
     for case, (returncode, seconds, printed, rows, reasons) in results.items():

@@ -90,3 +90,15 @@ def test_bench_with_no_row_needs_a_figure():
 def test_range_and_exponent_count_as_figures():
     text = "hold ss_cold: hnm_mv=612.5..640.1(sigma 9.8), s_low_mv=-3.2e-05\n"
     assert run.read_output(text, "hold", ["hnm_mv", "s_low_mv"], 0)[2] == []
+
+
+def test_unmoved_passives_are_named():
+    corners = {corner["name"]: corner for corner in CONFIG["corner"]}
+    printed = ["bit_errors=0, rbla_max_mv=8.3377"]
+    results = {("disabled", "ss_cold", ""): (0, 60, printed, [], []),
+               ("disabled", "ss_cold_lowrc", ""): (0, 60, printed, [], []),
+               ("disabled", "fs_cold", ""): (0, 60, printed, [], [])}
+    assert run.passives_unseen(corners, results)[-1] == \
+        "Res and cap alone changed, and no figure moved: disabled at ss_cold and ss_cold_lowrc."
+    results[("disabled", "ss_cold", "")] = (0, 60, ["bit_errors=0, rbla_max_mv=8.3378"], [], [])
+    assert run.passives_unseen(corners, results) == []
