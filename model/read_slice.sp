@@ -1,0 +1,260 @@
+tonlatch model read slice: both ports from word 5 to word 10
+* Rising read line
+* The slow edge of the access bench: every address bit changes, both ports move to the
+* same word, so each cell's read buffer drives two read lines, and the read line RBLA1
+* rises from the old word's 0 to the new word's 1. Rows 5 and 10 are drawn rows; the
+* other 14 words are their decoders on the same address lines.
+.param tstep=2n
+VDD VDD 0 {vdd}
+
+* Control: decode phase, both ports enabled
+VCLK CLK 0 {vdd}
+VWE WE 0 0
+VREA REA 0 {vdd}
+VREB REB 0 {vdd}
+XCTRL CLK WE REA REB WEN CKL CKLB ENBA ENBB VDD 0 tl_ctrl
+
+* Address pins, 5 to 10, through 50 ohm
+VA0 SA0 0 PWL(0 {vdd} {tstep} {vdd} {tstep+0.1n} 0)
+RA0 SA0 RAA0 50
+VA1 SA1 0 PWL(0 0 {tstep} 0 {tstep+0.1n} {vdd})
+RA1 SA1 RAA1 50
+VA2 SA2 0 PWL(0 {vdd} {tstep} {vdd} {tstep+0.1n} 0)
+RA2 SA2 RAA2 50
+VA3 SA3 0 PWL(0 0 {tstep} 0 {tstep+0.1n} {vdd})
+RA3 SA3 RAA3 50
+XADR RAA0 RAA1 RAA2 RAA3 REA AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 VDD 0 tl_adrv
+XBDR RAA0 RAA1 RAA2 RAA3 REB BT0 BT1 BT2 BT3 BC0 BC1 BC2 BC3 VDD 0 tl_adrv
+
+* Address-line wire, as tl_array
+CAT0 AT0 0 20f
+CAT1 AT1 0 20f
+CAT2 AT2 0 20f
+CAT3 AT3 0 20f
+CAC0 AC0 0 20f
+CAC1 AC1 0 20f
+CAC2 AC2 0 20f
+CAC3 AC3 0 20f
+CBT0 BT0 0 20f
+CBT1 BT1 0 20f
+CBT2 BT2 0 20f
+CBT3 BT3 0 20f
+CBC0 BC0 0 20f
+CBC1 BC1 0 20f
+CBC2 BC2 0 20f
+CBC3 BC3 0 20f
+
+* Rows 5 and 10
+XR5 0 0 0 0 AT0 AC1 AT2 AC3 BT0 BC1 BT2 BC3
++ 0 0 0 0 0 0 0 0
++ RBLA0 RBLA1 RBLA2 RBLA3 RBLA4 RBLA5 RBLA6 RBLA7
++ RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 VDD 0 tl_row
+XR10 0 0 0 0 AC0 AT1 AC2 AT3 BC0 BT1 BC2 BT3
++ 0 0 0 0 0 0 0 0
++ RBLA0 RBLA1 RBLA2 RBLA3 RBLA4 RBLA5 RBLA6 RBLA7
++ RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 VDD 0 tl_row
+
+* Decoders of the other words, each on a wordline load
+XD0 AC0 AC1 AC2 AC3 WL0 VDD 0 tl_dec
+CWL0 WL0 0 25f
+XD1 AT0 AC1 AC2 AC3 WL1 VDD 0 tl_dec
+CWL1 WL1 0 25f
+XD2 AC0 AT1 AC2 AC3 WL2 VDD 0 tl_dec
+CWL2 WL2 0 25f
+XD3 AT0 AT1 AC2 AC3 WL3 VDD 0 tl_dec
+CWL3 WL3 0 25f
+XD4 AC0 AC1 AT2 AC3 WL4 VDD 0 tl_dec
+CWL4 WL4 0 25f
+XD6 AC0 AT1 AT2 AC3 WL6 VDD 0 tl_dec
+CWL6 WL6 0 25f
+XD7 AT0 AT1 AT2 AC3 WL7 VDD 0 tl_dec
+CWL7 WL7 0 25f
+XD8 AC0 AC1 AC2 AT3 WL8 VDD 0 tl_dec
+CWL8 WL8 0 25f
+XD9 AT0 AC1 AC2 AT3 WL9 VDD 0 tl_dec
+CWL9 WL9 0 25f
+XD11 AT0 AT1 AC2 AT3 WL11 VDD 0 tl_dec
+CWL11 WL11 0 25f
+XD12 AC0 AC1 AT2 AT3 WL12 VDD 0 tl_dec
+CWL12 WL12 0 25f
+XD13 AT0 AC1 AT2 AT3 WL13 VDD 0 tl_dec
+CWL13 WL13 0 25f
+XD14 AC0 AT1 AT2 AT3 WL14 VDD 0 tl_dec
+CWL14 WL14 0 25f
+XD15 AT0 AT1 AT2 AT3 WL15 VDD 0 tl_dec
+CWL15 WL15 0 25f
+
+XE0 BC0 BC1 BC2 BC3 WLB0 VDD 0 tl_dec
+CWLB0 WLB0 0 25f
+XE1 BT0 BC1 BC2 BC3 WLB1 VDD 0 tl_dec
+CWLB1 WLB1 0 25f
+XE2 BC0 BT1 BC2 BC3 WLB2 VDD 0 tl_dec
+CWLB2 WLB2 0 25f
+XE3 BT0 BT1 BC2 BC3 WLB3 VDD 0 tl_dec
+CWLB3 WLB3 0 25f
+XE4 BC0 BC1 BT2 BC3 WLB4 VDD 0 tl_dec
+CWLB4 WLB4 0 25f
+XE6 BC0 BT1 BT2 BC3 WLB6 VDD 0 tl_dec
+CWLB6 WLB6 0 25f
+XE7 BT0 BT1 BT2 BC3 WLB7 VDD 0 tl_dec
+CWLB7 WLB7 0 25f
+XE8 BC0 BC1 BC2 BT3 WLB8 VDD 0 tl_dec
+CWLB8 WLB8 0 25f
+XE9 BT0 BC1 BC2 BT3 WLB9 VDD 0 tl_dec
+CWLB9 WLB9 0 25f
+XE11 BT0 BT1 BC2 BT3 WLB11 VDD 0 tl_dec
+CWLB11 WLB11 0 25f
+XE12 BC0 BC1 BT2 BT3 WLB12 VDD 0 tl_dec
+CWLB12 WLB12 0 25f
+XE13 BT0 BC1 BT2 BT3 WLB13 VDD 0 tl_dec
+CWLB13 WLB13 0 25f
+XE14 BC0 BT1 BT2 BT3 WLB14 VDD 0 tl_dec
+CWLB14 WLB14 0 25f
+XE15 BT0 BT1 BT2 BT3 WLB15 VDD 0 tl_dec
+CWLB15 WLB15 0 25f
+
+* Read lines: receivers, keeper on; wire of 16 rows
+XRX0 RBLA0 0 ENBA OUT0 VDD 0 tl_rx
+CRBLA0 RBLA0 0 16f
+XRX1 RBLA1 0 ENBA OUT1 VDD 0 tl_rx
+CRBLA1 RBLA1 0 16f
+XRX2 RBLA2 0 ENBA OUT2 VDD 0 tl_rx
+CRBLA2 RBLA2 0 16f
+XRX3 RBLA3 0 ENBA OUT3 VDD 0 tl_rx
+CRBLA3 RBLA3 0 16f
+XRX4 RBLA4 0 ENBA OUT4 VDD 0 tl_rx
+CRBLA4 RBLA4 0 16f
+XRX5 RBLA5 0 ENBA OUT5 VDD 0 tl_rx
+CRBLA5 RBLA5 0 16f
+XRX6 RBLA6 0 ENBA OUT6 VDD 0 tl_rx
+CRBLA6 RBLA6 0 16f
+XRX7 RBLA7 0 ENBA OUT7 VDD 0 tl_rx
+CRBLA7 RBLA7 0 16f
+XRY0 RBLB0 0 ENBB OUTB0 VDD 0 tl_rx
+CRBLB0 RBLB0 0 16f
+XRY1 RBLB1 0 ENBB OUTB1 VDD 0 tl_rx
+CRBLB1 RBLB1 0 16f
+XRY2 RBLB2 0 ENBB OUTB2 VDD 0 tl_rx
+CRBLB2 RBLB2 0 16f
+XRY3 RBLB3 0 ENBB OUTB3 VDD 0 tl_rx
+CRBLB3 RBLB3 0 16f
+XRY4 RBLB4 0 ENBB OUTB4 VDD 0 tl_rx
+CRBLB4 RBLB4 0 16f
+XRY5 RBLB5 0 ENBB OUTB5 VDD 0 tl_rx
+CRBLB5 RBLB5 0 16f
+XRY6 RBLB6 0 ENBB OUTB6 VDD 0 tl_rx
+CRBLB6 RBLB6 0 16f
+XRY7 RBLB7 0 ENBB OUTB7 VDD 0 tl_rx
+CRBLB7 RBLB7 0 16f
+
+* Other 14 cells of bit 1, idle
+XWBI 0 WWLBI VDD 0 tl_wwlb
+XI1 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI2 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI3 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI4 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI5 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI6 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI7 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI8 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI9 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI10 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI11 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI12 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI13 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XI14 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+
+* Trip reference: keeper and clamp off, input tied to output
+VDDT VDDT 0 {vdd}
+XRXT TRIPN VDDT 0 TRIPN VDDT 0 tl_rx
+
+* Stored words: 5 holds 0x55, 10 holds 0xAA
+.ic v(xr5.xb0_s)={vdd} v(xr5.xb0_sb)=0 v(xr5.xb0_f)={vdd} v(xr5.xb0_r)={vdd}
+.ic v(xr5.xb1_s)=0 v(xr5.xb1_sb)={vdd} v(xr5.xb1_f)=0 v(xr5.xb1_r)=0
+.ic v(xr5.xb2_s)={vdd} v(xr5.xb2_sb)=0 v(xr5.xb2_f)={vdd} v(xr5.xb2_r)={vdd}
+.ic v(xr5.xb3_s)=0 v(xr5.xb3_sb)={vdd} v(xr5.xb3_f)=0 v(xr5.xb3_r)=0
+.ic v(xr5.xb4_s)={vdd} v(xr5.xb4_sb)=0 v(xr5.xb4_f)={vdd} v(xr5.xb4_r)={vdd}
+.ic v(xr5.xb5_s)=0 v(xr5.xb5_sb)={vdd} v(xr5.xb5_f)=0 v(xr5.xb5_r)=0
+.ic v(xr5.xb6_s)={vdd} v(xr5.xb6_sb)=0 v(xr5.xb6_f)={vdd} v(xr5.xb6_r)={vdd}
+.ic v(xr5.xb7_s)=0 v(xr5.xb7_sb)={vdd} v(xr5.xb7_f)=0 v(xr5.xb7_r)=0
+.ic v(xr10.xb0_s)=0 v(xr10.xb0_sb)={vdd} v(xr10.xb0_f)=0 v(xr10.xb0_r)=0
+.ic v(xr10.xb1_s)={vdd} v(xr10.xb1_sb)=0 v(xr10.xb1_f)={vdd} v(xr10.xb1_r)={vdd}
+.ic v(xr10.xb2_s)=0 v(xr10.xb2_sb)={vdd} v(xr10.xb2_f)=0 v(xr10.xb2_r)=0
+.ic v(xr10.xb3_s)={vdd} v(xr10.xb3_sb)=0 v(xr10.xb3_f)={vdd} v(xr10.xb3_r)={vdd}
+.ic v(xr10.xb4_s)=0 v(xr10.xb4_sb)={vdd} v(xr10.xb4_f)=0 v(xr10.xb4_r)=0
+.ic v(xr10.xb5_s)={vdd} v(xr10.xb5_sb)=0 v(xr10.xb5_f)={vdd} v(xr10.xb5_r)={vdd}
+.ic v(xr10.xb6_s)=0 v(xr10.xb6_sb)={vdd} v(xr10.xb6_f)=0 v(xr10.xb6_r)=0
+.ic v(xr10.xb7_s)={vdd} v(xr10.xb7_sb)=0 v(xr10.xb7_f)={vdd} v(xr10.xb7_r)={vdd}
+.ic v(xi1.s)={vdd} v(xi1.sb)=0 v(xi1.f)={vdd}
+.ic v(xi2.s)=0 v(xi2.sb)={vdd} v(xi2.f)=0
+.ic v(xi3.s)={vdd} v(xi3.sb)=0 v(xi3.f)={vdd}
+.ic v(xi4.s)=0 v(xi4.sb)={vdd} v(xi4.f)=0
+.ic v(xi5.s)={vdd} v(xi5.sb)=0 v(xi5.f)={vdd}
+.ic v(xi6.s)=0 v(xi6.sb)={vdd} v(xi6.f)=0
+.ic v(xi7.s)={vdd} v(xi7.sb)=0 v(xi7.f)={vdd}
+.ic v(xi8.s)=0 v(xi8.sb)={vdd} v(xi8.f)=0
+.ic v(xi9.s)={vdd} v(xi9.sb)=0 v(xi9.f)={vdd}
+.ic v(xi10.s)=0 v(xi10.sb)={vdd} v(xi10.f)=0
+.ic v(xi11.s)={vdd} v(xi11.sb)=0 v(xi11.f)={vdd}
+.ic v(xi12.s)=0 v(xi12.sb)={vdd} v(xi12.f)=0
+.ic v(xi13.s)={vdd} v(xi13.sb)=0 v(xi13.f)={vdd}
+.ic v(xi14.s)=0 v(xi14.sb)={vdd} v(xi14.f)=0
+.ic v(RBLA1)=0 v(RBLB1)=0
+
+.save v(VDD) v(RAA0) v(RAA1) v(AC0) v(AT1) v(AC2) v(AT3) v(xr10.rwla) v(RBLA1) v(OUT1) v(TRIPN)
+.tran 10p {tstep+8n}
+
+.control
+set num_threads=1
+run
+let half = v(VDD)[0] / 2
+let trip = v(TRIPN)[length(time) - 1]
+foreach name t_pin t_a1 t_l0 t_l1 t_l2 t_l3 t_rwl t_trip t_out
+  let $name = -1
+end
+
+* Time each stage's output in its own direction
+meas tran t_pin when v(RAA0)=$&half fall=1
+meas tran t_a1 when v(RAA1)=$&half rise=1
+meas tran t_l0 when v(AC0)=$&half rise=1
+meas tran t_l1 when v(AT1)=$&half rise=1
+meas tran t_l2 when v(AC2)=$&half rise=1
+meas tran t_l3 when v(AT3)=$&half rise=1
+meas tran t_rwl when v(xr10.rwla)=$&half rise=1
+meas tran t_trip when v(RBLA1)=$&trip rise=1
+meas tran t_out when v(OUT1)=$&half fall=last
+if t_a1 lt t_pin
+  let t_pin = t_a1
+end
+let t_line = t_l0
+foreach name t_l1 t_l2 t_l3
+  if $name gt t_line
+    let t_line = $name
+  end
+end
+if t_l0 lt 0 or t_l1 lt 0 or t_l2 lt 0 or t_l3 lt 0 or t_a1 lt 0
+  let t_line = -1
+end
+
+* Report each stage, or fail
+if t_pin lt 0 or t_line lt 0 or t_rwl lt 0 or t_trip lt 0 or t_out lt 0
+  echo "error: a stage crossing was not found"
+  quit 1
+end
+if t_out le t_trip or t_trip le t_rwl or t_rwl le t_line or t_line le t_pin
+  echo "error: the stage crossings are out of order"
+  quit 1
+end
+let trip_mv = trip * 1000
+let line_ns = (t_line - t_pin) * 1e9
+let dec_ns = (t_rwl - t_line) * 1e9
+let rbl_ns = (t_trip - t_rwl) * 1e9
+let rx_ns = (t_out - t_trip) * 1e9
+echo "slice_trip_mv = $&trip_mv"
+echo "slice_line_ns = $&line_ns"
+echo "slice_dec_ns = $&dec_ns"
+echo "slice_rbl_ns = $&rbl_ns"
+echo "slice_rx_ns = $&rx_ns"
+quit 0
+.endc
+.end
