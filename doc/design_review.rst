@@ -122,14 +122,20 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - high
      - Means from nominal block runs; each sigma from the kit's threshold mismatch
        times a sensitivity from nominal runs; the bench fails on a sigma of 0.
-     - Open: the model is not built yet (signoff/pending).
+     - Bench model at ss_cold: read-line margin sigma 14.67 mV from sensitivities
+       against 14.33 mV over 200 samples (readline); write settle sigma 123.5 ps
+       against 127 ps (write). The bench fails on a sigma of 0 (tested). A write pass
+       at minimum width (fault_circuit_2) moves the write settle from 919 to 1296 ps and
+       the write failure probability from 1.1e-18 to 3.3e-3, which row
+       model_write_fail catches.
    * - R13
      - The model bench can double CI's time: its fault reruns it after every other
        check.
      - medium
      - Nominal block sweeps only, at most about 100 short runs a corner, its minutes
        stated; its fault aims at one row at one corner.
-     - Open: the model is not built yet (signoff/pending).
+     - Bench model: 71 nominal runs a corner, two at once, its minutes stated (20);
+       its fault reruns one row at ss_cold only. CI prints each bench's time.
    * - Device count
      - tl_bit held 13 devices (11 and an in-cell WWLB inverter) while the documents
        said 12.

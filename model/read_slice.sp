@@ -1,9 +1,9 @@
 tonlatch model read slice: both ports from word 5 to word 10
-* Rising read line
-* The slow edge of the access bench: every address bit changes, both ports move to the
-* same word, so each cell's read buffer drives two read lines, and the read line RBLA1
-* rises from the old word's 0 to the new word's 1. Rows 5 and 10 are drawn rows; the
-* other 14 words are their decoders on the same address lines.
+* Read lines in both directions
+* The slow edges of the access bench: every address bit changes and both ports move to
+* the same word, so each cell's read buffer drives two read lines. RBLA1 rises from
+* the old word's 0 to the new word's 1, RBLA0 falls from 1 to 0. Rows 5 and 10 are
+* drawn rows; the other 14 words are their decoders on the same address lines.
 .param tstep=2n
 VDD VDD 0 {vdd}
 
@@ -147,7 +147,7 @@ CRBLB6 RBLB6 0 16f
 XRY7 RBLB7 0 ENBB OUTB7 VDD 0 tl_rx
 CRBLB7 RBLB7 0 16f
 
-* Other 14 cells of bit 1, idle
+* Other 14 cells of bits 0 and 1, idle
 XWBI 0 WWLBI VDD 0 tl_wwlb
 XI1 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
 XI2 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
@@ -163,6 +163,20 @@ XI11 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
 XI12 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
 XI13 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
 XI14 0 WWLBI 0 0 0 RBLA1 RBLB1 VDD 0 tl_bit
+XJ1 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ2 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ3 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ4 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ5 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ6 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ7 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ8 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ9 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ10 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ11 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ12 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ13 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
+XJ14 0 WWLBI 0 0 0 RBLA0 RBLB0 VDD 0 tl_bit
 
 * Trip reference: keeper and clamp off, input tied to output
 VDDT VDDT 0 {vdd}
@@ -199,9 +213,23 @@ XRXT TRIPN VDDT 0 TRIPN VDDT 0 tl_rx
 .ic v(xi12.s)=0 v(xi12.sb)={vdd} v(xi12.f)=0
 .ic v(xi13.s)={vdd} v(xi13.sb)=0 v(xi13.f)={vdd}
 .ic v(xi14.s)=0 v(xi14.sb)={vdd} v(xi14.f)=0
-.ic v(RBLA1)=0 v(RBLB1)=0
+.ic v(xj1.s)={vdd} v(xj1.sb)=0 v(xj1.f)={vdd}
+.ic v(xj2.s)=0 v(xj2.sb)={vdd} v(xj2.f)=0
+.ic v(xj3.s)={vdd} v(xj3.sb)=0 v(xj3.f)={vdd}
+.ic v(xj4.s)=0 v(xj4.sb)={vdd} v(xj4.f)=0
+.ic v(xj5.s)={vdd} v(xj5.sb)=0 v(xj5.f)={vdd}
+.ic v(xj6.s)=0 v(xj6.sb)={vdd} v(xj6.f)=0
+.ic v(xj7.s)={vdd} v(xj7.sb)=0 v(xj7.f)={vdd}
+.ic v(xj8.s)=0 v(xj8.sb)={vdd} v(xj8.f)=0
+.ic v(xj9.s)={vdd} v(xj9.sb)=0 v(xj9.f)={vdd}
+.ic v(xj10.s)=0 v(xj10.sb)={vdd} v(xj10.f)=0
+.ic v(xj11.s)={vdd} v(xj11.sb)=0 v(xj11.f)={vdd}
+.ic v(xj12.s)=0 v(xj12.sb)={vdd} v(xj12.f)=0
+.ic v(xj13.s)={vdd} v(xj13.sb)=0 v(xj13.f)={vdd}
+.ic v(xj14.s)=0 v(xj14.sb)={vdd} v(xj14.f)=0
+.ic v(RBLA1)=0 v(RBLB1)=0 v(RBLA0)={vdd} v(RBLB0)={vdd}
 
-.save v(VDD) v(RAA0) v(RAA1) v(AC0) v(AT1) v(AC2) v(AT3) v(xr10.rwla) v(RBLA1) v(OUT1) v(TRIPN)
+.save v(VDD) v(RAA0) v(RAA1) v(AC0) v(AT1) v(AC2) v(AT3) v(xr10.rwla) v(RBLA1) v(OUT1) v(RBLA0) v(OUT0) v(TRIPN)
 .tran 10p {tstep+8n}
 
 .control
@@ -209,7 +237,7 @@ set num_threads=1
 run
 let half = v(VDD)[0] / 2
 let trip = v(TRIPN)[length(time) - 1]
-foreach name t_pin t_a1 t_l0 t_l1 t_l2 t_l3 t_rwl t_trip t_out
+foreach name t_pin t_a1 t_l0 t_l1 t_l2 t_l3 t_rwl t_trip t_out t_trip0 t_out0
   let $name = -1
 end
 
@@ -223,6 +251,8 @@ meas tran t_l3 when v(AT3)=$&half rise=1
 meas tran t_rwl when v(xr10.rwla)=$&half rise=1
 meas tran t_trip when v(RBLA1)=$&trip rise=1
 meas tran t_out when v(OUT1)=$&half fall=last
+meas tran t_trip0 when v(RBLA0)=$&trip fall=1
+meas tran t_out0 when v(OUT0)=$&half rise=last
 if t_a1 lt t_pin
   let t_pin = t_a1
 end
@@ -237,24 +267,28 @@ if t_l0 lt 0 or t_l1 lt 0 or t_l2 lt 0 or t_l3 lt 0 or t_a1 lt 0
 end
 
 * Report each stage, or fail
-if t_pin lt 0 or t_line lt 0 or t_rwl lt 0 or t_trip lt 0 or t_out lt 0
+if t_pin lt 0 or t_line lt 0 or t_rwl lt 0 or t_trip lt 0 or t_out lt 0 or t_trip0 lt 0 or t_out0 lt 0
   echo "error: a stage crossing was not found"
   quit 1
 end
-if t_out le t_trip or t_trip le t_rwl or t_rwl le t_line or t_line le t_pin
+if t_out le t_trip or t_trip le t_rwl or t_out0 le t_trip0 or t_trip0 le t_rwl or t_rwl le t_line or t_line le t_pin
   echo "error: the stage crossings are out of order"
   quit 1
 end
 let trip_mv = trip * 1000
 let line_ns = (t_line - t_pin) * 1e9
 let dec_ns = (t_rwl - t_line) * 1e9
-let rbl_ns = (t_trip - t_rwl) * 1e9
-let rx_ns = (t_out - t_trip) * 1e9
+let rise_ns = (t_trip - t_rwl) * 1e9
+let rx_rise_ns = (t_out - t_trip) * 1e9
+let fall_ns = (t_trip0 - t_rwl) * 1e9
+let rx_fall_ns = (t_out0 - t_trip0) * 1e9
 echo "slice_trip_mv = $&trip_mv"
 echo "slice_line_ns = $&line_ns"
 echo "slice_dec_ns = $&dec_ns"
-echo "slice_rbl_ns = $&rbl_ns"
-echo "slice_rx_ns = $&rx_ns"
+echo "slice_rise_ns = $&rise_ns"
+echo "slice_rx_rise_ns = $&rx_rise_ns"
+echo "slice_fall_ns = $&fall_ns"
+echo "slice_rx_fall_ns = $&rx_fall_ns"
 quit 0
 .endc
 .end

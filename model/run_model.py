@@ -247,8 +247,11 @@ def main():
         curve["write_fail"].append(1.0 if settle is None else
                                    model.write_failure(settle, settle_sigma, PULSE_PS))
         curve["read_access_model_ns"].append(model.read_access(v, stages))
-        curve["read_access_slice_ns"].append(sum(
-            results[("slice", v, None)]["slice_%s_ns" % s] for s in model.STAGES))
+        slice_ns = results[("slice", v, None)]
+        curve["read_access_slice_ns"].append(
+            slice_ns["slice_line_ns"] + slice_ns["slice_dec_ns"]
+            + max(slice_ns["slice_rise_ns"] + slice_ns["slice_rx_rise_ns"],
+                  slice_ns["slice_fall_ns"] + slice_ns["slice_rx_fall_ns"]))
         write = ("the nominal cell does not flip in the pulse" if settle is None else
                  "write settle %.0f ps, sigma %.1f ps" % (settle, settle_sigma))
         say("%.2f V: read margin %.1f mV, sigma %.2f mV; %s" % (v, margin, margin_sigma, write))

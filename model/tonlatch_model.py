@@ -1,13 +1,15 @@
 """tonlatch behavioural model
 
-Read access is the sum of four stage delays, each an alpha-power law in the supply V:
+Read access is the sum of the stage delays, each an alpha-power law in the supply V,
+for the slower of the two read-line directions:
 
-    t_read(V) = t_line(V) + t_dec(V) + t_rbl(V) + t_rx(V)
+    t_read(V) = t_line(V) + t_dec(V) + max(t_rise(V) + t_rx,rise(V),
+                                           t_fall(V) + t_rx,fall(V))
     t_i(V)    = k_i * V / (V - Vt_i) ** alpha_i
 
-(address line, decoder to the read wordline, read line to the receiver's trip,
-receiver to OUT). k_i, Vt_i and alpha_i are fitted to nominal block runs at the
-corner.
+(address line, decoder to the read wordline, read line to the receiver's trip rising
+or falling, receiver to OUT). k_i, Vt_i and alpha_i are fitted to nominal block runs
+at the corner; Vt_i is an effective threshold of the whole stage.
 
 A figure y (the read-line margin, the write settle time) has its mean from a nominal
 run and its sigma from the threshold mismatch of the devices n that move it:
@@ -34,7 +36,7 @@ A_VT = {
     "sky130_fd_pr__pfet_01v8_hvt": 5.500e-3,
 }
 
-STAGES = ("line", "dec", "rbl", "rx")
+STAGES = ("line", "dec", "rise", "rx_rise", "fall", "rx_fall")
 
 
 class ModelError(Exception):
@@ -84,11 +86,12 @@ def fit_alpha_power(supplies, delays):
 
 
 def read_access(v, stages):
-    """Model read access at supply v: the sum of the stage laws."""
+    """Model read access at supply v: the stage laws summed, slower direction."""
     missing = [s for s in STAGES if s not in stages]
     if missing:
         raise ModelError("no fit for stage %s" % ", ".join(missing))
-    return sum(alpha_power(v, *stages[s]) for s in STAGES)
+    t = {s: alpha_power(v, *stages[s]) for s in STAGES}
+    return t["line"] + t["dec"] + max(t["rise"] + t["rx_rise"], t["fall"] + t["rx_fall"])
 
 
 def sigma_vt(model, w, l):

@@ -29,6 +29,13 @@ def test_fit_predicts_within_a_percent_between_its_supplies():
         4 * model.alpha_power(1.57, 0.2, 0.6, 1.4), rel=0.01)
 
 
+def test_read_access_takes_the_slower_direction():
+    stages = {s: (0.1, 0.5, 1.0) for s in model.STAGES}
+    base = model.read_access(1.5, stages)
+    stages["fall"] = (0.3, 0.5, 1.0)
+    assert model.read_access(1.5, stages) == pytest.approx(base + 0.2 * 1.5)
+
+
 def test_fit_tells_a_doubled_delay_apart():
     delays = [model.alpha_power(v, 0.3, 0.55, 1.3) for v in SUPPLIES]
     k, vt, alpha = model.fit_alpha_power(SUPPLIES, [2 * t for t in delays])
@@ -97,7 +104,7 @@ def test_worst_corner_in_either_order(errors, worst):
 # Run outputs
 def test_reads_a_clean_run_log(tmp_path):
     figures = run_model.read_figures(os.path.join(CASES, "model_slice.log"))
-    assert figures["slice_rbl_ns"] == pytest.approx(0.867718)
+    assert figures["slice_rise_ns"] == pytest.approx(0.867718)
     assert run_model.need(figures, ["slice_line_ns"], "slice") == [pytest.approx(0.269034)]
 
 
@@ -105,8 +112,8 @@ def test_reads_a_clean_run_log(tmp_path):
 def test_a_missing_or_garbled_figure_fails(case):
     figures = run_model.read_figures(os.path.join(CASES, case))
     with pytest.raises(model.ModelError):
-        run_model.need(figures, ["slice_line_ns", "slice_dec_ns", "slice_rbl_ns",
-                                 "slice_rx_ns"], "slice")
+        run_model.need(figures, ["slice_line_ns", "slice_dec_ns", "slice_rise_ns",
+                                 "slice_rx_rise_ns"], "slice")
 
 
 def test_a_missing_log_fails(tmp_path):
