@@ -1,13 +1,4 @@
-# tonlatch: the main job, the tests, one bench at one corner, the whole sign-off.
-#   make                      the pattern bench at the typical corner (the main job)
-#   make test                 the project's own tests (pytest; .ci/run calls this)
-#   make sim BENCH=access CORNER=ss_cold [SAMPLES=20]   one bench at one corner
-#   make stim                 regenerate the benches' stimulus and save lists
-#   make netlists             regenerate tl_row, tl_array and tonlatch from the leaf cells
-#   make layout               draw the word row (build/layout/tl_row.gds)
-#   make pictures             the drawn row's pictures in doc/ (committed)
-#   make signoff              signoff run, whole (as CI runs it)
-#   make crossings            short benches at the crossing corners, doc/crossings.md (not in CI)
+# tonlatch build and sign-off
 CONFIG  := signoff/tonlatch.toml
 BENCH   ?= pattern
 CORNER  ?= tt

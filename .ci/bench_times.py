@@ -1,14 +1,11 @@
-"""Prints each bench's simulation time from a signoff run folder: for every run (one
-corner, variant or sample) the time from its deck being written to its log's last
-write. Usage: bench_times.py REPORT_JSON RUN_FOLDER. Exits non-zero where the report
-or the run folders are missing (a run that can't be timed is not silently skipped)."""
+"""Bench run times of a signoff run"""
 import collections
 import os
 import sys
 
 
 def run_times(root):
-    """bench -> list of seconds, one per run folder holding run.sp and run.log."""
+    """Seconds of every run of each bench, deck written to log's last write."""
     times = collections.defaultdict(list)
     spec = os.path.join(root, "spec")
     for bench in sorted(os.listdir(spec)):

@@ -1,74 +1,22 @@
-tonlatch access: read access, read-address change to valid data at the output latch input
-* The whole macro (every block as transistors). Four words are written first, then both
-* read ports step through six address changes, and every change flips all eight bits
-* of the port's read, so each change gives four reads of 1 after 0 and four reads of 0
-* after 1 on each port (design review R8: each edge in its own direction).
-*
-* Access of one bit = t(OUT crosses VDD/2 in its own direction) - t(the first of the
-* port's changing RAA/RAB pins crosses VDD/2), where OUT = xdut.oaJ / xdut.obJ is the
-* receiver output (OUT = !S), the output latch's input. read_access_ns is the worst of
-* the 96 edges. For the worst edge the deck also prints where the time goes:
-*   acc_line_ns  pin to the last of the new word's address lines (AT/AC) at VDD/2 (tl_adrv)
-*   acc_nand_ns  ... to the new word's NAND4 output falling through VDD/2      (tl_dec)
-*   acc_rwl_ns   ... to the new word's read wordline rising through VDD/2      (tl_dec)
-*   acc_rbl_ns   ... to the read line crossing the receiver's trip point        (tl_bit)
-*   read_access_ns ... to OUT crossing VDD/2                                   (tl_rx)
-* All are times from the same pin crossing. The trip is the receiver's DC trip
-* (OUT = RBL, keeper off, as the readline bench defines it), taken from a separate
-* tl_rx copy with its input tied to its output, which holds it at that point: trip_mv.
-* (A ramp is no substitute: near its trip the receiver's output settles in hundreds of
-* ns, and a 7.5 mV/ns ramp read 554 mV at ss, -20 C against the DC 489 mV.)
-*
-* Words and data (word: address bits 3..0):
-*   5 (0101) = 0x55, 10 (1010) = 0xAA, 4 (0100) = 0xAA, 13 (1101) = 0xAA
-* so every change from word 5 to another word, or back, flips every bit.
-* Schedule (one cycle = 20 ns, CLK high in the first half; inputs change 1 ns after
-* CLK rises; 50 ohm sources with 100 ps edges; outputs load one inv_1 each):
-*   cycle 0..3  WE = 1, WA = 5, 10, 4, 13, D = 0x55, 0xAA, 0xAA, 0xAA; RAA = RAB = 5
-*   cycle 4     RAA 5 -> 10   RAB 5 -> 10    same word, all four address bits change
-*   cycle 5     RAA 10 -> 5   RAB 10 -> 5    same word, all four bits back
-*   cycle 6     RAA 5 -> 4    RAB 5 -> 13    different words, one bit each; A: bit 0
-*                                            (EN-gated) falls; B: bit 3 (the bottom of
-*                                            the NAND4 stack) rises
-*   cycle 7     RAA 4 -> 5    RAB 13 -> 5    same word; A: bit 0 rises; B: bit 3 falls
-*   cycle 8     RAA 5 -> 13   RAB 5 -> 4     different words; the ports swap roles
-*   cycle 9     RAA 13 -> 5   RAB 4 -> 5     same word
-* A falling address bit raises its complement line one stage before its true line
-* falls (tl_adrv), the case where the old and new wordlines could overlap; a rising
-* bit is the slow case for the new wordline. Same-word reads load each cell's read
-* buffer with both read lines.
-* WE = 0 from cycle 4: no write overlaps a measured read. Both ports stay enabled.
-* Length: 10 cycles (200 ns), about 65 s a run on one thread.
-*
-* The checks (the deck prints no read_access_ns and exits 1 if any fails):
-*  - all 128 storage nodes are found by their flat-row names (xb0_s, design review R9);
-*  - every stored bit read (S of words 5, 10, 4, 13) is more than VDD/4 from mid-rail
-*    where it is used, before and after each change (design review R2);
-*  - every measured bit is read after the opposite (old and new S differ);
-*  - OUT holds the old word's value just before the change and the new word's value
-*    1.5 ns before the next change; the access is taken at OUT's LAST crossing of VDD/2
-*    in its own direction within the cycle (valid data), and a note is printed where
-*    an earlier crossing shows a glitch;
-*  - every value used is found (measures are preset to an impossible value and tested,
-*    since a failed measure keeps its old value).
-* The cycle length in the .control section is read from CLK's first rise.
+tonlatch read access bench
 .param tclk_ns=20
 .param tc={tclk_ns*1n}
 .include benches/macro_tb.spice
 
-* ---- Stimulus: each pin through its own 50 ohm; 100 ps edges starting 1 ns after the
-* rise of the cycle named in the comment.
-* CLK: high, falls at half a cycle, rises at the cycle's end (edges centred there).
+* Drive the clock
 VSCLK SCLK 0 PULSE({vdd} 0 {0.5*tc-50p} 100p 100p {0.5*tc-100p} {tc})
 RSCLK SCLK CLK 50
-* WE: 1 in cycles 0..3, 0 from cycle 4.
+
+* Write in cycles 0 to 3 only
 VSWE SWE 0 PWL(0 {vdd} {4*tc+1n} {vdd} {4*tc+1.1n} 0)
 RSWE SWE WE 50
-* Read ports enabled throughout.
+
+* Enable both read ports
 VSRE SRE 0 {vdd}
 RSREA SRE REA 50
 RSREB SRE REB 50
-* WA = 5, 10, 4, 13 in cycles 0..3 (then held).
+
+* Write words 5, 10, 4 and 13
 VSWA0 SWA0 0 PWL(0 {vdd} {1*tc+1n} {vdd} {1*tc+1.1n} 0 {3*tc+1n} 0 {3*tc+1.1n} {vdd})
 RSWA0 SWA0 WA0 50
 VSWA1 SWA1 0 PWL(0 0 {1*tc+1n} 0 {1*tc+1.1n} {vdd} {2*tc+1n} {vdd} {2*tc+1.1n} 0)
@@ -78,7 +26,8 @@ RSWA2 SWA2 WA2 50
 VSWA3 SWA3 0 PWL(0 0 {1*tc+1n} 0 {1*tc+1.1n} {vdd} {2*tc+1n} {vdd} {2*tc+1.1n} 0
 + {3*tc+1n} 0 {3*tc+1.1n} {vdd})
 RSWA3 SWA3 WA3 50
-* D = 0x55 in cycle 0, 0xAA from cycle 1: even bits 1 then 0, odd bits 0 then 1.
+
+* Write 0x55, then 0xAA
 VSDE SDE 0 PWL(0 {vdd} {1*tc+1n} {vdd} {1*tc+1.1n} 0)
 VSDO SDO 0 PWL(0 0 {1*tc+1n} 0 {1*tc+1.1n} {vdd})
 RSD0 SDE D0 50
@@ -89,7 +38,8 @@ RSD4 SDE D4 50
 RSD5 SDO D5 50
 RSD6 SDE D6 50
 RSD7 SDO D7 50
-* RAA = 5 in cycles 0..3, then 10, 5, 4, 5, 13, 5 in cycles 4..9.
+
+* Read words 5, 10, 5, 4, 5, 13 and 5 through port A
 VSRAA0 SRAA0 0 PWL(0 {vdd} {4*tc+1n} {vdd} {4*tc+1.1n} 0 {5*tc+1n} 0 {5*tc+1.1n} {vdd}
 + {6*tc+1n} {vdd} {6*tc+1.1n} 0 {7*tc+1n} 0 {7*tc+1.1n} {vdd})
 RSRAA0 SRAA0 RAA0 50
@@ -100,7 +50,8 @@ RSRAA2 SRAA2 RAA2 50
 VSRAA3 SRAA3 0 PWL(0 0 {4*tc+1n} 0 {4*tc+1.1n} {vdd} {5*tc+1n} {vdd} {5*tc+1.1n} 0
 + {8*tc+1n} 0 {8*tc+1.1n} {vdd} {9*tc+1n} {vdd} {9*tc+1.1n} 0)
 RSRAA3 SRAA3 RAA3 50
-* RAB = 5 in cycles 0..3, then 10, 5, 13, 5, 4, 5 in cycles 4..9.
+
+* Read words 5, 10, 5, 13, 5, 4 and 5 through port B
 VSRAB0 SRAB0 0 PWL(0 {vdd} {4*tc+1n} {vdd} {4*tc+1.1n} 0 {5*tc+1n} 0 {5*tc+1.1n} {vdd}
 + {8*tc+1n} {vdd} {8*tc+1.1n} 0 {9*tc+1n} 0 {9*tc+1.1n} {vdd})
 RSRAB0 SRAB0 RAB0 50
@@ -112,13 +63,14 @@ VSRAB3 SRAB3 0 PWL(0 0 {4*tc+1n} 0 {4*tc+1.1n} {vdd} {5*tc+1n} {vdd} {5*tc+1.1n}
 + {6*tc+1n} 0 {6*tc+1.1n} {vdd} {7*tc+1n} {vdd} {7*tc+1.1n} 0)
 RSRAB3 SRAB3 RAB3 50
 
-* ---- Trip reference: a separate tl_rx, keeper off (KEEPB = VDD), clamp off (ENB = 0),
-* its input tied to its output, so it sits where OUT = RBL: its DC trip, solved by the
-* operating point and held through the run. Not part of the macro; its own supply, as
-* it draws a standing current.
+* Hold a receiver copy at its trip
+* Its input is tied to its output, so it sits at OUT = RBL. A ramp is no substitute,
+* since the receiver settles in hundreds of ns near its trip. Its own supply keeps its
+* standing current out of the macro's.
 VDDT VDDT 0 {vdd}
 XRXT TRIPN VDDT 0 TRIPN VDDT 0 tl_rx
 
+* Save the address, line and output nodes
 .save v(VDD) v(CLK) v(TRIPN)
 + v(RAA0) v(RAA1) v(RAA2) v(RAA3) v(RAB0) v(RAB1) v(RAB2) v(RAB3)
 + v(xdut.at0) v(xdut.at1) v(xdut.at2) v(xdut.at3) v(xdut.ac0) v(xdut.ac1) v(xdut.ac2) v(xdut.ac3)
@@ -135,10 +87,8 @@ XRXT TRIPN VDDT 0 TRIPN VDDT 0 tl_rx
 + v(xdut.xarr.xr5.xdb_n) v(xdut.xarr.xr10.xdb_n) v(xdut.xarr.xr4.xdb_n) v(xdut.xarr.xr13.xdb_n)
 .include benches/storage_saves.spice
 
-* As the pattern bench: Gear and KLU (trapezoidal rang at the clock edges); steps capped
-* at 0.5 ns and refined by truncation error at every edge. A 0.05 ns cap read
-* 2.275 ns against this cap's 2.298 ns at ss, -20 C: 1 % on the slow side, at twice
-* the run time.
+* Simulate 10 cycles
+* Gear, because trapezoidal integration rang at the clock edges.
 .options method=gear klu
 .tran 0.1n {10*tc} 0 0.5n
 
@@ -147,7 +97,8 @@ run
 let last = length(time) - 1
 let vsup = v(vdd)[last]
 let half = vsup / 2
-* The cycle, from CLK itself: it starts high, so its first rise ends cycle 0.
+
+* Measure the cycle from CLK's first rise
 let tcyc = -1
 meas tran tcyc when v(clk)=$&half rise=1 > /dev/null
 if tcyc le 0
@@ -158,7 +109,7 @@ let quarter = vsup / 4
 let nbad = 0
 let nedge = 0
 
-* Every storage node by its flat-row name (design review R9)
+* Find every storage node by its flat-row name
 let found = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach b 0 1 2 3 4 5 6 7
@@ -171,11 +122,11 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 echo "storage nodes found: $&found of 128"
 if found lt 128
-  echo "error: storage nodes missing from the netlist (R9)"
+  echo "error: storage nodes missing from the netlist"
   let nbad = nbad + 1
 end
 
-* Receiver trip: the self-biased copy's node at the end (it sits at a DC point).
+* Read the receiver copy's trip
 let trip = v(tripn)[last]
 let trip0 = v(tripn)[0]
 if (trip lt 0.1 * vsup) or (trip gt 0.9 * vsup) or (abs(trip - trip0) gt 1e-3)
@@ -186,15 +137,16 @@ end
 let trip_mv = 1000 * trip
 echo "trip_mv = $&trip_mv"
 
+* Measure every bit of every address change
 let worst = 0
 set worst_case = "none"
 foreach p a b
   foreach k 4 5 6 7 8 9
-    * Window of this change: tb just before the pins move, ta 1.5 ns before the next change.
+    * Set the window, to 1.5 ns before the next change
     let t0 = $k * tcyc + 1e-9
     let tb = t0 - 0.2e-9
     let ta = t0 + tcyc - 1.5e-9
-    * Old and new word from the pins themselves; first pin crossing; last line rise.
+    * Find the old and new word, the first pin and the last line
     let wold = 0
     let wnew = 0
     let tpin = 1
@@ -220,7 +172,7 @@ foreach p a b
           let nbad = nbad + 1
         end
         let tpin = min(tpin, tp)
-        * The new word's line of this bit (true if the bit is now 1) rises.
+        * Time the rise of the bit's new line
         if bn
           set ln = xdut.{$p}t{$i}
         else
@@ -241,7 +193,7 @@ foreach p a b
       echo "error: port $p cycle $k: the address did not change"
       let nbad = nbad + 1
     end
-    * The new word's NAND4 output falls and its read wordline rises.
+    * Time the new word's NAND4 and wordline
     let tnand = -1
     meas tran tnand when v(xdut.xarr.xr{$wn}.xd{$p}_n)=$&half fall=last from=$&tb to=$&ta > /dev/null
     let trwl = -1
@@ -251,20 +203,20 @@ foreach p a b
       let nbad = nbad + 1
     end
     foreach j 0 1 2 3 4 5 6 7
-      * Stored bits, old word before the change and new word at the cycle's end.
+      * Check the old and new stored bits
       let so = half
       let sn = half
       meas tran so find v(xdut.xarr.xr{$wo}.xb{$j}_s) at=$&tb > /dev/null
       meas tran sn find v(xdut.xarr.xr{$wn}.xb{$j}_s) at=$&ta > /dev/null
       if (abs(so - half) lt quarter) or (abs(sn - half) lt quarter)
-        echo "error: port $p cycle $k bit $j: a storage node is within VDD/4 of mid-rail (R2)"
+        echo "error: port $p cycle $k bit $j: a storage node is within VDD/4 of mid-rail"
         let nbad = nbad + 1
       end
       if (so gt half) eq (sn gt half)
         echo "error: port $p cycle $k bit $j: not a read after the opposite"
         let nbad = nbad + 1
       end
-      * OUT = !S: a stored 1 read makes OUT fall and the read line rise.
+      * Set the edge directions, OUT = !S
       if sn gt half
         set odir = fall
         set rdir = rise
@@ -274,7 +226,7 @@ foreach p a b
         set rdir = fall
         set what = "read 0 after 1"
       end
-      * OUT before the change (old value) and 1.5 ns before the next (new value).
+      * Check OUT holds the old, then the new value
       let ob = -1
       let oa = -1
       meas tran ob find v(xdut.o{$p}{$j}) at=$&tb > /dev/null
@@ -287,8 +239,7 @@ foreach p a b
         echo "error: port $p cycle $k bit $j: OUT does not hold the old read before the change or the new read after it"
         let nbad = nbad + 1
       end
-      * Valid data: OUT's last crossing in its own direction; the read line's last
-      * crossing of the trip in its own direction.
+      * Time OUT and the read line at their last crossings
       let tout = -1
       let tout1 = -1
       let trbl = -1
@@ -321,6 +272,7 @@ foreach p a b
   end
 end
 
+* Print the worst edge, unless a check failed
 echo "edges measured: $&nedge; worst: $worst_case"
 if nedge ne 96
   echo "error: $&nedge edges measured, 96 expected"

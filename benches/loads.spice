@@ -1,5 +1,5 @@
-* tl_qloads: the specification's output load, one sky130_fd_sc_hd__inv_1 on each of
-* the 16 output pins (QA0-7, QB0-7): the kit's cell, which signoff supplies from the kit.
+* tl_qloads output pin loads
+* The inv_1 netlist is not included here, since signoff supplies it from the kit.
 .subckt tl_qloads QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDD VSS
 XIA0 QA0 VSS VSS VDD VDD YA0 sky130_fd_sc_hd__inv_1
 XIA1 QA1 VSS VSS VDD VDD YA1 sky130_fd_sc_hd__inv_1

@@ -1,29 +1,4 @@
-"""Post-processing of the whole-macro benches and the row bench: counts the bit errors
-at the output latches against the data written.
-
-Usage: pattern_check.py [SCHEDULE], SCHEDULE one of pattern (default), writehold,
-disabled, row (benches/patterns.py). Reads, from the run folder ($SIGNOFF_DIR, else the
-current folder):
-  SCHEDULE_q.txt      ngspice wrdata (single scale, with names): time, CLK, QA0-7, QB0-7
-                      (the row bench adds VDD)
-  SCHEDULE_split.txt  "<smallest storage-node split from mid-rail, mV> <VDD at the end, V>
-                      <storage nodes found>"
-Prints `bit_errors = N` (and the number of bits compared). Exits non-zero, printing
-nothing under a figure's name, where an input is missing or garbled, the run ends
-before the schedule does, the deck found fewer than all 128 storage nodes (design
-review R9), or a storage node sits within VDD/4 of mid-rail at the end (R2).
-
-The row bench sees the drawn row through its ports only, the same on the schematic and
-on the extraction, so it writes no split file: its VDD comes from the q file, and a
-cell left near mid-rail shows up as bit errors in the reads that follow its write. Its
-reads of OTHER_WORD, which has no row in that bench, are not compared.
-
-Sampling: the read of cycle k is latched at the CLK rise that ends cycle k. Q is read
-at that rise (the integrator's edge) and again SAMPLE_BEFORE_FALL_NS before the next
-CLK fall, when the latches reopen; a bit counts as an error if either sample differs
-from the data written (or from 0 for a disabled port) by being on the wrong side of
-VDD/2, or is within VDD/10 of mid-rail.
-"""
+"""Bit-error check of the macro and row benches"""
 import os
 import sys
 
@@ -35,9 +10,7 @@ SAMPLE_BEFORE_FALL_NS = 0.2
 
 
 def bit_errors(table, vdd, expected):
-    """table: dict of name -> list (time, CLK, QA0..QB7); expected: list of (qa, qb)
-    bytes, one a cycle, None where a read is not compared. Returns (errors, bits
-    compared)."""
+    """Errors and bits compared, both samples of every latched read."""
     t = table["time"]
     clk = table["v(clk)"]
     rises = waves.crossings(t, clk, vdd / 2, "rise")
@@ -77,7 +50,7 @@ ROW_WORDS = {"row": [patterns.ROW_WORD]}
 
 
 def row_vdd(table):
-    """The supply at the end of the row bench's run, from its q file."""
+    """VDD at the end of the row bench's run."""
     if "v(vdd)" not in table:
         raise ValueError("row_q.txt: no v(vdd) column")
     vdd = table["v(vdd)"][-1]
@@ -91,20 +64,24 @@ def main(folder, name="pattern"):
         raise ValueError("unknown schedule %r (one of %s)" % (name, ", ".join(SCHEDULES)))
     table = waves.read_wrdata(os.path.join(folder, name + "_q.txt"))
     expected = patterns.expected_reads(SCHEDULES[name](), ROW_WORDS.get(name))
+    print("pattern_check: %d reads of the %s bench" % (len(expected), name))
+
+    # Count the errors of the row bench, which writes no split file
     if name == "row":
         errors, compared = bit_errors(table, row_vdd(table), expected)
         print("bits_compared = %d" % compared)
         print("bit_errors = %d" % errors)
         return
+
+    # Check the storage nodes, then count the errors
     split_mv, vdd, found = waves.read_numbers(os.path.join(folder, name + "_split.txt"), 3)
     nodes = patterns.NWORDS * patterns.NBITS
     print("pattern_check: %d of %d storage nodes found" % (found, nodes))
     if found != nodes:
-        raise ValueError("the deck found %d of the %d storage nodes (design review R9)"
-                         % (found, nodes))
+        raise ValueError("the deck found %d of the %d storage nodes" % (found, nodes))
     if split_mv < vdd * 1000 / 4:
         raise ValueError("a storage node sits %.0f mV from mid-rail at the end, within "
-                         "VDD/4 (design review R2)" % split_mv)
+                         "VDD/4" % split_mv)
     errors, compared = bit_errors(table, vdd, expected)
     print("bits_compared = %d" % compared)
     print("bit_errors = %d" % errors)

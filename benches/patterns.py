@@ -1,29 +1,5 @@
-"""The access patterns of tonlatch's whole-macro benches, in one place.
-
-The pattern bench writes a checkerboard and then its inverse to all 16 words at one
-write a cycle, and reads every word through both ports, overlapped with the writes:
-in cycle k the write port writes word k mod 16, port A reads word (k - 1) mod 16 and
-port B reads word (k - 2) mod 16. The written data alternate by word (0x55, 0xAA), so
-each port reads opposite data in consecutive cycles and every read line toggles.
-A port with nothing written to read yet is disabled; a disabled port reads 0 (its read
-lines are clamped low).
-
-Timing (tonlatch's cycle): every input changes EDGE_DELAY_NS after CLK rises; CLK is
-high for the first half of a cycle. The output latches close at each CLK rise, so the
-read of cycle k is sampled at the rising edge that ends cycle k.
-
-The standby bench's schedule (standby_schedule) writes the worst-leakage pattern: 0 to
-every word, read back as 0 through both ports, then a low phase with WE = 0 and D = 0xFF
-(so every write line is high over stored zeros, design review R5) and both read ports
-disabled (read lines clamped, R3); the clock then stops high.
-
-This module makes the stimuli (stimulus_spice; `python3 benches/patterns.py` writes
-benches/pattern_stim.spice and benches/standby_stim.spice) and the expected read data
-(expected_reads), so each deck and its checker cannot disagree about the schedule. The
-short cases of design review R1 (writehold_schedule) and R3 (disabled_schedule) have
-their stimuli here too. It
-also writes benches/storage_saves.spice, the .save list of every storage node.
-"""
+"""tonlatch bench schedules"""
+import os
 
 NWORDS = 16
 NBITS = 8
@@ -35,8 +11,7 @@ SOURCE_OHMS = 50
 
 
 def written_data(k):
-    """Data written in cycle k: 0x55 for even words, 0xAA for odd, inverted from the
-    second pass on."""
+    """0x55 or 0xAA by word, inverted in the second pass."""
     even = (k % 2 == 0)
     inverse = k >= NWORDS
     return 0x55 if even != inverse else 0xAA
@@ -58,8 +33,7 @@ def schedule():
 
 
 def standby_schedule():
-    """Zeros written to all 16 words (read back through both ports, same word on both),
-    then one cycle with WE = 0, D = 0xFF and both ports disabled."""
+    """Zeros written and read back, then write lines high over them."""
     cycles = []
     for k in range(NWORDS):
         rd = 1 if k >= 1 else 0
@@ -71,16 +45,14 @@ def standby_schedule():
 
 
 def writehold_schedule():
-    """Design review R1: word 0 written with 0x55, then the data inverted 1 ns after
-    the CLK rise that ends that write (writing word 1 in the next cycle)."""
+    """Data inverted 1 ns after the CLK rise that ends a write."""
     return [dict(we=1, wa=0, d=0x55, rea=0, raa=0, reb=0, rab=0),
             dict(we=1, wa=1, d=0xAA, rea=0, raa=0, reb=0, rab=0),
             dict(we=0, wa=1, d=0xAA, rea=1, raa=0, reb=1, rab=1)]
 
 
 def disabled_schedule():
-    """Design review R3: words 0 and 1 written with 0xFF and 0x00; then port A disabled
-    while port B reads 0, 1, 0, 1 (every read line of port B toggles)."""
+    """Port A disabled while port B toggles every read line."""
     cycles = [dict(we=1, wa=0, d=0xFF, rea=0, raa=0, reb=0, rab=0),
               dict(we=1, wa=1, d=0x00, rea=0, raa=0, reb=0, rab=0)]
     for k in range(4):
@@ -94,12 +66,7 @@ ROW_DATA = 0xA5
 
 
 def row_schedule():
-    """The row bench: ROW_WORD written with ROW_DATA and read through both ports, then
-    written with the inverse while both ports read OTHER_WORD, which has no row there,
-    so their read lines keep ROW_DATA and every one of them flips on the next read of
-    ROW_WORD. Then OTHER_WORD is written with ROW_DATA, every write line opposite to the
-    stored bit, while both ports read ROW_WORD, and each port is disabled in turn (at
-    ROW_WORD's address) while the other reads it."""
+    """One row written, read, rewritten and disturbed."""
     inverse = ROW_DATA ^ 0xFF
     row, other = ROW_WORD, OTHER_WORD
     table = [
@@ -117,10 +84,7 @@ def row_schedule():
 
 
 def expected_reads(cycles=None, words=None):
-    """For each cycle, the bytes that QA and QB must hold once its read is latched:
-    the last data written to the word before that cycle, or 0 for a disabled port.
-    words: the words that have a row in the bench (default all); an enabled read of
-    any other word is not compared, and its byte is None."""
+    """QA and QB bytes of each cycle, None where a word has no row."""
     cycles = schedule() if cycles is None else cycles
     memory = {}
     out = []
@@ -154,8 +118,7 @@ def pin_levels(cycles):
 
 
 def pwl(levels):
-    """A PWL source text for one pin: level levels[k] from EDGE_DELAY_NS after the
-    rise of cycle k, with a RAMP_PS edge; times follow the deck's tclk_ns."""
+    """PWL text for one pin, one level a cycle."""
     def lvl(b):
         return "{vdd}" if b else "0"
     points = ["0 %s" % lvl(levels[0])]
@@ -168,8 +131,7 @@ def pwl(levels):
 
 
 def clock_pwl(ncycles):
-    """CLK for ncycles cycles (high, then low from half a cycle), then high for good:
-    the clock stops high after the rise that ends the last cycle."""
+    """CLK for ncycles cycles, then stopped high."""
     half = RAMP_PS / 2
     points = ["0 {vdd}"]
     for k in range(ncycles):
@@ -181,13 +143,8 @@ def clock_pwl(ncycles):
 
 
 def stimulus_spice(cycles, title, clock_cycles):
-    """Every input pin's source (a PWL through SOURCE_OHMS), CLK included."""
-    lines = ["* Generated by benches/patterns.py (python3 benches/patterns.py); do not edit.",
-             "* Stimulus of the %s: %d cycles of inputs and %d of clock, every input"
-             % (title, len(cycles), clock_cycles),
-             "* through %d ohm with %d ps edges, changing %g ns after CLK rises; CLK high"
-             % (SOURCE_OHMS, RAMP_PS, EDGE_DELAY_NS),
-             "* for the first half of a cycle. Needs .param vdd and tclk_ns."]
+    """Every input pin's source, CLK included."""
+    lines = ["* %s stimulus" % title, "* Generated by benches/patterns.py"]
     lines.append("VSCLK SCLK 0 %s" % clock_pwl(clock_cycles))
     lines.append("RSCLK SCLK CLK %d" % SOURCE_OHMS)
     for name, levels in pin_levels(cycles).items():
@@ -197,37 +154,43 @@ def stimulus_spice(cycles, title, clock_cycles):
 
 
 def storage_nodes():
-    """The storage node S of every cell of the macro XDUT, row by row (design review R9:
-    tl_row is flat, so bit b's S is the row's net xbB_s)."""
+    """S of every cell of XDUT by its flat-row name, row by row."""
     return ["xdut.xarr.xr%d.xb%d_s" % (r, b) for r in range(NWORDS) for b in range(NBITS)]
 
 
 def storage_saves():
-    """.save lines for the storage node S of every cell of the macro (instance XDUT),
-    for the benches' end-of-run split check (design review R2)."""
-    lines = ["* Generated by benches/patterns.py (python3 benches/patterns.py); do not edit.",
-             "* Saves the storage node S of every cell of the macro XDUT (16 x 8), by its",
-             "* name in the flat row (xb0_s), which the extracted row keeps."]
+    """.save lines for every storage node."""
+    lines = ["* Storage-node saves", "* Generated by benches/patterns.py",
+             "* The extracted row keeps the flat-row names (xb0_s)."]
     nodes = ["v(%s)" % node for node in storage_nodes()]
     for i in range(0, len(nodes), 4):
         lines.append(".save " + " ".join(nodes[i:i + 4]))
     return "\n".join(lines) + "\n"
 
 
+def write(here, name, text):
+    path = os.path.join(here, name)
+    with open(path, "w") as f:
+        f.write(text)
+    print("patterns: wrote %s" % path)
+
+
 if __name__ == "__main__":
-    import os
     here = os.path.dirname(os.path.abspath(__file__))
-    with open(os.path.join(here, "pattern_stim.spice"), "w") as f:
-        # one more clock cycle than inputs: the last read is held a half cycle longer
-        f.write(stimulus_spice(schedule(), "pattern bench", NCYCLES + 1))
-    with open(os.path.join(here, "standby_stim.spice"), "w") as f:
-        f.write(stimulus_spice(standby_schedule(), "standby bench", len(standby_schedule())))
-    with open(os.path.join(here, "writehold_stim.spice"), "w") as f:
-        f.write(stimulus_spice(writehold_schedule(), "write-hold case (R1)", 4))
-    with open(os.path.join(here, "disabled_stim.spice"), "w") as f:
-        f.write(stimulus_spice(disabled_schedule(), "disabled-port case (R3)",
-                               len(disabled_schedule()) + 1))
-    with open(os.path.join(here, "row_stim.spice"), "w") as f:
-        f.write(stimulus_spice(row_schedule(), "row bench", len(row_schedule()) + 1))
-    with open(os.path.join(here, "storage_saves.spice"), "w") as f:
-        f.write(storage_saves())
+
+    # Write the stimuli
+    # The pattern bench gets one more clock cycle, which holds its last read longer.
+    write(here, "pattern_stim.spice",
+          stimulus_spice(schedule(), "pattern bench", NCYCLES + 1))
+    write(here, "standby_stim.spice",
+          stimulus_spice(standby_schedule(), "standby bench", len(standby_schedule())))
+    write(here, "writehold_stim.spice",
+          stimulus_spice(writehold_schedule(), "write-hold bench", 4))
+    write(here, "disabled_stim.spice",
+          stimulus_spice(disabled_schedule(), "disabled-port bench",
+                         len(disabled_schedule()) + 1))
+    write(here, "row_stim.spice",
+          stimulus_spice(row_schedule(), "row bench", len(row_schedule()) + 1))
+
+    # Write the save list
+    write(here, "storage_saves.spice", storage_saves())

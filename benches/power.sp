@@ -1,22 +1,15 @@
-tonlatch power: supply current at 50 MHz, a write and two reads every cycle
-* The pattern bench's stimulus (benches/patterns.py): the first 16 cycles write every
-* word (0x55/0xAA by word) while both ports read behind; the next 16 write the inverse
-* while port A reads the word written one cycle before and port B the word written two
-* cycles before, so both ports step through different words each cycle and every read
-* line toggles. idd_ua is the macro's VDD current averaged over those 16 cycles
-* (from the 16th CLK rise to the 32nd). Outputs drive one sky130_fd_sc_hd__inv_1 each, on their
-* own supply (their current is not the macro's). Fails itself (no figure) where a
-* storage node sits within VDD/4 of mid-rail at the end (design review R2), or where
-* fewer than all 128 are found (R9).
+tonlatch power bench
 .param tclk_ns=20
 .include benches/macro_tb.spice
 .include benches/pattern_stim.spice
 
+* Save the supply and storage nodes
 .save v(VDD) i(VDD) v(CLK)
 .include benches/storage_saves.spice
+
+* Simulate a quarter cycle past the 32nd rise
+* By then the last write's feedback has closed, so its cell can be checked.
 .options method=gear klu
-* A quarter cycle past the 32nd rise: the last write has ended and its cell's
-* feedback has closed before the storage nodes are checked.
 .tran 0.1n {32.25*tclk_ns*1n} 0 0.5n
 
 .control
@@ -24,11 +17,13 @@ run
 let last = length(time) - 1
 let vdd_end = v(VDD)[last]
 let half = vdd_end/2
-* 16 whole periods, from the 16th CLK rise to the 32nd.
+
+* Average the current over 16 whole periods
 meas tran t16 when v(CLK)=$&half rise=16 > /dev/null
 meas tran t32 when v(CLK)=$&half rise=32 > /dev/null
 meas tran iavg avg i(VDD) from=$&t16 to=$&t32 > /dev/null
-* Every storage node, found by its flat-row name (R9), away from mid-rail (R2)
+
+* Find every storage node's distance from mid-rail
 let split_min = vdd_end
 let found = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -41,6 +36,8 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
+
+* Print the current, unless a node is lost or near mid-rail
 echo "storage nodes found: $&found of 128"
 if found lt 128
   echo "power: storage nodes missing from the netlist: state unknown"

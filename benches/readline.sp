@@ -1,47 +1,27 @@
-* readline: read-line high against the receiver trip, 16 cells, keeper held off (R7)
-*
-* Circuit: 16 tl_bit on one read line RBLA with its estimated wire, one tl_rx with the
-* keeper held off (KEEPB = VDD) and the clamp off (ENB = 0), and its next stage, one
-* tl_olat. Cell 0 is selected and stores 1; the 15 others store 0, their RWLA low.
-* Port B is disabled: its read line is held at VSS, as its clamp does in the macro.
-*
-* One 50 MHz read cycle started from RBLA = 0: CLK rises at 0 (output latch closed),
-* the read wordline rises at 2.5 ns (the inputs change 1.0 ns after CLK and the address
-* driver and decoder take their 1.5 ns budget), CLK falls at 10 ns (latch transparent)
-* and rises at 20 ns, where the latch closes: the high is v(RBLA) there (design review
-* R7; never an operating point). The trip is the same sample's receiver swept at DC
-* with the keeper off: RFORCE, 1e15 ohm in the transient, is set to 1 ohm by alter
-* and VFORCE is swept, on the same instances, so the sample keeps its mismatch.
-* The trip is where OUT = RBL.
-*
-* Prints high_mv, trip_mv, margin_mv = high - trip, min_split_mv (the smallest distance
-* of any storage node from mid-rail when the high is taken, design review R2) and
-* read_q (the latch's Q after it closed, 1 = the stored 1 read). If a storage node is
-* within VDD/4 of mid-rail, or the trip sweep finds no crossing, margin_mv is not
-* printed and the run fails.
+tonlatch read-line bench
 
+* Supply the bench
 VDD VDD 0 {vdd}
 
-* Write port idle: WWL low, WBL low (opposite the selected cell's stored 1).
+* Hold the write port idle, WBL opposite the stored 1
 VWWL WWL 0 0
 VWBL WBL 0 0
-* One row WWLB driver holds every cell's WWLB high, as the 16 rows' drivers do; its
-* load is the row wire (10 fF) and the 16 cells' gates.
+
+* Hold every cell's WWLB high from one driver
 XWB WWL WWLB VDD 0 tl_wwlb
 CWWLB WWLB 0 10f
 
-* Read wordline of the selected row: 50 ohm source, 100 ps edges.
+* Raise the selected read wordline at 2.5 ns
 VRWL RWLS 0 PULSE(0 {vdd} 2.45n 100p 100p 30n 60n)
 RRWL RWLS RWL0 50
 
-* Output-latch clocks: CKL = !CLK, CKLB = CLK, 50 ohm sources with 100 ps edges.
-* CLK high from 0 to 10 ns, low to 20 ns, high again; the latch closes at 20.05 ns.
+* Clock the output latch, closing at 20.05 ns
 VCKL CKLS 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 RCKL CKLS CKL 50
 VCKLB CKLBS 0 PULSE({vdd} 0 10n 100p 100p 9.9n 20n)
 RCKLB CKLBS CKLB 50
 
-* 16 cells on RBLA; RWLB low and RBLB held at VSS (port B disabled).
+* Place 16 cells on RBLA, port B disabled
 XB0  WWL WWLB WBL RWL0 0 RBLA 0 VDD 0 tl_bit
 XB1  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
 XB2  WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
@@ -59,21 +39,21 @@ XB13 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
 XB14 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
 XB15 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
 
-* Estimated wire of the column's read line (as in tl_array).
+* Estimate the read line's wire
 CRBLA RBLA 0 20f
 
-* Receiver, keeper held off (KEEPB = VDD), clamp off (ENB = 0); its load, one latch.
+* Receive with the keeper and clamp off
 XRX RBLA VDD 0 OUT VDD 0 tl_rx
 XLAT OUT CKL CKLB Q VDD 0 tl_olat
-* Estimated load of Q: pin wire and one sky130_fd_sc_hd__inv_1 input.
+
+* Load Q as the pin and one inv_1
 CQ Q 0 10f
 
-* Trip sweep: open (1e15 ohm) during the transient, 1 ohm during the DC sweep.
+* Force RBLA for the trip sweep only
 RFORCE RBLA NFORCE 1e15
 VFORCE NFORCE 0 0
 
-* Known start: cell 0 stores 1, cells 1 to 15 store 0 (S, SB, F and R); the latch holds
-* a previous read of 0 (DIN = 1: X = 0, Y = 1, Q = 0); the read line starts at 0.
+* Preset cell 0 to 1, the rest to 0, the latch to a read of 0
 .ic v(xb0.s)={vdd} v(xb0.f)={vdd} v(xb0.sb)=0 v(xb0.r)={vdd}
 .ic v(xb1.s)=0 v(xb1.f)=0 v(xb1.sb)={vdd} v(xb1.r)=0
 .ic v(xb2.s)=0 v(xb2.f)=0 v(xb2.sb)={vdd} v(xb2.r)=0
@@ -99,25 +79,27 @@ save v(vdd) v(rbla) v(out) v(q) v(xlat.x) v(xlat.y)
 + v(xb4.s) v(xb4.sb) v(xb4.f) v(xb5.s) v(xb5.sb) v(xb5.f) v(xb6.s) v(xb6.sb) v(xb6.f) v(xb7.s) v(xb7.sb) v(xb7.f)
 + v(xb8.s) v(xb8.sb) v(xb8.f) v(xb9.s) v(xb9.sb) v(xb9.f) v(xb10.s) v(xb10.sb) v(xb10.f) v(xb11.s) v(xb11.sb) v(xb11.f)
 + v(xb12.s) v(xb12.sb) v(xb12.f) v(xb13.s) v(xb13.sb) v(xb13.f) v(xb14.s) v(xb14.sb) v(xb14.f) v(xb15.s) v(xb15.sb) v(xb15.f)
+
+* Simulate one read cycle
 tran 50p 21n
-* Inner measures write to /dev/null, so that only the figures are printed. A "find at"
-* within the run can't fail; each value is still preset to mid-rail, so that a measure
-* that failed would count as a split of zero and void the margin.
+
+* Take the high where the latch closes
+* Each value is preset to mid-rail, so a failed measure voids the margin.
 meas tran vsup find v(vdd) at=20.05n > /dev/null
 let half = vsup / 2
 let quarter = vsup / 4
-* The high: v(RBLA) where the latch closes, 20.05 ns (CKL's 50% point).
 let vhigh = 0
 meas tran vhigh find v(rbla) at=20.05n > /dev/null
-* Smallest distance of a cell's storage nodes (S, SB and the loop node F) from mid-rail
-* at that time (R2).
+
+* Find the nodes' smallest distance from mid-rail
 let split = vsup
 foreach node xb0.s xb0.sb xb0.f xb1.s xb1.sb xb1.f xb2.s xb2.sb xb2.f xb3.s xb3.sb xb3.f xb4.s xb4.sb xb4.f xb5.s xb5.sb xb5.f xb6.s xb6.sb xb6.f xb7.s xb7.sb xb7.f xb8.s xb8.sb xb8.f xb9.s xb9.sb xb9.f xb10.s xb10.sb xb10.f xb11.s xb11.sb xb11.f xb12.s xb12.sb xb12.f xb13.s xb13.sb xb13.f xb14.s xb14.sb xb14.f xb15.s xb15.sb xb15.f
   let vn = half
   meas tran vn find v($node) at=20.05n > /dev/null
   let split = min(split, abs(vn - half))
 end
-* The latch's storage nodes 0.95 ns after it closed, and its Q.
+
+* Check the latch 0.95 ns after it closed
 foreach node xlat.x xlat.y
   let vn = half
   meas tran vn find v($node) at=21n > /dev/null
@@ -125,22 +107,22 @@ foreach node xlat.x xlat.y
 end
 let vq = half
 meas tran vq find v(q) at=21n > /dev/null
+
+* Print the split, the read and the high
 let min_split_mv = 1000 * split
 echo "min_split_mv = $&min_split_mv"
 let read_q = vq gt half
 echo "read_q = $&read_q"
 let high_mv = 1000 * vhigh
 echo "high_mv = $&high_mv"
-* Carried into the sweeps' plots as variables.
+
+* Carry the results into the sweeps' plots
 set high_v = "$&vhigh"
 let splitok = split ge quarter
 set split_ok = "$&splitok"
 
-* Trip: the same instances swept at DC with the keeper off, RBLA forced through 1 ohm.
-* A 20 mV sweep from 0.1 to 1.0 V brackets the crossing of OUT = RBL (the trip is 0.45
-* to 0.65 V at every corner; outside that span no crossing is found and the run fails),
-* and a 1 mV sweep 20 mV wide finds it. Each DC point of the whole column costs about 20
-* iterations, so the sweeps are kept short.
+* Sweep the same instances for the trip, coarse then fine
+* Each DC point of the column costs about 20 iterations, so the sweeps are kept short.
 alter rforce = 1
 dc vforce 0.1 1.0 20m
 let tripc = -1
@@ -161,7 +143,7 @@ else
     let trip_mv = 1000 * trip
     echo "trip_mv = $&trip_mv"
     if $split_ok = 0
-      echo "error: a storage node is within VDD/4 of mid-rail; no margin is printed (R2)"
+      echo "error: a storage node is within VDD/4 of mid-rail; no margin is printed"
     else
       let margin_mv = 1000 * ($high_v - trip)
       echo "margin_mv = $&margin_mv"

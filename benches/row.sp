@@ -1,4 +1,4 @@
-tonlatch word row: word 5 written and read back
+tonlatch word row bench
 .param tclk_ns=20
 
 .include cells/tl_row.spice
@@ -12,10 +12,9 @@ tonlatch word row: word 5 written and read back
 .include benches/loads.spice
 .include benches/row_stim.spice
 
-* The other 15 rows on one column
-* Their cells are idle (WWL, RWLA and RWLB low) and start from alternate values. The
-* column wire is tl_array's 2 fF past the last row plus 15 rows' own run at the 1 fF a
-* row that the extracted row shows, since the row under test brings only its own.
+* Model the other 15 rows on one column
+* The row under test brings only its own wire, so each line gets 2 fF plus 1 fF a row
+* for these 15 rows.
 .subckt idle_column WBL RBLA RBLB WWLB VDD VSS
 XC1 VSS WWLB WBL VSS VSS RBLA RBLB VDD VSS tl_bit
 XC2 VSS WWLB WBL VSS VSS RBLA RBLB VDD VSS tl_bit
@@ -52,15 +51,16 @@ CRBLB RBLB VSS 17f
 + v(xc15.s)=0 v(xc15.sb)={vdd} v(xc15.f)=0
 .ends idle_column
 
+* Supply the bench
 VDD VDD 0 {vdd}
 
-* Control and address drivers
+* Place the control and address drivers
 XCTRL CLK WE REA REB WEN CKL CKLB ENBA ENBB VDD 0 tl_ctrl
 XAW WA0 WA1 WA2 WA3 WEN WT0 WT1 WT2 WT3 WC0 WC1 WC2 WC3 VDD 0 tl_adrv
 XAA RAA0 RAA1 RAA2 RAA3 REA AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 VDD 0 tl_adrv
 XAB RAB0 RAB1 RAB2 RAB3 REB BT0 BT1 BT2 BT3 BC0 BC1 BC2 BC3 VDD 0 tl_adrv
 
-* Write-data drivers
+* Place the write-data drivers
 XWD0 D0 CKL CKLB WBL0 VDD 0 tl_wdrv
 XWD1 D1 CKL CKLB WBL1 VDD 0 tl_wdrv
 XWD2 D2 CKL CKLB WBL2 VDD 0 tl_wdrv
@@ -70,13 +70,13 @@ XWD5 D5 CKL CKLB WBL5 VDD 0 tl_wdrv
 XWD6 D6 CKL CKLB WBL6 VDD 0 tl_wdrv
 XWD7 D7 CKL CKLB WBL7 VDD 0 tl_wdrv
 
-* Word 5 (0101), the row under test
+* Place word 5 (0101), the row under test
 XROW WT0 WC1 WT2 WC3 AT0 AC1 AT2 AC3 BT0 BC1 BT2 BC3
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7
 + RBLA0 RBLA1 RBLA2 RBLA3 RBLA4 RBLA5 RBLA6 RBLA7
 + RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 VDD 0 tl_row
 
-* Other rows
+* Place the other rows
 XWI 0 WWLBI VDD 0 tl_wwlb
 XK0 WBL0 RBLA0 RBLB0 WWLBI VDD 0 idle_column
 XK1 WBL1 RBLA1 RBLB1 WWLBI VDD 0 idle_column
@@ -87,7 +87,7 @@ XK5 WBL5 RBLA5 RBLB5 WWLBI VDD 0 idle_column
 XK6 WBL6 RBLA6 RBLB6 WWLBI VDD 0 idle_column
 XK7 WBL7 RBLA7 RBLB7 WWLBI VDD 0 idle_column
 
-* Receivers, keeper on
+* Place the receivers, keeper on
 XRA0 RBLA0 0 ENBA OA0 VDD 0 tl_rx
 XRA1 RBLA1 0 ENBA OA1 VDD 0 tl_rx
 XRA2 RBLA2 0 ENBA OA2 VDD 0 tl_rx
@@ -105,7 +105,7 @@ XRB5 RBLB5 0 ENBB OB5 VDD 0 tl_rx
 XRB6 RBLB6 0 ENBB OB6 VDD 0 tl_rx
 XRB7 RBLB7 0 ENBB OB7 VDD 0 tl_rx
 
-* Output latches
+* Place the output latches
 XLA0 OA0 CKL CKLB QA0 VDD 0 tl_olat
 XLA1 OA1 CKL CKLB QA1 VDD 0 tl_olat
 XLA2 OA2 CKL CKLB QA2 VDD 0 tl_olat
@@ -123,12 +123,12 @@ XLB5 OB5 CKL CKLB QB5 VDD 0 tl_olat
 XLB6 OB6 CKL CKLB QB6 VDD 0 tl_olat
 XLB7 OB7 CKL CKLB QB7 VDD 0 tl_olat
 
-* Output pin loads
+* Load the output pins
 VDDQ VDDQ 0 {vdd}
 XLOAD QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDDQ 0 tl_qloads
 
-* Address-line wire, as tl_array
-* The other rows' NAND4 inputs, 7 or 8 a line and about 20 fF of gate, are left out.
+* Estimate the address-line wire
+* The other rows' NAND4 inputs, about 20 fF of gate a line, are left out.
 CWT0 WT0 0 20f
 CWT1 WT1 0 20f
 CWT2 WT2 0 20f
@@ -154,30 +154,34 @@ CBC1 BC1 0 20f
 CBC2 BC2 0 20f
 CBC3 BC3 0 20f
 
-* Clock and enable wire, as tonlatch
+* Estimate the clock and enable wire
 CCKL CKL 0 30f
 CCKLB CKLB 0 30f
 CENBA ENBA 0 20f
 CENBB ENBB 0 20f
 
+* Save the outputs and column lines
 .save v(VDD) v(CLK) v(QA0) v(QA1) v(QA2) v(QA3) v(QA4) v(QA5) v(QA6) v(QA7)
 + v(QB0) v(QB1) v(QB2) v(QB3) v(QB4) v(QB5) v(QB6) v(QB7)
 + v(WBL0) v(WBL1) v(WBL2) v(WBL3) v(WBL4) v(WBL5) v(WBL6) v(WBL7)
 + v(RBLA0) v(RBLA1) v(RBLA2) v(RBLA3) v(RBLA4) v(RBLA5) v(RBLA6) v(RBLA7)
 + v(RBLB0) v(RBLB1) v(RBLB2) v(RBLB3) v(RBLB4) v(RBLB5) v(RBLB6) v(RBLB7)
 
-* Gear and KLU, as the pattern bench
+* Simulate seven cycles and the eighth clock's high half
 .options method=gear klu
-* Seven cycles of inputs and the eighth clock's high half
 .tran 0.1n {7.6*tclk_ns*1n} 0 0.5n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+
+* Write the outputs for the post script
 wrdata row_q.txt v(VDD) v(CLK) v(QA0) v(QA1) v(QA2) v(QA3) v(QA4) v(QA5) v(QA6) v(QA7) v(QB0) v(QB1) v(QB2) v(QB3) v(QB4) v(QB5) v(QB6) v(QB7)
-* Keep the column lines for a failed corner. Inner nets of the row are not probed,
-* because a planted layout fault keeps only the labelled ports' names.
+
+* Write the column lines for a failed corner
+* Inner nets of the row are not probed, since a planted layout fault keeps only the
+* labelled ports' names.
 wrdata row_lines.txt v(CLK) v(WBL0) v(WBL1) v(WBL2) v(WBL3) v(WBL4) v(WBL5) v(WBL6) v(WBL7) v(RBLA0) v(RBLA1) v(RBLA2) v(RBLA3) v(RBLA4) v(RBLA5) v(RBLA6) v(RBLA7) v(RBLB0) v(RBLB1) v(RBLB2) v(RBLB3) v(RBLB4) v(RBLB5) v(RBLB6) v(RBLB7)
 .endc
 .end

@@ -1,37 +1,30 @@
-tonlatch standby: clock stopped, all wordlines low, worst-leakage pattern
-* The whole macro writes 0 to every word and reads it back through both ports, then
-* spends one low phase with WE = 0, D = 0xFF and both read ports disabled, so every
-* write line sits high over stored zeros (design review R5) and every read line is
-* clamped low (R3); the clock then stops high (benches/patterns.py, standby_schedule).
-* The supply current is the average of the macro's VDD current over the last
-* 200 ns of a 1 us settle after the clock stops (a transient, never an operating point:
-* latches from an operating point can sit metastable). Outputs drive one
-* sky130_fd_sc_hd__inv_1 each, on their own supply.
-* Prints idd_ua (row standby), idd_early_ua (the 200 ns before, to show it has
-* settled) and s0_max_mv (the highest stored 0 at S, design review R5). Fails itself
-* (no figure) where a storage node is not a clean 0 (above VDD/4) at the end, or where
-* fewer than all 128 are found (R9).
+tonlatch standby bench
 .param tclk_ns=20
 .include benches/macro_tb.spice
 .include benches/standby_stim.spice
 
+* Save the supply and storage nodes
 .save v(VDD) i(VDD) v(CLK)
 .include benches/storage_saves.spice
-* 17 cycles, then 1 us with the clock stopped.
+
+* Simulate 17 cycles, then 1 us with the clock stopped
+* A transient, since latches from an operating point can sit metastable.
 .options method=gear klu
 .tran 0.1n {17*tclk_ns*1n+1u} 0 0.5n
 
 .control
 run
 let last = length(time) - 1
-* The stop time follows tclk_ns; windows count back from the run's end.
+
+* Average the current over the last two 200 ns windows
+* The stop time follows tclk_ns, so the windows count back from the run's end.
 let tend = time[last]
 let t_early = tend - 400n
 let t_late = tend - 200n
 meas tran iearly avg i(VDD) from=$&t_early to=$&t_late > /dev/null
 meas tran ilate avg i(VDD) from=$&t_late to=$&tend > /dev/null
-* Design review R2 and R5: every cell must hold a clean 0, found by its flat-row
-* name (R9).
+
+* Find the highest stored 0
 let vdd_end = v(VDD)[last]
 let s0_max = 0
 let found = 0
@@ -45,6 +38,8 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
+
+* Print the currents, unless a node is lost or not a clean 0
 echo "storage nodes found: $&found of 128"
 if found lt 128
   echo "standby: storage nodes missing from the netlist: state unknown"

@@ -1,12 +1,10 @@
-"""Small waveform helpers for tonlatch's bench scripts: reading ngspice's wrdata files
-and taking crossings and sampled values from piecewise-linear waveforms."""
+"""Waveform helpers for the bench scripts"""
 import math
 
 
 def read_wrdata(path):
-    """An ngspice wrdata file written with wr_singlescale and wr_vecnames: a header of
-    names, then rows of numbers. Returns name (lower case) -> list of floats. Raises
-    ValueError on an empty, ragged or non-numeric file."""
+    """Columns of a wrdata file by lower-case name, written with wr_singlescale and
+    wr_vecnames."""
     with open(path) as f:
         lines = [ln.split() for ln in f if ln.strip()]
     if len(lines) < 3:

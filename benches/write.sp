@@ -1,31 +1,9 @@
-tonlatch write bench: tl_bit written through tl_wdrv and tl_dec, both directions
-* The DUT XD sits on a column line WBL with 15 more cells (idle rows, WWL low) and on a
-* write wordline WWL with the 7 other cells of its row (each on its own column, tied to
-* a rail). WBL is driven by tl_wdrv; WWL by tl_dec (WL = A & B & C & D, with A = B = C
-* high and D the write strobe), and WWLB by tl_wwlb from WWL, as in the row. The eight
-* cells of the row are the real load of WWL and WWLB; the row's wire is a bench load of
-* 10 fF on each, and 20 fF on the column line. The idle cells' WWLB comes from one more
-* tl_wwlb with its input low. A sample is a mismatch draw of every device here: the
-* DUT, its drivers, its decoder and the load cells.
-* Inputs through 50 ohm, 100 ps edges. Timeline (ns):
-*   0     D = 1, data latch transparent (CKL = 1); DUT preset to S = 0 by .ic
-*   1.0   strobe 1: WWL high for 2 ns at its 50 % points (write 1 over 0)
-*   3.2   CKL falls with the strobe (the latch holds WBL = 1, as at CLK rise, R1)
-*   4.2   D falls; WBL stays
-*   5.6   CKL rises: WBL falls to 0
-*   7.0   strobe 2: WWL high for 2 ns (write 0 over 1)
-*   9.2   CKL falls
-* Each write is judged 2 ns after WWL falls through 50 %, when the feedback has closed
-* (design review R4); each preset is checked at its strobe's start (R2), so a sample
-* that already held the target can't pass. The strobe's width at the decoder input is
-* trimmed in a first run so that WWL's own 50 %-to-50 % width is 2 ns in this sample.
-* Prints flipped (1 only if both writes ended right, every storage node beyond VDD/4 of
-* mid-rail on its side, and every load cell held or took its value), split_mv (the
-* smaller written split S - SB, or SB - S, at the judge times) and, where both writes
-* passed, settle_ps (the slower of the two, WWL's rise to F at the written value);
-* wwlb_ps is WWL's rise to WWLB's fall (50 %), write 1.
+tonlatch write bench
+
+* Place the cell under test
 XD WWL WWLB WBL 0 0 0 0 VDD 0 tl_bit
-* 15 more cells on WBL: idle rows, their write wordline low; presets alternate.
+
+* Load WBL with 15 idle cells
 XC1 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 XC2 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 XC3 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
@@ -41,7 +19,8 @@ XC12 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 XC13 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 XC14 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 XC15 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
-* The other 7 cells of the row, on columns tied to VDD (XR1-XR4) or VSS (XR5-XR7).
+
+* Load the wordlines with the rest of the row
 XR1 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
 XR2 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
 XR3 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
@@ -49,17 +28,22 @@ XR4 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
 XR5 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
 XR6 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
 XR7 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
-* Estimated wires
+
+* Estimate the wires
 CWWL WWL 0 10f
 CWWLB WWLB 0 10f
 CWBL WBL 0 20f
-* Row WWLB driver, and the idle rows' own
+
+* Drive the wordlines and the write line
 XWB WWL WWLB VDD 0 tl_wwlb
 XWI 0 WWLBI VDD 0 tl_wwlb
 XWD DIN CKL CKLB WBL VDD 0 tl_wdrv
 XDEC AA AB AC STB WWL VDD 0 tl_dec
+
+* Supply the bench
 VDD VDD 0 {vdd}
-* 50 ohm sources, 100 ps edges.
+
+* Drive the inputs through 50 ohm
 VAA a0 0 {vdd}
 RAA a0 AA 50
 VAB b0 0 {vdd}
@@ -72,11 +56,13 @@ VCKL k0 0 PWL(0 {vdd} 3.2n {vdd} 3.3n 0 5.6n 0 5.7n {vdd} 9.2n {vdd} 9.3n 0)
 RCKL k0 CKL 50
 VCKLB kb0 0 PWL(0 0 3.2n 0 3.3n {vdd} 5.6n {vdd} 5.7n 0 9.2n 0 9.3n {vdd})
 RCKLB kb0 CKLB 50
-* Strobe: 2.0 ns wide at first (from 50 % to 50 % of its 100 ps edges); trimmed below.
+
+* Start the strobe 2.0 ns wide, trimmed below
 VSTB s0 0 PWL(0 0 1n 0 1.1n {vdd} 3.1n {vdd} 3.2n 0 7n 0 7.1n {vdd} 9.1n {vdd} 9.2n 0)
 RSTB s0 STB 50
-* Known start (R2): the DUT stores 0, the idle cells alternate, and the rest of the row
-* stores the opposite of its column's rail (so they are written too).
+
+* Preset every cell
+* The rest of the row stores the opposite of its column's rail, so it is written too.
 .ic v(xd.s)=0 v(xd.sb)={vdd} v(xd.f)=0
 + v(xc1.s)=0 v(xc1.sb)={vdd} v(xc1.f)=0
 + v(xc2.s)={vdd} v(xc2.sb)=0 v(xc2.f)={vdd}
@@ -101,7 +87,7 @@ RSTB s0 STB 50
 + v(xr6.s)={vdd} v(xr6.sb)=0 v(xr6.f)={vdd}
 + v(xr7.s)={vdd} v(xr7.sb)=0 v(xr7.f)={vdd}
 .control
-* Save only the nodes that are judged.
+* Save the judged nodes
 save v(wwl) v(wwlb) v(wbl) v(xd.s) v(xd.sb) v(xd.f) v(xc1.s) v(xc1.sb) v(xc2.s)
 save v(xc2.sb) v(xc3.s) v(xc3.sb) v(xc4.s) v(xc4.sb) v(xc5.s) v(xc5.sb) v(xc6.s)
 save v(xc6.sb) v(xc7.s) v(xc7.sb) v(xc8.s) v(xc8.sb) v(xc9.s) v(xc9.sb) v(xc10.s)
@@ -109,12 +95,15 @@ save v(xc10.sb) v(xc11.s) v(xc11.sb) v(xc12.s) v(xc12.sb) v(xc13.s) v(xc13.sb) v
 save v(xc14.sb) v(xc15.s) v(xc15.sb) v(xr1.s) v(xr1.sb) v(xr2.s) v(xr2.sb) v(xr3.s)
 save v(xr3.sb) v(xr4.s) v(xr4.sb) v(xr5.s) v(xr5.sb) v(xr6.s) v(xr6.sb) v(xr7.s)
 save v(xr7.sb)
+
+* Set the levels
 let vd = @vdd[dc]
 let vh = vd / 2
 let vlo = vd / 4
 let vhi = 3 * vd / 4
-* Run 1, to 10.5 ns: WWL's 50 %-to-50 % widths under 2.0 ns strobes. A failed meas keeps
-* its old value, so each starts from a sentinel and is checked.
+
+* Measure WWL's width in a trim run
+* A failed meas keeps its old value, so each starts from a sentinel and is checked.
 tran 50p 10.5n
 let tr1 = -1
 let tf1 = -1
@@ -128,7 +117,8 @@ if tr1 lt 0 | tf1 lt 0 | tr2 lt 0 | tf2 lt 0
   echo "write: WWL made no two pulses in the trim run"
   quit 1
 end
-* Run 2, the judged one (the same sample): each strobe's end moved by its WWL's error.
+
+* Rerun with each strobe's end moved by its error
 let e1 = 3.1n + (2n - (tf1 - tr1))
 let e1b = e1 + 0.1n
 let e2 = 9.1n + (2n - (tf2 - tr2))
@@ -147,16 +137,20 @@ if tr1 lt 0 | tf1 lt 0 | tr2 lt 0 | tf2 lt 0
   echo "write: WWL made no two pulses"
   quit 1
 end
+
+* Check the widths
 let w1_ps = 1e12 * (tf1 - tr1)
 let w2_ps = 1e12 * (tf2 - tr2)
 echo "write: WWL pulses $&w1_ps ps and $&w2_ps ps wide at 50 %"
 let ok = 1
-* A pulse wider than 2 ns would ease the test: none may exceed 2010 ps. A narrower one
-* only makes it harder; under 1950 ps the trim has gone wrong.
+
+* Fail a pulse over 2010 ps, which would ease the test, or under 1950 ps, a failed trim.
 if w1_ps gt 2010 | w2_ps gt 2010 | w1_ps lt 1950 | w2_ps lt 1950
   echo "write: a WWL pulse is outside 1950 to 2010 ps"
   let ok = 0
 end
+
+* Judge each write 2 ns after WWL falls
 let tj1 = tf1 + 2n
 let tj2 = tf2 + 2n
 if tj2 gt 11.7n
@@ -175,6 +169,8 @@ meas tran f_p2 find v(xd.f) at=7n
 meas tran s_j2 find v(xd.s) at=$&tj2
 meas tran sb_j2 find v(xd.sb) at=$&tj2
 meas tran f_j2 find v(xd.f) at=$&tj2
+
+* Check each preset at its strobe and each write at its judge time
 if s_p1 gt vlo | f_p1 gt vlo | sb_p1 lt vhi
   echo "write: preset 0 not held at strobe 1"
   let ok = 0
@@ -191,14 +187,16 @@ if s_j2 gt vlo | f_j2 gt vlo | sb_j2 lt vhi
   echo "write: write 0 over 1 failed"
   let ok = 0
 end
+
+* Take the smaller written split
 let split1 = s_j1 - sb_j1
 let split2 = sb_j2 - s_j2
 let split_mv = 1000 * split1
 if split2 lt split1
   let split_mv = 1000 * split2
 end
-* Every other cell at the end of the run: the idle cells keep their presets through two
-* writes on their WBL; the rest of the row holds its column's rail.
+
+* Check the idle cells kept their presets
 meas tran c_s find v(xc1.s) at=11.7n
 meas tran c_sb find v(xc1.sb) at=11.7n
 if c_s gt vlo | c_sb lt vhi
@@ -289,6 +287,8 @@ if c_s gt vlo | c_sb lt vhi
   echo "write: idle cell xc15 lost its 0"
   let ok = 0
 end
+
+* Check the rest of the row took its column's rail
 meas tran c_s find v(xr1.s) at=11.7n
 meas tran c_sb find v(xr1.sb) at=11.7n
 if c_s lt vhi | c_sb gt vlo
@@ -331,7 +331,8 @@ if c_s gt vlo | c_sb lt vhi
   echo "write: row cell xr7 not written to 0"
   let ok = 0
 end
-* WWLB's fall after WWL's rise, write 1
+
+* Time WWLB's fall after WWL's rise
 let twb = -1
 meas tran twb when v(wwlb)=$&vh fall=1 > /dev/null
 if twb gt tr1
@@ -341,9 +342,8 @@ else
   echo "write: WWLB did not fall after WWL rose"
   let ok = 0
 end
-* How fast the loop settles (the plan's budget: F at the written value within 1.0 ns of
-* WWL), from WWL's rise through 50 % to F past 3/4 VDD (write 1) or VDD/4 (write 0).
-* Only where both writes passed, so these crossings exist.
+
+* Time the loop's settling where both writes passed
 if ok eq 1
   meas tran f_up when v(xd.f)=$&vhi rise=1
   meas tran f_dn when v(xd.f)=$&vlo fall=1
@@ -356,6 +356,8 @@ if ok eq 1
   end
   echo "settle_ps = $&settle_ps"
 end
+
+* Print the verdict and the split
 echo "flipped = $&ok"
 echo "split_mv = $&split_mv"
 .endc

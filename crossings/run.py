@@ -22,7 +22,7 @@ BENCHES = ["hold", "write", "readline", "access", "writehold", "disabled"]
 # Locked corners that CI runs only the pattern bench at
 LOCKED = ["fs_cold"]
 
-# Design review R1 and R3 at ss_cold, and R1 at 1.4 V
+# Write-hold and disabled-port cases at ss_cold, and write-hold at 1.4 V
 EXTRA = [("writehold", "ss_cold", ""), ("disabled", "ss_cold", ""), ("writehold", "ss_cold", "vdd=1.4")]
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")

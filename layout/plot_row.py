@@ -1,18 +1,11 @@
-"""tl_row picture
-
-Draws build/layout/tl_row.gds (from layout/tl_row.py) into doc/tl_row.png: the whole
-row above, the WWLB driver and first two bit cells below. Run with the Python that
-has the klayout module:
-
-    $PYTHON_EXE layout/plot_row.py [GDS] [PNG]
-"""
+"""tl_row picture"""
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-# layer, datatype, fill colour, shown
+# Layers drawn, bottom first
 LAYERS = [
     ((64, 20), 0xd8d8d8, "nwell"),
     ((65, 20), 0x33aa33, "diff"),
@@ -54,6 +47,8 @@ def main():
     png = sys.argv[2] if len(sys.argv) > 2 else "doc/tl_row.png"
     if not os.path.exists(gds):
         raise SystemExit("plot_row: %s is missing (make layout)" % gds)
+
+    # Draw the whole row, then the WWLB driver and first two bits
     v = view(gds)
     box = v.active_cellview().cell.dbbox()
     whole, detail = png.replace(".png", "_whole.png"), png

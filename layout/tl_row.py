@@ -1,15 +1,4 @@
-"""tl_row layout
-
-Draws one word row of tonlatch with klayout.db: the write decoder and the two read
-decoders (NAND4 and wordline driver each), the row's WWLB inverter, then the eight
-bit cells, in one top cell. Writes build/layout/tl_row.gds.
-
-    python3 layout/tl_row.py [OUT.gds] [--cell tl_bit|tl_row]
-
-Rows abut on the bit lines (metal 2, vertical) and mirror in pairs on their rails.
-Wordlines run in metal 3, rails in metal 1 over local interconnect, all poly is
-vertical. Units are micrometres.
-"""
+"""tl_row layout"""
 import os
 import sys
 
@@ -69,7 +58,7 @@ class Drawing:
         self.top.shapes(self.label_index[layer]).insert(
             db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
 
-    # diffusion contacts: a column of licons centred in the band, li over them
+    # Contact a diffusion band with a column of licons under li
     def diff_contact(self, x, band, count=None):
         y0, y1 = band
         fit = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34) + 1)
@@ -82,7 +71,7 @@ class Drawing:
         self.box("li", x - 0.085, ys[0] - 0.165, x + 0.085, ys[-1] + 0.165)
         return ys
 
-    # poly contact: licon, poly pad, npc; li pad long in x or y
+    # Contact poly through a licon, with li long in x or y
     def poly_contact(self, x, y, li_along="y"):
         self.square("licon", x, y, 0.17)
         self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
@@ -96,7 +85,7 @@ class Drawing:
         if m1:
             self.box("m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
-    # li to metal 2 at (x, y): mcon, metal 1 pad, via, metal 2 pad
+    # Climb from li to metal 2
     def up_to_m2(self, x, y, via_y=None):
         via_y = y if via_y is None else via_y
         self.square("mcon", x, y, 0.17)
@@ -104,7 +93,7 @@ class Drawing:
         self.square("via", x, via_y, 0.15)
         self.box("m2", x - 0.14, via_y - 0.16, x + 0.14, via_y + 0.16)
 
-    # li to a metal 3 track at height track: up_to_m2, metal 2 run, via2
+    # Climb from li to a metal 3 track
     def up_to_m3(self, x, y, track, via_y=None):
         via_y = y if via_y is None else via_y
         self.up_to_m2(x, y, via_y)
@@ -152,24 +141,24 @@ def bit(d, x0, n):
     c1, c2, c3, c7, c8, c4, c5, c6 = (X(v) for v in (0.36, 0.93, 1.38, 1.95, 2.40, 2.97, 3.54, 4.53))
     nlo, nhi = N_BIT
     narrow = (nlo, nlo + 0.42)
-    # n diffusion: WBL | MNW | S | MNF | F | MN2 | VSS | MN1a | SB | MN1b | VSS | MN3 | R | MRA | RBLA
+    # Draw the n diffusion: WBL | MNW | S | MNF | F | MN2 | VSS | MN1a | SB | MN1b | VSS | MN3 | R | MRA | RBLA
     d.box("diff", X(0), nlo, X(0.78), nhi)
     d.box("diff", X(0.78), nlo, X(1.53), narrow[1])
     d.box("diff", X(1.53), nlo, X(3.90), nhi)
-    # R | MRB | RBLB
+    # Draw R | MRB | RBLB
     d.box("diff", X(4.17), nlo, X(4.89), nhi)
-    # p diffusion: S | MPF | F | MP2 | VDD | MP1 | SB ; VDD | MP3 | R
+    # Draw the p diffusion: S | MPF | F | MP2 | VDD | MP1 | SB, then VDD | MP3 | R
     d.box("diff", X(0), P_BIT[0], X(2.32), P_BIT[1])
     d.box("diff", X(2.61), P_BIT_WIDE[0], X(3.33), P_BIT_WIDE[1])
-    # lvt over both passes, I1's pull-down and the read passes
+    # Mark lvt over both passes, I1's pull-down and the read passes
     for a, b in ((0.17, 0.55), (1.76, 2.59), (3.35, 4.72)):
         d.box("lvtn", X(a), 0.70, X(b), 1.82)
 
     for y in (LOW_CON, GAP_CON, TOP_CON):
         d.box("npc", X(0), y - 0.185, X(BIT_PITCH), y + 0.185)
 
+    # Draw the gates
     end_n = nlo - 0.13
-    # gates
     d.gate(c1, end_n, 3.70)                      # WWL: MNW, MPF
     d.gate(c2, 0.40, narrow[1] + 0.13)           # WWLB: MNF
     d.gate(c3, end_n, 3.70)                      # SB: MN2, MP2
@@ -180,7 +169,7 @@ def bit(d, x0, n):
     d.gate(c6, 0.40, nhi + 0.13)                 # RWLB: MRB
     d.box("poly", c7 - GATE / 2, 1.79, c8 + GATE / 2, 2.12)   # S bar
 
-    # n contacts
+    # Contact the n diffusion
     wbl = d.diff_contact(X(0.145), N_BIT)
     s_n = d.diff_contact(X(0.645), N_BIT)
     f_n = d.diff_contact(X(1.155), narrow)
@@ -191,7 +180,7 @@ def bit(d, x0, n):
     rbla = d.diff_contact(X(3.755), N_BIT)
     r_n2 = d.diff_contact(X(4.315), N_BIT)
     rblb = d.diff_contact(X(4.745), N_BIT)
-    # p contacts
+    # Contact the p diffusion
     s_p = d.diff_contact(X(0.145), P_BIT)
     f_p = d.diff_contact(X(1.155), P_BIT)
     vdd1 = d.diff_contact(X(1.665), P_BIT)
@@ -199,27 +188,27 @@ def bit(d, x0, n):
     vdd2 = d.diff_contact(X(2.755), P_BIT_WIDE)
     r_p = d.diff_contact(X(3.185), P_BIT_WIDE)
 
-    # rails
+    # Tie to the rails
     vss_stub(d, X(1.665), vss1)
     vss_stub(d, X(2.685), vss2)
     vdd_stub(d, X(1.665), vdd1)
     vdd_stub(d, X(2.755), vdd2)
 
-    # S: li along the gap from the p contact to the bar contact
+    # Join S in li along the gap to the bar contact
     d.poly_contact(X(2.175), GAP_CON, li_along="x")
     d.box("li", X(0.06), GAP_CON - 0.085, X(2.34), GAP_CON + 0.085)
     d.box("li", X(0.06), GAP_CON - 0.085, X(0.23), s_p[-1] + 0.165)
     d.box("li", X(0.56), s_n[0] - 0.165, X(0.73), GAP_CON + 0.085)
-    # R: li along the gap joining both read passes and I3
+    # Join R in li along the gap to both read passes and I3
     d.box("li", X(3.10), GAP_CON - 0.085, X(4.40), GAP_CON + 0.085)
     d.box("li", X(3.10), GAP_CON - 0.085, X(3.27), r_p[-1] + 0.165)
     d.box("li", X(3.17), r_n[0] - 0.165, X(3.34), GAP_CON + 0.085)
     d.box("li", X(4.23), r_n2[0] - 0.165, X(4.40), GAP_CON + 0.085)
-    # F: metal 1 from the n to the p contact
+    # Join F in metal 1
     d.mcon(X(1.155), f_n[0], m1=False)
     d.mcon(X(1.155), f_p[-1], m1=False)
     d.box("m1", X(1.04), f_n[0] - 0.145, X(1.27), f_p[-1] + 0.145)
-    # SB: metal 1 up from the n contact, along the top to both gate contacts
+    # Join SB in metal 1 to both gate contacts along the top
     d.poly_contact(X(1.10), TOP_CON, li_along="x")
     d.box("poly", c3 - GATE / 2, TOP_CON - 0.165, X(1.235), TOP_CON + 0.165)
     d.poly_contact(X(3.30), TOP_CON, li_along="x")
@@ -231,7 +220,7 @@ def bit(d, x0, n):
     d.box("m1", X(2.06), sb_n[0] - 0.145, X(2.29), TOP_CON + 0.115)
     d.box("m1", X(0.955), TOP_CON - 0.115, X(3.445), TOP_CON + 0.115)
 
-    # WWL: c1's contact at the top, to its track
+    # Take WWL from c1's top contact to its track
     d.poly_contact(X(0.60), TOP_CON, li_along="x")
     d.box("poly", c1 - GATE / 2, TOP_CON - 0.165, X(0.735), TOP_CON + 0.165)
     d.up_to_m3(X(0.60), TOP_CON, TRACK["WWL"], via_y=3.57)
@@ -256,12 +245,13 @@ def decoder(d, x0, pins, track):
     """tl_dec at x0: NAND4 of pins (A at the top of the stack) and its driver."""
     X = lambda v: x0 + v
     g = [X(0.36 + 0.5 * i) for i in range(8)]
-    # n: N | A | B | C | D | VSS | driver | WL | driver | VSS
+    # Draw the n diffusion: N | A | B | C | D | VSS | driver | WL | driver | VSS
     d.box("diff", X(0), N_DEC[0], X(2.20), N_DEC[1])
     d.box("diff", X(2.20), N_DRV[0], X(3.255), N_DRV[1])
-    # p: VDD | A | N | B | VDD | C | N | D | VDD | 4 driver fingers with WL, VDD
+    # Draw the p diffusion: VDD | A | N | B | VDD | C | N | D | VDD | 4 driver fingers
     d.box("diff", X(0), P_BIT_WIDE[0], X(2.20), P_BIT_WIDE[1])
     d.box("diff", X(2.20), P_DRV[0], X(4.255), P_DRV[1])
+    # Draw the gates and the driver's gate bar
     for i in range(6):
         d.gate(g[i], N_DEC[0] - 0.13, P_BIT_WIDE[1] + 0.13)
     for i in (6, 7):
@@ -269,6 +259,7 @@ def decoder(d, x0, pins, track):
     d.box("poly", g[4] - GATE / 2, DEC_CON - 0.165, X(4.335), DEC_CON + 0.165)   # driver gate bar
     d.box("npc", X(0), DEC_CON - 0.185, X(DEC_PITCH), DEC_CON + 0.185)
 
+    # Contact the diffusion
     n_n = d.diff_contact(X(0.145), N_DEC, count=2)
     vss1 = d.diff_contact(X(2.11), N_DEC, count=2)
     wl_n = d.diff_contact(X(2.61), N_DRV)
@@ -279,16 +270,16 @@ def decoder(d, x0, pins, track):
     for x in (2.11, 3.11, 4.11):
         vdd_stub(d, X(x), d.diff_contact(X(x), P_DRV))
     wl_p = [d.diff_contact(X(x), P_DRV) for x in (2.61, 3.61)]
-    # VSS in metal 1, so N can pass under the stack in li
+    # Tie VSS in metal 1, so N can pass under the stack in li
     for x, ys in ((2.11, vss1), (3.11, vss2)):
         d.mcon(X(x), ys[0], m1=False)
         d.box("m1", X(x) - 0.115, 0.0, X(x) + 0.115, ys[0] + 0.145)
-    # inputs: gate contacts between the bands, metal 1 pins
+    # Pin the inputs in metal 1 between the bands
     for i, pin in enumerate(pins):
         d.poly_contact(g[i], DEC_CON, li_along="y")
         d.mcon(g[i], DEC_CON)
         d.label("m1", g[i], DEC_CON, pin)
-    # N: li under the stack to the driver gate bar, metal 1 over the p contacts
+    # Route N in li under the stack and in metal 1 over the p contacts
     d.box("li", X(0.06), 0.45, X(0.23), n_n[0])
     d.box("li", X(0.06), 0.45, X(4.285), 0.62)
     d.box("li", X(4.115), 0.45, X(4.285), DEC_CON)
@@ -299,7 +290,7 @@ def decoder(d, x0, pins, track):
     top = n_p[0][-1]
     d.box("m1", X(0.465), top - 0.115, X(4.345), top + 0.115)
     d.box("m1", X(4.055), DEC_CON - 0.145, X(4.345), top + 0.115)
-    # WL: li through the gap to both p contacts, then to its metal 3 track
+    # Route WL through the gap to its metal 3 track
     d.box("li", X(2.525), wl_n[0] - 0.165, X(2.695), wl_p[0][-1] + 0.165)
     d.box("li", X(2.525), DEC_CON - 0.085, X(3.695), DEC_CON + 0.085)
     d.box("li", X(3.525), DEC_CON - 0.085, X(3.695), wl_p[1][-1] + 0.165)
@@ -311,6 +302,8 @@ def wwlb_driver(d, x0):
     """tl_wwlb at x0: WWLB = !WWL, input from the WWL track."""
     X = lambda v: x0 + v
     gx = X(0.36)
+
+    # Draw the inverter
     d.box("diff", X(0), N_BIT[0], X(0.72), N_BIT[1])
     d.box("diff", X(0), P_BIT_WIDE[0], X(0.72), P_BIT_WIDE[1])
     d.gate(gx, N_BIT[0] - 0.13, TOP_CON + 0.165)
@@ -318,6 +311,8 @@ def wwlb_driver(d, x0):
     d.box("npc", X(0), TOP_CON - 0.185, X(WWLB_WIDTH), TOP_CON + 0.185)
     vss_stub(d, X(0.145), d.diff_contact(X(0.145), N_BIT))
     vdd_stub(d, X(0.145), d.diff_contact(X(0.145), P_BIT_WIDE))
+
+    # Take WWL in and WWLB out on their tracks
     out_n = d.diff_contact(X(0.575), N_BIT)
     out_p = d.diff_contact(X(0.575), P_BIT_WIDE)
     d.box("li", X(0.49), LOW_CON - 0.085, X(0.66), out_p[-1] + 0.165)
@@ -332,6 +327,8 @@ def draw_row(path):
     d = Drawing("tl_row")
     first_bit = 3 * DEC_PITCH + WWLB_WIDTH
     width = first_bit + 8 * BIT_PITCH
+
+    # Draw the rails, decoders, WWLB driver and bits
     rails(d, 0, width)
     start = {}
     for k, (pins, line) in enumerate(((["W0", "W1", "W2", "W3"], "WWL"),
@@ -341,6 +338,8 @@ def draw_row(path):
     start["WWLB"] = wwlb_driver(d, 3 * DEC_PITCH)
     for n in range(8):
         bit(d, first_bit + n * BIT_PITCH, n)
+
+    # Run the wordlines in metal 3 and label the rails
     for line, x in start.items():
         d.box("m3", x - 0.165, TRACK[line] - 0.165, width, TRACK[line] + 0.165)
     d.label("m1", 1.0, 0.13, "VSS")

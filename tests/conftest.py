@@ -1,3 +1,4 @@
+"""Test path setup"""
 import os
 import sys
 

@@ -1,6 +1,4 @@
-"""Tests of the crossings script's reading of `signoff sim` output (tests/cases/): a
-clean run passes, and a missed row, a crash or a missing figure fails whatever the
-exit code."""
+"""Crossings script tests"""
 import importlib.util
 import os
 

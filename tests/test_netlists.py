@@ -23,7 +23,7 @@ def write_case(tmp_path, text):
     return str(path)
 
 
-# Reading a cell
+# Read a cell
 def test_reads_the_named_subcircuit_only():
     subcircuit = cell()
     assert subcircuit.ports == ["IN", "OUT", "VDD", "VSS"]
@@ -41,7 +41,7 @@ def test_accepts_lower_case_parameters():
     assert cell().devices[2].parameters["AD"] == "0.2436"
 
 
-# Flattening
+# Flatten an instance
 def test_flatten_names_inner_nets_and_devices_after_the_instance():
     lines = netlists.flatten("xb3", cell(), ["a", "b", "VDD", "VSS"])
     assert lines[0] == "Xxb3_mn1 xb3_mid a VSS VSS " + DEVICE
@@ -65,7 +65,7 @@ def test_wrap_continues_long_statements():
     assert " ".join(lines).replace(" + ", " ").split()[2:] == ["N%d" % i for i in range(40)]
 
 
-# Garbled input
+# Refuse garbled input
 def test_garbled_case_fails():
     with pytest.raises(netlists.NetlistError, match="AD="):
         netlists.read_subcircuit(os.path.join(CASES, "netlist_garbled.spice"), "cell")
@@ -111,7 +111,7 @@ def test_missing_file_fails(tmp_path):
         netlists.read_subcircuit(str(tmp_path / "absent.spice"), "cell")
 
 
-# The project's netlists
+# Check the project's netlists
 def test_row_is_flat_with_120_devices_and_no_capacitor():
     text, devices = netlists.row_netlist(CELLS)
     lines = text.splitlines()

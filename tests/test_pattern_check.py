@@ -1,6 +1,4 @@
-"""Tests of the pattern bench's bit-error count on synthetic waveforms with a known
-answer: a clean run, flipped bits, a bit wrong only in the hold window, a late run end,
-and missing or garbled files."""
+"""Bit-error check tests"""
 import os
 
 import pytest
@@ -13,10 +11,9 @@ TCLK = 20e-9
 
 
 def synthetic(expected, flips=(), hold_flips=(), ncycles=None, mid=()):
-    """A sampled run: CLK high in each first half cycle; the read of cycle k appears at
-    the outputs during its low phase (at 0.6 of the cycle) and holds until the same
-    point of the next cycle, as the transparent-low output latches do. flips: (cycle, 'qa'|'qb', bit) wrong for the whole cycle;
-    hold_flips: wrong only in the last quarter before the next fall; mid: at mid-rail."""
+    """A run whose read of cycle k appears at 0.6 of the cycle and holds for a cycle.
+    flips: (cycle, 'qa' or 'qb', bit) wrong all cycle; hold_flips: wrong just before
+    the next fall; mid: at mid-rail."""
     ncycles = len(expected) + 1 if ncycles is None else ncycles
     step = TCLK / 40
     npts = int(round((ncycles + 0.5) * TCLK / step)) + 1
@@ -71,7 +68,7 @@ def test_mid_rail_output_is_an_error():
 
 
 def test_complemented_outputs_fail():
-    # a read chain that inverts once too often (design review R8)
+    # a read chain that inverts once too often
     inverted = [(a ^ 0xFF, b ^ 0xFF) for a, b in EXP]
     errors, _ = pattern_check.bit_errors(synthetic(inverted), VDD, EXP)
     assert errors == len(EXP) * 16 * 2
@@ -107,7 +104,7 @@ def test_main_fails_on_storage_node_near_mid_rail(tmp_path):
 
 
 def test_main_fails_where_storage_nodes_are_missing(tmp_path):
-    # the deck probed 120 of 128 storage nodes by names that the netlist lacks (R9)
+    # the deck probed 120 of 128 storage nodes by names that the netlist lacks
     write_run(str(tmp_path), synthetic(EXP), split="900 1.8 120")
     with pytest.raises(ValueError, match="120 of the 128"):
         pattern_check.main(str(tmp_path))

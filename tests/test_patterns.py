@@ -1,6 +1,4 @@
-"""Tests of the benches' schedules: the pattern reads every word through both ports
-with both data, and each port sees opposite data in consecutive reads; the stimulus
-text follows the schedule."""
+"""Bench schedule tests"""
 import re
 
 import patterns

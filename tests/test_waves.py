@@ -1,4 +1,4 @@
-"""Tests of benches/waves.py: known answers, both edge directions, garbled input."""
+"""Waveform helper tests"""
 import pytest
 
 import waves
