@@ -88,7 +88,7 @@ XRXT TRIPN VDDT 0 TRIPN VDDT 0 tl_rx
 .include benches/storage_saves.spice
 
 * Simulate 10 cycles
-* Gear, because trapezoidal integration rang at the clock edges.
+* Use Gear, because trapezoidal integration rang at the clock edges.
 .options method=gear klu
 .tran 0.1n {10*tc} 0 0.5n
 

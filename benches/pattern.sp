@@ -9,7 +9,7 @@ tonlatch pattern bench
 .include benches/storage_saves.spice
 
 * Simulate 35 cycles
-* Gear, because trapezoidal integration rang and stopped at a clock edge.
+* Use Gear, because trapezoidal integration rang and stopped at a clock edge.
 .options method=gear klu
 .tran 0.1n {35*tclk_ns*1n} 0 0.5n
 

@@ -8,7 +8,8 @@ tonlatch standby bench
 .include benches/storage_saves.spice
 
 * Simulate 17 cycles, then 1 us with the clock stopped
-* A transient, since latches from an operating point can sit metastable.
+* Take the current from a transient, since latches from an operating point can sit
+* metastable.
 .options method=gear klu
 .tran 0.1n {17*tclk_ns*1n+1u} 0 0.5n
 

@@ -1,6 +1,6 @@
 * tl_adrv address-line drivers
 .subckt tl_adrv A0 A1 A2 A3 EN AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 VDD VSS
-* Every complement line is one stage from its pin and every true line two. A changing
+* Every complement line is one stage from its pin and every true line two. A rising
 * address bit then drops the old word's wordline before the new one rises.
 
 * Invert EN onto ENB

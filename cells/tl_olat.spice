@@ -1,6 +1,6 @@
 * tl_olat output latch
 .subckt tl_olat DIN CKL CKLB Q VDD VSS
-* The latch inverts, since the receiver already gives OUT = !S, so Q is the stored bit.
+* The latch inverts to undo the receiver's inversion (OUT = !S), so Q is the stored bit.
 
 * Sample DIN while CKL is high
 * 0.84 um pMOS pair, 0.42 um nMOS pair, into two minimum gates
