@@ -9,7 +9,7 @@ VWBL WBL 0 0
 
 * Hold every cell's WWLB high from one driver
 XWB WWL WWLB VDD 0 tl_wwlb
-CWWLB WWLB 0 10f
+CWWLB WWLB 0 {10f*sw_fox_cap}
 
 * Raise the selected read wordline at 2.5 ns
 VRWL RWLS 0 PULSE(0 {vdd} 2.45n 100p 100p 30n 60n)
@@ -40,7 +40,7 @@ XB14 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
 XB15 WWL WWLB WBL 0    0 RBLA 0 VDD 0 tl_bit
 
 * Estimate the read line's wire
-CRBLA RBLA 0 20f
+CRBLA RBLA 0 {20f*sw_fox_cap}
 
 * Receive with the keeper and clamp off
 XRX RBLA VDD 0 OUT VDD 0 tl_rx

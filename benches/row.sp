@@ -31,9 +31,9 @@ XC12 VSS WWLB WBL VSS VSS RBLA RBLB VDD VSS tl_bit
 XC13 VSS WWLB WBL VSS VSS RBLA RBLB VDD VSS tl_bit
 XC14 VSS WWLB WBL VSS VSS RBLA RBLB VDD VSS tl_bit
 XC15 VSS WWLB WBL VSS VSS RBLA RBLB VDD VSS tl_bit
-CWBL WBL VSS 17f
-CRBLA RBLA VSS 17f
-CRBLB RBLB VSS 17f
+CWBL WBL VSS {17f*sw_fox_cap}
+CRBLA RBLA VSS {17f*sw_fox_cap}
+CRBLB RBLB VSS {17f*sw_fox_cap}
 .ic v(xc1.s)=0 v(xc1.sb)={vdd} v(xc1.f)=0
 + v(xc2.s)={vdd} v(xc2.sb)=0 v(xc2.f)={vdd}
 + v(xc3.s)=0 v(xc3.sb)={vdd} v(xc3.f)=0
@@ -129,36 +129,36 @@ XLOAD QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDDQ 0 tl_
 
 * Estimate the address-line wire
 * The other rows' NAND4 inputs, about 20 fF of gate a line, are left out.
-CWT0 WT0 0 20f
-CWT1 WT1 0 20f
-CWT2 WT2 0 20f
-CWT3 WT3 0 20f
-CWC0 WC0 0 20f
-CWC1 WC1 0 20f
-CWC2 WC2 0 20f
-CWC3 WC3 0 20f
-CAT0 AT0 0 20f
-CAT1 AT1 0 20f
-CAT2 AT2 0 20f
-CAT3 AT3 0 20f
-CAC0 AC0 0 20f
-CAC1 AC1 0 20f
-CAC2 AC2 0 20f
-CAC3 AC3 0 20f
-CBT0 BT0 0 20f
-CBT1 BT1 0 20f
-CBT2 BT2 0 20f
-CBT3 BT3 0 20f
-CBC0 BC0 0 20f
-CBC1 BC1 0 20f
-CBC2 BC2 0 20f
-CBC3 BC3 0 20f
+CWT0 WT0 0 {20f*sw_fox_cap}
+CWT1 WT1 0 {20f*sw_fox_cap}
+CWT2 WT2 0 {20f*sw_fox_cap}
+CWT3 WT3 0 {20f*sw_fox_cap}
+CWC0 WC0 0 {20f*sw_fox_cap}
+CWC1 WC1 0 {20f*sw_fox_cap}
+CWC2 WC2 0 {20f*sw_fox_cap}
+CWC3 WC3 0 {20f*sw_fox_cap}
+CAT0 AT0 0 {20f*sw_fox_cap}
+CAT1 AT1 0 {20f*sw_fox_cap}
+CAT2 AT2 0 {20f*sw_fox_cap}
+CAT3 AT3 0 {20f*sw_fox_cap}
+CAC0 AC0 0 {20f*sw_fox_cap}
+CAC1 AC1 0 {20f*sw_fox_cap}
+CAC2 AC2 0 {20f*sw_fox_cap}
+CAC3 AC3 0 {20f*sw_fox_cap}
+CBT0 BT0 0 {20f*sw_fox_cap}
+CBT1 BT1 0 {20f*sw_fox_cap}
+CBT2 BT2 0 {20f*sw_fox_cap}
+CBT3 BT3 0 {20f*sw_fox_cap}
+CBC0 BC0 0 {20f*sw_fox_cap}
+CBC1 BC1 0 {20f*sw_fox_cap}
+CBC2 BC2 0 {20f*sw_fox_cap}
+CBC3 BC3 0 {20f*sw_fox_cap}
 
 * Estimate the clock and enable wire
-CCKL CKL 0 30f
-CCKLB CKLB 0 30f
-CENBA ENBA 0 20f
-CENBB ENBB 0 20f
+CCKL CKL 0 {30f*sw_fox_cap}
+CCKLB CKLB 0 {30f*sw_fox_cap}
+CENBA ENBA 0 {20f*sw_fox_cap}
+CENBB ENBB 0 {20f*sw_fox_cap}
 
 * Save the outputs and column lines
 .save v(VDD) v(CLK) v(QA0) v(QA1) v(QA2) v(QA3) v(QA4) v(QA5) v(QA6) v(QA7)

@@ -30,9 +30,9 @@ XR6 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
 XR7 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
 
 * Estimate the wires
-CWWL WWL 0 10f
-CWWLB WWLB 0 10f
-CWBL WBL 0 20f
+CWWL WWL 0 {10f*sw_fox_cap}
+CWWLB WWLB 0 {10f*sw_fox_cap}
+CWBL WBL 0 {20f*sw_fox_cap}
 
 * Drive the wordlines and the write line
 XWB WWL WWLB VDD 0 tl_wwlb

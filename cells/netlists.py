@@ -217,17 +217,19 @@ def array_netlist():
 
     # Estimate the column-line wire
     lines += ["", "* Column-line wire",
+              "* Every estimated wire scales with the kit's capacitance corner (sw_fox_cap:",
+              "* 0.81 low, 1 typical, 1.19 high), as the extraction can't.",
               "* Only the run from the last row to the periphery, about 10 um, is estimated",
               "* here. The run through the rows is part of tl_row's extraction."]
     for net in COLUMNS[:-2]:
-        lines.append("C%s %s VSS 2f" % (net, net))
+        lines.append("C%s %s VSS {2f*sw_fox_cap}" % (net, net))
 
     # Estimate the address-line wire
     lines += ["", "* Address-line wire",
               "* The bus runs past 16 rows at about 5.5 um and 10 um to its driver, about",
               "* 100 um at 0.2 fF/um, taps included."]
     for net in address:
-        lines.append("C%s %s VSS 20f" % (net, net))
+        lines.append("C%s %s VSS {20f*sw_fox_cap}" % (net, net))
     lines.append(".ends tl_array")
     return "\n".join(lines) + "\n"
 
@@ -277,8 +279,8 @@ def macro_netlist():
     lines += ["", "* Clock and enable wire",
               "* About 150 um each across the periphery. The receiver outputs are short and",
               "* left out."]
-    lines += ["CCKL CKL VSS 30f", "CCKLB CKLB VSS 30f", "CENBA ENBA VSS 20f",
-              "CENBB ENBB VSS 20f"]
+    lines += ["CCKL CKL VSS {30f*sw_fox_cap}", "CCKLB CKLB VSS {30f*sw_fox_cap}",
+              "CENBA ENBA VSS {20f*sw_fox_cap}", "CENBB ENBB VSS {20f*sw_fox_cap}"]
     lines.append(".ends tonlatch")
     return "\n".join(lines) + "\n"
 

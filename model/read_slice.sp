@@ -27,22 +27,22 @@ XADR RAA0 RAA1 RAA2 RAA3 REA AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 VDD 0 tl_adrv
 XBDR RAA0 RAA1 RAA2 RAA3 REB BT0 BT1 BT2 BT3 BC0 BC1 BC2 BC3 VDD 0 tl_adrv
 
 * Address-line wire, as tl_array
-CAT0 AT0 0 20f
-CAT1 AT1 0 20f
-CAT2 AT2 0 20f
-CAT3 AT3 0 20f
-CAC0 AC0 0 20f
-CAC1 AC1 0 20f
-CAC2 AC2 0 20f
-CAC3 AC3 0 20f
-CBT0 BT0 0 20f
-CBT1 BT1 0 20f
-CBT2 BT2 0 20f
-CBT3 BT3 0 20f
-CBC0 BC0 0 20f
-CBC1 BC1 0 20f
-CBC2 BC2 0 20f
-CBC3 BC3 0 20f
+CAT0 AT0 0 {20f*sw_fox_cap}
+CAT1 AT1 0 {20f*sw_fox_cap}
+CAT2 AT2 0 {20f*sw_fox_cap}
+CAT3 AT3 0 {20f*sw_fox_cap}
+CAC0 AC0 0 {20f*sw_fox_cap}
+CAC1 AC1 0 {20f*sw_fox_cap}
+CAC2 AC2 0 {20f*sw_fox_cap}
+CAC3 AC3 0 {20f*sw_fox_cap}
+CBT0 BT0 0 {20f*sw_fox_cap}
+CBT1 BT1 0 {20f*sw_fox_cap}
+CBT2 BT2 0 {20f*sw_fox_cap}
+CBT3 BT3 0 {20f*sw_fox_cap}
+CBC0 BC0 0 {20f*sw_fox_cap}
+CBC1 BC1 0 {20f*sw_fox_cap}
+CBC2 BC2 0 {20f*sw_fox_cap}
+CBC3 BC3 0 {20f*sw_fox_cap}
 
 * Rows 5 and 10
 XR5 0 0 0 0 AT0 AC1 AT2 AC3 BT0 BC1 BT2 BC3
@@ -56,96 +56,96 @@ XR10 0 0 0 0 AC0 AT1 AC2 AT3 BC0 BT1 BC2 BT3
 
 * Decoders of the other words, each on a wordline load
 XD0 AC0 AC1 AC2 AC3 WL0 VDD 0 tl_dec
-CWL0 WL0 0 25f
+CWL0 WL0 0 {25f*sw_fox_cap}
 XD1 AT0 AC1 AC2 AC3 WL1 VDD 0 tl_dec
-CWL1 WL1 0 25f
+CWL1 WL1 0 {25f*sw_fox_cap}
 XD2 AC0 AT1 AC2 AC3 WL2 VDD 0 tl_dec
-CWL2 WL2 0 25f
+CWL2 WL2 0 {25f*sw_fox_cap}
 XD3 AT0 AT1 AC2 AC3 WL3 VDD 0 tl_dec
-CWL3 WL3 0 25f
+CWL3 WL3 0 {25f*sw_fox_cap}
 XD4 AC0 AC1 AT2 AC3 WL4 VDD 0 tl_dec
-CWL4 WL4 0 25f
+CWL4 WL4 0 {25f*sw_fox_cap}
 XD6 AC0 AT1 AT2 AC3 WL6 VDD 0 tl_dec
-CWL6 WL6 0 25f
+CWL6 WL6 0 {25f*sw_fox_cap}
 XD7 AT0 AT1 AT2 AC3 WL7 VDD 0 tl_dec
-CWL7 WL7 0 25f
+CWL7 WL7 0 {25f*sw_fox_cap}
 XD8 AC0 AC1 AC2 AT3 WL8 VDD 0 tl_dec
-CWL8 WL8 0 25f
+CWL8 WL8 0 {25f*sw_fox_cap}
 XD9 AT0 AC1 AC2 AT3 WL9 VDD 0 tl_dec
-CWL9 WL9 0 25f
+CWL9 WL9 0 {25f*sw_fox_cap}
 XD11 AT0 AT1 AC2 AT3 WL11 VDD 0 tl_dec
-CWL11 WL11 0 25f
+CWL11 WL11 0 {25f*sw_fox_cap}
 XD12 AC0 AC1 AT2 AT3 WL12 VDD 0 tl_dec
-CWL12 WL12 0 25f
+CWL12 WL12 0 {25f*sw_fox_cap}
 XD13 AT0 AC1 AT2 AT3 WL13 VDD 0 tl_dec
-CWL13 WL13 0 25f
+CWL13 WL13 0 {25f*sw_fox_cap}
 XD14 AC0 AT1 AT2 AT3 WL14 VDD 0 tl_dec
-CWL14 WL14 0 25f
+CWL14 WL14 0 {25f*sw_fox_cap}
 XD15 AT0 AT1 AT2 AT3 WL15 VDD 0 tl_dec
-CWL15 WL15 0 25f
+CWL15 WL15 0 {25f*sw_fox_cap}
 
 XE0 BC0 BC1 BC2 BC3 WLB0 VDD 0 tl_dec
-CWLB0 WLB0 0 25f
+CWLB0 WLB0 0 {25f*sw_fox_cap}
 XE1 BT0 BC1 BC2 BC3 WLB1 VDD 0 tl_dec
-CWLB1 WLB1 0 25f
+CWLB1 WLB1 0 {25f*sw_fox_cap}
 XE2 BC0 BT1 BC2 BC3 WLB2 VDD 0 tl_dec
-CWLB2 WLB2 0 25f
+CWLB2 WLB2 0 {25f*sw_fox_cap}
 XE3 BT0 BT1 BC2 BC3 WLB3 VDD 0 tl_dec
-CWLB3 WLB3 0 25f
+CWLB3 WLB3 0 {25f*sw_fox_cap}
 XE4 BC0 BC1 BT2 BC3 WLB4 VDD 0 tl_dec
-CWLB4 WLB4 0 25f
+CWLB4 WLB4 0 {25f*sw_fox_cap}
 XE6 BC0 BT1 BT2 BC3 WLB6 VDD 0 tl_dec
-CWLB6 WLB6 0 25f
+CWLB6 WLB6 0 {25f*sw_fox_cap}
 XE7 BT0 BT1 BT2 BC3 WLB7 VDD 0 tl_dec
-CWLB7 WLB7 0 25f
+CWLB7 WLB7 0 {25f*sw_fox_cap}
 XE8 BC0 BC1 BC2 BT3 WLB8 VDD 0 tl_dec
-CWLB8 WLB8 0 25f
+CWLB8 WLB8 0 {25f*sw_fox_cap}
 XE9 BT0 BC1 BC2 BT3 WLB9 VDD 0 tl_dec
-CWLB9 WLB9 0 25f
+CWLB9 WLB9 0 {25f*sw_fox_cap}
 XE11 BT0 BT1 BC2 BT3 WLB11 VDD 0 tl_dec
-CWLB11 WLB11 0 25f
+CWLB11 WLB11 0 {25f*sw_fox_cap}
 XE12 BC0 BC1 BT2 BT3 WLB12 VDD 0 tl_dec
-CWLB12 WLB12 0 25f
+CWLB12 WLB12 0 {25f*sw_fox_cap}
 XE13 BT0 BC1 BT2 BT3 WLB13 VDD 0 tl_dec
-CWLB13 WLB13 0 25f
+CWLB13 WLB13 0 {25f*sw_fox_cap}
 XE14 BC0 BT1 BT2 BT3 WLB14 VDD 0 tl_dec
-CWLB14 WLB14 0 25f
+CWLB14 WLB14 0 {25f*sw_fox_cap}
 XE15 BT0 BT1 BT2 BT3 WLB15 VDD 0 tl_dec
-CWLB15 WLB15 0 25f
+CWLB15 WLB15 0 {25f*sw_fox_cap}
 
 * Read lines: receivers, keeper on; wire of 16 rows
 XRX0 RBLA0 0 ENBA OUT0 VDD 0 tl_rx
-CRBLA0 RBLA0 0 16f
+CRBLA0 RBLA0 0 {16f*sw_fox_cap}
 XRX1 RBLA1 0 ENBA OUT1 VDD 0 tl_rx
-CRBLA1 RBLA1 0 16f
+CRBLA1 RBLA1 0 {16f*sw_fox_cap}
 XRX2 RBLA2 0 ENBA OUT2 VDD 0 tl_rx
-CRBLA2 RBLA2 0 16f
+CRBLA2 RBLA2 0 {16f*sw_fox_cap}
 XRX3 RBLA3 0 ENBA OUT3 VDD 0 tl_rx
-CRBLA3 RBLA3 0 16f
+CRBLA3 RBLA3 0 {16f*sw_fox_cap}
 XRX4 RBLA4 0 ENBA OUT4 VDD 0 tl_rx
-CRBLA4 RBLA4 0 16f
+CRBLA4 RBLA4 0 {16f*sw_fox_cap}
 XRX5 RBLA5 0 ENBA OUT5 VDD 0 tl_rx
-CRBLA5 RBLA5 0 16f
+CRBLA5 RBLA5 0 {16f*sw_fox_cap}
 XRX6 RBLA6 0 ENBA OUT6 VDD 0 tl_rx
-CRBLA6 RBLA6 0 16f
+CRBLA6 RBLA6 0 {16f*sw_fox_cap}
 XRX7 RBLA7 0 ENBA OUT7 VDD 0 tl_rx
-CRBLA7 RBLA7 0 16f
+CRBLA7 RBLA7 0 {16f*sw_fox_cap}
 XRY0 RBLB0 0 ENBB OUTB0 VDD 0 tl_rx
-CRBLB0 RBLB0 0 16f
+CRBLB0 RBLB0 0 {16f*sw_fox_cap}
 XRY1 RBLB1 0 ENBB OUTB1 VDD 0 tl_rx
-CRBLB1 RBLB1 0 16f
+CRBLB1 RBLB1 0 {16f*sw_fox_cap}
 XRY2 RBLB2 0 ENBB OUTB2 VDD 0 tl_rx
-CRBLB2 RBLB2 0 16f
+CRBLB2 RBLB2 0 {16f*sw_fox_cap}
 XRY3 RBLB3 0 ENBB OUTB3 VDD 0 tl_rx
-CRBLB3 RBLB3 0 16f
+CRBLB3 RBLB3 0 {16f*sw_fox_cap}
 XRY4 RBLB4 0 ENBB OUTB4 VDD 0 tl_rx
-CRBLB4 RBLB4 0 16f
+CRBLB4 RBLB4 0 {16f*sw_fox_cap}
 XRY5 RBLB5 0 ENBB OUTB5 VDD 0 tl_rx
-CRBLB5 RBLB5 0 16f
+CRBLB5 RBLB5 0 {16f*sw_fox_cap}
 XRY6 RBLB6 0 ENBB OUTB6 VDD 0 tl_rx
-CRBLB6 RBLB6 0 16f
+CRBLB6 RBLB6 0 {16f*sw_fox_cap}
 XRY7 RBLB7 0 ENBB OUTB7 VDD 0 tl_rx
-CRBLB7 RBLB7 0 16f
+CRBLB7 RBLB7 0 {16f*sw_fox_cap}
 
 * Other 14 cells of bits 0 and 1, idle
 XWBI 0 WWLBI VDD 0 tl_wwlb
