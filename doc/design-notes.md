@@ -141,3 +141,27 @@ name the run that made them (bench, corner, schematic or extracted).
   all 200 samples flipped in both directions at ss_cold and ss_hot, settle 0.67 to
   1.54 ns (ss_cold), 0.44 to 0.65 ns (ss_hot), WWLB falls 0.13 to 0.18 ns after WWL
   rises (ss_cold); read line, ss_cold: margin 340.0 mV mean, 14.3 mV sigma.
+
+## 12. The model missed read access at tt by 16 %
+
+- Symptom: bench model at tt: model read access 0.833 ns against 0.992 ns from the
+  whole macro (access, extracted row), 16 % against the 15 % limit; at ss_cold the
+  error was 1.6 %.
+- Cause: the read slice timed only a rising read line, the slow case at ss_cold. At tt
+  the macro's slowest edge is a falling read line (a read of 0 after 1), whose receiver
+  stage is 0.23 ns against 0.09 ns rising.
+- Fix: the slice times both directions in one run (RBLA1 rising, RBLA0 falling, each
+  with the other 14 cells of its column), and the model takes the slower sum. Bench
+  model, before the change of note 13: 4.1 % (tt), 1.6 % (ss_cold), 3.2 % (ss_hot),
+  4.4 % (ff_hot), 4.1 % (fs_cold).
+
+## 13. The passives crossing moved no figure
+
+- Symptom: make crossings: writehold, disabled and access printed the same figures at
+  ss_cold (res and cap high) and ss_cold_lowrc (res and cap low).
+- Cause: the macro has no kit resistor or capacitor; its estimated wire loads were
+  fixed capacitors, and the extracted row's wiring capacitance is one extraction.
+- Fix: every estimated wire load (tl_array, tonlatch, the block benches, the model's
+  slice) is written as its value times the kit's capacitance-corner factor sw_fox_cap
+  (0.81 low, 1 typical, 1.19 high). The extracted row's capacitance still does not
+  follow the corner.
