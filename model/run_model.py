@@ -21,6 +21,8 @@ WRITE_DEVICES = [("xd", "tl_bit", d) for d in
                  ("XMNW", "XMN1", "XMP1", "XMN2", "XMP2", "XMPF", "XMNF")]
 READ_DEVICES = [("xb0", "tl_bit", "XMRA"), ("xb0", "tl_bit", "XMP3"),
                 ("xrx", "tl_rx", "XMN1"), ("xrx", "tl_rx", "XMP1")]
+HOLD_DEVICES = [("xc", "tl_bit", d) for d in
+                ("XMN1", "XMP1", "XMN2", "XMP2", "XMPF", "XMNF")]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
@@ -162,8 +164,17 @@ def plan(env, cells):
                 jobs.append(((figure, v, (name, cell, device)),
                              os.path.join(base, figure, "%s_%s_%s" % (tag, name, device)),
                              deck(path, v, shift, env, listed)))
-    # The whole macro's read access, the longest run, goes first
+    # Hold at the corner's supply only
     vdd = float(env["SIGNOFF_VDD"])
+    tag = "%.2fV" % vdd
+    jobs.append((("hold", vdd, None), os.path.join(base, "hold", tag),
+                 deck("benches/hold.sp", vdd, {}, env, listed)))
+    for name, cell, device in HOLD_DEVICES:
+        kit = cells[cell][device][0]
+        jobs.append((("hold", vdd, (name, cell, device)),
+                     os.path.join(base, "hold", "%s_%s_%s" % (tag, name, device)),
+                     deck("benches/hold.sp", vdd, {(name, device): (kit, STEP_V)}, env, listed)))
+    # The whole macro's read access, the longest run, goes first
     jobs.insert(0, (("access", vdd, None), os.path.join(base, "access"),
                     deck("benches/access.sp", vdd, {}, env, listed)))
     return jobs
@@ -258,13 +269,19 @@ def main():
     at = SUPPLIES.index(vdd) if vdd in SUPPLIES else None
     if at is None:
         raise model.ModelError("the corner's supply %.3f V is not a model supply" % vdd)
+    hold, hold_sigma = sigma(results, "hold", vdd, HOLD_DEVICES, cells, "hnm_mv")
+    say("%.2f V: hold margin %.1f mV, sigma %.2f mV" % (vdd, hold, hold_sigma))
 
     # Record the curves for the datasheet's plots
     record = {"corner": corner, "vdd": vdd, "supplies": list(SUPPLIES),
               "pulse_ps": PULSE_PS, "runs": len(jobs),
               "stages": {s: dict(zip(("k", "vt", "alpha"), stages[s])) for s in stages},
               "read_access_transistor_ns": access, "read_access_error_pct": error_pct,
-              "sigma_samples": "none: sensitivities of nominal runs",
+              "sigma_samples": 0,
+              "sigma_runs": {"read": 1 + len(READ_DEVICES), "write": 1 + len(WRITE_DEVICES),
+                             "hold": 1 + len(HOLD_DEVICES)},
+              "hold_margin_mv": hold, "hold_sigma_mv": hold_sigma,
+              "hold_devices": [d[2] for d in HOLD_DEVICES],
               "write_devices": [d[2] for d in WRITE_DEVICES],
               "read_devices": ["%s.%s" % (d[0], d[2]) for d in READ_DEVICES]}
     record.update(curve)
@@ -282,6 +299,8 @@ def main():
         print("write_settle_ps = %.5g" % curve["write_settle_ps"][at])
         print("write_sigma_ps = %.4g" % curve["write_sigma_ps"][at])
     print("write_fail_ppm = %.4g" % (curve["write_fail"][at] * 1e6))
+    print("hold_margin_mv = %.5g" % hold)
+    print("hold_sigma_mv = %.4g" % hold_sigma)
 
 
 if __name__ == "__main__":
