@@ -122,20 +122,23 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - high
      - Means from nominal block runs; each sigma from the kit's threshold mismatch
        times a sensitivity from nominal runs; the bench fails on a sigma of 0.
-     - Bench model at ss_cold: read-line margin sigma 14.67 mV from sensitivities
-       against 14.33 mV over 200 samples (readline); write settle sigma 123.5 ps
-       against 127 ps (write). The bench fails on a sigma of 0 (tested). A write pass
-       at minimum width (fault_circuit_2) moves the write settle from 919 to 1296 ps and
-       the write failure probability from 1.1e-18 to 3.3e-3, which row
-       model_write_fail catches.
+     - Bench model at ss_cold against 200 samples of the same bench (schematic):
+       read-line margin sigma 14.66 mV against 14.39 mV (readline), write settle sigma
+       116.9 ps against 126.9 ps (write), hold margin sigma 10.13 mV against 10.45 mV
+       (hold); at ss_hot, write 31.1 against 32.8 ps, hold 8.79 against 9.42 mV. The
+       bench fails on a sigma of 0 (tested). A write pass at minimum width
+       (fault_circuit_2) moves the nominal write settle at ss_cold from 938 to 1314 ps
+       and the write failure probability from 5.2e-20 to 3.9e-3 (bench model, ss_cold,
+       on a patched copy), which row model_write_fail catches.
    * - R13
      - The model bench can double CI's time: its fault reruns it after every other
        check.
      - medium
      - Nominal block sweeps only, at most about 100 short runs a corner, its minutes
        stated; its fault aims at one row at one corner.
-     - Bench model: 71 nominal runs a corner, two at once, its minutes stated (20);
-       its fault reruns one row at ss_cold only. CI prints each bench's time.
+     - Bench model: 78 nominal runs a corner, two at once, about 3 minutes a corner
+       (ss_cold), its minutes stated (20); its fault aims at one row at ss_cold. CI
+       prints each check's time.
    * - Device count
      - tl_bit held 13 devices (11 and an in-cell WWLB inverter) while the documents
        said 12.
