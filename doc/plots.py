@@ -1,0 +1,385 @@
+#!/usr/bin/env python3
+# Datasheet plots
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "tonlatch.limits.toml")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "fs_cold"]
+COLOURS = {"tt": "#222222", "ss_cold": "#1f5fbf", "ss_hot": "#c0392b", "ff_hot": "#e67e22", "fs_cold": "#27ae60"}
+MARKERS = {"tt": "o", "ss_cold": "s", "ss_hot": "D", "ff_hot": "^", "fs_cold": "v"}
+
+# Butterfly curves as the hold deck's wrdata lines name them
+BUTTERFLY = {"a": "butterfly_a.txt", "b_high": "butterfly_b_wbl_high.txt", "b_low": "butterfly_b_wbl_low.txt"}
+READLINE_SAMPLES = 200
+READLINE_LIMIT_MV = 120.0
+MODEL_KEYS = ["corner", "vdd", "supplies", "read_access_model_ns", "read_fail", "write_fail"]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class InputError(Exception):
+    pass
+
+
+def say(text):
+    print("plots: " + text, flush=True)
+
+
+def read_text(path):
+    if not os.path.isfile(path):
+        raise InputError("%s is missing" % path)
+    with open(path) as stream:
+        return stream.read()
+
+
+def corner_supplies(limits=LIMITS):
+    with open(limits, "rb") as stream:
+        config = tomllib.load(stream)
+    return {corner["name"]: float(corner["vdd"]) for corner in config["corner"]}
+
+
+def printed_figure(text, name, path):
+    """The last value that a log prints as 'name = number'."""
+    found = re.findall(r"^%s = (%s)\s*$" % (re.escape(name), NUMBER), text, re.MULTILINE)
+    if not found:
+        raise InputError("%s prints no %s" % (path, name))
+    return float(found[-1])
+
+
+# ---- hold butterfly
+
+def read_curve(path):
+    """Storage nodes (S, SB) of one wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
+    if not lines:
+        raise InputError("%s is empty" % path)
+    header = lines[0]
+    if "v(xc.s)" not in header or "v(xc.sb)" not in header:
+        raise InputError("%s has no v(xc.s) and v(xc.sb) columns (header %r)" % (path, " ".join(header)))
+    s_column, sb_column = header.index("v(xc.s)"), header.index("v(xc.sb)")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            if len(fields) != len(header):
+                raise ValueError
+            rows.append((float(fields[s_column]), float(fields[sb_column])))
+        except ValueError:
+            raise InputError("%s line %d is garbled: %r" % (path, number, " ".join(fields)))
+    if len(rows) < 10:
+        raise InputError("%s holds %d points, too few for a curve" % (path, len(rows)))
+    return np.array(rows)
+
+
+def lobe_squares(curve_a, curve_b_high, curve_b_low, step=1e-3):
+    """Largest square in each lobe of a butterfly (Seevinck), in V.
+
+    curve_a is SB against S with S forced, curve_b_* is S against SB with SB forced, each
+    an array of (S, SB) rows. Rotated by 45 degrees (u = (S - SB)/sqrt 2, v = (S + SB)/sqrt 2)
+    each curve is a single-valued v(u), and a square between two curves has its diagonal
+    along v. Returns (lobe storing 0, lobe storing 1), each (side, lower-left corner,
+    upper-right corner), as the hold deck computes its margin.
+    """
+    def rotated(curve):
+        u = (curve[:, 0] - curve[:, 1]) / math.sqrt(2)
+        v = (curve[:, 0] + curve[:, 1]) / math.sqrt(2)
+        order = np.argsort(u, kind="stable")
+        return u[order], v[order]
+
+    ua, va = rotated(curve_a)
+    uh, vh = rotated(curve_b_high)
+    ul, vl = rotated(curve_b_low)
+    low = max(ua[0], uh[0], ul[0])
+    high = min(ua[-1], uh[-1], ul[-1])
+    if high <= low:
+        raise InputError("the butterfly's curves share no range")
+    grid = low + np.arange(int((high - low) / step) + 1) * step
+    a = np.interp(grid, ua, va)
+
+    def square(index, v_top, v_bottom):
+        u = grid[index]
+        corner_low = ((u + v_bottom) / math.sqrt(2), (v_bottom - u) / math.sqrt(2))
+        corner_high = ((u + v_top) / math.sqrt(2), (v_top - u) / math.sqrt(2))
+        return (v_top - v_bottom) / math.sqrt(2), corner_low, corner_high
+
+    # Lobe storing 0: curve A above curve B (WBL high)
+    b = np.interp(grid, uh, vh)
+    i = int(np.argmax(a - b))
+    lobe0 = square(i, a[i], b[i])
+
+    # Lobe storing 1: curve A below curve B (WBL low)
+    b = np.interp(grid, ul, vl)
+    i = int(np.argmin(a - b))
+    lobe1 = square(i, b[i], a[i])
+    return lobe0, lobe1
+
+
+def plot_butterfly(folder, out):
+    say("butterfly: reading %s" % folder)
+    curves = {key: read_curve(os.path.join(folder, name)) for key, name in BUTTERFLY.items()}
+    lobe0, lobe1 = lobe_squares(curves["a"], curves["b_high"], curves["b_low"])
+    margin_mv = 1000 * min(lobe0[0], lobe1[0])
+    say("butterfly: lobe storing 0 %.1f mV, lobe storing 1 %.1f mV" % (1000 * lobe0[0], 1000 * lobe1[0]))
+
+    # Check against the deck's own figure
+    log = os.path.join(folder, "run.log")
+    deck_mv = printed_figure(read_text(log), "hnm_mv", log)
+    if abs(deck_mv - margin_mv) > 2.0:
+        raise InputError("butterfly: squares give %.1f mV, the deck printed hnm_mv = %.1f mV" % (margin_mv, deck_mv))
+    say("butterfly: hold margin %.1f mV (the deck printed %.2f mV)" % (margin_mv, deck_mv))
+
+    figure, axes = plt.subplots(figsize=(4.2, 4.2), dpi=100)
+    axes.plot(curves["a"][:, 0], curves["a"][:, 1], color="#1f5fbf", label="SB(S), S forced")
+    axes.plot(curves["b_high"][:, 0], curves["b_high"][:, 1], color="#c0392b", label="S(SB), SB forced, WBL high")
+    axes.plot(curves["b_low"][:, 0], curves["b_low"][:, 1], color="#c0392b", linestyle="--",
+              label="S(SB), SB forced, WBL low")
+    for side, corner_low, corner_high in (lobe0, lobe1):
+        axes.add_patch(plt.Rectangle(corner_low, side, side, fill=False, color="#555555", linewidth=1))
+        axes.text(corner_low[0] + side / 2, corner_low[1] + side / 2, "%.0f mV" % (1000 * side), fontsize=8,
+                  ha="center", va="center")
+    axes.set_xlabel("S (V)")
+    axes.set_ylabel("SB (V)")
+    axes.set_aspect("equal")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    axes.set_title("Hold butterfly, ss_cold, nominal: %.0f mV" % margin_mv, fontsize=9)
+    save(figure, out)
+
+
+# ---- read-line margin
+
+def read_margins(folder, corner="ss_cold", samples=READLINE_SAMPLES):
+    """margin_mv of every sample run folder (CORNER_sample_N/run.log) under folder."""
+    names = os.listdir(folder) if os.path.isdir(folder) else []
+    pattern = re.compile(r"^%s_sample_(\d+)$" % re.escape(corner))
+    found = sorted(int(m.group(1)) for m in map(pattern.match, names) if m)
+    missing = sorted(set(range(1, samples + 1)) - set(found))
+    if missing:
+        raise InputError("%s: %d of %d sample runs at %s are missing (first: %d)"
+                         % (folder, len(missing), samples, corner, missing[0]))
+    margins = []
+    for n in range(1, samples + 1):
+        log = os.path.join(folder, "%s_sample_%d" % (corner, n), "run.log")
+        margins.append(printed_figure(read_text(log), "margin_mv", log))
+    return np.array(margins)
+
+
+def margin_statistics(margins):
+    """Mean, sigma (over n - 1, as signoff's sigma rows) and mean - 5 sigma."""
+    mean, sigma = float(np.mean(margins)), float(np.std(margins, ddof=1))
+    return mean, sigma, mean - 5 * sigma
+
+
+def readline_folder(run):
+    for folder in (os.path.join(run, "spec", "readline"), os.path.join(run, "readline"), run):
+        if os.path.isdir(folder) and any(name.endswith("_sample_1") for name in os.listdir(folder)):
+            return folder
+    raise InputError("%s holds no readline sample runs (spec/readline/CORNER_sample_N)" % run)
+
+
+def plot_readline(run, out):
+    folder = readline_folder(run)
+    say("readline: reading %d samples from %s" % (READLINE_SAMPLES, folder))
+    margins = read_margins(folder)
+    mean, sigma, bound = margin_statistics(margins)
+    say("readline: mean %.2f mV, sigma %.2f mV, mean - 5 sigma %.1f mV, limit %.0f mV"
+        % (mean, sigma, bound, READLINE_LIMIT_MV))
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    axes.hist(margins, bins=25, color="#1f5fbf", edgecolor="white", linewidth=0.4)
+    axes.axvline(bound, color="#c0392b", label="mean - 5 sigma, %.0f mV" % bound)
+    axes.axvline(READLINE_LIMIT_MV, color="#222222", linestyle="--", label="limit, %.0f mV" % READLINE_LIMIT_MV)
+    axes.set_xlim(0, max(margins) + 20)
+    axes.set_xlabel("read-line high minus receiver trip (mV)")
+    axes.set_ylabel("samples")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.set_title("Read-line margin, ss_cold, %d samples: mean %.1f, sigma %.2f mV"
+                   % (len(margins), mean, sigma), fontsize=9)
+    save(figure, out)
+
+
+# ---- read access and failure probability against supply
+
+def read_access_points(run, corners=CORNERS):
+    """read_access (ns) and its netlist label for each corner, from signoff's values.csv."""
+    path = run
+    if os.path.isdir(run):
+        path = next((p for p in (os.path.join(run, "spec", "values.csv"), os.path.join(run, "values.csv"))
+                     if os.path.isfile(p)), os.path.join(run, "spec", "values.csv"))
+    text = read_text(path)
+    rows = list(csv.DictReader(text.splitlines()))
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise InputError("%s is not signoff's values.csv (row, where, value)" % path)
+    points = {}
+    for row in rows:
+        if row["row"] == "read_access" and row["where"] in corners:
+            try:
+                points[row["where"]] = (float(row["value"]), row.get("netlist", ""))
+            except ValueError:
+                raise InputError("%s: read_access at %s is garbled: %r" % (path, row["where"], row["value"]))
+    missing = [corner for corner in corners if corner not in points]
+    if missing:
+        raise InputError("%s has no read_access at %s; run signoff sim signoff/tonlatch.toml access --corner %s"
+                         % (path, ", ".join(missing), ",".join(corners)))
+    return points
+
+
+def row_is_extracted(run):
+    """True where the run's tl_row netlist is the extraction."""
+    path = os.path.join(run, "netlists", "tl_row.spice") if os.path.isdir(run) else ""
+    if not os.path.isfile(path):
+        return False
+    with open(path) as stream:
+        return "extracted" in stream.readline()
+
+
+def read_model(folder, corners=CORNERS):
+    """Each corner's model.json (folder/CORNER/model.json), checked."""
+    if not os.path.isdir(folder):
+        raise InputError("model folder %s is missing" % folder)
+    models = {}
+    for corner in corners:
+        path = os.path.join(folder, corner, "model.json")
+        try:
+            model = json.loads(read_text(path))
+        except json.JSONDecodeError as error:
+            raise InputError("%s is garbled: %s" % (path, error))
+        if not isinstance(model, dict):
+            raise InputError("%s is not a JSON object" % path)
+        absent = [key for key in MODEL_KEYS if key not in model]
+        if absent:
+            raise InputError("%s lacks %s" % (path, ", ".join(absent)))
+        if model["corner"] != corner:
+            raise InputError("%s names corner %r" % (path, model["corner"]))
+        supplies = model["supplies"]
+        if not isinstance(supplies, list) or len(supplies) < 2:
+            raise InputError("%s: supplies must be a list of two or more" % path)
+        for key in MODEL_KEYS[2:]:
+            values = model[key]
+            if not isinstance(values, list) or len(values) != len(supplies):
+                raise InputError("%s: %s must hold one value a supply (%d)" % (path, key, len(supplies)))
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                       for value in values):
+                raise InputError("%s: %s holds a value that is not a number" % (path, key))
+        if any(b <= a for a, b in zip(supplies, supplies[1:])):
+            raise InputError("%s: supplies must rise" % path)
+        if any(value <= 0 for value in model["read_access_model_ns"]):
+            raise InputError("%s: read_access_model_ns must be positive" % path)
+        for key in ("read_fail", "write_fail"):
+            if any(value < 0 or value > 1 for value in model[key]):
+                raise InputError("%s: %s must be probabilities (0 to 1)" % (path, key))
+        models[corner] = model
+    return models
+
+
+def plot_access(run, model_folder, out):
+    say("access: reading %s" % run)
+    points = read_access_points(run)
+    supplies = corner_supplies()
+    models = read_model(model_folder) if model_folder else None
+    extracted = row_is_extracted(run)
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for corner in CORNERS:
+        access, _ = points[corner]
+        say("access: %s at %.2f V: %.3f ns (transistors)" % (corner, supplies[corner], access))
+        axes.plot([supplies[corner]], [access], linestyle="none", marker=MARKERS[corner], color=COLOURS[corner],
+                  label="%s, transistors" % corner)
+        if models:
+            model = models[corner]
+            axes.plot(model["supplies"], model["read_access_model_ns"], color=COLOURS[corner], linewidth=1)
+    axes.axhline(5.0, color="#222222", linestyle="--", linewidth=1, label="limit at 1.5 V, ss")
+    axes.set_xlabel("supply (V)")
+    axes.set_ylabel("read access (ns)")
+    axes.set_xlim(1.35, 2.0)
+    axes.set_ylim(0, 6)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="center right", ncol=2)
+    source = "row extracted" if extracted else "netlist: %s" % points["tt"][1]
+    lines = "model lines" if models else "no model lines"
+    axes.set_title("Read access against supply (%s; %s)" % (source, lines), fontsize=9)
+    save(figure, out)
+
+
+def plot_failure(model_folder, out):
+    say("failure: reading %s" % model_folder)
+    models = read_model(model_folder)
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    hidden = 0
+    for corner in CORNERS:
+        model = models[corner]
+        supply = np.array(model["supplies"], dtype=float)
+        for key, style in (("read_fail", "-"), ("write_fail", "--")):
+            probability = np.array(model[key], dtype=float)
+            hidden += int(np.sum(probability <= 0))
+            shown = np.where(probability > 0, probability, np.nan)
+            axes.semilogy(supply, shown, linestyle=style, color=COLOURS[corner],
+                          label="%s, %s" % (corner, key.replace("_", " ")))
+    if hidden:
+        say("failure: %d points of zero probability are not drawn on the log scale" % hidden)
+    axes.set_xlabel("supply (V)")
+    axes.set_ylabel("failure probability a cell")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=6, loc="upper right", ncol=2)
+    axes.set_title("Read and write failure probability (model)", fontsize=9)
+    save(figure, out)
+
+
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(out, dpi=100, pil_kwargs={"optimize": True})
+    plt.close(figure)
+    size = os.path.getsize(out)
+    say("wrote %s (%d kB)" % (out, size // 1024))
+    if size > 100 * 1024:
+        raise InputError("%s is %d kB, over 100 kB" % (out, size // 1024))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tonlatch datasheet plots (doc/*.png)")
+    parser.add_argument("--hold", help="folder with the hold deck's butterfly_*.txt and run.log (ss_cold, nominal)")
+    parser.add_argument("--readline", help="run folder of signoff sim ... readline --corner ss_cold (200 samples)")
+    parser.add_argument("--access", help="run folder of signoff sim ... access at the five corners, or its values.csv")
+    parser.add_argument("--model", help="folder holding CORNER/model.json for the five corners")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs (doc/)")
+    args = parser.parse_args(argv)
+
+    jobs = []
+    if args.hold:
+        jobs.append(lambda: plot_butterfly(args.hold, os.path.join(args.out, "hold_butterfly_ss_cold.png")))
+    if args.readline:
+        jobs.append(lambda: plot_readline(args.readline, os.path.join(args.out, "readline_margin_ss_cold.png")))
+    if args.access:
+        jobs.append(lambda: plot_access(args.access, args.model, os.path.join(args.out, "read_access_supply.png")))
+    if args.model:
+        jobs.append(lambda: plot_failure(args.model, os.path.join(args.out, "failure_supply.png")))
+    else:
+        say("failure: no --model folder, so no failure plot and no model lines")
+    if not jobs:
+        parser.error("name at least one run (--hold, --readline, --access, --model)")
+    try:
+        for job in jobs:
+            job()
+    except InputError as error:
+        say("ERROR: %s" % error)
+        return 1
+    say("done, %d plots" % len(jobs))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

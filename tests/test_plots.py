@@ -1,0 +1,197 @@
+"""Datasheet plot script"""
+import importlib.util
+import json
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+spec = importlib.util.spec_from_file_location("plots", os.path.join(ROOT, "doc", "plots.py"))
+plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plots)
+
+
+def five_corners(tmp_path, change=None):
+    """A model folder with the good case copied to every corner."""
+    with open(os.path.join(CASES, "model_good", "ss_cold", "model.json")) as stream:
+        good = json.load(stream)
+    for corner in plots.CORNERS:
+        model = dict(good, corner=corner)
+        if change:
+            change(corner, model)
+        os.makedirs(tmp_path / corner)
+        (tmp_path / corner / "model.json").write_text(json.dumps(model))
+    return str(tmp_path)
+
+
+# ---- model.json
+
+def test_good_model_reads():
+    models = plots.read_model(os.path.join(CASES, "model_good"), corners=["ss_cold"])
+    model = models["ss_cold"]
+    assert model["supplies"] == [1.4, 1.5, 1.65, 1.8, 1.95]
+    assert model["read_access_model_ns"][1] == 2.3
+    assert model["write_fail"][0] == 1e-4
+
+
+def test_missing_model_fails():
+    with pytest.raises(plots.InputError, match=r"tt/model.json is missing"):
+        plots.read_model(os.path.join(CASES, "model_good"), corners=["ss_cold", "tt"])
+
+
+def test_missing_model_folder_fails(tmp_path):
+    with pytest.raises(plots.InputError, match="model folder .* is missing"):
+        plots.read_model(str(tmp_path / "absent"))
+
+
+def test_garbled_model_fails():
+    with pytest.raises(plots.InputError, match="garbled"):
+        plots.read_model(os.path.join(CASES, "model_garbled"), corners=["ss_cold"])
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("read_fail", [0.1, 0.2], "one value a supply"),
+    ("write_fail", [0.1, 0.2, 1.5, 0.0, 0.0], "probabilities"),
+    ("read_access_model_ns", [2.9, 2.3, "1.8", 1.5, 1.3], "not a number"),
+    ("read_access_model_ns", [2.9, 2.3, -1.8, 1.5, 1.3], "positive"),
+    ("supplies", [1.4, 1.65, 1.5, 1.8, 1.95], "rise"),
+    ("corner", "tt", "names corner"),
+])
+def test_bad_model_fails(tmp_path, key, value, message):
+    def change(corner, model):
+        if corner == "ss_hot":
+            model[key] = value
+    with pytest.raises(plots.InputError, match=message):
+        plots.read_model(five_corners(tmp_path, change))
+
+
+def test_model_without_a_key_fails(tmp_path):
+    folder = five_corners(tmp_path, lambda corner, model: model.pop("write_fail") if corner == "ff_hot" else None)
+    with pytest.raises(plots.InputError, match="lacks write_fail"):
+        plots.read_model(folder)
+
+
+def test_failure_plot_is_small(tmp_path):
+    folder = five_corners(tmp_path / "model")
+    out = str(tmp_path / "failure.png")
+    plots.plot_failure(folder, out)
+    assert 0 < os.path.getsize(out) < 100 * 1024
+
+
+# ---- access points
+
+def write_values(path, rows):
+    lines = ["row,where,value,unit,netlist"] + ["read_access,%s,%s,ns,schematic" % row for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_access_points_each_corner(tmp_path):
+    values = [(corner, str(1.0 + n)) for n, corner in enumerate(plots.CORNERS)]
+    points = plots.read_access_points(write_values(tmp_path / "values.csv", values))
+    assert points["tt"][0] == 1.0 and points["fs_cold"][0] == 5.0
+
+
+def test_access_missing_corner_fails(tmp_path):
+    values = [(corner, "1.5") for corner in plots.CORNERS if corner != "ff_hot"]
+    with pytest.raises(plots.InputError, match="no read_access at ff_hot"):
+        plots.read_access_points(write_values(tmp_path / "values.csv", values))
+
+
+def test_access_garbled_value_fails(tmp_path):
+    values = [(corner, "1.5" if corner != "tt" else "n/a") for corner in plots.CORNERS]
+    with pytest.raises(plots.InputError, match="garbled"):
+        plots.read_access_points(write_values(tmp_path / "values.csv", values))
+
+
+def test_access_missing_file_fails(tmp_path):
+    with pytest.raises(plots.InputError, match="missing"):
+        plots.read_access_points(str(tmp_path))
+
+
+def test_access_plot_with_model(tmp_path):
+    values = [(corner, str(1.0 + 0.3 * n)) for n, corner in enumerate(plots.CORNERS)]
+    write_values(tmp_path / "values.csv", values)
+    out = str(tmp_path / "access.png")
+    plots.plot_access(str(tmp_path / "values.csv"), five_corners(tmp_path / "model"), out)
+    assert 0 < os.path.getsize(out) < 100 * 1024
+
+
+# ---- read-line samples
+
+def write_samples(folder, margins):
+    for n, margin in enumerate(margins, start=1):
+        run = folder / ("ss_cold_sample_%d" % n)
+        os.makedirs(run)
+        (run / "run.log").write_text("trip_mv = 490.0\nmargin_mv = %s\nNote: done\n" % margin)
+
+
+def test_margins_read_in_sample_order(tmp_path):
+    margins = [300.0 + n for n in range(plots.READLINE_SAMPLES)]
+    write_samples(tmp_path, margins)
+    assert list(plots.read_margins(str(tmp_path))) == margins
+
+
+def test_margin_statistics():
+    mean, sigma, bound = plots.margin_statistics(np.array([5.0, 1.0, 4.0, 2.0, 3.0]))
+    assert mean == pytest.approx(3.0)
+    assert sigma == pytest.approx(1.5811388, rel=1e-6)
+    assert bound == pytest.approx(3.0 - 5 * 1.5811388, rel=1e-6)
+
+
+def test_missing_sample_fails(tmp_path):
+    write_samples(tmp_path, [300.0] * plots.READLINE_SAMPLES)
+    shutil.rmtree(tmp_path / "ss_cold_sample_17")
+    with pytest.raises(plots.InputError, match=r"1 of 200 .*first: 17"):
+        plots.read_margins(str(tmp_path))
+
+
+def test_sample_without_margin_fails(tmp_path):
+    write_samples(tmp_path, [300.0] * plots.READLINE_SAMPLES)
+    (tmp_path / "ss_cold_sample_5" / "run.log").write_text("readline: a storage node within VDD/4 of mid-rail\n")
+    with pytest.raises(plots.InputError, match="sample_5/run.log prints no margin_mv"):
+        plots.read_margins(str(tmp_path))
+
+
+# ---- butterfly
+
+def ideal_curves(trip_a, high_b, low_b, vdd=1.5):
+    """Step inverters: A switches at S = trip_a, B at SB = high_b (WBL high) or low_b (WBL low)."""
+    a = np.array([(0, vdd), (trip_a, vdd), (trip_a, 0), (vdd, 0)], dtype=float)
+    b_high = np.array([(0, vdd), (0, high_b), (vdd, high_b), (vdd, 0)], dtype=float)
+    b_low = np.array([(0, vdd), (0, low_b), (vdd, low_b), (vdd, 0)], dtype=float)
+    return a, b_high, b_low
+
+
+def test_squares_of_step_inverters():
+    lobe0, lobe1 = plots.lobe_squares(*ideal_curves(0.75, 0.75, 0.75))
+    assert lobe0[0] == pytest.approx(0.75, abs=2e-3)
+    assert lobe1[0] == pytest.approx(0.75, abs=2e-3)
+
+
+def test_squares_take_each_lobe_its_own_curve():
+    # lobe storing 0: S in [0, 0.6], SB in [0.75, 1.5]; lobe storing 1: S in [0.6, 1.5], SB in [0, 0.5]
+    lobe0, lobe1 = plots.lobe_squares(*ideal_curves(0.6, 0.75, 0.5))
+    assert lobe0[0] == pytest.approx(0.6, abs=2e-3)
+    assert lobe1[0] == pytest.approx(0.5, abs=2e-3)
+    side, low, high = lobe0
+    assert low[0] >= -2e-3 and high[0] <= 0.6 + 2e-3 and low[1] >= 0.75 - 2e-3
+
+
+def test_garbled_curve_fails(tmp_path):
+    path = tmp_path / "butterfly_a.txt"
+    rows = ["%g %g %g" % (x, x, 1.5 - x) for x in np.linspace(0, 1.5, 20)]
+    rows[7] = "0.5 0.5"
+    path.write_text(" v-sweep v(xc.s) v(xc.sb)\n" + "\n".join(rows) + "\n")
+    with pytest.raises(plots.InputError, match="line 9 is garbled"):
+        plots.read_curve(str(path))
+
+
+def test_curve_without_columns_fails(tmp_path):
+    path = tmp_path / "butterfly_a.txt"
+    path.write_text(" v-sweep v(s)\n0 0\n")
+    with pytest.raises(plots.InputError, match="no v\\(xc.s\\)"):
+        plots.read_curve(str(path))
