@@ -110,6 +110,15 @@ One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 `signoff run signoff/tonlatch_row.toml`. The whole sign-off: `make signoff`. The
 crossing corners, outside CI: `make crossings` (table in `doc/crossings.md`).
 
+The datasheet's plots are made from named runs, outside CI, by
+
+    python3 doc/plots.py --hold RUN --readline RUN --access RUN --model FOLDER
+
+where `--hold` takes the folder of a nominal hold run at ss_cold (its butterfly curves
+and run.log), `--readline` and `--access` take `signoff sim` output folders (`--out`),
+and `--model` takes the folder of the model bench's CORNER/model.json files. The script
+prints what it read and each figure it drew, and fails on a missing or garbled input.
+
 ## Pins and cycle
 
 | pin | dir | meaning |
@@ -163,5 +172,6 @@ bus and its taps stay in tl_array. The pictures are made by `make pictures`
 - `crossings/`: the crossing-corner runs, outside CI, and their configuration.
 - `tests/`: pytest for the project's own code (`cases/`, its inputs); `faults/`, the
   planted faults, each a patch that signoff applies to a copy.
-- `doc/`: design notes (each failure: symptom, cause, fix), the design review table
+- `doc/`: the datasheet (`datasheet.md`) and the script of its plots (`plots.py`),
+  design notes (each failure: symptom, cause, fix), the design review table
   (`design_review.rst`), the crossings table and the row's pictures.
