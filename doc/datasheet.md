@@ -35,7 +35,8 @@ every result below was taken with.
 ## Cycle
 
 You change every input in the high phase of CLK, after its rising edge, and hold it for
-the rest of the cycle. The testbenches change them 1.0 ns after CLK rises. While CLK is
+the rest of the cycle. The testbenches change them 1.0 ns after CLK rises, and no
+other input timing has been characterised. While CLK is
 high, the three decoders settle, the read lines develop and the receivers resolve the
 addressed word, while both latch sets hold. When CLK falls, the write-data latches pass
 D to the write lines (WBL) and, with WE = 1, the write wordline of WA rises. At the same
@@ -64,8 +65,7 @@ rise to the next CLK fall, so new data cannot reach a cell whose write wordline 
 still falling.
 
 Note the following special cases:
-- A read of the word being written in the same cycle is undefined. The read returns
-  either value.
+- A read of the word being written in the same cycle is undefined.
 - With REA = 0 (or REB = 0) every wordline of that port is low and its read lines are
   clamped, so QA (or QB) reads 0 from the next low phase on.
 - In standby you stop the clock high with WE = REA = REB = 0. Every wordline is then
