@@ -26,6 +26,7 @@ MARKERS = {"tt": "o", "ss_cold": "s", "ss_hot": "D", "ff_hot": "^", "fs_cold": "
 BUTTERFLY = {"a": "butterfly_a.txt", "b_high": "butterfly_b_wbl_high.txt", "b_low": "butterfly_b_wbl_low.txt"}
 READLINE_SAMPLES = 200
 READLINE_LIMIT_MV = 120.0
+Z_BOTTOM, Z_TOP = -2.0, 40.0
 MODEL_KEYS = ["corner", "vdd", "supplies", "read_access_model_ns", "read_fail", "write_fail"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -161,8 +162,8 @@ def plot_butterfly(folder, out):
 
 # ---- read-line margin
 
-def read_margins(folder, corner="ss_cold", samples=READLINE_SAMPLES):
-    """margin_mv of every sample run folder (CORNER_sample_N/run.log) under folder."""
+def read_samples(folder, corner="ss_cold", samples=READLINE_SAMPLES, figure="margin_mv"):
+    """figure of every sample run folder (CORNER_sample_N/run.log) under folder."""
     names = os.listdir(folder) if os.path.isdir(folder) else []
     pattern = re.compile(r"^%s_sample_(\d+)$" % re.escape(corner))
     found = sorted(int(m.group(1)) for m in map(pattern.match, names) if m)
@@ -170,11 +171,16 @@ def read_margins(folder, corner="ss_cold", samples=READLINE_SAMPLES):
     if missing:
         raise InputError("%s: %d of %d sample runs at %s are missing (first: %d)"
                          % (folder, len(missing), samples, corner, missing[0]))
-    margins = []
+    values = []
     for n in range(1, samples + 1):
         log = os.path.join(folder, "%s_sample_%d" % (corner, n), "run.log")
-        margins.append(printed_figure(read_text(log), "margin_mv", log))
-    return np.array(margins)
+        values.append(printed_figure(read_text(log), figure, log))
+    return np.array(values)
+
+
+def read_margins(folder, corner="ss_cold", samples=READLINE_SAMPLES):
+    """margin_mv of every readline sample run."""
+    return read_samples(folder, corner, samples, "margin_mv")
 
 
 def margin_statistics(margins):
@@ -210,6 +216,55 @@ def plot_readline(run, out):
     axes.set_title("Read-line margin, ss_cold, %d samples: mean %.1f, sigma %.2f mV"
                    % (len(margins), mean, sigma), fontsize=9)
     save(figure, out)
+
+
+# ---- model sigma against the sampled rows
+
+# bench, figure in its sample logs, model.json keys of mean and sigma, unit, corners
+SIGMAS = [("hold", "hnm_mv", "hold_margin_mv", "hold_sigma_mv", "mV", ["ss_cold", "ss_hot"]),
+          ("readline", "margin_mv", "read_margin_mv", "read_sigma_mv", "mV", ["ss_cold"]),
+          ("write", "settle_ps", "write_settle_ps", "write_sigma_ps", "ps", ["ss_cold", "ss_hot"])]
+
+
+def model_at_supply(model, key):
+    """A model figure at the corner's own supply (a list over supplies, or one value)."""
+    value = model[key]
+    if isinstance(value, list):
+        if model["vdd"] not in model["supplies"]:
+            raise InputError("model at %s: supply %s is not a model supply" % (model["corner"], model["vdd"]))
+        value = value[model["supplies"].index(model["vdd"])]
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise InputError("model at %s: %s is not a number" % (model["corner"], key))
+    return float(value)
+
+
+def compare_sigmas(runs, model_folder, samples=READLINE_SAMPLES):
+    """Rows (bench, corner, unit, sampled mean, sampled sigma, model mean, model sigma),
+    each bench from the first of the run folders that holds it."""
+    runs = [runs] if isinstance(runs, str) else runs
+    rows = []
+    for bench, figure, mean_key, sigma_key, unit, corners in SIGMAS:
+        held = [run for run in runs if os.path.isdir(os.path.join(run, "spec", bench))]
+        if not held:
+            raise InputError("no run folder of %s holds spec/%s" % (", ".join(runs), bench))
+        folder = os.path.join(held[0], "spec", bench)
+        models = read_model(model_folder, corners)
+        for corner in corners:
+            mean, sigma, _ = margin_statistics(read_samples(folder, corner, samples, figure))
+            for key in (mean_key, sigma_key):
+                if key not in models[corner]:
+                    raise InputError("%s/%s/model.json lacks %s" % (model_folder, corner, key))
+            rows.append((bench, corner, unit, mean, sigma, model_at_supply(models[corner], mean_key),
+                         model_at_supply(models[corner], sigma_key)))
+    return rows
+
+
+def print_sigmas(runs, model_folder):
+    say("sigmas: %s against %s" % (", ".join(runs), model_folder))
+    for bench, corner, unit, mean, sigma, model_mean, model_sigma in compare_sigmas(runs, model_folder):
+        say("sigmas: %s %s: %d samples mean %.2f %s sigma %.2f %s; model mean %.2f %s sigma %.2f %s (%+.0f %%)"
+            % (bench, corner, READLINE_SAMPLES, mean, unit, sigma, unit, model_mean, unit, model_sigma, unit,
+               100 * (model_sigma - sigma) / sigma))
 
 
 # ---- read access and failure probability against supply
@@ -315,28 +370,128 @@ def plot_access(run, model_folder, out):
     save(figure, out)
 
 
+def tail_inverse(p):
+    """z with Q(z) = p, by bisection."""
+    low, high = -40.0, 40.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if 0.5 * math.erfc(middle / math.sqrt(2)) > p:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sigma_margins(model):
+    """Read and write margins in sigma at each supply: m / sigma_m and
+    (t_pulse - t_s) / sigma_s; a write whose nominal cell does not flip is -inf."""
+    where = "model at %s" % model.get("corner")
+    n = len(model["supplies"])
+
+    def numbers(key, allow_none=False):
+        values = model.get(key)
+        if not isinstance(values, list) or len(values) != n:
+            raise InputError("%s: %s must hold one value a supply" % (where, key))
+        for value in values:
+            if value is None and allow_none:
+                continue
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise InputError("%s: %s holds a value that is not a number" % (where, key))
+        return values
+
+    pulse = model.get("pulse_ps")
+    if not isinstance(pulse, (int, float)) or isinstance(pulse, bool) or not pulse > 0:
+        raise InputError("%s: pulse_ps must be a positive number" % where)
+    read = []
+    for margin, sigma in zip(numbers("read_margin_mv"), numbers("read_sigma_mv")):
+        if not sigma > 0:
+            raise InputError("%s: a read sigma is not positive" % where)
+        read.append(margin / sigma)
+    write = []
+    for settle, sigma in zip(numbers("write_settle_ps", True), numbers("write_sigma_ps", True)):
+        if settle is None:
+            write.append(-math.inf)
+        elif sigma is None or not sigma > 0:
+            raise InputError("%s: a write sigma is not positive" % where)
+        else:
+            write.append((pulse - settle) / sigma)
+    return read, write
+
+
 def plot_failure(model_folder, out):
     say("failure: reading %s" % model_folder)
     models = read_model(model_folder)
-    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    hidden = 0
+    figure, axes = plt.subplots(figsize=(5.4, 3.6), dpi=100)
+    clipped = 0
     for corner in CORNERS:
         model = models[corner]
         supply = np.array(model["supplies"], dtype=float)
-        for key, style in (("read_fail", "-"), ("write_fail", "--")):
-            probability = np.array(model[key], dtype=float)
-            hidden += int(np.sum(probability <= 0))
-            shown = np.where(probability > 0, probability, np.nan)
-            axes.semilogy(supply, shown, linestyle=style, color=COLOURS[corner],
-                          label="%s, %s" % (corner, key.replace("_", " ")))
-    if hidden:
-        say("failure: %d points of zero probability are not drawn on the log scale" % hidden)
+        for z, key, style in zip(sigma_margins(model), ("read", "write"), ("-", "--")):
+            z = np.array(z, dtype=float)
+            clipped += int(np.sum((z > Z_TOP) | (z < Z_BOTTOM)))
+            axes.plot(supply, np.clip(z, Z_BOTTOM, Z_TOP), linestyle=style, marker=MARKERS[corner], markersize=3,
+                      color=COLOURS[corner], label="%s, %s" % (corner, key))
+    if clipped:
+        say("failure: %d points beyond %g to %g sigma are drawn on the edge" % (clipped, Z_BOTTOM, Z_TOP))
+    bound = tail_inverse(1e-9)
+    axes.axhline(bound, color="#222222", linestyle=":", linewidth=1, label="project bound (1e-9)")
+    axes.set_ylim(Z_BOTTOM, Z_TOP)
+    axes.set_xlim(1.35, 2.0)
     axes.set_xlabel("supply (V)")
-    axes.set_ylabel("failure probability a cell")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6, loc="upper right", ncol=2)
-    axes.set_title("Read and write failure probability (model)", fontsize=9)
+    axes.set_ylabel("margin in sigma")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=6, loc="lower right", ncol=2)
+    # Failure probability on the right, Q(z)
+    right = axes.twinx()
+    right.set_ylim(Z_BOTTOM, Z_TOP)
+    ticks = [0.5, 1e-3, 1e-9, 1e-20, 1e-50, 1e-100, 1e-200, 1e-300]
+    right.set_yticks([tail_inverse(p) for p in ticks])
+    right.set_yticklabels(["0.5", "1e-3", "1e-9", "1e-20", "1e-50", "1e-100", "1e-200", "1e-300"], fontsize=7)
+    right.set_ylabel("failure probability a cell")
+    axes.set_title("Read and write failure against supply (model; edge: beyond the scale)", fontsize=9)
     save(figure, out)
+
+
+def probability(p):
+    """A probability as the table prints it; under the float range it is '< 1e-300'."""
+    return "< 1e-300" if p < 1e-300 else "%.1e" % p
+
+
+def model_tables(models):
+    """Markdown rows of the fitted stage laws and of the figures at each corner's supply."""
+    stages = ["line", "dec", "rise", "rx_rise", "fall", "rx_fall"]
+    lines = ["| stage | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for stage in stages:
+        cells = []
+        for corner in CORNERS:
+            law = models[corner].get("stages", {}).get(stage)
+            if not law or not all(key in law for key in ("k", "vt", "alpha")):
+                raise InputError("model at %s has no fit of stage %s" % (corner, stage))
+            cells.append("%.4f / %.3f / %.2f" % (law["k"], law["vt"], law["alpha"]))
+        lines.append("| %s | %s |" % (stage, " | ".join(cells)))
+    lines += ["", "| corner | VDD (V) | read access, transistors (ns) | read access, model (ns) | error (%) "
+              "| read margin (mV) | read sigma (mV) | read failure | write settle (ps) | write sigma (ps) "
+              "| write failure | hold margin (mV) | hold sigma (mV) |", "|---|" + "---|" * 12]
+    for corner in CORNERS:
+        model = models[corner]
+        for key in ("read_access_transistor_ns", "read_access_error_pct"):
+            if key not in model:
+                raise InputError("model at %s lacks %s" % (corner, key))
+        figure = {key: model_at_supply(model, key) for key in
+                  ("read_access_model_ns", "read_margin_mv", "read_sigma_mv", "read_fail", "write_settle_ps",
+                   "write_sigma_ps", "write_fail", "hold_margin_mv", "hold_sigma_mv")}
+        lines.append("| %s | %.2f | %.3f | %.3f | %.1f | %.1f | %.2f | %s | %.0f | %.1f | %s | %.1f | %.2f |" % (
+            corner, model["vdd"], model["read_access_transistor_ns"], figure["read_access_model_ns"],
+            model["read_access_error_pct"], figure["read_margin_mv"], figure["read_sigma_mv"],
+            probability(figure["read_fail"]), figure["write_settle_ps"], figure["write_sigma_ps"],
+            probability(figure["write_fail"]), figure["hold_margin_mv"],
+            figure["hold_sigma_mv"]))
+    return lines
+
+
+def print_model(model_folder):
+    for line in model_tables(read_model(model_folder)):
+        say("table: " + line)
 
 
 def save(figure, out):
@@ -355,6 +510,8 @@ def main(argv=None):
     parser.add_argument("--readline", help="run folder of signoff sim ... readline --corner ss_cold (200 samples)")
     parser.add_argument("--access", help="run folder of signoff sim ... access at the five corners, or its values.csv")
     parser.add_argument("--model", help="folder holding CORNER/model.json for the five corners")
+    parser.add_argument("--sigmas", nargs="+", help="signoff run folders with the 200-sample hold, readline and "
+                        "write rows, compared with --model")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs (doc/)")
     args = parser.parse_args(argv)
 
@@ -367,10 +524,15 @@ def main(argv=None):
         jobs.append(lambda: plot_access(args.access, args.model, os.path.join(args.out, "read_access_supply.png")))
     if args.model:
         jobs.append(lambda: plot_failure(args.model, os.path.join(args.out, "failure_supply.png")))
+        jobs.append(lambda: print_model(args.model))
     else:
         say("failure: no --model folder, so no failure plot and no model lines")
+    if args.sigmas:
+        if not args.model:
+            parser.error("--sigmas needs --model")
+        jobs.append(lambda: print_sigmas(args.sigmas, args.model))
     if not jobs:
-        parser.error("name at least one run (--hold, --readline, --access, --model)")
+        parser.error("name at least one run (--hold, --readline, --access, --model, --sigmas)")
     try:
         for job in jobs:
             job()

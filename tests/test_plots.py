@@ -195,3 +195,111 @@ def test_curve_without_columns_fails(tmp_path):
     path.write_text(" v-sweep v(s)\n0 0\n")
     with pytest.raises(plots.InputError, match="no v\\(xc.s\\)"):
         plots.read_curve(str(path))
+
+
+# ---- model sigma against the samples
+
+def sampled_run(tmp_path, sigma_scale=1.0):
+    """A run folder with 200 samples of hold, readline and write, each with a known spread."""
+    run = tmp_path / "run"
+    spread = np.array([-1.0, 1.0] * (plots.READLINE_SAMPLES // 2))
+    for bench, figure, _, _, _, corners in plots.SIGMAS:
+        for corner in corners:
+            for n, offset in enumerate(spread, start=1):
+                folder = run / "spec" / bench / ("%s_sample_%d" % (corner, n))
+                os.makedirs(folder)
+                (folder / "run.log").write_text("%s = %g\n" % (figure, 500.0 + 10.0 * sigma_scale * offset))
+    return str(run)
+
+
+def sigma_model(tmp_path):
+    def change(corner, model):
+        model.update(hold_margin_mv=510.0, hold_sigma_mv=10.0, read_sigma_mv=[20.0] * 5,
+                     read_margin_mv=[400.0] * 5, write_settle_ps=[900.0] * 5, write_sigma_ps=[5.0] * 5)
+    return five_corners(tmp_path / "model", change)
+
+
+def test_sigmas_compared_at_the_corner_supply(tmp_path):
+    rows = plots.compare_sigmas(sampled_run(tmp_path), sigma_model(tmp_path))
+    assert [(r[0], r[1]) for r in rows] == [("hold", "ss_cold"), ("hold", "ss_hot"), ("readline", "ss_cold"),
+                                            ("write", "ss_cold"), ("write", "ss_hot")]
+    sampled = 10.0 * np.sqrt(200 / 199)
+    for bench, corner, unit, mean, sigma, model_mean, model_sigma in rows:
+        assert mean == pytest.approx(500.0)
+        assert sigma == pytest.approx(sampled)
+    assert rows[0][6] == 10.0 and rows[2][6] == 20.0 and rows[3][6] == 5.0
+
+
+def test_sigmas_without_hold_in_the_model_fail(tmp_path):
+    run = sampled_run(tmp_path)
+    with pytest.raises(plots.InputError, match="lacks hold_margin_mv"):
+        plots.compare_sigmas(run, five_corners(tmp_path / "model"))
+
+
+def test_sigmas_with_a_missing_sample_fail(tmp_path):
+    run = sampled_run(tmp_path)
+    shutil.rmtree(os.path.join(run, "spec", "write", "ss_hot_sample_200"))
+    with pytest.raises(plots.InputError, match="1 of 200 sample runs at ss_hot"):
+        plots.compare_sigmas(run, sigma_model(tmp_path))
+
+
+def test_sigmas_without_a_bench_fail(tmp_path):
+    run = sampled_run(tmp_path)
+    shutil.rmtree(os.path.join(run, "spec", "readline"))
+    with pytest.raises(plots.InputError, match="holds spec/readline"):
+        plots.compare_sigmas([run], sigma_model(tmp_path))
+
+
+# ---- model tables
+
+def table_model(tmp_path, drop=None):
+    def change(corner, model):
+        model.update(stages={s: {"k": 0.1, "vt": 0.9, "alpha": 1.5} for s in
+                             ("line", "dec", "rise", "rx_rise", "fall", "rx_fall")},
+                     read_access_transistor_ns=2.4, read_access_error_pct=4.2, read_margin_mv=[300.0, 335.0] + [400.0] * 3,
+                     read_sigma_mv=[14.0] * 5, write_settle_ps=[2400.0, 938.0] + [300.0] * 3,
+                     write_sigma_ps=[700.0, 117.0] + [10.0] * 3, hold_margin_mv=520.0, hold_sigma_mv=9.0)
+        if drop and corner == "tt":
+            model["stages"].pop(drop)
+    return five_corners(tmp_path / "model", change)
+
+
+def test_model_tables_take_the_corner_supply(tmp_path):
+    lines = plots.model_tables(plots.read_model(table_model(tmp_path)))
+    assert lines[2] == "| line | " + " | ".join(["0.1000 / 0.900 / 1.50"] * 5) + " |"
+    ss_cold = [line for line in lines if line.startswith("| ss_cold |")][0]
+    assert "| 1.50 | 2.400 | 2.300 | 4.2 | 335.0 | 14.00 | 1.0e-09 | 938 | 117.0 | 1.0e-07 | 520.0 | 9.00 |" in ss_cold
+
+
+def test_model_tables_without_a_stage_fail(tmp_path):
+    with pytest.raises(plots.InputError, match="tt has no fit of stage rx_fall"):
+        plots.model_tables(plots.read_model(table_model(tmp_path, drop="rx_fall")))
+
+
+# ---- margins in sigma
+
+def test_tail_inverse():
+    assert plots.tail_inverse(1e-9) == pytest.approx(5.998, abs=1e-3)
+    assert plots.tail_inverse(0.5) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sigma_margins_of_the_good_case():
+    models = plots.read_model(os.path.join(CASES, "model_good"), corners=["ss_cold"])
+    read, write = plots.sigma_margins(models["ss_cold"])
+    assert read[1] == pytest.approx(335.0 / 14.7)
+    assert write[0] == -np.inf
+    assert write[1] == pytest.approx((2000.0 - 938.0) / 117.0)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("read_sigma_mv", [14.8, 0.0, 14.7, 14.7, 14.7], "read sigma is not positive"),
+    ("write_sigma_ps", [None, None, 30.0, 17.0, 3.2], "write sigma is not positive"),
+    ("read_margin_mv", [280.0, 335.0], "one value a supply"),
+    ("pulse_ps", None, "pulse_ps"),
+])
+def test_sigma_margins_bad_case_fails(key, value, message):
+    models = plots.read_model(os.path.join(CASES, "model_good"), corners=["ss_cold"])
+    model = dict(models["ss_cold"])
+    model[key] = value
+    with pytest.raises(plots.InputError, match=message):
+        plots.sigma_margins(model)

@@ -108,49 +108,53 @@ behavioural model. Mismatch rows use 200 fixed-seed samples, and a run named
 |---|---|---|---|---|
 | pattern at tt | 0 bit errors | PATTERN_TT | `signoff sim pattern`, tt | extracted |
 | pattern at every corner | 0 bit errors at every corner | PATTERN_ALL | `signoff sim pattern`, five corners | extracted |
-| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.26 ns (ss_cold), 1.85 ns (ss_hot) | `signoff sim access`, five corners | extracted |
-| write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.67 to 1.54 ns after WWL rises (ss_cold) and 0.44 to 0.65 ns (ss_hot) | `signoff sim write`, 200 samples a corner | schematic |
+| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.32 ns (ss_cold), 1.88 ns (ss_hot) | `signoff sim access`, five corners | extracted |
+| write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.69 to 1.55 ns after WWL rises (ss_cold) and 0.45 to 0.66 ns (ss_hot) | `signoff sim write`, 200 samples a corner | schematic |
 | hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 472.1 mV (524.33 mV mean, 10.45 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 475.5 mV (522.55 mV mean, 9.42 mV sigma) | `signoff sim hold`, 200 samples | schematic |
-| read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 268.3 mV (339.96 mV mean, 14.33 mV sigma) | `signoff sim readline`, 200 samples | schematic |
-| standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.193 uA | `signoff sim standby`, ff_hot | extracted |
+| read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 262.8 mV (334.76 mV mean, 14.39 mV sigma) | `signoff sim readline`, 200 samples | schematic |
+| standby current | at most 5 uA at 1.95 V, ff, 85 C | STANDBY | `signoff sim standby`, ff_hot | extracted |
 | supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 117.5 uA | `signoff sim power`, tt | extracted |
-| model read access | within 15 % of the transistors at each corner | MODEL: to be filled | model bench | model |
+| model read access | within 15 % of the transistors at each corner | 4.1 % (tt), 2.1 % (ss_cold), 0.4 % (ss_hot), 8.1 % (ff_hot), 4.1 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
 | stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | STRETCH_1V4 | `signoff sim pattern`, vdd = 1.4 | extracted |
 | stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | STRETCH_100 | `signoff sim pattern`, tclk_ns = 10 | extracted |
-| own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | ROW_RUN | extracted |
-| own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | WRITEHOLD | `signoff sim writehold`, tt | extracted |
-| own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | DISABLED | `signoff sim disabled`, tt | extracted |
+| own: word row alone | 0 bit errors at every corner | ROW_RUN | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted |
+| own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted |
+| own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 14.8 mV | `signoff sim disabled`, tt | extracted |
+| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 5.2e-14 ppm | `signoff sim model`, ss_cold | model |
+| own: model read failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 6.5e-110 ppm | `signoff sim model`, ss_cold | model |
 
-Every row but the last three is the specification's, and the two stretch rows gate
-nothing. The rows marked "own" are the project's checks of its design review findings
-and of the drawn row alone. In the extracted runs signoff's table labels the netlist
-"schematic", because the periphery is, while the row netlist it simulated (netlists/tl_row.spice in
-each run folder) is Magic's extraction. DRC and LVS of the drawn row are in
-[Drawn row](#drawn-row).
+The rows marked "own" are the project's checks of its design review findings, of the
+drawn row alone and of the model, and the two stretch rows gate nothing. In the
+extracted runs signoff's table labels the netlist "schematic", because the periphery
+is, while the row netlist it simulated (netlists/tl_row.spice in each run folder) is
+Magic's extraction. DRC and LVS of the drawn row are in [Drawn row](#drawn-row).
+
+The two model rows sit at 1.5 V, slow, -20 C because that is where the write is
+slowest and the read-line margin smallest of the specification's corners. A bound of
+0.001 ppm a cell keeps a part of 128 cells at about 0.13 ppm. The write row is
+the one that moves: a write pass at minimum width, the circuit slip that the project
+plants as a test fault, lifts it to thousands of ppm.
 
 ### Read access against supply
 
 ![Read access against supply](read_access_supply.png)
 
-Read access at each corner, from `signoff sim access --corner
-tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted row). The worst edge at each corner is
-0.99 ns (tt), 2.26 ns (ss_cold), 1.85 ns (ss_hot), 0.79 ns (ff_hot) and 1.67 ns
-(fs_cold). The model's lines are drawn once the model bench has run (`doc/plots.py
---model`).
+The points are the whole macro's worst read at each corner, from `signoff sim access
+--corner tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted row): 0.99 ns (tt), 2.32 ns
+(ss_cold), 1.88 ns (ss_hot), 0.78 ns (ff_hot) and 1.67 ns (fs_cold). The lines are the
+model at each corner from 1.4 to 1.95 V, from `signoff sim model` at that corner.
 
-MODEL: to be filled (the model's lines in this plot, and the run that made them)
-
-At ss_cold the access bench splits the worst read (2.26 ns) into its stages, each a
+At ss_cold the access bench splits the worst read (2.32 ns) into its stages, each a
 time from the same address pin crossing.
 
 | stage | block | reached at (ns) | stage (ns) | budget (ns) |
 |---|---|---|---|---|
-| pin to the last address line at VDD/2 | tl_adrv | 0.28 | 0.28 | 0.6 |
-| to the NAND4 output falling through VDD/2 | tl_dec | 0.56 | 0.28 | 0.9 (NAND4 and wordline) |
-| to the read wordline rising through VDD/2 | tl_dec | 0.81 | 0.25 | |
-| to the read line crossing the receiver trip (489 mV) | tl_bit | 1.65 | 0.84 | 1.8 |
-| to the receiver output crossing VDD/2 | tl_rx | 2.26 | 0.61 | 0.4 |
+| pin to the last address line at VDD/2 | tl_adrv | 0.30 | 0.30 | 0.6 |
+| to the NAND4 output falling through VDD/2 | tl_dec | 0.59 | 0.29 | 0.9 (NAND4 and wordline) |
+| to the read wordline rising through VDD/2 | tl_dec | 0.84 | 0.25 | |
+| to the read line crossing the receiver trip (489 mV) | tl_bit | 1.71 | 0.86 | 1.8 |
+| to the receiver output crossing VDD/2 | tl_rx | 2.32 | 0.61 | 0.4 |
 
 The receiver takes 0.61 ns against its 0.4 ns budget because near its trip the skewed
 inverter is driven by two nearly balanced weak currents. The cell's share is well under
@@ -160,8 +164,13 @@ its own budget, so the pair stays inside the 2.2 ns they were given together.
 
 ![Read and write failure probability against supply](failure_supply.png)
 
-MODEL: to be filled (the plot is made by `doc/plots.py --model`, and its caption names
-the model bench's run)
+The model's failure probability of one cell from 1.4 to 1.95 V at each corner, from
+`signoff sim model` at that corner. Solid lines are reads, dashed lines writes, and a
+point under 1e-30 is off the scale. At every corner's own supply both are far under
+the project's bound. The one point near 1 is the write at 1.4 V, ss_cold: the nominal
+cell settles 2.40 ns after WWL rises, so a 2 ns pulse does not write it. In the macro
+the write wordline stays high for the whole low phase of CLK, 10 ns at 50 MHz, and the
+pattern at 1.4 V (stretch row above) writes every word.
 
 ### Hold butterfly
 
@@ -183,42 +192,123 @@ The read line's high minus the receiver trip over 200 mismatch samples of 16 cel
 a receiver, keeper off, from `signoff sim readline --corner ss_cold` (schematic). Each
 sample's high is the line where the output latch closes in a 50 MHz read that starts
 from a low line, and its trip is the same sample's receiver swept at DC. The margin
-runs from 304.4 to 386.9 mV, with a mean of 339.96 mV and a sigma of 14.33 mV, so mean
-minus 5 sigma is 268.3 mV against the 120 mV limit.
+runs from 284.5 to 369.3 mV, with a mean of 334.76 mV and a sigma of 14.39 mV, so mean
+minus 5 sigma is 262.8 mV against the 120 mV limit.
 
 ## Behavioural model
 
-The model in model/ predicts read access and the read and write failure probability
-against supply at each corner. It takes its parameters from block runs at the same
-corner and is compared with the transistors on read access, where it must agree within
-15 %.
+The model (model/tonlatch_model.py) predicts read access and the read and write
+failure probability of a cell against supply at each corner. You run it with
+`signoff sim signoff/tonlatch.toml model --corner CORNER`: the bench (model/run_model.py)
+simulates the blocks on the same netlists as every other bench, fits the model,
+prints its figures at the corner's supply and writes its curves to model.json in the
+run folder. It makes every number it compares in its own runs, 78 a corner, two at
+once, in about four minutes:
 
-Read access is the sum of four stage delays, each a delay law in supply fitted from
-nominal block runs at the corner.
+- the read slice (model/read_slice.sp) at 1.4, 1.5, 1.65, 1.8 and 1.95 V: one
+  address driver, the extracted rows 5 and 10 with their decoders, one read line
+  rising and one falling, each with the other 14 cells of its column, and their
+  receivers. It times each stage of the read.
+- the write bench and the read-line bench at the same five supplies, each nominal and
+  once more with the threshold of each device that moves its figure raised by 10 mV.
+- the hold bench at the corner's supply, the same way.
+- the whole macro's read access (the access bench, extracted row) at the corner's
+  supply, the figure the model is compared with.
 
-    t_access(V) = t_line(V) + t_dec(V) + t_rbl(V) + t_rx(V)
+### Read access
 
-MODEL: to be filled (the delay law of each stage, its fitted constants at each corner,
-and the runs they come from)
+Read access is the sum of the stage delays for the slower of the two read-line
+directions, each stage an alpha-power law in the supply V:
 
-The model's sigma of each margin is the kit's threshold mismatch of the devices that
-set it, sigma_Vt = A_Vt / sqrt(W L), times a sensitivity taken from nominal runs. The
-read failure probability is the chance that a read line's high falls below its
-receiver's trip, and the write failure probability is the chance that a 2 ns write
-pulse leaves the cell unflipped.
+    t_read(V) = t_line(V) + t_dec(V) + max(t_rise(V) + t_rx,rise(V),
+                                           t_fall(V) + t_rx,fall(V))
+    t_i(V)    = k_i V / (V - Vt_i)^alpha_i
 
-MODEL: to be filled (the two failure equations, their sensitivities and A_Vt values,
-and their check against the 200-sample rows above)
+Here t_line runs from the address pin to the last address line, t_dec from there to
+the read wordline, t_rise and t_fall from the wordline to the read line crossing the
+receiver's trip, and t_rx from there to the receiver's output. You read Vt_i as an
+effective threshold of the whole stage, not of one device. Each law is fitted by least
+squares on log t to the five slice runs of the corner. The fitted k_i (ns V^(alpha-1)) /
+Vt_i (V) / alpha_i are below, as `python3 doc/plots.py --model FOLDER` prints them from
+each corner's model.json (FOLDER/CORNER/model.json), as is the table of the model's
+figures further on.
 
-| corner | read access, transistors (ns) | read access, model (ns) | error |
-|---|---|---|---|
-| tt | 0.99 | MODEL: to be filled | |
-| ss_cold | 2.26 | MODEL: to be filled | |
-| ss_hot | 1.85 | MODEL: to be filled | |
-| ff_hot | 0.79 | MODEL: to be filled | |
-| fs_cold | 1.67 | MODEL: to be filled | |
+| stage | tt | ss_cold | ss_hot | ff_hot | fs_cold |
+|---|---|---|---|---|---|
+| line | 0.0615 / 1.002 / 1.14 | 0.0637 / 1.111 / 1.17 | 0.0763 / 0.945 / 1.24 | 0.0665 / 0.882 / 1.12 | 0.0565 / 1.002 / 1.15 |
+| dec | 0.1125 / 0.916 / 1.53 | 0.1101 / 1.039 / 1.49 | 0.1521 / 0.872 / 1.60 | 0.1101 / 0.844 / 1.48 | 0.0997 / 0.948 / 1.53 |
+| rise | 0.1874 / 0.835 / 1.61 | 0.1945 / 1.078 / 1.36 | 0.2663 / 0.794 / 1.73 | 0.2068 / 0.578 / 1.74 | 0.1513 / 1.003 / 1.34 |
+| rx_rise | 0.0389 / 0.872 / 3.01 | 0.0309 / 1.134 / 2.55 | 0.0362 / 1.018 / 2.34 | 0.0560 / 0.591 / 3.46 | 0.0146 / 1.238 / 2.27 |
+| fall | 0.1469 / 1.030 / 0.93 | 0.1576 / 1.055 / 1.04 | 0.2119 / 1.017 / 0.96 | 0.1403 / 0.994 / 0.86 | 0.1409 / 1.065 / 0.99 |
+| rx_fall | 0.1752 / 0.668 / 2.69 | 0.1298 / 0.925 / 2.18 | 0.3068 / 0.540 / 2.93 | 0.1685 / 0.537 / 2.79 | 0.1649 / 0.716 / 2.65 |
 
-The transistor column comes from `signoff sim access` at each corner (extracted row).
+At each corner's own supply a read of 0 after a 1 (a falling read line) is the slower
+direction at tt, ss_hot and ff_hot, and a read of 1 (rising) at ss_cold and fs_cold.
+Since the model takes the slower one at each supply, its line changes slope where the
+two cross: above 1.8 V at ss_cold and above 1.5 V at fs_cold.
+
+### Failure probability
+
+A figure y, the read-line margin m, the write settle time t_s or the hold margin, has
+its mean from a nominal run. Its sigma comes from the kit's threshold mismatch of the
+devices n that move it, each times a sensitivity from one nominal run with that
+device's threshold stepped:
+
+    sigma_y    = sqrt(sum_n (S_n sigma_Vt,n)^2)
+    S_n        = dy / dVt_n
+    sigma_Vt,n = A_Vt / sqrt(W_n L_n)
+
+The step is made by adding 10 mV to the instance's own delvto, which also carries the
+corner's shift. A_Vt comes from the kit's libs.tech/combined/continuous/models_global.spice
+(sw_mm_vth0 of each device): 3.356 mV um (nfet_01v8), 5.456 mV um (nfet_01v8_lvt),
+5.856 mV um (pfet_01v8) and 5.500 mV um (pfet_01v8_hvt). The devices are:
+
+| figure | devices stepped | runs behind each sigma |
+|---|---|---|
+| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's pull-down and pull-up | 5 nominal runs a supply, no mismatch samples |
+| write settle | the cell's write pass, both inverters and both feedback devices (7) | 8 nominal runs a supply, no mismatch samples |
+| hold margin | both inverters and both feedback devices (6) | 7 nominal runs at the corner's supply, no mismatch samples |
+
+The failure probabilities are Gaussian tails of these:
+
+    P_read(V)  = Q(m(V) / sigma_m(V))                  m = read-line high - trip
+    P_write(V) = Q((t_pulse - t_s(V)) / sigma_s(V))    t_pulse = 2 ns
+    Q(z)       = erfc(z / sqrt 2) / 2
+
+A write whose nominal cell does not flip within the pulse counts as P_write = 1, and a
+stepped run that does not flip counts as settling at the end of the pulse, which
+bounds its sensitivity from below. The bench fails where a sigma comes out 0.
+
+The model at each corner's supply, with the whole macro's read access beside it:
+
+| corner | VDD (V) | read access, transistors (ns) | read access, model (ns) | error (%) | read margin (mV) | read sigma (mV) | read failure | write settle (ps) | write sigma (ps) | write failure | hold margin (mV) | hold sigma (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 | 0.992 | 0.951 | 4.1 | 644.4 | 14.52 | < 1e-300 | 195 | 1.7 | < 1e-300 | 577.7 | 8.33 |
+| ss_cold | 1.50 | 2.317 | 2.365 | 2.1 | 335.0 | 14.66 | 6.5e-116 | 938 | 116.9 | 5.2e-20 | 525.6 | 10.13 |
+| ss_hot | 1.50 | 1.883 | 1.875 | 0.4 | 410.0 | 14.37 | 2.2e-179 | 523 | 31.1 | < 1e-300 | 524.0 | 8.79 |
+| ff_hot | 1.95 | 0.778 | 0.715 | 8.1 | 926.2 | 14.46 | < 1e-300 | 133 | 1.4 | < 1e-300 | 493.8 | 8.00 |
+| fs_cold | 1.50 | 1.668 | 1.599 | 4.1 | 272.1 | 14.73 | 1.8e-76 | 832 | 121.1 | 2.7e-22 | 586.0 | 7.31 |
+
+### Model sigma against 200 samples
+
+| figure | corner | mean, 200 samples | sigma, 200 samples | mean, model | sigma, model | sigma difference |
+|---|---|---|---|---|---|---|
+| hold margin (mV) | ss_cold | 524.33 | 10.45 | 525.57 | 10.13 | -3 % |
+| hold margin (mV) | ss_hot | 522.55 | 9.42 | 524.01 | 8.79 | -7 % |
+| read-line margin (mV) | ss_cold | 334.76 | 14.39 | 335.01 | 14.66 | +2 % |
+| write settle (ps) | ss_cold | 952.87 | 126.91 | 938.30 | 116.85 | -8 % |
+| write settle (ps) | ss_hot | 525.00 | 32.75 | 522.84 | 31.14 | -5 % |
+
+The sampled columns come from `signoff sim hold --corner ss_cold,ss_hot`, `signoff sim
+readline --corner ss_cold` and `signoff sim write --corner ss_cold,ss_hot`, 200 samples
+a corner (schematic), and the model columns from `signoff sim model` at the same
+corner. The model's sigma is within 8 % of the sampled one, and smaller in four of the
+five: it leaves out
+every device that is not stepped and the mismatch of parameters other than the
+threshold, and it takes each sensitivity as linear. The write sigma is the worst
+fitted: at ss_cold one sigma moves the settle by about 0.12 ns, and the settle's
+spread over the samples is skewed to the slow side (0.69 to 1.55 ns about a 0.94 ns
+nominal), which a Gaussian of the linear sensitivity understates in its slow tail.
 
 ## Changes from the published cell
 
