@@ -7,6 +7,8 @@ import json
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 import tomllib
 
@@ -128,7 +130,48 @@ def lobe_squares(curve_a, curve_b_high, curve_b_low, step=1e-3):
     return lobe0, lobe1
 
 
-def plot_butterfly(folder, out):
+def hold_deck(run):
+    """The nominal ss_cold hold deck of a signoff run folder (spec/hold/ss_cold/run.sp)."""
+    for folder in (os.path.join(run, "spec", "hold", "ss_cold"), os.path.join(run, "hold", "ss_cold"), run):
+        if os.path.isfile(os.path.join(folder, "run.sp")):
+            return folder
+    raise InputError("%s holds no nominal hold run (spec/hold/ss_cold/run.sp); run signoff sim "
+                     "signoff/tonlatch.toml hold --corner ss_cold --samples 0" % run)
+
+
+def curve_deck(text):
+    """The hold deck with a wrdata line after each of its three dc sweeps."""
+    lines = text.splitlines()
+    sweeps = [i for i, line in enumerate(lines) if line.strip().lower().startswith("dc ")]
+    control = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(sweeps) != 3 or len(control) != 1:
+        raise InputError("the hold deck has %d dc sweeps and %d .control lines, not 3 and 1"
+                         % (len(sweeps), len(control)))
+    for index, name in reversed(list(zip(sweeps, [BUTTERFLY["a"], BUTTERFLY["b_high"], BUTTERFLY["b_low"]]))):
+        lines.insert(index + 1, "wrdata %s v(xc.s) v(xc.sb)" % name)
+    lines[control[0] + 1:control[0] + 1] = ["set wr_singlescale", "set wr_vecnames"]
+    return "\n".join(lines) + "\n"
+
+
+def run_curves(run, folder):
+    """Copy the run's hold deck into folder with wrdata lines, and run it in ngspice."""
+    source = hold_deck(run)
+    os.makedirs(folder, exist_ok=True)
+    for name in os.listdir(source):
+        if name.endswith(".spice"):
+            shutil.copy(os.path.join(source, name), folder)
+    with open(os.path.join(folder, "run.sp"), "w") as stream:
+        stream.write(curve_deck(read_text(os.path.join(source, "run.sp"))))
+    say("butterfly: running the hold deck of %s in %s" % (source, folder))
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if code != 0:
+        raise InputError("ngspice exited %d on %s/run.sp" % (code, folder))
+    return folder
+
+
+def plot_butterfly(run, out, work):
+    folder = run_curves(run, work)
     say("butterfly: reading %s" % folder)
     curves = {key: read_curve(os.path.join(folder, name)) for key, name in BUTTERFLY.items()}
     lobe0, lobe1 = lobe_squares(curves["a"], curves["b_high"], curves["b_low"])
@@ -506,7 +549,9 @@ def save(figure, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tonlatch datasheet plots (doc/*.png)")
-    parser.add_argument("--hold", help="folder with the hold deck's butterfly_*.txt and run.log (ss_cold, nominal)")
+    parser.add_argument("--hold", help="run folder of signoff sim ... hold --corner ss_cold --samples 0")
+    parser.add_argument("--work", default=os.path.join(ROOT, "build", "plots"),
+                        help="folder for the butterfly's own ngspice run (build/plots)")
     parser.add_argument("--readline", help="run folder of signoff sim ... readline --corner ss_cold (200 samples)")
     parser.add_argument("--access", help="run folder of signoff sim ... access at the five corners, or its values.csv")
     parser.add_argument("--model", help="folder holding CORNER/model.json for the five corners")
@@ -517,7 +562,8 @@ def main(argv=None):
 
     jobs = []
     if args.hold:
-        jobs.append(lambda: plot_butterfly(args.hold, os.path.join(args.out, "hold_butterfly_ss_cold.png")))
+        jobs.append(lambda: plot_butterfly(args.hold, os.path.join(args.out, "hold_butterfly_ss_cold.png"),
+                                                   os.path.join(args.work, "butterfly")))
     if args.readline:
         jobs.append(lambda: plot_readline(args.readline, os.path.join(args.out, "readline_margin_ss_cold.png")))
     if args.access:

@@ -303,3 +303,35 @@ def test_sigma_margins_bad_case_fails(key, value, message):
     model[key] = value
     with pytest.raises(plots.InputError, match=message):
         plots.sigma_margins(model)
+
+
+# ---- hold deck with curves
+
+HOLD_DECK = """tonlatch hold bench
+.include cells.spice
+.control
+tran 1m 1
+dc vfs 0 $&vd 2m
+dc vfb $&vd 0 -2m
+alter vwbl dc = 0
+dc vfb $&vd 0 -2m
+.endc
+"""
+
+
+def test_curve_deck_writes_each_sweep():
+    lines = plots.curve_deck(HOLD_DECK).splitlines()
+    assert lines[3:5] == ["set wr_singlescale", "set wr_vecnames"]
+    after = [lines[i + 1] for i, line in enumerate(lines) if line.startswith("dc ")]
+    assert after == ["wrdata butterfly_a.txt v(xc.s) v(xc.sb)", "wrdata butterfly_b_wbl_high.txt v(xc.s) v(xc.sb)",
+                     "wrdata butterfly_b_wbl_low.txt v(xc.s) v(xc.sb)"]
+
+
+def test_curve_deck_with_a_sweep_missing_fails():
+    with pytest.raises(plots.InputError, match="2 dc sweeps"):
+        plots.curve_deck(HOLD_DECK.replace("dc vfs 0 $&vd 2m\n", ""))
+
+
+def test_missing_hold_run_fails(tmp_path):
+    with pytest.raises(plots.InputError, match="no nominal hold run"):
+        plots.hold_deck(str(tmp_path))

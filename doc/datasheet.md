@@ -177,12 +177,12 @@ pattern at 1.4 V (stretch row above) writes every word.
 ![Hold butterfly at ss_cold](hold_butterfly_ss_cold.png)
 
 One cell at ss_cold without mismatch, from `signoff sim hold --corner ss_cold
---samples 0` (schematic). Its three transfer curves were written by a copy of that
-run's deck with `wrdata` lines added, run in plain ngspice, since the committed deck
-writes no curves. The curve with S forced (blue) bounds both lobes. The lobe that
-stores 0 is taken with the write line high and the lobe that stores 1 with it low
-(red, solid and dashed), so each lobe sees the write line opposite its bit. The squares
-are 525.5 mV and 628.1 mV, and the deck printed hnm_mv = 525.57 mV on the same run.
+--samples 0` (schematic). The committed deck writes no curves, so `doc/plots.py --hold`
+runs a copy of that run's deck in plain ngspice with a `wrdata` line after each of its
+three sweeps. The curve with S forced (blue) bounds both lobes. The lobe that stores 0
+is taken with the write line high and the lobe that stores 1 with it low (red, solid
+and dashed), so each lobe sees the write line opposite its bit. The squares are
+525.5 mV and 628.1 mV, and the deck printed hnm_mv = 525.57 mV on the same run.
 
 ### Read-line margin
 
