@@ -79,8 +79,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - high
      - The high is v(RBL) where the output latch closes in a 50 MHz read started from
        RBL = 0; the trip is the same sample's receiver at DC.
-     - Bench readline, 200 samples at ss_cold in CI: 268 mV at mean - 5 sigma
-       (340.0 mV mean, 14.3 mV sigma, schematic).
+     - Bench readline, 200 samples at ss_cold in CI: 262.8 mV at mean - 5 sigma
+       (334.8 mV mean, 14.39 mV sigma, schematic).
    * - R8
      - The read chain inverts once, so every bit reads complemented.
      - high

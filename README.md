@@ -53,38 +53,41 @@ simulates its extraction in all 16 rows.
 
 ## Results
 
-From `signoff run signoff/tonlatch.toml` and `signoff run signoff/tonlatch_row.toml`
-on this tree. "extracted" means the drawn word row extracted by signoff (Magic, wiring
-capacitance) in all 16 rows, with the periphery (tl_ctrl, tl_adrv, tl_wdrv, tl_rx,
-tl_olat) from its hand-written netlists and estimated wires. "schematic" means a
-block bench on the hand-written leaf cells with junction areas and estimated wire
-loads. Mismatch rows use 200 fixed-seed samples.
+From the runs named in each row, on this tree; the datasheet ([doc/datasheet.md](doc/datasheet.md))
+gives every row with its run and the model in full. "extracted" means the drawn word
+row extracted by signoff (Magic, wiring capacitance) in all 16 rows, with the
+periphery (tl_ctrl, tl_adrv, tl_wdrv, tl_rx, tl_olat) from its hand-written netlists
+and estimated wires. "schematic" means a block bench on the hand-written leaf cells
+with junction areas and estimated wire loads. "model" means the Python behavioural
+model fitted by bench model at that corner. Mismatch rows use 200 fixed-seed samples.
 
 | row (specification) | limit | figure | run |
 |---|---|---|---|
 | pattern_tt | 0 bit errors | 0 of 1088 bits | pattern, tt, extracted |
-| pattern | 0 bit errors at every corner, extracted row | 0 at tt, ss_cold, ss_hot, ff_hot, fs_cold (128 of 128 storage nodes found at each) | pattern, each corner, extracted |
-| read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C, extracted | 2.26 ns (ss_cold), 1.85 ns (ss_hot) | access, extracted |
+| pattern | 0 bit errors at every corner, extracted row | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | pattern, each corner, extracted |
+| read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C, extracted | 2.32 ns (ss_cold), 1.88 ns (ss_hot) | access, extracted |
 | write_flip | 2 ns pulse flips all 200 samples | 200 of 200 at ss_cold and at ss_hot | write, 200 samples a corner, schematic |
 | hold margin, mean - 5 sigma | >= 250 mV | 472 mV (ss_cold: 524.3 mean, 10.45 sigma); 475 mV (ss_hot: 522.6, 9.42) | hold, 200 samples a corner, schematic |
-| read-line margin, mean - 5 sigma | >= 120 mV | 268 mV (340.0 mean, 14.33 sigma) | readline, ss_cold, 200 samples, schematic |
-| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.19 uA | standby, ff_hot, extracted |
+| read-line margin, mean - 5 sigma | >= 120 mV | 263 mV (334.8 mean, 14.39 sigma) | readline, ss_cold, 200 samples, schematic |
+| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.193 uA | standby, ff_hot, extracted |
 | supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 117.5 uA | power, tt, extracted |
-| row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot, fs_cold | row, each corner, extracted |
-| model_read_access | <= 15 % | not built (pending) | none |
-| stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted |
-| stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, extracted |
+| row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted |
+| model_read_access | <= 15 % at each corner | 4.1 % (tt), 2.1 % (ss_cold), 0.4 % (ss_hot), 8.1 % (ff_hot), 4.1 % (fs_cold) | model, each corner, model against extracted |
+| stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot (and at tt, ff_hot, fs_cold) | pattern, vdd = 1.4, extracted |
+| stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot (and at tt, ff_hot, fs_cold) | pattern, tclk_ns = 10, extracted |
 
 The drawn row has zero DRC errors in the kit's KLayout deck and in Magic's full rules,
 and its extraction matches the schematic in netgen (tonlatch_row, drc and lvs). The
-project's own rows for the design review's findings (tt in CI): write-hold case (R1) 0
-bit errors, WBL held 9.7 ns after the write wordline falls (writehold, tt, extracted);
-disabled port (R3) 0 bit errors, its read lines at most 14.8 mV above ground while
-port B toggles (disabled, tt, extracted; 0.07 mV on the schematic, the rest is
-coupling from port B's read line beside it and its wordline above). Both planted
-faults are caught: a feedback nMOS gated by WWL (write_flip missed at ss_cold and
-ss_hot) and a via2 left out of the row (LVS fails). What is not met or not built yet
-is listed in `signoff/pending`: the model, the datasheet and the model's fault.
+project's own rows: write-hold case (R1) 0 bit errors, WBL held 9.7 ns after the
+write wordline falls (writehold, tt, extracted); disabled port (R3) 0 bit errors, its
+read lines at most 14.8 mV above ground while port B toggles (disabled, tt,
+extracted; 0.07 mV on the schematic, the rest is coupling from port B's read line
+beside it and its wordline above); the model's failure probability of a cell at
+1.5 V, -20 C, at most 0.001 ppm: write 5.2e-14 ppm (model, ss_cold), read 1.8e-70
+ppm (model, fs_cold). The three planted faults are caught: a feedback nMOS gated by WWL
+(write_flip missed at ss_cold and ss_hot), a write pass at minimum width (the model's
+write failure at ss_cold rises to 3902 ppm) and a via2 left out of the row (LVS
+fails). What is not met or not built is listed in `signoff/pending`.
 
 ## Commands
 
@@ -110,14 +113,25 @@ One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 `signoff run signoff/tonlatch_row.toml`. The whole sign-off: `make signoff`. The
 crossing corners, outside CI: `make crossings` (table in `doc/crossings.md`).
 
-The datasheet's plots are made from named runs, outside CI, by
+The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold` (78
+nominal runs, two at once, about 3 minutes); it prints its figures and writes
+model.json in its run folder.
 
-    python3 doc/plots.py --hold RUN --readline RUN --access RUN --model FOLDER
+The datasheet's plots and model tables are made from named runs, outside CI, by
 
-where `--hold` takes the folder of a nominal hold run at ss_cold (its butterfly curves
-and run.log), `--readline` and `--access` take `signoff sim` output folders (`--out`),
-and `--model` takes the folder of the model bench's CORNER/model.json files. The script
-prints what it read and each figure it drew, and fails on a missing or garbled input.
+    signoff sim signoff/tonlatch.toml hold --corner ss_cold --samples 0 --out build/d/hold0
+    signoff sim signoff/tonlatch.toml access model --corner tt,ss_cold,ss_hot,ff_hot,fs_cold --out build/d/all
+    signoff sim signoff/tonlatch.toml readline --corner ss_cold --out build/d/readline
+    signoff sim signoff/tonlatch.toml hold write --corner ss_cold,ss_hot --out build/d/sampled
+    python3 doc/plots.py --hold build/d/hold0 --readline build/d/readline \
+        --access build/d/all --model build/d/all/spec/model \
+        --sigmas build/d/sampled build/d/readline
+
+`--hold` runs a copy of the nominal hold deck with its curves written out, `--model`
+takes the folder of the model bench's CORNER/model.json files and prints the model
+tables, and `--sigmas` compares the model's sigmas with the 200-sample runs. The
+script prints what it read and each figure it drew, and fails on a missing or garbled
+input.
 
 ## Pins and cycle
 
@@ -169,6 +183,9 @@ bus and its taps stay in tl_array. The pictures are made by `make pictures`
   bench and fault) including the locked `tonlatch_row.limits.toml`; `pending`, what is
   not met or not built yet, a row each: a `tonlatch:CHECK:ITEM` key for an item that
   signoff runs and that fails, a key without a colon for a part not built yet.
+- `model/`: `tonlatch_model.py`, the behavioural model (its equations in the
+  docstring); `run_model.py`, bench model, which fits it from nominal block runs at a
+  corner; `read_slice.sp`, the read path it times.
 - `crossings/`: the crossing-corner runs, outside CI, and their configuration.
 - `tests/`: pytest for the project's own code (`cases/`, its inputs); `faults/`, the
   planted faults, each a patch that signoff applies to a copy.

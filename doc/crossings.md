@@ -13,7 +13,7 @@ it rather than edit the file. It was made by `make crossings`, which ran
 `signoff sim crossings/tonlatch_crossings.toml BENCH --corner CORNER --samples 0 -j 1` for each case,
 2 at once.
 
-57 of 57 cases pass. The wall time was 15 min 38 s.
+57 of 57 cases pass. The wall time was 15 min 40 s.
 
 | corner | process | VDD (V) | temperature (C) | res | cap |
 |---|---|---|---|---|---|
@@ -28,8 +28,6 @@ it rather than edit the file. It was made by `make crossings`, which ran
 | fs_cold | fs | 1.5 | -20 | typical | typical |
 | ss_cold | ss | 1.5 | -20 | high | high |
 
-Res and cap alone changed, and no figure moved: writehold at ss_cold and ss_cold_lowrc, disabled at ss_cold and ss_cold_lowrc.
-
 | bench | corner | exit | time (s) | figures | rows | verdict |
 |---|---|---|---|---|---|---|
 | hold | ss_cold_hv | 0 | 1 | s_mid=3.2647e-08, s_end=3.2647e-08, sb_end=1.95, f_end=2.8176e-08, hnm_mv=658.1, s_low_mv=3.2647e-05, split_mv=1950 | none | pass |
@@ -39,53 +37,53 @@ Res and cap alone changed, and no figure moved: writehold at ss_cold and ss_cold
 | hold | sf_hot_lv | 0 | 1 | s_mid=1.144e-06, s_end=1.144e-06, sb_end=1.5, f_end=5.7721e-07, hnm_mv=440.16, s_low_mv=0.0011439, split_mv=1500 | none | pass |
 | hold | fs_hot_lv | 0 | 1 | s_mid=1.8967e-07, s_end=1.8967e-07, sb_end=1.5, f_end=1.5504e-07, hnm_mv=527.02, s_low_mv=0.00018967, split_mv=1500 | none | pass |
 | hold | ss_cold_lowrc | 0 | 1 | s_mid=1.927e-08, s_end=1.927e-08, sb_end=1.5, f_end=1.4636e-08, hnm_mv=525.57, s_low_mv=1.927e-05, split_mv=1500 | none | pass |
-| hold | ff_hot_highrc | 0 | 2 | s_mid=1.4187e-06, s_end=1.4187e-06, sb_end=1.95, f_end=7.361e-07, hnm_mv=493.85, s_low_mv=0.0014187, split_mv=1950 | none | pass |
+| hold | ff_hot_highrc | 0 | 1 | s_mid=1.4187e-06, s_end=1.4187e-06, sb_end=1.95, f_end=7.361e-07, hnm_mv=493.85, s_low_mv=0.0014187, split_mv=1950 | none | pass |
 | hold | fs_cold | 0 | 1 | s_mid=1.8046e-08, s_end=1.8046e-08, sb_end=1.5, f_end=1.3687e-08, hnm_mv=586.01, s_low_mv=1.8046e-05, split_mv=1500 | none | pass |
-| write | ss_cold_hv | 0 | 3 | tr1=1.2397e-09, tf1=3.2391e-09..3.4091e-09, tr2=7.2351e-09..7.2351e-09, tf2=9.2344e-09..9.4099e-09, s_p1=3.2647e-08, sb_p1=1.95, f_p1=2.8176e-08, s_j1=1.95, sb_j1=5.5739e-10, f_j1=1.95, s_p2=1.95, sb_p2=-6.056e-08, f_p2=1.95, s_j2=-7.6994e-08, sb_j2=1.95, f_j2=2.2129e-07, c_s=-1.7053e-06..1.95, c_sb=-9.6093e-07..1.95, wwlb_ps=75.312, f_up=1.4396e-09, f_dn=7.4411e-09, settle_ps=206, flipped=1, split_mv=1950 | none | pass |
-| write | ff_hot_lv | 0 | 4 | tr1=1.3068e-09, tf1=3.3066e-09..3.4171e-09, tr2=7.2975e-09..7.2975e-09, tf2=9.2968e-09..9.4178e-09, s_p1=1.0497e-06, sb_p1=1.5, f_p1=5.4489e-07, s_j1=1.5, sb_j1=7.9896e-09, f_j1=1.5, s_p2=1.5, sb_p2=-3.7642e-08, f_p2=1.5, s_j2=4.0668e-07, sb_j2=1.5, f_j2=2.148e-07, c_s=4.8244e-08..1.5, c_sb=7.2141e-09..1.5, wwlb_ps=99.92, f_up=1.5328e-09, f_dn=7.5073e-09, settle_ps=226.06, flipped=1, split_mv=1500 | none | pass |
-| write | ff_cold_lv | 0 | 3 | tr1=1.296e-09, tf1=3.2952e-09..3.4394e-09, tr2=7.2895e-09..7.2895e-09, tf2=9.2886e-09..9.44e-09, s_p1=1.4666e-08, sb_p1=1.5, f_p1=1.058e-08, s_j1=1.5, sb_j1=-4.1097e-10, f_j1=1.5, s_p2=1.5, sb_p2=1.2898e-07, f_p2=1.5, s_j2=3.3418e-07, sb_j2=1.5, f_j2=-1.328e-06, c_s=-4.8587e-08..1.5, c_sb=3.2697e-10..1.5, wwlb_ps=101.43, f_up=1.5638e-09, f_dn=7.5092e-09, settle_ps=267.83, flipped=1, split_mv=1500 | none | pass |
-| write | sf_cold_lv | 0 | 4 | tr1=1.3449e-09, tf1=3.3456e-09..3.5988e-09, tr2=7.3372e-09..7.3373e-09, tf2=9.3383e-09..9.5995e-09, s_p1=1.5602e-08, sb_p1=1.5, f_p1=1.1211e-08, s_j1=1.5, sb_j1=-8.036e-10, f_j1=1.5, s_p2=1.5, sb_p2=1.1712e-07, f_p2=1.5, s_j2=-1.9317e-06, sb_j2=1.5, f_j2=2.3259e-07, c_s=-8.3196e-09..1.5, c_sb=-5.2686e-08..1.5, wwlb_ps=116.06, f_up=1.7025e-09, f_dn=7.6852e-09, settle_ps=357.61, flipped=1, split_mv=1500 | none | pass |
-| write | sf_hot_lv | 0 | 4 | tr1=1.3414e-09, tf1=3.3417e-09..3.4998e-09, tr2=7.332e-09..7.3321e-09, tf2=9.3323e-09..9.5004e-09, s_p1=1.144e-06, sb_p1=1.5, f_p1=5.772e-07, s_j1=1.5, sb_j1=-2.9462e-09, f_j1=1.5, s_p2=1.5, sb_p2=1.5663e-08, f_p2=1.5, s_j2=-2.4182e-06, sb_j2=1.5, f_j2=-1.2159e-06, c_s=1.828e-09..1.5, c_sb=1.2745e-09..1.5, wwlb_ps=107.38, f_up=1.6216e-09, f_dn=7.6208e-09, settle_ps=288.74, flipped=1, split_mv=1500 | none | pass |
+| write | ss_cold_hv | 0 | 3 | tr1=1.2446e-09, tf1=3.2434e-09..3.413e-09, tr2=7.24e-09..7.24e-09, tf2=9.239e-09..9.4137e-09, s_p1=3.2647e-08, sb_p1=1.95, f_p1=2.8176e-08, s_j1=1.95, sb_j1=1.9823e-09, f_j1=1.95, s_p2=1.95, sb_p2=-6.3869e-09, f_p2=1.95, s_j2=3.3033e-07, sb_j2=1.95, f_j2=-7.5559e-07, c_s=3.2793e-08..1.95, c_sb=-2.4068e-07..1.95, wwlb_ps=82.348, f_up=1.4401e-09, f_dn=7.4364e-09, settle_ps=196.4, flipped=1, split_mv=1950 | none | pass |
+| write | ff_hot_lv | 0 | 3 | tr1=1.3002e-09, tf1=3.3004e-09..3.4126e-09, tr2=7.2908e-09..7.2908e-09, tf2=9.2902e-09..9.4133e-09, s_p1=1.0497e-06, sb_p1=1.5, f_p1=5.4489e-07, s_j1=1.5, sb_j1=7.4374e-09, f_j1=1.5, s_p2=1.5, sb_p2=-1.7661e-07, f_p2=1.5, s_j2=-8.0291e-07, sb_j2=1.5, f_j2=2.9874e-06, c_s=2.4932e-08..1.5, c_sb=7.4298e-09..1.5, wwlb_ps=91.084, f_up=1.5142e-09, f_dn=7.502e-09, settle_ps=214, flipped=1, split_mv=1500 | none | pass |
+| write | ff_cold_lv | 0 | 2 | tr1=1.2884e-09, tf1=3.287e-09..3.436e-09, tr2=7.2816e-09..7.2817e-09, tf2=9.2803e-09..9.4366e-09, s_p1=1.4666e-08, sb_p1=1.5, f_p1=1.058e-08, s_j1=1.5, sb_j1=3.8233e-09, f_j1=1.5, s_p2=1.5, sb_p2=1.1939e-07, f_p2=1.5, s_j2=1.6713e-07, sb_j2=1.5, f_j2=-8.3099e-07, c_s=1.6898e-08..1.5, c_sb=-2.4771e-07..1.5, wwlb_ps=93.51, f_up=1.5479e-09, f_dn=7.5137e-09, settle_ps=259.55, flipped=1, split_mv=1500 | none | pass |
+| write | sf_cold_lv | 0 | 3 | tr1=1.3449e-09, tf1=3.3456e-09..3.5988e-09, tr2=7.3372e-09..7.3373e-09, tf2=9.3383e-09..9.5995e-09, s_p1=1.5602e-08, sb_p1=1.5, f_p1=1.1211e-08, s_j1=1.5, sb_j1=-8.036e-10, f_j1=1.5, s_p2=1.5, sb_p2=1.1712e-07, f_p2=1.5, s_j2=-1.9317e-06, sb_j2=1.5, f_j2=2.3259e-07, c_s=-8.3196e-09..1.5, c_sb=-5.2686e-08..1.5, wwlb_ps=116.06, f_up=1.7025e-09, f_dn=7.6852e-09, settle_ps=357.61, flipped=1, split_mv=1500 | none | pass |
+| write | sf_hot_lv | 0 | 2 | tr1=1.3414e-09, tf1=3.3417e-09..3.4998e-09, tr2=7.332e-09..7.3321e-09, tf2=9.3323e-09..9.5004e-09, s_p1=1.144e-06, sb_p1=1.5, f_p1=5.772e-07, s_j1=1.5, sb_j1=-2.9462e-09, f_j1=1.5, s_p2=1.5, sb_p2=1.5663e-08, f_p2=1.5, s_j2=-2.4182e-06, sb_j2=1.5, f_j2=-1.2159e-06, c_s=1.828e-09..1.5, c_sb=1.2745e-09..1.5, wwlb_ps=107.38, f_up=1.6216e-09, f_dn=7.6208e-09, settle_ps=288.74, flipped=1, split_mv=1500 | none | pass |
 | write | fs_hot_lv | 0 | 3 | tr1=1.3601e-09, tf1=3.3587e-09..3.434e-09, tr2=7.345e-09..7.345e-09, tf2=9.3433e-09..9.4344e-09, s_p1=1.8967e-07, sb_p1=1.5, f_p1=1.5504e-07, s_j1=1.5, sb_j1=2.9575e-08, f_j1=1.5, s_p2=1.5, sb_p2=9.8466e-09, f_p2=1.5, s_j2=-2.8156e-07, sb_j2=1.5, f_j2=1.0215e-07, c_s=1.2433e-07..1.5, c_sb=2.025e-08..1.5, wwlb_ps=129.87, f_up=1.8015e-09, f_dn=7.6194e-09, settle_ps=441.4, flipped=1, split_mv=1500 | none | pass |
-| write | ss_cold_lowrc | 0 | 3 | tr1=1.4026e-09, tf1=3.4017e-09..3.6307e-09, tr2=7.3932e-09..7.3933e-09, tf2=9.3924e-09..9.6314e-09, s_p1=1.9272e-08, sb_p1=1.5, f_p1=1.4635e-08, s_j1=1.5, sb_j1=5.7744e-09, f_j1=1.5, s_p2=1.5, sb_p2=2.4135e-09, f_p2=1.5, s_j2=-1.1791e-06, sb_j2=1.5, f_j2=4.673e-07, c_s=1.9381e-08..1.5, c_sb=8.9525e-10..1.5, wwlb_ps=151.84, f_up=2.3218e-09, f_dn=7.8626e-09, settle_ps=919.18, flipped=1, split_mv=1500 | none | pass |
-| write | ff_hot_highrc | 0 | 3 | tr1=1.216e-09, tf1=3.2163e-09..3.3418e-09, tr2=7.2113e-09..7.2113e-09, tf2=9.2116e-09..9.3424e-09, s_p1=1.4186e-06, sb_p1=1.95, f_p1=7.3618e-07, s_j1=1.95, sb_j1=9.1637e-09, f_j1=1.95, s_p2=1.95, sb_p2=-6.0659e-07, f_p2=1.95, s_j2=-2.0824e-07, sb_j2=1.95, f_j2=2.1557e-06, c_s=6.3213e-08..1.95, c_sb=8.6597e-09..1.95, wwlb_ps=62.033, f_up=1.3439e-09, f_dn=7.3384e-09, settle_ps=127.85, flipped=1, split_mv=1950 | none | pass |
-| write | fs_cold | 0 | 3 | tr1=1.3343e-09, tf1=3.334e-09..3.4518e-09, tr2=7.3251e-09..7.3251e-09, tf2=9.3251e-09..9.4523e-09, s_p1=1.8047e-08, sb_p1=1.5, f_p1=1.3687e-08, s_j1=1.5, sb_j1=-1.5122e-08, f_j1=1.5, s_p2=1.5, sb_p2=2.5828e-09, f_p2=1.5, s_j2=2.2266e-06, sb_j2=1.5, f_j2=-7.3849e-08, c_s=1.8152e-08..1.5, c_sb=8.4246e-10..1.5, wwlb_ps=124.37, f_up=2.1664e-09, f_dn=7.6097e-09, settle_ps=832.03, flipped=1, split_mv=1500 | none | pass |
-| readline | ss_cold_hv | 0 | 2 | min_split_mv=974.29, read_q=1, high_mv=1253.6, trip_mv=635.54, margin_mv=618.04 | none | pass |
-| readline | ff_hot_lv | 0 | 3 | min_split_mv=749.26, read_q=1, high_mv=1047.6, trip_mv=469.6, margin_mv=578 | none | pass |
-| readline | ff_cold_lv | 0 | 3 | min_split_mv=749.42, read_q=1, high_mv=958.47, trip_mv=469.6, margin_mv=488.86 | none | pass |
+| write | ss_cold_lowrc | 0 | 3 | tr1=1.3923e-09, tf1=3.3915e-09..3.6254e-09, tr2=7.3827e-09..7.3828e-09, tf2=9.3822e-09..9.6262e-09, s_p1=1.9272e-08, sb_p1=1.5, f_p1=1.4635e-08, s_j1=1.5, sb_j1=2.7366e-08, f_j1=1.5, s_p2=1.5, sb_p2=-2.3509e-08, f_p2=1.5, s_j2=-1.7494e-06, sb_j2=1.5, f_j2=-1.9082e-07, c_s=1.8352e-08..1.5, c_sb=-5.9777e-08..1.5, wwlb_ps=138.37, f_up=2.296e-09, f_dn=7.8358e-09, settle_ps=903.76, flipped=1, split_mv=1500 | none | pass |
+| write | ff_hot_highrc | 0 | 3 | tr1=1.2206e-09, tf1=3.2208e-09..3.3447e-09, tr2=7.2158e-09..7.2158e-09, tf2=9.2163e-09..9.3452e-09, s_p1=1.4186e-06, sb_p1=1.95, f_p1=7.3618e-07, s_j1=1.95, sb_j1=1.1411e-08, f_j1=1.95, s_p2=1.95, sb_p2=-4.0469e-07, f_p2=1.95, s_j2=1.3579e-06, sb_j2=1.95, f_j2=7.5482e-08, c_s=6.2329e-08..1.95, c_sb=9.7444e-09..1.95, wwlb_ps=68.905, f_up=1.347e-09, f_dn=7.337e-09, settle_ps=126.34, flipped=1, split_mv=1950 | none | pass |
+| write | fs_cold | 0 | 2 | tr1=1.3343e-09, tf1=3.334e-09..3.4518e-09, tr2=7.3251e-09..7.3251e-09, tf2=9.3251e-09..9.4523e-09, s_p1=1.8047e-08, sb_p1=1.5, f_p1=1.3687e-08, s_j1=1.5, sb_j1=-1.5122e-08, f_j1=1.5, s_p2=1.5, sb_p2=2.5828e-09, f_p2=1.5, s_j2=2.2266e-06, sb_j2=1.5, f_j2=-7.3849e-08, c_s=1.8152e-08..1.5, c_sb=8.4246e-10..1.5, wwlb_ps=124.37, f_up=2.1664e-09, f_dn=7.6097e-09, settle_ps=832.03, flipped=1, split_mv=1500 | none | pass |
+| readline | ss_cold_hv | 0 | 3 | min_split_mv=974.29, read_q=1, high_mv=1250.3, trip_mv=635.54, margin_mv=614.75 | none | pass |
+| readline | ff_hot_lv | 0 | 2 | min_split_mv=749.26, read_q=1, high_mv=1052.7, trip_mv=469.6, margin_mv=583.11 | none | pass |
+| readline | ff_cold_lv | 0 | 3 | min_split_mv=749.42, read_q=1, high_mv=962.26, trip_mv=469.6, margin_mv=492.65 | none | pass |
 | readline | sf_cold_lv | 0 | 3 | min_split_mv=749, read_q=1, high_mv=962.35, trip_mv=420.25, margin_mv=542.1 | none | pass |
 | readline | sf_hot_lv | 0 | 2 | min_split_mv=748.88, read_q=1, high_mv=1047.8, trip_mv=427.17, margin_mv=620.66 | none | pass |
-| readline | fs_hot_lv | 0 | 2 | min_split_mv=748.97, read_q=1, high_mv=904.03, trip_mv=547.09, margin_mv=356.93 | none | pass |
-| readline | ss_cold_lowrc | 0 | 3 | min_split_mv=748.68, read_q=1, high_mv=826.98, trip_mv=488.74, margin_mv=338.24 | none | pass |
-| readline | ff_hot_highrc | 0 | 2 | min_split_mv=974.5, read_q=1, high_mv=1481.7, trip_mv=560.81, margin_mv=920.86 | none | pass |
+| readline | fs_hot_lv | 0 | 3 | min_split_mv=748.97, read_q=1, high_mv=904.03, trip_mv=547.09, margin_mv=356.93 | none | pass |
+| readline | ss_cold_lowrc | 0 | 2 | min_split_mv=748.68, read_q=1, high_mv=830.52, trip_mv=488.74, margin_mv=341.77 | none | pass |
+| readline | ff_hot_highrc | 0 | 3 | min_split_mv=974.5, read_q=1, high_mv=1476.9, trip_mv=560.81, margin_mv=916.05 | none | pass |
 | readline | fs_cold | 0 | 3 | min_split_mv=749.22, read_q=1, high_mv=817.04, trip_mv=544.9, margin_mv=272.14 | none | pass |
-| access | ss_cold_hv | 0 | 84 | trip_mv=635.54, acc_line_ns=0.1459, acc_nand_ns=0.27512, acc_rwl_ns=0.39747, acc_rbl_ns=0.72016, read_access_ns=0.97787 | row read_access, met on the schematic: 0.97787 ns (at most 5) at ss_cold_hv | pass |
-| access | ff_hot_lv | 0 | 75 | trip_mv=469.6, acc_line_ns=0.18859, acc_nand_ns=0.38802, acc_rwl_ns=0.51567, acc_rbl_ns=0.93461, read_access_ns=1.2492 | row read_access, met on the schematic: 1.24919 ns (at most 5) at ff_hot_lv | pass |
-| access | ff_cold_lv | 0 | 95 | trip_mv=469.6, acc_line_ns=0.21333, acc_nand_ns=0.40921, acc_rwl_ns=0.55603, acc_rbl_ns=0.90237, read_access_ns=1.2866 | row read_access, met on the schematic: 1.28663 ns (at most 5) at ff_cold_lv | pass |
-| access | sf_cold_lv | 0 | 100 | trip_mv=420.25, acc_line_ns=0.27221, acc_nand_ns=0.49597, acc_rwl_ns=0.73141, acc_rbl_ns=1.3614, read_access_ns=1.7268 | row read_access, met on the schematic: 1.72685 ns (at most 5) at sf_cold_lv | pass |
-| access | sf_hot_lv | 0 | 90 | trip_mv=427.17, acc_line_ns=0.22109, acc_nand_ns=0.43438, acc_rwl_ns=0.62351, acc_rbl_ns=1.0717, read_access_ns=1.4692 | row read_access, met on the schematic: 1.46918 ns (at most 5) at sf_hot_lv | pass |
-| access | fs_hot_lv | 0 | 88 | trip_mv=547.09, acc_line_ns=0.17961, acc_nand_ns=0.42729, acc_rwl_ns=0.56828, acc_rbl_ns=1.1503, read_access_ns=1.5738 | row read_access, met on the schematic: 1.57384 ns (at most 5) at fs_hot_lv | pass |
-| access | ss_cold_lowrc | 0 | 89 | trip_mv=488.74, acc_line_ns=0.27915, acc_nand_ns=0.55714, acc_rwl_ns=0.81009, acc_rbl_ns=1.6525, read_access_ns=2.2589 | row read_access, met on the schematic: 2.25894 ns (at most 5) at ss_cold_lowrc | pass |
-| access | ff_hot_highrc | 0 | 83 | trip_mv=560.81, acc_line_ns=0.13307, acc_nand_ns=0.24871, acc_rwl_ns=0.3285, acc_rbl_ns=0.64449, read_access_ns=0.78921 | row read_access, met on the schematic: 0.78921 ns (at most 5) at ff_hot_highrc | pass |
+| access | ss_cold_hv | 0 | 93 | trip_mv=635.54, acc_line_ns=0.1557, acc_nand_ns=0.28847, acc_rwl_ns=0.41096, acc_rbl_ns=0.73371, read_access_ns=0.99368 | row read_access, met on the schematic: 0.99368 ns (at most 5) at ss_cold_hv | pass |
+| access | ff_hot_lv | 0 | 83 | trip_mv=469.6, acc_line_ns=0.1723, acc_nand_ns=0.36633, acc_rwl_ns=0.49341, acc_rbl_ns=0.91191, read_access_ns=1.2196 | row read_access, met on the schematic: 1.21962 ns (at most 5) at ff_hot_lv | pass |
+| access | ff_cold_lv | 0 | 93 | trip_mv=469.6, acc_line_ns=0.19791, acc_nand_ns=0.38383, acc_rwl_ns=0.52815, acc_rbl_ns=0.87458, read_access_ns=1.2399 | row read_access, met on the schematic: 1.23993 ns (at most 5) at ff_cold_lv | pass |
+| access | sf_cold_lv | 0 | 95 | trip_mv=420.25, acc_line_ns=0.27221, acc_nand_ns=0.49597, acc_rwl_ns=0.73141, acc_rbl_ns=1.3614, read_access_ns=1.7268 | row read_access, met on the schematic: 1.72685 ns (at most 5) at sf_cold_lv | pass |
+| access | sf_hot_lv | 0 | 84 | trip_mv=427.17, acc_line_ns=0.22109, acc_nand_ns=0.43438, acc_rwl_ns=0.62351, acc_rbl_ns=1.0717, read_access_ns=1.4692 | row read_access, met on the schematic: 1.46918 ns (at most 5) at sf_hot_lv | pass |
+| access | fs_hot_lv | 0 | 82 | trip_mv=547.09, acc_line_ns=0.17961, acc_nand_ns=0.42729, acc_rwl_ns=0.56828, acc_rbl_ns=1.1503, read_access_ns=1.5738 | row read_access, met on the schematic: 1.57384 ns (at most 5) at fs_hot_lv | pass |
+| access | ss_cold_lowrc | 0 | 91 | trip_mv=488.74, acc_line_ns=0.25964, acc_nand_ns=0.52709, acc_rwl_ns=0.77186, acc_rbl_ns=1.6139, read_access_ns=2.2187 | row read_access, met on the schematic: 2.21874 ns (at most 5) at ss_cold_lowrc | pass |
+| access | ff_hot_highrc | 0 | 92 | trip_mv=560.81, acc_line_ns=0.14137, acc_nand_ns=0.26089, acc_rwl_ns=0.34061, acc_rbl_ns=0.65909, read_access_ns=0.80819 | row read_access, met on the schematic: 0.80819 ns (at most 5) at ff_hot_highrc | pass |
 | access | fs_cold | 0 | 90 | trip_mv=544.9, acc_line_ns=0.19315, acc_nand_ns=0.42321, acc_rwl_ns=0.57681, acc_rbl_ns=1.1684, read_access_ns=1.6677 | row read_access, met on the schematic: 1.66767 ns (at most 5) at fs_cold | pass |
-| writehold | ss_cold_hv | 0 | 41 | wwl_off_ns=0.67756, wbl_hold_ns=9.7144, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold_hv<br>row r1_wbl_hold, met on the schematic: 9.71444 ns (at least 3) at ss_cold_hv | pass |
-| writehold | ff_hot_lv | 0 | 34 | wwl_off_ns=0.78232, wbl_hold_ns=9.6663, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.66631 ns (at least 3) at ff_hot_lv | pass |
-| writehold | ff_cold_lv | 0 | 43 | wwl_off_ns=0.78612, wbl_hold_ns=9.6985, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_cold_lv<br>row r1_wbl_hold, met on the schematic: 9.69854 ns (at least 3) at ff_cold_lv | pass |
-| writehold | sf_cold_lv | 0 | 45 | wwl_off_ns=1.0572, wbl_hold_ns=9.6305, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at sf_cold_lv<br>row r1_wbl_hold, met on the schematic: 9.63052 ns (at least 3) at sf_cold_lv | pass |
-| writehold | sf_hot_lv | 0 | 40 | wwl_off_ns=0.93718, wbl_hold_ns=9.6314, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at sf_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.63136 ns (at least 3) at sf_hot_lv | pass |
-| writehold | fs_hot_lv | 0 | 36 | wwl_off_ns=0.90739, wbl_hold_ns=9.5958, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at fs_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.59583 ns (at least 3) at fs_hot_lv | pass |
-| writehold | ss_cold_lowrc | 0 | 41 | wwl_off_ns=1.2107, wbl_hold_ns=9.5384, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold_lowrc<br>row r1_wbl_hold, met on the schematic: 9.53837 ns (at least 3) at ss_cold_lowrc | pass |
-| writehold | ff_hot_highrc | 0 | 38 | wwl_off_ns=0.54661, wbl_hold_ns=9.7499, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_hot_highrc<br>row r1_wbl_hold, met on the schematic: 9.74991 ns (at least 3) at ff_hot_highrc | pass |
-| writehold | fs_cold | 0 | 33 | wwl_off_ns=0.89625, wbl_hold_ns=9.6349, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at fs_cold<br>row r1_wbl_hold, met on the schematic: 9.63494 ns (at least 3) at fs_cold | pass |
-| disabled | ss_cold_hv | 0 | 62 | rbla_max_mv=14.894, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold_hv<br>row r3_clamp, met on the schematic: 14.894 mV (at most 100) at ss_cold_hv | pass |
-| disabled | ff_hot_lv | 0 | 57 | rbla_max_mv=12.091, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_hot_lv<br>row r3_clamp, met on the schematic: 12.0909 mV (at most 100) at ff_hot_lv | pass |
-| disabled | ff_cold_lv | 0 | 61 | rbla_max_mv=9.5028, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_cold_lv<br>row r3_clamp, met on the schematic: 9.50279 mV (at most 100) at ff_cold_lv | pass |
-| disabled | sf_cold_lv | 0 | 62 | rbla_max_mv=6.7581, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at sf_cold_lv<br>row r3_clamp, met on the schematic: 6.75814 mV (at most 100) at sf_cold_lv | pass |
-| disabled | sf_hot_lv | 0 | 62 | rbla_max_mv=10.255, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at sf_hot_lv<br>row r3_clamp, met on the schematic: 10.2551 mV (at most 100) at sf_hot_lv | pass |
-| disabled | fs_hot_lv | 0 | 56 | rbla_max_mv=13.93, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at fs_hot_lv<br>row r3_clamp, met on the schematic: 13.9299 mV (at most 100) at fs_hot_lv | pass |
-| disabled | ss_cold_lowrc | 0 | 61 | rbla_max_mv=8.3377, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold_lowrc<br>row r3_clamp, met on the schematic: 8.33765 mV (at most 100) at ss_cold_lowrc | pass |
-| disabled | ff_hot_highrc | 0 | 55 | rbla_max_mv=17.457, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_hot_highrc<br>row r3_clamp, met on the schematic: 17.4571 mV (at most 100) at ff_hot_highrc | pass |
-| disabled | fs_cold | 0 | 58 | rbla_max_mv=11.286, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at fs_cold<br>row r3_clamp, met on the schematic: 11.286 mV (at most 100) at fs_cold | pass |
-| writehold | ss_cold | 0 | 33 | wwl_off_ns=1.2107, wbl_hold_ns=9.5384, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold<br>row r1_wbl_hold, met on the schematic: 9.53837 ns (at least 3) at ss_cold | pass |
-| disabled | ss_cold | 0 | 61 | rbla_max_mv=8.3377, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold<br>row r3_clamp, met on the schematic: 8.33765 mV (at most 100) at ss_cold | pass |
-| writehold | ss_cold vdd=1.4 | 0 | 32 | wwl_off_ns=1.5715, wbl_hold_ns=9.4493, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold vdd=1.4<br>row r1_wbl_hold, met on the schematic: 9.44931 ns (at least 3) at ss_cold vdd=1.4 | pass |
+| writehold | ss_cold_hv | 0 | 42 | wwl_off_ns=0.68482, wbl_hold_ns=9.7117, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold_hv<br>row r1_wbl_hold, met on the schematic: 9.71171 ns (at least 3) at ss_cold_hv | pass |
+| writehold | ff_hot_lv | 0 | 39 | wwl_off_ns=0.77468, wbl_hold_ns=9.666, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.66604 ns (at least 3) at ff_hot_lv | pass |
+| writehold | ff_cold_lv | 0 | 39 | wwl_off_ns=0.77627, wbl_hold_ns=9.6957, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_cold_lv<br>row r1_wbl_hold, met on the schematic: 9.69573 ns (at least 3) at ff_cold_lv | pass |
+| writehold | sf_cold_lv | 0 | 46 | wwl_off_ns=1.0572, wbl_hold_ns=9.6305, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at sf_cold_lv<br>row r1_wbl_hold, met on the schematic: 9.63052 ns (at least 3) at sf_cold_lv | pass |
+| writehold | sf_hot_lv | 0 | 34 | wwl_off_ns=0.93718, wbl_hold_ns=9.6314, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at sf_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.63136 ns (at least 3) at sf_hot_lv | pass |
+| writehold | fs_hot_lv | 0 | 32 | wwl_off_ns=0.90739, wbl_hold_ns=9.5958, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at fs_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.59583 ns (at least 3) at fs_hot_lv | pass |
+| writehold | ss_cold_lowrc | 0 | 36 | wwl_off_ns=1.1938, wbl_hold_ns=9.5574, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold_lowrc<br>row r1_wbl_hold, met on the schematic: 9.55744 ns (at least 3) at ss_cold_lowrc | pass |
+| writehold | ff_hot_highrc | 0 | 32 | wwl_off_ns=0.55535, wbl_hold_ns=9.7501, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_hot_highrc<br>row r1_wbl_hold, met on the schematic: 9.7501 ns (at least 3) at ff_hot_highrc | pass |
+| writehold | fs_cold | 0 | 32 | wwl_off_ns=0.89625, wbl_hold_ns=9.6349, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at fs_cold<br>row r1_wbl_hold, met on the schematic: 9.63494 ns (at least 3) at fs_cold | pass |
+| disabled | ss_cold_hv | 0 | 61 | rbla_max_mv=14.651, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold_hv<br>row r3_clamp, met on the schematic: 14.6511 mV (at most 100) at ss_cold_hv | pass |
+| disabled | ff_hot_lv | 0 | 56 | rbla_max_mv=12.227, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_hot_lv<br>row r3_clamp, met on the schematic: 12.2272 mV (at most 100) at ff_hot_lv | pass |
+| disabled | ff_cold_lv | 0 | 63 | rbla_max_mv=9.704, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_cold_lv<br>row r3_clamp, met on the schematic: 9.70397 mV (at most 100) at ff_cold_lv | pass |
+| disabled | sf_cold_lv | 0 | 63 | rbla_max_mv=6.7581, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at sf_cold_lv<br>row r3_clamp, met on the schematic: 6.75814 mV (at most 100) at sf_cold_lv | pass |
+| disabled | sf_hot_lv | 0 | 61 | rbla_max_mv=10.255, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at sf_hot_lv<br>row r3_clamp, met on the schematic: 10.2552 mV (at most 100) at sf_hot_lv | pass |
+| disabled | fs_hot_lv | 0 | 58 | rbla_max_mv=13.93, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at fs_hot_lv<br>row r3_clamp, met on the schematic: 13.9299 mV (at most 100) at fs_hot_lv | pass |
+| disabled | ss_cold_lowrc | 0 | 59 | rbla_max_mv=8.4314, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold_lowrc<br>row r3_clamp, met on the schematic: 8.43139 mV (at most 100) at ss_cold_lowrc | pass |
+| disabled | ff_hot_highrc | 0 | 55 | rbla_max_mv=17.247, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_hot_highrc<br>row r3_clamp, met on the schematic: 17.247 mV (at most 100) at ff_hot_highrc | pass |
+| disabled | fs_cold | 0 | 62 | rbla_max_mv=11.286, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at fs_cold<br>row r3_clamp, met on the schematic: 11.286 mV (at most 100) at fs_cold | pass |
+| writehold | ss_cold | 0 | 34 | wwl_off_ns=1.2337, wbl_hold_ns=9.5423, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold<br>row r1_wbl_hold, met on the schematic: 9.5423 ns (at least 3) at ss_cold | pass |
+| disabled | ss_cold | 0 | 67 | rbla_max_mv=8.245, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold<br>row r3_clamp, met on the schematic: 8.24497 mV (at most 100) at ss_cold | pass |
+| writehold | ss_cold vdd=1.4 | 0 | 36 | wwl_off_ns=1.5848, wbl_hold_ns=9.4259, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold vdd=1.4<br>row r1_wbl_hold, met on the schematic: 9.42594 ns (at least 3) at ss_cold vdd=1.4 | pass |

@@ -102,27 +102,29 @@ the periphery (tl_ctrl, tl_adrv, tl_wdrv, tl_rx, tl_olat) from its hand-written 
 and estimated wires. "Schematic" means a block testbench on the hand-written leaf
 netlists with junction areas and estimated wire loads. "Model" means the Python
 behavioural model. Mismatch rows use 200 fixed-seed samples, and a run named
-`signoff sim BENCH` is `signoff sim signoff/tonlatch.toml BENCH` on this tree.
+`signoff sim BENCH` is `signoff sim signoff/tonlatch.toml BENCH` on this tree. The
+plots and the model's tables are remade from these runs by `doc/plots.py`, as the
+README's section "Commands" shows.
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
-| pattern at tt | 0 bit errors | PATTERN_TT | `signoff sim pattern`, tt | extracted |
-| pattern at every corner | 0 bit errors at every corner | PATTERN_ALL | `signoff sim pattern`, five corners | extracted |
+| pattern at tt | 0 bit errors | 0 of 1088 bits | `signoff sim pattern`, tt | extracted |
+| pattern at every corner | 0 bit errors at every corner | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | `signoff sim pattern`, five corners | extracted |
 | read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.32 ns (ss_cold), 1.88 ns (ss_hot) | `signoff sim access`, five corners | extracted |
 | write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.69 to 1.55 ns after WWL rises (ss_cold) and 0.45 to 0.66 ns (ss_hot) | `signoff sim write`, 200 samples a corner | schematic |
 | hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 472.1 mV (524.33 mV mean, 10.45 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 475.5 mV (522.55 mV mean, 9.42 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 262.8 mV (334.76 mV mean, 14.39 mV sigma) | `signoff sim readline`, 200 samples | schematic |
-| standby current | at most 5 uA at 1.95 V, ff, 85 C | STANDBY | `signoff sim standby`, ff_hot | extracted |
+| standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.193 uA | `signoff sim standby`, ff_hot | extracted |
 | supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 117.5 uA | `signoff sim power`, tt | extracted |
 | model read access | within 15 % of the transistors at each corner | 4.1 % (tt), 2.1 % (ss_cold), 0.4 % (ss_hot), 8.1 % (ff_hot), 4.1 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
-| stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | STRETCH_1V4 | `signoff sim pattern`, vdd = 1.4 | extracted |
-| stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | STRETCH_100 | `signoff sim pattern`, tclk_ns = 10 | extracted |
-| own: word row alone | 0 bit errors at every corner | ROW_RUN | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted |
+| stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot (and at tt, ff_hot, fs_cold) | `signoff sim pattern`, vdd = 1.4 | extracted |
+| stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot (and at tt, ff_hot, fs_cold) | `signoff sim pattern`, tclk_ns = 10 | extracted |
+| own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted |
 | own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted |
 | own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 14.8 mV | `signoff sim disabled`, tt | extracted |
 | own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 5.2e-14 ppm | `signoff sim model`, ss_cold | model |
-| own: model read failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 6.5e-110 ppm | `signoff sim model`, ss_cold | model |
+| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1.8e-70 ppm | `signoff sim model`, fs_cold | model |
 
 The rows marked "own" are the project's checks of its design review findings, of the
 drawn row alone and of the model, and the two stretch rows gate nothing. In the
@@ -130,11 +132,13 @@ extracted runs signoff's table labels the netlist "schematic", because the perip
 is, while the row netlist it simulated (netlists/tl_row.spice in each run folder) is
 Magic's extraction. DRC and LVS of the drawn row are in [Drawn row](#drawn-row).
 
-The two model rows sit at 1.5 V, slow, -20 C because that is where the write is
-slowest and the read-line margin smallest of the specification's corners. A bound of
-0.001 ppm a cell keeps a part of 128 cells at about 0.13 ppm. The write row is
-the one that moves: a write pass at minimum width, the circuit slip that the project
-plants as a test fault, lifts it to thousands of ppm.
+Each model row sits at its worst corner: the write row at ss_cold, where the write is
+slowest (nominal settle 0.94 ns), and the read row at fs_cold, where the slow nMOS read
+pass gives the lowest read-line high and the fast pMOS raises the receiver's trip
+(nominal margin 272 mV against 335 mV at ss_cold). A bound of 0.001 ppm a cell keeps a
+part of 128 cells at about 0.13 ppm. The write row is the one that moves: a write pass
+at minimum width, the circuit slip that the project plants as a test fault, lifts it
+to 3902 ppm (`signoff sim model`, ss_cold, on a patched copy).
 
 ### Read access against supply
 
@@ -164,13 +168,17 @@ its own budget, so the pair stays inside the 2.2 ns they were given together.
 
 ![Read and write failure probability against supply](failure_supply.png)
 
-The model's failure probability of one cell from 1.4 to 1.95 V at each corner, from
-`signoff sim model` at that corner. Solid lines are reads, dashed lines writes, and a
-point under 1e-30 is off the scale. At every corner's own supply both are far under
-the project's bound. The one point near 1 is the write at 1.4 V, ss_cold: the nominal
-cell settles 2.40 ns after WWL rises, so a 2 ns pulse does not write it. In the macro
-the write wordline stays high for the whole low phase of CLK, 10 ns at 50 MHz, and the
-pattern at 1.4 V (stretch row above) writes every word.
+The model's margin of one cell in sigma, from 1.4 to 1.95 V at each corner, from
+`signoff sim model` at that corner: m / sigma_m for a read (solid), (t_pulse - t_s) /
+sigma_s for a write with a 2 ns pulse (dashed). The right-hand axis gives the failure
+probability Q(z) of the same margin, and the dotted line is the project's bound of
+1e-9 a cell (6.0 sigma). A point beyond 40 sigma, a probability under about 1e-300,
+is drawn on the top edge. At every corner's own supply both margins are far above
+the bound. The two points near 0 sigma are the write at 1.4 V, ss_cold and fs_cold:
+the nominal cell settles 2.40 ns (ss_cold) and 2.33 ns (fs_cold) after WWL rises, so
+a 2 ns pulse does not write it. In the macro the write wordline stays high for the
+whole low phase of CLK, 10 ns at 50 MHz, and the pattern at 1.4 V (stretch row above)
+writes every word.
 
 ### Hold butterfly
 
@@ -203,7 +211,7 @@ failure probability of a cell against supply at each corner. You run it with
 simulates the blocks on the same netlists as every other bench, fits the model,
 prints its figures at the corner's supply and writes its curves to model.json in the
 run folder. It makes every number it compares in its own runs, 78 a corner, two at
-once, in about four minutes:
+once, in about 3 minutes at ss_cold:
 
 - the read slice (model/read_slice.sp) at 1.4, 1.5, 1.65, 1.8 and 1.95 V: one
   address driver, the extracted rows 5 and 10 with their decoders, one read line
@@ -333,7 +341,7 @@ those, the standby limit, or a failure met in a testbench.
 
 | gate | device | W / L (um) | gated by | reason |
 |---|---|---|---|---|
-| write pass, WBL to S | nfet_01v8_lvt | 0.84 / 0.15 | WWL | the highest 1 through an nMOS. At twice minimum, F settles 0.97 ns after WWL rises, against 1.34 ns at 0.42 um (write bench, ss_cold, nominal, schematic) |
+| write pass, WBL to S | nfet_01v8_lvt | 0.84 / 0.15 | WWL | the highest 1 through an nMOS. At twice minimum, F settles 0.94 ns after WWL rises, against 1.31 ns at 0.42 um (the write runs of `signoff sim model`, ss_cold, nominal, schematic; 0.42 um on a patched copy) |
 | feedback pMOS, F to S | pfet_01v8_hvt | 0.42 / 0.15 | WWL | opens the loop for a write. Minimum, because F equals S in hold and neither feedback device carries current. High-Vt like every pMOS of the cell, since the plan's first choice, a low-Vt pMOS of L = 0.35 um, leaks 370 nA at ff, 1.95 V, 85 C |
 | feedback nMOS, F to S | nfet_01v8 | 0.42 / 0.15 | WWLB | holds a stored 0 at ground, which the pMOS alone cannot do. Minimum and standard-Vt, because it carries no current in hold and the pMOS beside it passes the high |
 | read pass A, R to RBLA | nfet_01v8_lvt | 0.84 / 0.15 | RWLA | the highest read line. Twice minimum for speed and for a threshold mismatch 1/sqrt(2) of minimum's |

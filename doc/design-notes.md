@@ -163,5 +163,8 @@ name the run that made them (bench, corner, schematic or extracted).
   fixed capacitors, and the extracted row's wiring capacitance is one extraction.
 - Fix: every estimated wire load (tl_array, tonlatch, the block benches, the model's
   slice) is written as its value times the kit's capacitance-corner factor sw_fox_cap
-  (0.81 low, 1 typical, 1.19 high). The extracted row's capacitance still does not
-  follow the corner.
+  (0.81 low, 1 typical, 1.19 high). make crossings then: access 2.22 ns at
+  ss_cold_lowrc against 2.32 ns at ss_cold (access, extracted), write wordline off
+  1.19 against 1.23 ns (writehold), disabled read line 8.4 against 8.2 mV. The
+  extracted row's own wiring capacitance still does not follow the corner: signoff
+  extracts it once (the pending list, row crossings).
