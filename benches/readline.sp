@@ -84,7 +84,7 @@ save v(vdd) v(rbla) v(out) v(q) v(xlat.x) v(xlat.y)
 tran 50p 21n
 
 * Take the high where the latch closes
-* Each value is preset to mid-rail, so a failed measure voids the margin.
+* Each value starts from a sentinel that a failed measure leaves, which voids the margin.
 meas tran vsup find v(vdd) at=20.05n > /dev/null
 let half = vsup / 2
 let quarter = vsup / 4

@@ -25,6 +25,7 @@ XMN05 AT0 NA0 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=
 XMN07 AT0 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58
 
 * Drive AC0 = NOR(A0, ENB)
+* sized as AT0, from the pin
 XMP06 AC0 A0 VP0 VDD sky130_fd_pr__pfet_01v8_hvt W=8.0 L=0.15 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XMN06 AC0 A0 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58
 XMN08 AC0 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 AD=0.435 AS=0.435 PD=3.58 PS=3.58

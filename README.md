@@ -87,7 +87,9 @@ beside it and its wordline above); the model's failure probability of a cell at
 ppm (model, fs_cold). The three planted faults are caught: a feedback nMOS gated by WWL
 (write_flip missed at ss_cold and ss_hot), a write pass at minimum width (the model's
 write failure at ss_cold rises to 3902 ppm) and a via2 left out of the row (LVS
-fails). What is not met or not built is listed in `signoff/pending`.
+fails). `signoff/pending` holds one row: signoff extracts the drawn row at one
+wiring capacitance whatever the corner's cap, so the estimated wires, which follow the
+kit's capacitance corner, stand in (crossings, "tool:").
 
 ## Commands
 
@@ -182,7 +184,9 @@ bus and its taps stay in tl_array. The pictures are made by `make pictures`
   including the locked `tonlatch.limits.toml`; `tonlatch_row.toml` (the drawn row, its
   bench and fault) including the locked `tonlatch_row.limits.toml`; `pending`, what is
   not met or not built yet, a row each: a `tonlatch:CHECK:ITEM` key for an item that
-  signoff runs and that fails, a key without a colon for a part not built yet.
+  signoff runs and that fails, a key without a colon for a part not built yet; a
+  reason that starts with "tool:" marks what signoff itself cannot judge, with the
+  project's stand-in.
 - `model/`: `tonlatch_model.py`, the behavioural model (its equations in the
   docstring); `run_model.py`, bench model, which fits it from nominal block runs at a
   corner; `read_slice.sp`, the read path it times.
