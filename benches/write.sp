@@ -143,6 +143,8 @@ let w1_ps = 1e12 * (tf1 - tr1)
 let w2_ps = 1e12 * (tf2 - tr2)
 echo "write: WWL pulses $&w1_ps ps and $&w2_ps ps wide at 50 %"
 let ok = 1
+let ok1 = 1
+let ok0 = 1
 
 * Fail a pulse over 2010 ps, which would ease the test, or under 1950 ps, a failed trim.
 if w1_ps gt 2010 | w2_ps gt 2010 | w1_ps lt 1950 | w2_ps lt 1950
@@ -173,19 +175,19 @@ meas tran f_j2 find v(xd.f) at=$&tj2
 * Check each preset at its strobe and each write at its judge time
 if s_p1 gt vlo | f_p1 gt vlo | sb_p1 lt vhi
   echo "write: preset 0 not held at strobe 1"
-  let ok = 0
+  let ok1 = 0
 end
 if s_j1 lt vhi | f_j1 lt vhi | sb_j1 gt vlo
   echo "write: write 1 over 0 failed"
-  let ok = 0
+  let ok1 = 0
 end
 if s_p2 lt vhi | f_p2 lt vhi | sb_p2 gt vlo
   echo "write: preset 1 not held at strobe 2"
-  let ok = 0
+  let ok0 = 0
 end
 if s_j2 gt vlo | f_j2 gt vlo | sb_j2 lt vhi
   echo "write: write 0 over 1 failed"
-  let ok = 0
+  let ok0 = 0
 end
 
 * Take the smaller written split
@@ -343,17 +345,41 @@ else
   let ok = 0
 end
 
-* Time the loop's settling where both writes passed
-if ok eq 1
+* Time the loop's settling in each direction that passed
+* A write of 0 starts from the write of 1, so it is judged only where that held.
+if ok eq 0
+  let ok1 = 0
+  let ok0 = 0
+end
+if ok1 eq 1
+  let f_up = -1
   meas tran f_up when v(xd.f)=$&vhi rise=1
-  meas tran f_dn when v(xd.f)=$&vlo fall=1
-  let f1_ps = 1e12 * (f_up - tr1)
-  let f2_ps = 1e12 * (f_dn - tr2)
-  echo "write: F settled $&f1_ps ps (write 1) and $&f2_ps ps (write 0) after WWL rises"
-  let settle_ps = f1_ps
-  if f2_ps gt f1_ps
-    let settle_ps = f2_ps
+  if f_up gt tr1
+    let settle_1_ps = 1e12 * (f_up - tr1)
+    echo "settle_1_ps = $&settle_1_ps"
+  else
+    echo "write: F did not rise after the first WWL"
+    let ok1 = 0
   end
+end
+if ok1 eq 1 & ok0 eq 1
+  let f_dn = -1
+  meas tran f_dn when v(xd.f)=$&vlo fall=1
+  if f_dn gt tr2
+    let settle_0_ps = 1e12 * (f_dn - tr2)
+    echo "settle_0_ps = $&settle_0_ps"
+  else
+    echo "write: F did not fall after the second WWL"
+    let ok0 = 0
+  end
+end
+let ok = ok1 * ok0
+if ok eq 1
+  let settle_ps = settle_1_ps
+  if settle_0_ps gt settle_1_ps
+    let settle_ps = settle_0_ps
+  end
+  echo "write: F settled $&settle_1_ps ps (write 1) and $&settle_0_ps ps (write 0) after WWL rises"
   echo "settle_ps = $&settle_ps"
 end
 

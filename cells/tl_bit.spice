@@ -2,8 +2,8 @@
 .subckt tl_bit WWL WWLB WBL RWLA RWLB RBLA RBLB VDD VSS
 
 * Invert S onto SB
-* lvt at 4x minimum, so S at the write pass's 0.75 V pulls SB down
-XMN1 SB S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+* lvt at 6x minimum, so S at the write pass's 0.75 V pulls SB down with little Vt spread
+XMN1 SB S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.52 L=0.15 AD=0.7308 AS=0.7308 PD=5.62 PS=5.62
 * minimum hvt, all but off at S = 0.75 V cold
 XMP1 SB S VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
@@ -19,8 +19,8 @@ XMPF S WWL F VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 P
 XMNF S WWLB F VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * Write pass, WBL to S
-* lvt at 2x minimum for a higher, faster 1 (0.42 um 1.34 ns, 0.84 um 0.97 ns)
-XMNW S WWL WBL VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
+* lvt at 3x minimum, write boundary 8.4 sigma at ss, -20 C (0.84 um with 1.68 um I1: 5.2)
+XMNW S WWL WBL VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
 
 * Buffer SB onto R
 * 2x minimum, it sinks two read lines against their keepers

@@ -28,7 +28,7 @@ MARKERS = {"tt": "o", "ss_cold": "s", "ss_hot": "D", "ff_hot": "^", "fs_cold": "
 BUTTERFLY = {"a": "butterfly_a.txt", "b_high": "butterfly_b_wbl_high.txt", "b_low": "butterfly_b_wbl_low.txt"}
 READLINE_SAMPLES = 200
 READLINE_LIMIT_MV = 120.0
-Z_BOTTOM, Z_TOP = -2.0, 40.0
+Z_BOTTOM, Z_TOP = -2.0, 26.0
 MODEL_KEYS = ["corner", "vdd", "supplies", "read_access_model_ns", "read_fail", "write_fail"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -425,39 +425,23 @@ def tail_inverse(p):
     return (low + high) / 2
 
 
-def sigma_margins(model):
-    """Read and write margins in sigma at each supply: m / sigma_m and
-    (t_pulse - t_s) / sigma_s; a write whose nominal cell does not flip is -inf."""
+def betas(model):
+    """Read and write beta in sigma at each supply; the write's is the nearer of its two
+    directions' boundaries."""
     where = "model at %s" % model.get("corner")
     n = len(model["supplies"])
 
-    def numbers(key, allow_none=False):
+    def numbers(key):
         values = model.get(key)
         if not isinstance(values, list) or len(values) != n:
             raise InputError("%s: %s must hold one value a supply" % (where, key))
         for value in values:
-            if value is None and allow_none:
-                continue
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
                 raise InputError("%s: %s holds a value that is not a number" % (where, key))
         return values
 
-    pulse = model.get("pulse_ps")
-    if not isinstance(pulse, (int, float)) or isinstance(pulse, bool) or not pulse > 0:
-        raise InputError("%s: pulse_ps must be a positive number" % where)
-    read = []
-    for margin, sigma in zip(numbers("read_margin_mv"), numbers("read_sigma_mv")):
-        if not sigma > 0:
-            raise InputError("%s: a read sigma is not positive" % where)
-        read.append(margin / sigma)
-    write = []
-    for settle, sigma in zip(numbers("write_settle_ps", True), numbers("write_sigma_ps", True)):
-        if settle is None:
-            write.append(-math.inf)
-        elif sigma is None or not sigma > 0:
-            raise InputError("%s: a write sigma is not positive" % where)
-        else:
-            write.append((pulse - settle) / sigma)
+    read = list(numbers("read_beta"))
+    write = [min(a, b) for a, b in zip(numbers("write_beta_1"), numbers("write_beta_0"))]
     return read, write
 
 
@@ -469,7 +453,7 @@ def plot_failure(model_folder, out):
     for corner in CORNERS:
         model = models[corner]
         supply = np.array(model["supplies"], dtype=float)
-        for z, key, style in zip(sigma_margins(model), ("read", "write"), ("-", "--")):
+        for z, key, style in zip(betas(model), ("read", "write"), ("-", "--")):
             z = np.array(z, dtype=float)
             clipped += int(np.sum((z > Z_TOP) | (z < Z_BOTTOM)))
             axes.plot(supply, np.clip(z, Z_BOTTOM, Z_TOP), linestyle=style, marker=MARKERS[corner], markersize=3,
@@ -481,17 +465,18 @@ def plot_failure(model_folder, out):
     axes.set_ylim(Z_BOTTOM, Z_TOP)
     axes.set_xlim(1.35, 2.0)
     axes.set_xlabel("supply (V)")
-    axes.set_ylabel("margin in sigma")
+    axes.set_ylabel("beta, distance to the boundary (sigma)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, loc="lower right", ncol=2)
     # Failure probability on the right, Q(z)
     right = axes.twinx()
     right.set_ylim(Z_BOTTOM, Z_TOP)
-    ticks = [0.5, 1e-3, 1e-9, 1e-20, 1e-50, 1e-100, 1e-200, 1e-300]
+    ticks = [0.5, 1e-3, 1e-9, 1e-12, 1e-20, 1e-50, 1e-100]
     right.set_yticks([tail_inverse(p) for p in ticks])
-    right.set_yticklabels(["0.5", "1e-3", "1e-9", "1e-20", "1e-50", "1e-100", "1e-200", "1e-300"], fontsize=7)
+    right.set_yticklabels(["0.5", "1e-3", "1e-9", "1e-12", "1e-20", "1e-50", "1e-100"], fontsize=7)
     right.set_ylabel("failure probability a cell")
-    axes.set_title("Read and write failure against supply (model; edge: beyond the scale)", fontsize=9)
+    axes.set_title("Read and write failure against supply (model; beta on each corner's direction)",
+                   fontsize=9)
     save(figure, out)
 
 
@@ -513,23 +498,44 @@ def model_tables(models):
             cells.append("%.4f / %.3f / %.2f" % (law["k"], law["vt"], law["alpha"]))
         lines.append("| %s | %s |" % (stage, " | ".join(cells)))
     lines += ["", "| corner | VDD (V) | read access, transistors (ns) | read access, model (ns) | error (%) "
-              "| read margin (mV) | read sigma (mV) | read failure | write settle (ps) | write sigma (ps) "
-              "| write failure | hold margin (mV) | hold sigma (mV) |", "|---|" + "---|" * 12]
+              "| read margin (mV) | read beta | read failure | write settle (ps) | write beta | write failure "
+              "| hold margin (mV) | hold sigma (mV) |", "|---|" + "---|" * 12]
     for corner in CORNERS:
         model = models[corner]
         for key in ("read_access_transistor_ns", "read_access_error_pct"):
             if key not in model:
                 raise InputError("model at %s lacks %s" % (corner, key))
         figure = {key: model_at_supply(model, key) for key in
-                  ("read_access_model_ns", "read_margin_mv", "read_sigma_mv", "read_fail", "write_settle_ps",
-                   "write_sigma_ps", "write_fail", "hold_margin_mv", "hold_sigma_mv")}
-        lines.append("| %s | %.2f | %.3f | %.3f | %.1f | %.1f | %.2f | %s | %.0f | %.1f | %s | %.1f | %.2f |" % (
+                  ("read_access_model_ns", "read_margin_mv", "read_beta", "read_fail", "write_settle_ps",
+                   "write_beta_1", "write_beta_0", "write_fail", "hold_margin_mv", "hold_sigma_mv")}
+        lines.append("| %s | %.2f | %.3f | %.3f | %.1f | %.1f | %s | %s | %.0f | %s | %s | %.1f | %.2f |" % (
             corner, model["vdd"], model["read_access_transistor_ns"], figure["read_access_model_ns"],
-            model["read_access_error_pct"], figure["read_margin_mv"], figure["read_sigma_mv"],
-            probability(figure["read_fail"]), figure["write_settle_ps"], figure["write_sigma_ps"],
-            probability(figure["write_fail"]), figure["hold_margin_mv"],
-            figure["hold_sigma_mv"]))
+            model["read_access_error_pct"], figure["read_margin_mv"], sigma_figure(model, figure["read_beta"]),
+            probability(figure["read_fail"]), figure["write_settle_ps"],
+            sigma_figure(model, min(figure["write_beta_1"], figure["write_beta_0"])),
+            probability(figure["write_fail"]), figure["hold_margin_mv"], figure["hold_sigma_mv"]))
+    lines += ["", "| corner | boundary | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) "
+              "| Q(beta) | importance sampling |", "|---|" + "---|" * 6]
+    for corner in CORNERS:
+        for key, found in sorted(models[corner].get("boundaries", {}).items()):
+            history = found.get("history", [found["beta"]])
+            sampled = found.get("sampled")
+            lines.append("| %s | %s | %.2f | %.2f | %s | %s | %s |" % (
+                corner, key.replace("_", " "), found["linear_beta"], history[0],
+                " -> ".join("%.2f" % b for b in history[1:]) or "-", probability(tail(found["beta"])),
+                "%s +- %s (%d samples)" % (probability(sampled["estimate"]), probability(sampled["error"]),
+                                           sampled["samples"]) if sampled else "-"))
     return lines
+
+
+def sigma_figure(model, beta):
+    """A beta as the table prints it: at the cap, as a bound."""
+    cap = model.get("cap_sigma")
+    return "> %.0f" % beta if cap is not None and beta >= cap else "%.2f" % beta
+
+
+def tail(z):
+    return 0.5 * math.erfc(z / math.sqrt(2))
 
 
 def print_model(model_folder):

@@ -1,8 +1,8 @@
 """tonlatch model bench"""
-import concurrent.futures
 import json
 import math
 import os
+import random
 import re
 import subprocess
 import sys
@@ -14,11 +14,25 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SUPPLIES = (1.4, 1.5, 1.65, 1.8, 1.95)
 PULSE_PS = 2000.0
 STEP_V = 0.01
-WORKERS = 2
 
-# Devices whose threshold moves each figure: (deck instance, cell, device)
-WRITE_DEVICES = [("xd", "tl_bit", d) for d in
-                 ("XMNW", "XMN1", "XMP1", "XMN2", "XMP2", "XMPF", "XMNF")]
+# Boundary search, in sigma of each device's threshold
+NOMINAL_STEP = 0.5            # sensitivity runs at the nominal point
+BOUNDARY_STEP = 0.25          # gradient at the boundary, toward the passing side
+TOLERANCE = 0.05              # bracket of beta at a failure row's corner
+CURVE_TOLERANCE = 0.1         # bracket of beta on the curve against supply
+CAP = 25.0                    # farthest distance searched
+REFINEMENTS = 4               # most direction updates at the boundary
+ACTIVE_SHARE = 0.995          # of the squared nominal gradient, retaken at the boundary
+SAMPLES = 64                  # importance samples a boundary
+SEEDS = {"write_1": 1101, "write_0": 1102, "read": 1103}
+
+# The corners of the rows model_write_fail and model_read_fail
+ROW_CORNER = {"write": "ss_cold", "read": "fs_cold"}
+
+# Devices whose threshold moves each figure: (deck instance, cell, device); the
+# write's space is every device of the cell and its three drivers
+WRITE_INSTANCES = (("xd", "tl_bit"), ("xwd", "tl_wdrv"), ("xdec", "tl_dec"), ("xwb", "tl_wwlb"))
+WRITE_DIRECTIONS = ("1", "0")
 READ_DEVICES = [("xb0", "tl_bit", "XMRA"), ("xb0", "tl_bit", "XMP3"),
                 ("xrx", "tl_rx", "XMN1"), ("xrx", "tl_rx", "XMP1")]
 HOLD_DEVICES = [("xc", "tl_bit", d) for d in
@@ -144,69 +158,222 @@ def need(figures, names, where):
     return [figures[n] for n in names]
 
 
-# Runs
-def plan(env, cells):
-    """Every run of the corner: (key, folder, deck text)."""
-    listed = set(cells)
-    jobs = []
-    base = env["SIGNOFF_DIR"]
-    for v in SUPPLIES:
-        tag = "%.2fV" % v
-        jobs.append((("slice", v, None), os.path.join(base, "slice", tag),
-                     deck("model/read_slice.sp", v, {}, env, listed)))
-        for figure, path, devices in (("write", "benches/write.sp", WRITE_DEVICES),
-                                      ("readline", "benches/readline.sp", READ_DEVICES)):
-            jobs.append(((figure, v, None), os.path.join(base, figure, tag),
-                         deck(path, v, {}, env, listed)))
-            for name, cell, device in devices:
-                kit = cells[cell][device][0]
-                shift = {(name, device): (kit, STEP_V)}
-                jobs.append(((figure, v, (name, cell, device)),
-                             os.path.join(base, figure, "%s_%s_%s" % (tag, name, device)),
-                             deck(path, v, shift, env, listed)))
-    # Hold at the corner's supply only
-    vdd = float(env["SIGNOFF_VDD"])
-    tag = "%.2fV" % vdd
-    jobs.append((("hold", vdd, None), os.path.join(base, "hold", tag),
-                 deck("benches/hold.sp", vdd, {}, env, listed)))
-    for name, cell, device in HOLD_DEVICES:
-        kit = cells[cell][device][0]
-        jobs.append((("hold", vdd, (name, cell, device)),
-                     os.path.join(base, "hold", "%s_%s_%s" % (tag, name, device)),
-                     deck("benches/hold.sp", vdd, {(name, device): (kit, STEP_V)}, env, listed)))
-    # The whole macro's read access, the longest run, goes first
-    jobs.insert(0, (("access", vdd, None), os.path.join(base, "access"),
-                    deck("benches/access.sp", vdd, {}, env, listed)))
-    return jobs
+# Runs, one ngspice at a time
+class Runner:
+    """Runs decks in numbered folders under SIGNOFF_DIR and keeps count."""
+
+    def __init__(self, env, cells):
+        self.env = env
+        self.cells = cells
+        self.listed = set(cells)
+        self.count = 0
+
+    def run(self, bench, vdd, shifts=None, what=""):
+        self.count += 1
+        path = {"write": "benches/write.sp", "readline": "benches/readline.sp",
+                "hold": "benches/hold.sp", "slice": "model/read_slice.sp",
+                "access": "benches/access.sp"}[bench]
+        folder = os.path.join(self.env["SIGNOFF_DIR"], bench, "%04d" % self.count)
+        text = deck(path, vdd, shifts or {}, self.env, self.listed)
+        figures = simulate((folder, text))
+        say("run %d: %s at %.2f V%s" % (self.count, bench, vdd, (", " + what) if what else ""))
+        return figures
 
 
-def settled(figures, where):
-    """A write run's settle time, or None where the cell did not flip in the pulse."""
-    if figures.get("flipped") == 0 and "settle_ps" not in figures:
-        return None
-    return need(figures, ["settle_ps"], where)[0]
+class Space:
+    """Normalised threshold space: one coordinate a device, u = dVt / sigma_Vt."""
+
+    def __init__(self, devices, cells):
+        self.devices = devices
+        self.sigmas = []
+        for name, cell, device in devices:
+            kit, w, l = cells[cell][device]
+            self.sigmas.append((kit, model.sigma_vt(kit, w, l)))
+
+    def shifts(self, point):
+        return {(name, device): (kit, u * sigma)
+                for (name, _cell, device), (kit, sigma), u in zip(self.devices, self.sigmas, point)
+                if u != 0}
+
+    def names(self):
+        return ["%s.%s" % (name, device) for name, _cell, device in self.devices]
 
 
-def sigma(results, figure, v, devices, cells, name):
-    """Sigma of a figure from its sensitivities to each device's threshold. A write
-    whose nominal cell does not flip has no sigma (None); a shifted one that does not
-    flip counts as settling at the pulse's end, a bound on its sensitivity."""
-    if figure == "write":
-        nominal = settled(results[(figure, v, None)], "write")
-        if nominal is None:
-            return None, None
-    else:
-        nominal = need(results[(figure, v, None)], [name], figure)[0]
+def write_space(cells):
+    devices = []
+    for name, cell in WRITE_INSTANCES:
+        if cell not in cells:
+            raise model.ModelError("the netlist holds no %s" % cell)
+        devices += [(name, cell, device) for device in sorted(cells[cell])]
+    return Space(devices, cells)
+
+
+def write_excess(figures, direction):
+    """Settle time of one write direction over the pulse, ps; math.inf where it did
+    not flip (a write of 0 whose preset, the write of 1, failed is not judged and
+    counts failed too)."""
+    key = "settle_%s_ps" % direction
+    if key in figures:
+        return figures[key] - PULSE_PS
+    if "flipped" not in figures:
+        raise model.ModelError("a write run printed no verdict")
+    if figures["flipped"] == 1:
+        raise model.ModelError("a write run flipped but printed no %s" % key)
+    return math.inf
+
+
+def read_excess(figures):
+    return -need(figures, ["margin_mv"], "readline")[0]
+
+
+class Figure:
+    """One failure figure: its bench, its space and its excess from a run."""
+
+    def __init__(self, name, bench, space, excess, runner):
+        self.name = name
+        self.bench = bench
+        self.space = space
+        self.excess = excess
+        self.runner = runner
+
+    def at(self, vdd, point, what):
+        figures = self.runner.run(self.bench, vdd, self.space.shifts(point), what)
+        return figures, self.excess(figures)
+
+
+def sensitivities(runner, bench, space, vdd, excesses):
+    """Nominal excesses and their gradient per sigma, one run a device. excesses maps
+    a run's figures to {direction: excess}."""
+    nominal = excesses(runner.run(bench, vdd, {}, "nominal"))
+    for key, value in nominal.items():
+        if not math.isfinite(value):
+            raise model.ModelError("%s %s fails at the nominal point at %.2f V" % (bench, key, vdd))
+    gradient = {key: [] for key in nominal}
+    for n, name in enumerate(space.names()):
+        point = [0.0] * len(space.devices)
+        point[n] = NOMINAL_STEP
+        shifted = excesses(runner.run(bench, vdd, space.shifts(point), "%s +%.2g sigma" % (name, NOMINAL_STEP)))
+        for key in nominal:
+            # a shifted run that fails counts as reaching the boundary, a bound
+            value = shifted[key] if math.isfinite(shifted[key]) else 0.0
+            gradient[key].append((value - nominal[key]) / NOMINAL_STEP)
+    return nominal, gradient
+
+
+def line_search(figure, vdd, direction, nominal, guess, tolerance):
+    """beta along a unit direction from a first guess, the passing end of the final
+    bracket as the boundary point, and the bracket's middle as the sampling shift."""
+    def excess(t):
+        return figure.at(vdd, [t * d for d in direction], "%s at %.3f sigma" % (figure.name, t))[1]
+
+    search = model.Search(excess, tolerance, CAP)
+    beta, e_pass, failed = search.find(guess, nominal)
+    middle = beta if failed is None else (beta + failed) / 2
+    return {"beta": beta, "excess": e_pass, "failed": failed, "runs": len(search.runs),
+            "point": [beta * d for d in direction], "shift": [middle * d for d in direction],
+            "direction": list(direction), "beyond_cap": failed is None}
+
+
+def linear_guess(nominal, gradient):
+    """Distance to the boundary if the excess were linear, the search's first step."""
+    slope = model.norm(gradient)
+    return -nominal / slope if slope > 0 else CAP
+
+
+def active_devices(gradient, share=ACTIVE_SHARE):
+    """Indices of the devices that carry share of the squared gradient, largest first."""
+    order = sorted(range(len(gradient)), key=lambda n: -gradient[n] ** 2)
+    total = sum(g * g for g in gradient)
+    chosen, running = [], 0.0
+    for n in order:
+        chosen.append(n)
+        running += gradient[n] ** 2
+        if running >= share * total:
+            break
+    return sorted(chosen)
+
+
+def refine(figure, vdd, nominal, gradient, found):
+    """Direction updates at the boundary until beta moves by under TOLERANCE."""
+    best = found
+    active = active_devices(gradient)
+    history = [found["beta"]]
+    for _ in range(REFINEMENTS):
+        if found["beyond_cap"]:
+            break
+        base = found["point"]
+        e_base = found["excess"]
+        local = list(gradient)
+        for n in active:
+            point = list(base)
+            delta = -BOUNDARY_STEP if gradient[n] > 0 else BOUNDARY_STEP
+            point[n] += delta
+            _, e = figure.at(vdd, point, "%s gradient, %s" % (figure.name, figure.space.names()[n]))
+            if not math.isfinite(e):
+                raise model.ModelError("%s: a step toward the passing side failed at the boundary"
+                                       % figure.name)
+            local[n] = (e - e_base) / delta
+        target = model.design_point(base, local, e_base)
+        found = line_search(figure, vdd, model.unit(target), nominal, model.norm(target), TOLERANCE)
+        history.append(found["beta"])
+        if found["beta"] < best["beta"]:
+            best = found
+        if abs(history[-1] - history[-2]) < TOLERANCE:
+            break
+    best = dict(best, history=history, active=[figure.space.names()[n] for n in active])
+    return best
+
+
+def sample(figure, vdd, shift, seed, count=SAMPLES):
+    """Mean-shifted importance sampling at shift: the estimate and its error."""
+    rng = random.Random(seed)
+    outcomes = []
+    for i in range(count):
+        x = [u + rng.gauss(0.0, 1.0) for u in shift]
+        _, e = figure.at(vdd, x, "%s sample %d of %d" % (figure.name, i + 1, count))
+        outcomes.append((e >= 0, model.shifted_weight(x, shift)))
+    estimate, error = model.importance_estimate(outcomes)
+    return {"estimate": estimate, "error": error, "samples": count, "seed": seed,
+            "failed": sum(1 for failed, _ in outcomes if failed)}
+
+
+def hold_figure(runner, vdd, cells):
+    """Hold margin and its linear sigma at vdd."""
+    nominal = need(runner.run("hold", vdd, {}, "nominal"), ["hnm_mv"], "hold")[0]
     pairs = []
-    for device in devices:
-        if figure == "write":
-            shifted = settled(results[(figure, v, device)], "write")
-            shifted = PULSE_PS if shifted is None else shifted
-        else:
-            shifted = need(results[(figure, v, device)], [name], figure)[0]
-        kit, w, l = cells[device[1]][device[2]]
+    for name, cell, device in HOLD_DEVICES:
+        kit, w, l = cells[cell][device]
+        figures = runner.run("hold", vdd, {(name, device): (kit, STEP_V)}, "%s.%s" % (name, device))
+        shifted = need(figures, ["hnm_mv"], "hold")[0]
         pairs.append(((shifted - nominal) / STEP_V, model.sigma_vt(kit, w, l)))
     return nominal, model.sigma_from_sensitivities(pairs)
+
+
+def slice_access(figures):
+    """The slice's own read access: line, decoder, then the slower read-line direction."""
+    line, dec, rise, rx_rise, fall, rx_fall = need(
+        figures, ["slice_%s_ns" % s for s in model.STAGES], "slice")
+    return line + dec + max(rise + rx_rise, fall + rx_fall)
+
+
+def failure(betas):
+    """Failure probability of the boundaries added, and whether every one is the floor."""
+    terms = [model.failure_from_beta(b) for b in betas]
+    return sum(p for p, _ in terms), all(floor for _, floor in terms)
+
+
+def direction_record(space, found):
+    """A boundary's record with its direction's largest components by device."""
+    names = space.names()
+    weights = sorted(zip(names, found["direction"]), key=lambda item: -abs(item[1]))
+    record = {k: v for k, v in found.items() if k not in ("point", "shift", "direction")}
+    record["direction"] = {name: round(value, 4) for name, value in weights if abs(value) >= 0.01}
+    record["shift"] = {name: round(u, 4) for name, u in zip(names, found["shift"]) if abs(u) >= 0.01}
+    return record
+
+
+def ppm(p):
+    return p * 1e6
 
 
 def main():
@@ -216,91 +383,148 @@ def main():
         if not env.get(key):
             raise model.ModelError("%s is not set" % key)
     corner, vdd = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
+    if vdd not in SUPPLIES:
+        raise model.ModelError("the corner's supply %.3f V is not a model supply" % vdd)
     cells = read_cells(env["SIGNOFF_NETLIST"])
     for cell in ("tl_bit", "tl_rx", "tl_row"):
         if cell not in cells:
             raise model.ModelError("the netlist holds no %s" % cell)
+    runner = Runner(env, cells)
+    say("corner %s at %.2f V, one run at a time" % (corner, vdd))
 
-    # Run every deck, two at once
-    jobs = plan(env, cells)
-    say("%d runs at %s, %d at once" % (len(jobs), corner, WORKERS))
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = {pool.submit(simulate, (folder, text)): key for key, folder, text in jobs}
-        for count, future in enumerate(concurrent.futures.as_completed(futures), 1):
-            key = futures[future]
-            results[key] = future.result()
-            say("run %d of %d done (%s at %.2f V)" % (count, len(jobs), key[0], key[1]))
+    # Time the whole macro's read access
+    access = need(runner.run("access", vdd, {}, "whole macro"), ["read_access_ns"], "access")[0]
 
-    # Fit the stage laws
+    # Fit the stage laws from the read slice
+    slices = {v: runner.run("slice", v, {}, "read slice") for v in SUPPLIES}
     stages = {}
     for stage in model.STAGES:
-        delays = [need(results[("slice", v, None)], ["slice_%s_ns" % stage], "slice")[0]
-                  for v in SUPPLIES]
+        delays = [need(slices[v], ["slice_%s_ns" % stage], "slice")[0] for v in SUPPLIES]
         stages[stage] = model.fit_alpha_power(SUPPLIES, delays)
         say("stage %s: k %.4g, Vt %.3f V, alpha %.3f" % ((stage,) + stages[stage]))
     access_model = model.read_access(vdd, stages)
-    access = need(results[("access", vdd, None)], ["read_access_ns"], "access")[0]
     error_pct = abs(access_model - access) / access * 100
 
-    # Failure probability against supply
-    curve = {"read_margin_mv": [], "read_sigma_mv": [], "read_fail": [],
-             "write_settle_ps": [], "write_sigma_ps": [], "write_fail": [],
-             "read_access_model_ns": [], "read_access_slice_ns": []}
-    for v in SUPPLIES:
-        margin, margin_sigma = sigma(results, "readline", v, READ_DEVICES, cells, "margin_mv")
-        settle, settle_sigma = sigma(results, "write", v, WRITE_DEVICES, cells, "settle_ps")
-        curve["read_margin_mv"].append(margin)
-        curve["read_sigma_mv"].append(margin_sigma)
-        curve["read_fail"].append(model.read_failure(margin, margin_sigma))
-        curve["write_settle_ps"].append(settle)
-        curve["write_sigma_ps"].append(settle_sigma)
-        curve["write_fail"].append(1.0 if settle is None else
-                                   model.write_failure(settle, settle_sigma, PULSE_PS))
-        curve["read_access_model_ns"].append(model.read_access(v, stages))
-        slice_ns = results[("slice", v, None)]
-        curve["read_access_slice_ns"].append(
-            slice_ns["slice_line_ns"] + slice_ns["slice_dec_ns"]
-            + max(slice_ns["slice_rise_ns"] + slice_ns["slice_rx_rise_ns"],
-                  slice_ns["slice_fall_ns"] + slice_ns["slice_rx_fall_ns"]))
-        write = ("the nominal cell does not flip in the pulse" if settle is None else
-                 "write settle %.0f ps, sigma %.1f ps" % (settle, settle_sigma))
-        say("%.2f V: read margin %.1f mV, sigma %.2f mV; %s" % (v, margin, margin_sigma, write))
-    at = SUPPLIES.index(vdd) if vdd in SUPPLIES else None
-    if at is None:
-        raise model.ModelError("the corner's supply %.3f V is not a model supply" % vdd)
-    hold, hold_sigma = sigma(results, "hold", vdd, HOLD_DEVICES, cells, "hnm_mv")
-    say("%.2f V: hold margin %.1f mV, sigma %.2f mV" % (vdd, hold, hold_sigma))
+    # Take the hold margin and its sigma
+    hold, hold_sigma = hold_figure(runner, vdd, cells)
+    say("hold margin %.1f mV, sigma %.2f mV" % (hold, hold_sigma))
 
-    # Record the curves for the datasheet's plots
-    record = {"corner": corner, "vdd": vdd, "supplies": list(SUPPLIES),
-              "pulse_ps": PULSE_PS, "runs": len(jobs),
+    # Take the write's and the read's sensitivities at the nominal point
+    wspace = write_space(cells)
+    rspace = Space(READ_DEVICES, cells)
+    figures = {"write_%s" % k: Figure("write %s" % k, "write", wspace,
+                                      lambda f, k=k: write_excess(f, k), runner)
+               for k in WRITE_DIRECTIONS}
+    figures["read"] = Figure("read", "readline", rspace, read_excess, runner)
+    w_nominal, w_gradient = sensitivities(
+        runner, "write", wspace, vdd, lambda f: {"write_%s" % k: write_excess(f, k) for k in WRITE_DIRECTIONS})
+    r_nominal, r_gradient = sensitivities(runner, "readline", rspace, vdd, lambda f: {"read": read_excess(f)})
+    nominal = dict(w_nominal, **r_nominal)
+    gradient = dict(w_gradient, **r_gradient)
+
+    # Find each boundary; refine and sample at the failure row's corner
+    found = {}
+    for key, figure in figures.items():
+        kind = key.split("_")[0]
+        linear = linear_guess(nominal[key], gradient[key])
+        direction = model.unit(gradient[key])
+        result = line_search(figure, vdd, direction, nominal[key], linear, TOLERANCE)
+        say("%s: linear %.2f sigma, on the sensitivity direction %.2f sigma (%d runs)"
+            % (figure.name, linear, result["beta"], result["runs"]))
+        if corner == ROW_CORNER[kind]:
+            result = refine(figure, vdd, nominal[key], gradient[key], result)
+            say("%s: refined %s sigma" % (figure.name, " -> ".join("%.3f" % b for b in result["history"])))
+            if not result["beyond_cap"]:
+                result["sampled"] = sample(figure, vdd, result["shift"], SEEDS[key])
+                say("%s: importance sampling %.3g, standard error %.2g (%d of %d failed), Q(beta) %.3g"
+                    % (figure.name, result["sampled"]["estimate"], result["sampled"]["error"],
+                       result["sampled"]["failed"], SAMPLES, model.tail(result["beta"])))
+        if result["beyond_cap"]:
+            say("%s: nothing fails within %.0f sigma; its beta prints as that bound" % (figure.name, CAP))
+        result["linear_beta"] = linear
+        found[key] = result
+
+    # Take the curve against supply on each final direction
+    curve = {"read_access_model_ns": [], "read_access_slice_ns": [], "write_settle_ps": [],
+             "read_margin_mv": [], "write_beta_1": [], "write_beta_0": [], "read_beta": [],
+             "write_fail": [], "read_fail": []}
+    for v in SUPPLIES:
+        if v == vdd:
+            excess, betas = nominal, {key: found[key]["beta"] for key in found}
+        else:
+            write_run = runner.run("write", v, {}, "nominal")
+            excess = {"write_%s" % k: write_excess(write_run, k) for k in WRITE_DIRECTIONS}
+            excess["read"] = read_excess(runner.run("readline", v, {}, "nominal"))
+            betas = {}
+            for key, figure in figures.items():
+                guess = linear_guess(excess[key], gradient[key]) if math.isfinite(excess[key]) else CAP
+                betas[key] = line_search(figure, v, found[key]["direction"], excess[key], guess,
+                                         CURVE_TOLERANCE)["beta"]
+        settles = [excess["write_%s" % k] + PULSE_PS for k in WRITE_DIRECTIONS]
+        curve["write_settle_ps"].append(max(settles) if all(map(math.isfinite, settles)) else None)
+        curve["read_margin_mv"].append(-excess["read"])
+        for key in betas:
+            curve[key.replace("write_", "write_beta_") if key.startswith("write") else "read_beta"].append(
+                betas[key])
+        curve["write_fail"].append(failure([betas["write_%s" % k] for k in WRITE_DIRECTIONS])[0])
+        curve["read_fail"].append(failure([betas["read"]])[0])
+        curve["read_access_model_ns"].append(model.read_access(v, stages))
+        curve["read_access_slice_ns"].append(slice_access(slices[v]))
+        say("%.2f V: write beta %.2f (1) and %.2f (0) sigma, read beta %.2f sigma"
+            % (v, betas["write_1"], betas["write_0"], betas["read"]))
+
+    # Record the model for the datasheet's plots
+    spaces = {"write_1": wspace, "write_0": wspace, "read": rspace}
+    record = {"corner": corner, "vdd": vdd, "supplies": list(SUPPLIES), "pulse_ps": PULSE_PS,
+              "runs": runner.count, "cap_sigma": CAP, "floor": model.FLOOR,
               "stages": {s: dict(zip(("k", "vt", "alpha"), stages[s])) for s in stages},
               "read_access_transistor_ns": access, "read_access_error_pct": error_pct,
-              "sigma_samples": 0,
-              "sigma_runs": {"read": 1 + len(READ_DEVICES), "write": 1 + len(WRITE_DEVICES),
-                             "hold": 1 + len(HOLD_DEVICES)},
               "hold_margin_mv": hold, "hold_sigma_mv": hold_sigma,
               "hold_devices": [d[2] for d in HOLD_DEVICES],
-              "write_devices": [d[2] for d in WRITE_DEVICES],
-              "read_devices": ["%s.%s" % (d[0], d[2]) for d in READ_DEVICES]}
+              "write_devices": wspace.names(), "read_devices": rspace.names(),
+              "boundaries": {key: direction_record(spaces[key], found[key]) for key in found}}
     record.update(curve)
     with open(os.path.join(env["SIGNOFF_DIR"], "model.json"), "w") as f:
         json.dump(record, f, indent=1)
 
-    # Figures at the corner's supply
+    # Print the figures at the corner's supply
+    write_fail, write_floor = failure([found["write_%s" % k]["beta"] for k in WRITE_DIRECTIONS])
+    read_fail, read_floor = failure([found["read"]["beta"]])
     print("read_access_model_ns = %.5g" % access_model)
     print("read_access_transistor_ns = %.5g" % access)
     print("read_access_error_pct = %.4g" % error_pct)
-    print("read_margin_mv = %.5g" % curve["read_margin_mv"][at])
-    print("read_sigma_mv = %.4g" % curve["read_sigma_mv"][at])
-    print("read_fail_ppm = %.4g" % (curve["read_fail"][at] * 1e6))
-    if curve["write_settle_ps"][at] is not None:
-        print("write_settle_ps = %.5g" % curve["write_settle_ps"][at])
-        print("write_sigma_ps = %.4g" % curve["write_sigma_ps"][at])
-    print("write_fail_ppm = %.4g" % (curve["write_fail"][at] * 1e6))
+    print("read_margin_mv = %.5g" % -nominal["read"])
+    print("read_linear_beta = %.4g" % found["read"]["linear_beta"])
+    print("read_beta = %.4g" % found["read"]["beta"])
+    print("read_fail_ppm = %.4g" % ppm(read_fail))
+    for k in WRITE_DIRECTIONS:
+        print("write_settle_%s_ps = %.5g" % (k, nominal["write_%s" % k] + PULSE_PS))
+        print("write_linear_beta_%s = %.4g" % (k, found["write_%s" % k]["linear_beta"]))
+        print("write_beta_%s = %.4g" % (k, found["write_%s" % k]["beta"]))
+    print("write_beta = %.4g" % min(found["write_%s" % k]["beta"] for k in WRITE_DIRECTIONS))
+    print("write_fail_ppm = %.4g" % ppm(write_fail))
+    for kind, floor in (("write", write_floor), ("read", read_floor)):
+        if floor:
+            say("%s failure beyond %.0f sigma: printed as the floor, < %.0e a cell a boundary"
+                % (kind, model.FLOOR_SIGMA, model.FLOOR))
+    if corner == ROW_CORNER["write"]:
+        # A direction with nothing failing within the cap has no boundary to sample
+        sampled = [found["write_%s" % k].get("sampled") for k in WRITE_DIRECTIONS
+                   if not found["write_%s" % k]["beyond_cap"]]
+        if not sampled:
+            raise model.ModelError("no write boundary at the row's corner was sampled")
+        print("write_is_ppm = %.4g" % ppm(sum(s["estimate"] for s in sampled)))
+        print("write_is_se_ppm = %.4g" % ppm(math.sqrt(sum(s["error"] ** 2 for s in sampled))))
+    if corner == ROW_CORNER["read"]:
+        sampled = found["read"].get("sampled")
+        if sampled is None:
+            raise model.ModelError("the read boundary at the row's corner was not sampled: "
+                                   "nothing fails within %.0f sigma" % CAP)
+        print("read_is_ppm = %.4g" % ppm(sampled["estimate"]))
+        print("read_is_se_ppm = %.4g" % ppm(sampled["error"]))
     print("hold_margin_mv = %.5g" % hold)
     print("hold_sigma_mv = %.4g" % hold_sigma)
+    print("model_runs = %d" % runner.count)
 
 
 if __name__ == "__main__":

@@ -11,19 +11,41 @@ for the slower of the two read-line directions:
 or falling, receiver to OUT). k_i, Vt_i and alpha_i are fitted to nominal block runs
 at the corner; Vt_i is an effective threshold of the whole stage.
 
-A figure y (the read-line margin, the write settle time) has its mean from a nominal
-run and its sigma from the threshold mismatch of the devices n that move it:
+Each failure is found at its boundary in the space of normalised threshold shifts
+u, one coordinate a device, u_n = dVt_n / sigma_Vt,n with the kit's mismatch
 
-    sigma_y = sqrt(sum_n (S_n * sigma_Vt,n) ** 2)
-    S_n = dy / dVt_n                  (a nominal run with Vt_n stepped)
     sigma_Vt,n = A_Vt / sqrt(W_n * L_n)
 
-with A_Vt the kit's matching constant of the device type. The failure probabilities
-are Gaussian tails:
+A figure's excess e(u) is zero on the failure boundary and positive past it:
 
-    P_read(V)  = Q(m(V) / sigma_m(V))                     m = read-line high - trip
-    P_write(V) = Q((t_pulse - t_s(V)) / sigma_s(V))       t_s = write settle time
-    Q(z) = erfc(z / sqrt(2)) / 2
+    write:  e(u) = t_s(u) - t_pulse     (t_s: F settled; a cell that never flips fails)
+    read:   e(u) = -(read-line high - trip)
+
+The worst-case distance beta is the shortest |u| with e(u) >= 0. Its search starts on
+the sensitivity direction d = grad e / |grad e|, taken by one nominal run a device,
+and bisects the distance t along d by simulation (e(t d) = 0). At the failure row's
+own corner the direction is refined at the boundary point u_b (HL-RF step, the
+gradient retaken there by simulation):
+
+    u' = ((grad e(u_b) . u_b - e(u_b)) / |grad e(u_b)|^2) grad e(u_b)
+
+and the search is repeated along u' until beta moves by less than 0.05 sigma. Then
+
+    P = Q(beta),   Q(z) = erfc(z / sqrt(2)) / 2
+
+with a beta a write direction (1 over 0, 0 over 1) and the two probabilities added.
+Beyond 7 sigma the probability prints as the floor 1e-12, an upper bound.
+
+The boundary probability is confirmed by mean-shifted importance sampling at the
+boundary point u*: N samples x_i = u* + z_i, z_i standard normal in every coordinate,
+each failure weighted by the ratio of the nominal and shifted densities:
+
+    P_is = (1/N) sum_i I(x_i) w_i,   w_i = exp(-u* . x_i + |u*|^2 / 2)
+    SE   = std(I w) / sqrt(N)
+
+A figure that is no failure (hold margin) keeps the linear sigma of its sensitivities:
+
+    sigma_y = sqrt(sum_n (S_n * sigma_Vt,n) ** 2),   S_n = dy / dVt_n
 """
 import math
 
@@ -114,14 +136,127 @@ def tail(z):
     return 0.5 * math.erfc(z / math.sqrt(2))
 
 
-def read_failure(margin, sigma):
-    """Probability that the read line's high falls below the receiver's trip."""
-    return tail(margin / sigma)
+FLOOR = 1e-12
+FLOOR_SIGMA = 7.0
 
 
-def write_failure(settle, sigma, pulse):
-    """Probability that a cell has not settled by the end of a write pulse."""
-    return tail((pulse - settle) / sigma)
+def failure_from_beta(beta):
+    """Q(beta) of one boundary, and whether it is the floor (beyond 7 sigma)."""
+    if beta > FLOOR_SIGMA:
+        return FLOOR, True
+    return tail(beta), False
+
+
+def norm(vector):
+    return math.sqrt(sum(v * v for v in vector))
+
+
+def unit(vector):
+    """vector / |vector|; fails on a zero vector."""
+    length = norm(vector)
+    if not length > 0:
+        raise ModelError("a sensitivity direction is zero: no device moves the figure")
+    return [v / length for v in vector]
+
+
+class Search:
+    """The distance along a direction where the excess e(t) reaches zero.
+
+    excess(t) is a simulation at t times the direction; it returns a number, or
+    math.inf for a run that failed without a figure (a write that never flipped).
+    The bracket [passed, failed] shrinks by secant steps where both ends have a
+    figure, by halving where one has none, until it is under tolerance.
+    """
+
+    def __init__(self, excess, tolerance, cap):
+        self.excess = excess
+        self.tolerance = tolerance
+        self.cap = cap
+        self.runs = []
+
+    def at(self, t):
+        e = self.excess(t)
+        if e != e:
+            raise ModelError("a run at %.3f sigma gave no figure" % t)
+        self.runs.append((t, e))
+        return e
+
+    def find(self, guess, nominal):
+        """beta (the last passing distance), its excess, and the failing distance;
+        beta = cap with failed None where nothing fails up to the cap. nominal is
+        e(0), from the sensitivity runs."""
+        if nominal >= 0:
+            return self.find_below(nominal)
+        passed, e_pass = 0.0, nominal
+        t = min(max(guess, self.tolerance), self.cap)
+        e = self.at(t)
+        while e < 0:
+            passed, e_pass = t, e
+            if t >= self.cap:
+                return self.cap, e, None
+            slope = (e - nominal) / t
+            predicted = t - e / slope if slope > 0 else 2 * t
+            t = min(self.cap, max(t + 0.25, 1.1 * predicted))
+            e = self.at(t)
+        return self.narrow(passed, e_pass, t, e)
+
+    def find_below(self, nominal):
+        """The nominal point fails: beta is negative, found along -direction."""
+        failed, e_fail = 0.0, nominal
+        t = -0.5
+        e = self.at(t)
+        while e >= 0:
+            failed, e_fail = t, e
+            if t <= -self.cap:
+                return -self.cap, e, failed
+            t = max(-self.cap, 2 * t)
+            e = self.at(t)
+        return self.narrow(t, e, failed, e_fail)
+
+    def narrow(self, passed, e_pass, failed, e_fail):
+        """Shrink [passed, failed]: a secant step where the failing end has a figure,
+        a halving where it has none or where the last two steps fell on one side."""
+        sides = []
+        while failed - passed > self.tolerance:
+            width = failed - passed
+            if math.isfinite(e_fail) and sides[-2:] not in (["pass", "pass"], ["fail", "fail"]):
+                t = passed + width * -e_pass / (e_fail - e_pass)
+                t = min(max(t, passed + 0.05 * width), failed - 0.05 * width)
+            else:
+                t = passed + width / 2
+            e = self.at(t)
+            if e < 0:
+                passed, e_pass = t, e
+                sides.append("pass")
+            else:
+                failed, e_fail = t, e
+                sides.append("fail")
+        return passed, e_pass, failed
+
+
+def design_point(point, gradient, excess):
+    """HL-RF step: the next boundary estimate from e and its gradient at point."""
+    length = norm(gradient)
+    if not length > 0:
+        raise ModelError("the gradient at the boundary is zero")
+    scale = (sum(g * u for g, u in zip(gradient, point)) - excess) / length ** 2
+    return [scale * g for g in gradient]
+
+
+def shifted_weight(sample, shift):
+    """Density ratio of the nominal and mean-shifted normal at sample."""
+    return math.exp(-sum(x * u for x, u in zip(sample, shift)) + sum(u * u for u in shift) / 2)
+
+
+def importance_estimate(outcomes):
+    """Probability and its standard error from (failed, weight) pairs."""
+    n = len(outcomes)
+    if n < 2:
+        raise ModelError("importance sampling needs two or more samples")
+    values = [w if failed else 0.0 for failed, w in outcomes]
+    mean = sum(values) / n
+    variance = sum((v - mean) ** 2 for v in values) / (n - 1)
+    return mean, math.sqrt(variance / n)
 
 
 def worst_corner(errors):

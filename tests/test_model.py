@@ -86,9 +86,85 @@ def test_unknown_device_fails():
 def test_tails():
     assert model.tail(0) == pytest.approx(0.5)
     assert model.tail(3) == pytest.approx(1.3499e-3, rel=1e-3)
-    assert model.read_failure(300, 15) == pytest.approx(model.tail(20))
-    assert model.write_failure(1500, 250, 2000) == pytest.approx(model.tail(2))
-    assert model.write_failure(2500, 250, 2000) == pytest.approx(1 - model.tail(2))
+    assert model.tail(6) == pytest.approx(9.866e-10, rel=1e-3)
+
+
+def test_beyond_seven_sigma_is_the_floor():
+    assert model.failure_from_beta(6.0) == (pytest.approx(9.866e-10, rel=1e-3), False)
+    assert model.failure_from_beta(7.5) == (1e-12, True)
+    assert model.failure_from_beta(-1.0)[0] == pytest.approx(1 - model.tail(1.0))
+
+
+# Boundary search
+@pytest.mark.parametrize("guess", [2.0, 5.3, 9.0])
+def test_search_finds_a_linear_boundary(guess):
+    search = model.Search(lambda t: 80.0 * (t - 5.3), 0.05, 25)
+    beta, excess, failed = search.find(guess, -80.0 * 5.3)
+    assert beta <= 5.3 <= failed
+    assert failed - beta <= 0.05
+    assert len(search.runs) <= 8
+
+
+def test_search_finds_a_cliff_where_the_cell_stops_flipping():
+    # settle grows steeply, then no figure at all past 5.8 sigma
+    def excess(t):
+        return math.inf if t > 5.8 else 300 * (t - 5.07) + 200 * max(0.0, t - 4.0) ** 2 - 250
+    beta, _, failed = model.Search(excess, 0.05, 25).find(3.0, excess(0))
+    exact = 4.0 + (-300 + math.sqrt(300 ** 2 + 4 * 200 * (300 * 1.07 + 250))) / 400
+    assert beta <= exact <= failed
+
+
+def test_search_stops_at_its_cap():
+    beta, _, failed = model.Search(lambda t: t - 40.0, 0.05, 25).find(30.0, -40.0)
+    assert beta == 25 and failed is None
+
+
+def test_a_failing_nominal_point_gives_a_negative_beta():
+    beta, _, failed = model.Search(lambda t: 10.0 * (t + 1.2), 0.05, 25).find(1.0, 12.0)
+    assert beta <= -1.2 <= failed and failed - beta <= 0.05
+
+
+def test_a_run_without_a_figure_fails():
+    with pytest.raises(model.ModelError):
+        model.Search(lambda t: float("nan"), 0.05, 25).find(3.0, -1.0)
+
+
+def test_design_point_of_a_plane_is_its_nearest_point():
+    # e(u) = 3 u1 + 4 u2 - 25: nearest boundary point (3, 4), beta 5
+    point = model.design_point([1.0, 1.0], [3.0, 4.0], 3.0 + 4.0 - 25.0)
+    assert point == [pytest.approx(3.0), pytest.approx(4.0)]
+
+
+def test_a_zero_direction_fails():
+    with pytest.raises(model.ModelError):
+        model.unit([0.0, 0.0])
+    with pytest.raises(model.ModelError):
+        model.design_point([1.0], [0.0], -1.0)
+
+
+def test_shifted_weight_at_the_shift_and_at_the_origin():
+    assert model.shifted_weight([3.0, 4.0], [3.0, 4.0]) == pytest.approx(math.exp(-12.5))
+    assert model.shifted_weight([0.0, 0.0], [3.0, 4.0]) == pytest.approx(math.exp(12.5))
+
+
+def test_importance_sampling_of_a_plane_finds_its_tail():
+    import random
+    rng = random.Random(7)
+    shift = [3.0, 4.0]
+    outcomes = []
+    for _ in range(4000):
+        x = [u + rng.gauss(0, 1) for u in shift]
+        outcomes.append((3 * x[0] + 4 * x[1] >= 25, model.shifted_weight(x, shift)))
+    estimate, error = model.importance_estimate(outcomes)
+    assert estimate == pytest.approx(model.tail(5.0), rel=4 * error / estimate)
+    assert error < 0.1 * estimate
+    # a factor of 2 is far outside the error
+    assert abs(estimate - 2 * model.tail(5.0)) > 5 * error
+
+
+def test_importance_sampling_needs_samples():
+    with pytest.raises(model.ModelError):
+        model.importance_estimate([(True, 1.0)])
 
 
 @pytest.mark.parametrize("errors, worst", [
@@ -139,11 +215,28 @@ def test_the_header_takes_the_new_supply(tmp_path):
     assert ".param vdd=1.8\n" in run_model.header_at(str(header), 1.8)
 
 
-def test_a_write_that_did_not_flip_has_no_settle_time():
-    assert run_model.settled({"flipped": 0}, "write") is None
-    assert run_model.settled({"flipped": 1, "settle_ps": 919.0}, "write") == 919.0
+def test_write_excess_of_each_direction():
+    figures = {"flipped": 1, "settle_1_ps": 938.3, "settle_0_ps": 450.3}
+    assert run_model.write_excess(figures, "1") == pytest.approx(938.3 - 2000)
+    assert run_model.write_excess(figures, "0") == pytest.approx(450.3 - 2000)
 
 
-def test_a_flipped_write_without_its_settle_time_fails():
+def test_a_write_that_did_not_flip_fails_at_once():
+    figures = {"flipped": 0, "settle_1_ps": 2741.0}
+    assert run_model.write_excess(figures, "1") == pytest.approx(741.0)
+    assert run_model.write_excess(figures, "0") == math.inf
+
+
+def test_a_write_run_without_its_figures_fails():
     with pytest.raises(model.ModelError):
-        run_model.settled({"flipped": 1}, "write")
+        run_model.write_excess({"flipped": 1, "settle_1_ps": 900.0}, "0")
+    with pytest.raises(model.ModelError):
+        run_model.write_excess({}, "1")
+
+
+@pytest.mark.parametrize("gradient, chosen", [
+    ([10.0, 0.1, -3.0, 0.05], [0, 2]),
+    ([0.05, -3.0, 0.1, 10.0], [1, 3]),
+])
+def test_active_devices_carry_the_gradient_in_either_order(gradient, chosen):
+    assert run_model.active_devices(gradient, share=0.99) == chosen

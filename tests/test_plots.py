@@ -214,8 +214,8 @@ def sampled_run(tmp_path, sigma_scale=1.0):
 
 def sigma_model(tmp_path):
     def change(corner, model):
-        model.update(hold_margin_mv=510.0, hold_sigma_mv=10.0, read_sigma_mv=[20.0] * 5,
-                     read_margin_mv=[400.0] * 5, write_settle_ps=[900.0] * 5, write_sigma_ps=[5.0] * 5)
+        model.update(hold_margin_mv=510.0, hold_sigma_mv=10.0, read_sigma_mv=20.0,
+                     read_margin_mv=[400.0] * 5, write_settle_ps=[900.0] * 5, write_sigma_ps=5.0)
     return five_corners(tmp_path / "model", change)
 
 
@@ -257,8 +257,9 @@ def table_model(tmp_path, drop=None):
         model.update(stages={s: {"k": 0.1, "vt": 0.9, "alpha": 1.5} for s in
                              ("line", "dec", "rise", "rx_rise", "fall", "rx_fall")},
                      read_access_transistor_ns=2.4, read_access_error_pct=4.2, read_margin_mv=[300.0, 335.0] + [400.0] * 3,
-                     read_sigma_mv=[14.0] * 5, write_settle_ps=[2400.0, 938.0] + [300.0] * 3,
-                     write_sigma_ps=[700.0, 117.0] + [10.0] * 3, hold_margin_mv=520.0, hold_sigma_mv=9.0)
+                     read_beta=[20.0, 23.5] + [25.0] * 3, write_settle_ps=[2400.0, 938.0] + [300.0] * 3,
+                     write_beta_1=[-0.5, 5.15] + [12.0] * 3, write_beta_0=[9.0, 17.5] + [20.0] * 3,
+                     hold_margin_mv=520.0, hold_sigma_mv=9.0)
         if drop and corner == "tt":
             model["stages"].pop(drop)
     return five_corners(tmp_path / "model", change)
@@ -268,7 +269,18 @@ def test_model_tables_take_the_corner_supply(tmp_path):
     lines = plots.model_tables(plots.read_model(table_model(tmp_path)))
     assert lines[2] == "| line | " + " | ".join(["0.1000 / 0.900 / 1.50"] * 5) + " |"
     ss_cold = [line for line in lines if line.startswith("| ss_cold |")][0]
-    assert "| 1.50 | 2.400 | 2.300 | 4.2 | 335.0 | 14.00 | 1.0e-09 | 938 | 117.0 | 1.0e-07 | 520.0 | 9.00 |" in ss_cold
+    assert "| 1.50 | 2.400 | 2.300 | 4.2 | 335.0 | 23.50 | 1.0e-09 | 938 | 5.15 | 1.0e-07 | 520.0 | 9.00 |" in ss_cold
+    boundary = [line for line in lines if line.startswith("| ss_cold | write 1 |")][0]
+    assert boundary.startswith("| ss_cold | write 1 | 9.03 | 5.15 | 5.16 | 1.3e-07 | 1.2e-07 +- 3.0e-08 (64 samples) |")
+
+
+def test_a_beta_at_the_cap_prints_as_a_bound(tmp_path):
+    models = plots.read_model(table_model(tmp_path))
+    models["ff_hot"]["read_beta"] = [25.0] * 5
+    lines = plots.model_tables(models)
+    ff = [line for line in lines if line.startswith("| ff_hot |")][0]
+    tt = [line for line in lines if line.startswith("| tt |")][0]
+    assert "| > 25 |" in ff and "| 23.50 |" in tt
 
 
 def test_model_tables_without_a_stage_fail(tmp_path):
@@ -283,26 +295,32 @@ def test_tail_inverse():
     assert plots.tail_inverse(0.5) == pytest.approx(0.0, abs=1e-6)
 
 
-def test_sigma_margins_of_the_good_case():
+def test_betas_of_the_good_case():
     models = plots.read_model(os.path.join(CASES, "model_good"), corners=["ss_cold"])
-    read, write = plots.sigma_margins(models["ss_cold"])
-    assert read[1] == pytest.approx(335.0 / 14.7)
-    assert write[0] == -np.inf
-    assert write[1] == pytest.approx((2000.0 - 938.0) / 117.0)
+    read, write = plots.betas(models["ss_cold"])
+    assert read[1] == pytest.approx(22.0)
+    assert write[0] == pytest.approx(-0.6)
+    assert write[1] == pytest.approx(5.2)
+
+
+def test_betas_take_the_nearer_write_direction_in_either_order():
+    models = plots.read_model(os.path.join(CASES, "model_good"), corners=["ss_cold"])
+    model = dict(models["ss_cold"])
+    model["write_beta_1"], model["write_beta_0"] = model["write_beta_0"], model["write_beta_1"]
+    assert plots.betas(model)[1][1] == pytest.approx(5.2)
 
 
 @pytest.mark.parametrize("key, value, message", [
-    ("read_sigma_mv", [14.8, 0.0, 14.7, 14.7, 14.7], "read sigma is not positive"),
-    ("write_sigma_ps", [None, None, 30.0, 17.0, 3.2], "write sigma is not positive"),
-    ("read_margin_mv", [280.0, 335.0], "one value a supply"),
-    ("pulse_ps", None, "pulse_ps"),
+    ("read_beta", [19.0, None, 25.0, 25.0, 25.0], "not a number"),
+    ("write_beta_0", [15.0, 17.5], "one value a supply"),
+    ("write_beta_1", None, "one value a supply"),
 ])
-def test_sigma_margins_bad_case_fails(key, value, message):
+def test_betas_bad_case_fails(key, value, message):
     models = plots.read_model(os.path.join(CASES, "model_good"), corners=["ss_cold"])
     model = dict(models["ss_cold"])
     model[key] = value
     with pytest.raises(plots.InputError, match=message):
-        plots.sigma_margins(model)
+        plots.betas(model)
 
 
 # ---- hold deck with curves

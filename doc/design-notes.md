@@ -168,3 +168,31 @@ name the run that made them (bench, corner, schematic or extracted).
   1.19 against 1.23 ns (writehold), disabled read line 8.4 against 8.2 mV. The
   extracted row's own wiring capacitance still does not follow the corner: signoff
   extracts it once (the pending list, row crossings).
+
+## 14. The write missed the project's bound once taken at its boundary
+
+- Symptom: bench model at ss_cold (schematic cell, 2 ns pulse) printed a write failure
+  of 5.2e-14 ppm a cell from a linear tail: 9.03 sigma from a 938 ps settle and a
+  117 ps linear sigma. Searched along the sensitivity direction, the write of 1 stops
+  settling within the pulse at 5.15 sigma, and the refined boundary lies at 5.16 sigma:
+  Q = 1.2e-7 a cell, 120 times over the project's 1e-9 (bench model's search, ss_cold).
+- Cause: the settle time steepens with the write pass's and I1's thresholds. S rises
+  only to a threshold under the rail through the nMOS pass, and I1's lvt pull-down
+  turns SB with little overdrive, so a few sigma of both more than doubles the settle,
+  and from about 6 sigma on the cell never flips. Near the mean the settle is linear
+  enough that 200 samples matched the linear sigma within 8 %, which hid the tail.
+- Fix: the write pass and I1's pull-down, which the boundary's direction names (0.79
+  and 0.61 of it, then XMP2 at 0.12), were widened. Attempts, each the write of 1's
+  refined beta from the boundary search at ss_cold (schematic, exploration runs of the
+  bench model's search on the write bench):
+
+  | XMNW (um) | XMN1 (um) | nominal settle (ps) | beta (sigma) |
+  |---|---|---|---|
+  | 0.84 | 1.68 | 938 | 5.16 (landed cell) |
+  | 0.84 | 2.52 | 890 | 5.95 |
+  | 1.26 | 1.68 | 823 | 7.15 |
+  | 1.26 | 2.52 | 778 | 8.35 |
+  | 1.68 | 2.52 | 725 | 10.20 |
+
+  The cell takes 1.26 um and 2.52 um, which leaves 2.3 sigma over the bound for the
+  wiring that the drawn cell adds on S. The write of 0 lies at 16.5 sigma.
