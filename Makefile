@@ -5,6 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 PYTHON_EXE ?= $(error PYTHON_EXE, a Python with the klayout module, is not set)
 SAMPLES ?=
+TESTS   ?= tests
 
 .PHONY: all pattern test sim stim netlists layout pictures signoff crossings
 all: pattern
@@ -12,8 +13,13 @@ all: pattern
 pattern: layout
 	signoff sim $(CONFIG) pattern --corner tt
 
+# Install what the tests import where it is missing
+# No cache is written, so an empty HOME serves.
 test:
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || { \
+	  echo "test: installing pytest and matplotlib"; \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir pytest matplotlib; }
+	$(PYTHON) -m pytest -q $(TESTS)
 
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
@@ -25,7 +31,7 @@ netlists:
 	$(PYTHON) cells/netlists.py
 
 layout:
-	$(PYTHON_EXE) layout/tl_row.py build/layout/tl_row.gds
+	$(PYTHON_EXE) layout/tl_row.py build/layout/tl_row.gds build/layout/tl_row_stack.gds
 
 pictures: layout
 	$(PYTHON_EXE) layout/plot_row.py build/layout/tl_row.gds doc/tl_row.png

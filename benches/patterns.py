@@ -8,6 +8,8 @@ NCYCLES = WRITE_CYCLES + 2         # two more cycles let port B read the last wo
 EDGE_DELAY_NS = 1.0                # input change after CLK rise
 RAMP_PS = 100                      # source edge, 0 to 100 %
 SOURCE_OHMS = 50
+POWER_FIRST = NWORDS               # averaged from this CLK rise, once every word is written
+POWER_CYCLES = 16                  # to the 32nd
 
 
 def written_data(k):
@@ -30,6 +32,102 @@ def schedule():
         rab = (k - 2) % NWORDS
         cycles.append(dict(we=we, wa=wa, d=d, rea=rea, raa=raa, reb=reb, rab=rab))
     return cycles
+
+
+def next_word(memory, data, after, taken):
+    """The first word past after, around the array, that holds data and is not taken."""
+    for step in range(1, NWORDS + 1):
+        word = (after + step) % NWORDS
+        if memory.get(word) == data and word not in taken:
+            return word
+    raise ValueError("no free word holds 0x%02X" % data)
+
+
+def power_schedule():
+    """A checkerboard, then its inverse with reads that flip every read line.
+
+    The inverse starts one word on, so the written data keep alternating. In it each
+    port steps forward to the next word holding the inverse of its last read.
+    """
+    cycles = []
+    memory = {}
+    last = (0, 0)
+    for k in range(POWER_FIRST + POWER_CYCLES):
+        # Fill every word, reading one and two words behind
+        if k < POWER_FIRST:
+            c = dict(we=1, wa=k, d=written_data(k), rea=int(k >= 1), raa=(k - 1) % NWORDS,
+                     reb=int(k >= 2), rab=(k - 2) % NWORDS)
+
+        # Invert every word, stepping each port to the opposite data
+        else:
+            wa = (k + 1) % NWORDS
+            c = dict(we=1, wa=wa, d=written_data(wa) ^ 0xFF, rea=1, reb=1)
+            before = cycles[-1]
+            c["raa"] = next_word(memory, last[0] ^ 0xFF, before["raa"], {wa})
+            c["rab"] = next_word(memory, last[1] ^ 0xFF, before["rab"], {wa, c["raa"]})
+
+        cycles.append(c)
+        last = tuple(memory[address] if enable else 0
+                     for enable, address in ((c["rea"], c["raa"]), (c["reb"], c["rab"])))
+        memory[c["wa"]] = c["d"]
+    return cycles
+
+
+def read_lines(cycles):
+    """Each port's read-line byte in every cycle, None where it is undefined."""
+    memory = {}
+    out = []
+    for c in cycles:
+        lines = []
+        for enable, address in ((c["rea"], c["raa"]), (c["reb"], c["rab"])):
+            if not enable:
+                lines.append(0)        # clamped low
+            elif address not in memory or (c["we"] and address == c["wa"]):
+                lines.append(None)
+            else:
+                lines.append(memory[address])
+        out.append(tuple(lines))
+        if c["we"]:
+            memory[c["wa"]] = c["d"]
+    return out
+
+
+def power_faults(cycles, first=POWER_FIRST, count=POWER_CYCLES):
+    """What keeps a cycle of the window from moving every read and write line."""
+    if len(cycles) < first + count:
+        return ["the schedule ends at cycle %d, inside the window" % len(cycles)]
+    faults = []
+    lines = read_lines(cycles)
+    for k in range(first, first + count):
+        c, before = cycles[k], cycles[k - 1]
+
+        # Check the write
+        if not c["we"]:
+            faults.append("cycle %d: no write" % k)
+        elif c["d"] != before["d"] ^ 0xFF:
+            faults.append("cycle %d: written data not the inverse of the last" % k)
+
+        # Check the reads
+        if c["raa"] == c["rab"]:
+            faults.append("cycle %d: both ports read word %d" % (k, c["raa"]))
+        ports = (("A", c["rea"], c["raa"]), ("B", c["reb"], c["rab"]))
+        for i, (port, enable, address) in enumerate(ports):
+            if not enable:
+                faults.append("cycle %d: port %s disabled" % (k, port))
+            elif c["we"] and address == c["wa"]:
+                faults.append("cycle %d: port %s reads word %d as it is written"
+                              % (k, port, address))
+            elif lines[k][i] is None:
+                faults.append("cycle %d: port %s reads word %d, never written"
+                              % (k, port, address))
+            elif lines[k - 1][i] is None:
+                faults.append("cycle %d: port %s follows an undefined read" % (k, port))
+            else:
+                still = ~(lines[k][i] ^ lines[k - 1][i]) & 0xFF
+                if still:
+                    faults.append("cycle %d: port %s read lines 0x%02X hold still"
+                                  % (k, port, still))
+    return faults
 
 
 def standby_schedule():
@@ -182,6 +280,12 @@ if __name__ == "__main__":
     # The pattern bench gets one more clock cycle, which holds its last read longer.
     write(here, "pattern_stim.spice",
           stimulus_spice(schedule(), "pattern bench", NCYCLES + 1))
+    # The power bench's clock stops high at its 32nd rise, which ends the window.
+    power = power_schedule()
+    faults = power_faults(power)
+    if faults:
+        raise SystemExit("patterns: power schedule: " + "; ".join(faults))
+    write(here, "power_stim.spice", stimulus_spice(power, "power bench", len(power)))
     write(here, "standby_stim.spice",
           stimulus_spice(standby_schedule(), "standby bench", len(standby_schedule())))
     write(here, "writehold_stim.spice",

@@ -1,7 +1,7 @@
 tonlatch power bench
 .param tclk_ns=20
 .include benches/macro_tb.spice
-.include benches/pattern_stim.spice
+.include benches/power_stim.spice
 
 * Save the supply and storage nodes
 .save v(VDD) i(VDD) v(CLK)
@@ -19,6 +19,7 @@ let vdd_end = v(VDD)[last]
 let half = vdd_end/2
 
 * Average the current over 16 whole periods
+* In each of them every read line and write line toggles and a cell flips.
 meas tran t16 when v(CLK)=$&half rise=16 > /dev/null
 meas tran t32 when v(CLK)=$&half rise=32 > /dev/null
 meas tran iavg avg i(VDD) from=$&t16 to=$&t32 > /dev/null

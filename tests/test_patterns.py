@@ -1,5 +1,9 @@
 """Bench schedule tests"""
+import copy
+import os
 import re
+
+import pytest
 
 import patterns
 
@@ -94,3 +98,118 @@ def test_read_of_a_word_without_row_is_none_only_when_words_are_given():
               dict(we=0, wa=3, d=0x0F, rea=1, raa=3, reb=1, rab=3)]
     assert patterns.expected_reads(cycles)[1] == (0x0F, 0x0F)
     assert patterns.expected_reads(cycles, [5])[1] == (None, None)
+
+
+def power_window():
+    return range(patterns.POWER_FIRST, patterns.POWER_FIRST + patterns.POWER_CYCLES)
+
+
+def test_power_window_toggles_every_read_line_every_cycle():
+    cycles = patterns.power_schedule()
+    window = power_window()
+    assert len(cycles) >= window.stop
+    memory = {}
+    lines = []
+    for k, c in enumerate(cycles):
+        read = []
+        for enable, address in ((c["rea"], c["raa"]), (c["reb"], c["rab"])):
+            if k >= window.start - 1:
+                assert enable, "cycle %d: a port is disabled" % k
+                assert address in memory, "cycle %d: word %d never written" % (k, address)
+                assert not (c["we"] and address == c["wa"]), \
+                    "cycle %d: word %d read as it is written" % (k, address)
+            read.append(memory.get(address) if enable else 0)
+        lines.append(read)
+        if c["we"]:
+            memory[c["wa"]] = c["d"]
+
+        # Compare with the cycle before
+        if k in window:
+            assert c["raa"] != c["rab"], "cycle %d: both ports read one word" % k
+            for port in (0, 1):
+                assert lines[k][port] ^ lines[k - 1][port] == 0xFF, \
+                    "cycle %d: port %s read lines hold still" % (k, "AB"[port])
+    assert patterns.power_faults(cycles) == []
+
+
+def test_power_window_writes_alternate_by_word_and_flip_cells():
+    cycles = patterns.power_schedule()
+    stored = {}
+    for k, c in enumerate(cycles):
+        if k in power_window():
+            assert c["we"]
+            assert c["d"] == cycles[k - 1]["d"] ^ 0xFF
+            assert c["d"] == stored[c["wa"]] ^ 0xFF
+        if c["we"]:
+            stored[c["wa"]] = c["d"]
+
+
+def test_power_bench_averages_the_window():
+    here = os.path.dirname(os.path.abspath(patterns.__file__))
+    with open(os.path.join(here, "power.sp")) as f:
+        deck = f.read()
+    assert ".include benches/power_stim.spice" in deck
+    assert "rise=%d " % patterns.POWER_FIRST in deck
+    assert "rise=%d " % (patterns.POWER_FIRST + patterns.POWER_CYCLES) in deck
+    assert "{32.25*tclk_ns*1n}" in deck
+    cycles = patterns.power_schedule()
+    with open(os.path.join(here, "power_stim.spice")) as f:
+        assert f.read() == patterns.stimulus_spice(cycles, "power bench", len(cycles))
+
+
+def with_read(cycles, k, port, address):
+    cycles = copy.deepcopy(cycles)
+    cycles[k]["ra" + port] = address
+    return cycles
+
+
+def with_read_of(cycles, k, port, data):
+    """The schedule with one port's read in cycle k moved to a free word holding data."""
+    memory = {}
+    for c in cycles[:k]:
+        memory[c["wa"]] = c["d"]
+    taken = {cycles[k]["wa"], cycles[k]["rab" if port == "a" else "raa"]}
+    word = next(w for w in sorted(memory) if memory[w] == data and w not in taken)
+    return with_read(cycles, k, port, word)
+
+
+@pytest.mark.parametrize("port", ["a", "b"])
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_power_faults_name_one_still_cycle(end, port):
+    cycles = patterns.power_schedule()
+    lines = patterns.read_lines(cycles)
+    i = "ab".index(port)
+
+    # Repeat the data of the cycle before the last, or read the first's a cycle early
+    if end == "last":
+        k = power_window()[-1]
+        still = with_read_of(cycles, k, port, lines[k - 1][i])
+    else:
+        k = power_window()[0]
+        still = with_read_of(cycles, k - 1, port, lines[k][i])
+    assert patterns.power_faults(still) == [
+        "cycle %d: port %s read lines 0xFF hold still" % (k, port.upper())]
+
+
+def test_power_faults_name_one_still_line():
+    def cycles(d2):
+        table = [(0, 0x55, 0, 0, 0, 0), (1, 0xAA, 0, 0, 0, 0),
+                 (2, d2, 1, 0, 1, 1), (3, d2 ^ 0xFF, 1, 1, 1, 2)]
+        return [dict(we=1, wa=wa, d=d, rea=rea, raa=raa, reb=reb, rab=rab)
+                for wa, d, rea, raa, reb, rab in table]
+    assert patterns.power_faults(cycles(0x55), 3, 1) == []
+    assert patterns.power_faults(cycles(0x54), 3, 1) == [
+        "cycle 3: port B read lines 0x01 hold still"]
+
+
+def test_power_faults_name_a_shared_word_a_read_of_the_written_word_and_a_blank_word():
+    cycles = patterns.power_schedule()
+    k = power_window()[3]
+    c = cycles[k]
+    assert "cycle %d: both ports read word %d" % (k, c["rab"]) in \
+        patterns.power_faults(with_read(cycles, k, "a", c["rab"]))
+    assert "cycle %d: port B reads word %d as it is written" % (k, c["wa"]) in \
+        patterns.power_faults(with_read(cycles, k, "b", c["wa"]))
+    blank = [dict(c, we=0) if c["wa"] == 7 else c for c in cycles]
+    faults = patterns.power_faults(with_read(blank, k, "a", 7))
+    assert "cycle %d: port A reads word 7, never written" % k in faults
