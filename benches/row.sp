@@ -71,7 +71,10 @@ XWD6 D6 CKL CKLB WBL6 VDD 0 tl_wdrv
 XWD7 D7 CKL CKLB WBL7 VDD 0 tl_wdrv
 
 * Place word 5 (0101), the row under test
+* Its decoder inputs take the lines that word 5's vias pick, as tl_array wires them.
 XROW WT0 WC1 WT2 WC3 AT0 AC1 AT2 AC3 BT0 BC1 BT2 BC3
++ WT0 WT1 WT2 WT3 WC0 WC1 WC2 WC3 AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3
++ BT0 BT1 BT2 BT3 BC0 BC1 BC2 BC3
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7
 + RBLA0 RBLA1 RBLA2 RBLA3 RBLA4 RBLA5 RBLA6 RBLA7
 + RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 VDD 0 tl_row
@@ -128,31 +131,33 @@ VDDQ VDDQ 0 {vdd}
 XLOAD QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDDQ 0 tl_qloads
 
 * Estimate the address-line wire
-* The other rows' NAND4 inputs, about 20 fF of gate a line, are left out.
-CWT0 WT0 0 {20f*sw_fox_cap}
-CWT1 WT1 0 {20f*sw_fox_cap}
-CWT2 WT2 0 {20f*sw_fox_cap}
-CWT3 WT3 0 {20f*sw_fox_cap}
-CWC0 WC0 0 {20f*sw_fox_cap}
-CWC1 WC1 0 {20f*sw_fox_cap}
-CWC2 WC2 0 {20f*sw_fox_cap}
-CWC3 WC3 0 {20f*sw_fox_cap}
-CAT0 AT0 0 {20f*sw_fox_cap}
-CAT1 AT1 0 {20f*sw_fox_cap}
-CAT2 AT2 0 {20f*sw_fox_cap}
-CAT3 AT3 0 {20f*sw_fox_cap}
-CAC0 AC0 0 {20f*sw_fox_cap}
-CAC1 AC1 0 {20f*sw_fox_cap}
-CAC2 AC2 0 {20f*sw_fox_cap}
-CAC3 AC3 0 {20f*sw_fox_cap}
-CBT0 BT0 0 {20f*sw_fox_cap}
-CBT1 BT1 0 {20f*sw_fox_cap}
-CBT2 BT2 0 {20f*sw_fox_cap}
-CBT3 BT3 0 {20f*sw_fox_cap}
-CBC0 BC0 0 {20f*sw_fox_cap}
-CBC1 BC1 0 {20f*sw_fox_cap}
-CBC2 BC2 0 {20f*sw_fox_cap}
-CBC3 BC3 0 {20f*sw_fox_cap}
+* The row under test brings its own run, so each line gets 2 fF plus 1 fF a row for
+* the other 15 rows. The other rows' NAND4 inputs, about 20 fF of gate a line, are
+* left out.
+CWT0 WT0 0 {17f*sw_fox_cap}
+CWT1 WT1 0 {17f*sw_fox_cap}
+CWT2 WT2 0 {17f*sw_fox_cap}
+CWT3 WT3 0 {17f*sw_fox_cap}
+CWC0 WC0 0 {17f*sw_fox_cap}
+CWC1 WC1 0 {17f*sw_fox_cap}
+CWC2 WC2 0 {17f*sw_fox_cap}
+CWC3 WC3 0 {17f*sw_fox_cap}
+CAT0 AT0 0 {17f*sw_fox_cap}
+CAT1 AT1 0 {17f*sw_fox_cap}
+CAT2 AT2 0 {17f*sw_fox_cap}
+CAT3 AT3 0 {17f*sw_fox_cap}
+CAC0 AC0 0 {17f*sw_fox_cap}
+CAC1 AC1 0 {17f*sw_fox_cap}
+CAC2 AC2 0 {17f*sw_fox_cap}
+CAC3 AC3 0 {17f*sw_fox_cap}
+CBT0 BT0 0 {17f*sw_fox_cap}
+CBT1 BT1 0 {17f*sw_fox_cap}
+CBT2 BT2 0 {17f*sw_fox_cap}
+CBT3 BT3 0 {17f*sw_fox_cap}
+CBC0 BC0 0 {17f*sw_fox_cap}
+CBC1 BC1 0 {17f*sw_fox_cap}
+CBC2 BC2 0 {17f*sw_fox_cap}
+CBC3 BC3 0 {17f*sw_fox_cap}
 
 * Estimate the clock and enable wire
 CCKL CKL 0 {30f*sw_fox_cap}

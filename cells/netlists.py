@@ -163,42 +163,81 @@ def address_lines():
     return lines
 
 
-ROW_PORTS = (["W0", "W1", "W2", "W3", "A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"]
-             + bus("WBL") + bus("RBLA") + bus("RBLB") + ["VDD", "VSS"])
+INPUTS = ["%s%d" % (port, i) for port in "WAB" for i in range(4)]
 COLUMNS = bus("WBL") + bus("RBLA") + bus("RBLB") + ["VDD", "VSS"]
+ROW_PORTS = INPUTS + address_lines() + COLUMNS
+STACK_ADDRESSES = (15, 0, 15, 0)
 
 
-def row_netlist(folder):
-    """Flat tl_row text and its device count."""
-    bit = read_subcircuit(os.path.join(folder, "tl_bit.spice"), "tl_bit")
-    decoder = read_subcircuit(os.path.join(folder, "tl_dec.spice"), "tl_dec")
-    driver = read_subcircuit(os.path.join(folder, "tl_wwlb.spice"), "tl_wwlb")
-    lines = ["* tl_row word row, flat", GENERATED]
-    lines += wrap(ROW_PORTS[12:], ".subckt tl_row " + " ".join(ROW_PORTS[:12]))
-    devices = 0
+def taps(address):
+    """The address lines that a row's twelve decoder inputs take."""
+    lines = []
+    for port in "WAB":
+        lines += ["%s%s%d" % (port, "T" if (address >> i) & 1 else "C", i) for i in range(4)]
+    return lines
+
+
+def read_row_cells(folder):
+    return (read_subcircuit(os.path.join(folder, "tl_bit.spice"), "tl_bit"),
+            read_subcircuit(os.path.join(folder, "tl_dec.spice"), "tl_dec"),
+            read_subcircuit(os.path.join(folder, "tl_wwlb.spice"), "tl_wwlb"))
+
+
+def row_devices(cells, inputs, prefix=""):
+    """Device lines of one word row whose decoders take INPUTS; inner nets get PREFIX."""
+    bit, decoder, driver = cells
+    inner = lambda net: prefix + net
+    lines = []
 
     # Flatten the decoders
-    for instance, pin, wordline, label in (("xdw", "W", "wwl", "Write decoder"),
-                                           ("xda", "A", "rwla", "Read decoder A"),
-                                           ("xdb", "B", "rwlb", "Read decoder B")):
-        inputs = ["%s%d" % (pin, i) for i in range(4)]
+    for k, (instance, wordline, label) in enumerate((("xdw", "wwl", "Write decoder"),
+                                                     ("xda", "rwla", "Read decoder A"),
+                                                     ("xdb", "rwlb", "Read decoder B"))):
         lines += ["", "* " + label]
-        lines += flatten(instance, decoder, inputs + [wordline, "VDD", "VSS"])
-        devices += len(decoder.devices)
+        lines += flatten(inner(instance), decoder,
+                         inputs[4 * k:4 * k + 4] + [inner(wordline), "VDD", "VSS"])
 
     # Flatten the WWLB driver
     lines += ["", "* WWLB driver"]
-    lines += flatten("xwb", driver, ["wwl", "wwlb", "VDD", "VSS"])
-    devices += len(driver.devices)
+    lines += flatten(inner("xwb"), driver, [inner("wwl"), inner("wwlb"), "VDD", "VSS"])
 
     # Flatten the bits
     for b in range(BITS):
         lines += ["", "* Bit %d" % b]
-        lines += flatten("xb%d" % b, bit, ["wwl", "wwlb", "WBL%d" % b, "rwla", "rwlb",
-                                           "RBLA%d" % b, "RBLB%d" % b, "VDD", "VSS"])
-        devices += len(bit.devices)
+        lines += flatten(inner("xb%d" % b), bit,
+                         [inner("wwl"), inner("wwlb"), "WBL%d" % b, inner("rwla"), inner("rwlb"),
+                          "RBLA%d" % b, "RBLB%d" % b, "VDD", "VSS"])
+    return lines
+
+
+def count_devices(cells):
+    bit, decoder, driver = cells
+    return BITS * len(bit.devices) + 3 * len(decoder.devices) + len(driver.devices)
+
+
+def row_netlist(folder):
+    """Flat tl_row text and its device count."""
+    cells = read_row_cells(folder)
+    lines = ["* tl_row word row, flat", GENERATED]
+    lines += wrap(ROW_PORTS[12:], ".subckt tl_row " + " ".join(ROW_PORTS[:12]))
+    lines += ["* The 24 address lines pass through with no device on them. A row's address",
+              "* is its via pattern, which ties each decoder input to one of them."]
+    lines += row_devices(cells, INPUTS)
     lines.append(".ends tl_row")
-    return "\n".join(lines) + "\n", devices
+    return "\n".join(lines) + "\n", count_devices(cells)
+
+
+def stack_netlist(folder, addresses=STACK_ADDRESSES):
+    """Flat tl_row_stack text: rows mirrored in pairs, each on its address vias."""
+    cells = read_row_cells(folder)
+    ports = address_lines() + COLUMNS
+    lines = ["* tl_row_stack rows mirrored in pairs, flat", GENERATED]
+    lines += wrap(ports[8:], ".subckt tl_row_stack " + " ".join(ports[:8]))
+    for k, address in enumerate(addresses):
+        lines += ["", "* Row %d, word %d (%s)" % (k, address, format(address, "04b"))]
+        lines += row_devices(cells, taps(address), "xr%d_" % k)
+    lines.append(".ends tl_row_stack")
+    return "\n".join(lines) + "\n", len(addresses) * count_devices(cells)
 
 
 def array_netlist():
@@ -207,13 +246,10 @@ def array_netlist():
     lines = ["* tl_array word rows", GENERATED]
     lines += wrap(address[8:] + COLUMNS, ".subckt tl_array " + " ".join(address[:8]))
 
-    # Tap each row's address lines
+    # Tie each row's decoder inputs to the lines its address picks, as its vias do
     for r in range(WORDS):
-        taps = []
-        for port in "WAB":
-            taps += ["%s%s%d" % (port, "T" if (r >> i) & 1 else "C", i) for i in range(4)]
         lines += ["", "* Word %d (%s)" % (r, format(r, "04b"))]
-        lines += wrap(COLUMNS + ["tl_row"], "XR%d %s" % (r, " ".join(taps)))
+        lines += wrap(address + COLUMNS + ["tl_row"], "XR%d %s" % (r, " ".join(taps(r))))
 
     # Estimate the column-line wire
     lines += ["", "* Column-line wire",
@@ -226,10 +262,11 @@ def array_netlist():
 
     # Estimate the address-line wire
     lines += ["", "* Address-line wire",
-              "* The bus runs past 16 rows at about 5.5 um and 10 um to its driver, about",
-              "* 100 um at 0.2 fF/um, taps included."]
+              "* Only the run from the last row to its driver, about 10 um, is estimated here.",
+              "* The run through the rows and every decoder's input track are part of",
+              "* tl_row's extraction."]
     for net in address:
-        lines.append("C%s %s VSS {20f*sw_fox_cap}" % (net, net))
+        lines.append("C%s %s VSS {2f*sw_fox_cap}" % (net, net))
     lines.append(".ends tl_array")
     return "\n".join(lines) + "\n"
 
@@ -300,16 +337,17 @@ def main(source, target=None):
     print("netlists: reading tl_bit, tl_dec, tl_wwlb and the leaf ports in %s" % source)
     check_leaf_ports(source)
     row, devices = row_netlist(source)
-    outputs = (("tl_row.spice", row), ("tl_array.spice", array_netlist()),
-               ("tonlatch.spice", macro_netlist()))
+    stack, stack_devices = stack_netlist(source)
+    outputs = (("tl_row.spice", row), ("tl_row_stack.spice", stack),
+               ("tl_array.spice", array_netlist()), ("tonlatch.spice", macro_netlist()))
 
-    # Write the three netlists
+    # Write the four netlists
     for name, text in outputs:
         path = os.path.join(target, name)
         with open(path, "w") as f:
             f.write(text)
         print("netlists: wrote %s" % path)
-    print("netlists: tl_row holds %d devices" % devices)
+    print("netlists: tl_row holds %d devices, tl_row_stack %d" % (devices, stack_devices))
     return devices
 
 

@@ -5,6 +5,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tl_row  # noqa: E402
+
 # Layers drawn, bottom first
 LAYERS = [
     ((64, 20), 0xd8d8d8, "nwell"),
@@ -48,15 +51,18 @@ def main():
     if not os.path.exists(gds):
         raise SystemExit("plot_row: %s is missing (make layout)" % gds)
 
-    # Draw the whole row, then the WWLB driver and first two bits
+    # Draw the whole row, then the WWLB driver with a mirrored pair of bits, then the decoders
     v = view(gds)
     box = v.active_cellview().cell.dbbox()
-    whole, detail = png.replace(".png", "_whole.png"), png
+    whole, detail, decoders = png.replace(".png", "_whole.png"), png, png.replace(".png", "_decoders.png")
     v.zoom_box(box)
     v.save_image(whole, 1600, int(1600 * box.height() / box.width()) + 20)
-    v.zoom_box(db.DBox(13.4, box.bottom, 24.4, box.top))
-    v.save_image(detail, 1100, int(1100 * box.height() / 11.0) + 20)
-    print("plot_row: wrote %s and %s" % (whole, detail))
+    for name, x0, x1 in ((detail, tl_row.FIRST_BIT - tl_row.WWLB_WIDTH - 0.2,
+                          tl_row.FIRST_BIT + 2 * tl_row.BIT_PITCH + 0.2),
+                         (decoders, box.left, 3 * tl_row.DEC_PITCH)):
+        v.zoom_box(db.DBox(x0, box.bottom, x1, box.top))
+        v.save_image(name, int(100 * (x1 - x0)), int(100 * box.height()) + 20)
+    print("plot_row: wrote %s, %s and %s" % (whole, detail, decoders))
 
 
 if __name__ == "__main__":

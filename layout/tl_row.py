@@ -13,38 +13,97 @@ LAYER = {
 }
 LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
 
-# Row section (y)
-H = 4.10                      # row height, rail centre to rail centre
-PTAP = (0.0, 0.245)           # VSS tap, shared with the mirrored row below
-NTAP = (3.855, 4.10)          # VDD tap, shared with the mirrored row above
-LOW_CON = 0.565               # poly contacts under the n devices
-N_BIT = (0.84, 1.68)          # bit cell nMOS, W = 0.84
-GAP_CON = 1.955               # poly contacts between the bands
-P_BIT = (2.84, 3.26)          # bit cell pMOS, W = 0.42
-P_BIT_WIDE = (2.42, 3.26)     # W = 0.84, at least 0.74 above every lvt gate
-TOP_CON = 3.58                # poly contacts over the p devices
-N_DEC = (0.825, 1.825)        # decoder NAND stack, W = 1.0
-N_DRV = (0.825, 1.575)        # decoder driver fingers, W = 0.75
-DEC_CON = 2.10                # decoder input contacts
-P_DRV = (2.51, 3.26)          # decoder driver fingers, W = 0.75
-NWELL_BOTTOM = 2.20
-SDM_SPLIT = (0.50, 2.05, 3.70)  # psdm | nsdm | psdm | nsdm boundaries
-TRACK = {"WWLB": 0.565, "RWLA": 1.195, "RWLB": 1.825, "WWL": 3.565}  # metal 3
+# Bit cell widths, as cells/tl_bit.spice
+W_MN1 = 2.52          # two fingers
+W_MP1 = 0.42
+W_MN2 = 0.42
+W_MP2 = 0.42
+W_MPF = 0.42
+W_MNF = 0.42
+W_MNW = 1.26
+W_MN3 = 0.84
+W_MP3 = 0.84
+W_MRA = 0.84
+W_MRB = 0.84
+
+# Decoder and WWLB driver widths, as cells/tl_dec.spice and cells/tl_wwlb.spice
+W_STACK = 1.0         # NAND4 nMOS
+W_PULL_UP = 0.84      # NAND4 pMOS
+W_FINGER = 0.75       # driver: 4 pMOS and 2 nMOS fingers
+W_WWLB = 0.84
+GATE = 0.15           # L
+
+# Row section (y): rails centred on y = 0 (VSS) and y = H (VDD)
+TAP = 0.145           # tap half height, shared with the mirrored row
+MARGIN = 0.74         # rail centre to the nearest diffusion
+LOW_CON = 0.465       # poly contacts over the VSS tap, 0.235 from it as from p diffusion
+TOP_CON_DROP = 0.42   # poly contacts under the VDD tap, 0.19 from it
+LVT_TO_HVT = 0.74     # lvt nMOS to hvt pMOS (lvtn.9)
+DEC_GAP = 0.595       # poly contact 0.19 from n and 0.235 from p diffusion
+N_TO_WELL = 0.34
+WELL_OVER_P = 0.18
+TALL = max(W_MNW, W_MN1 / 2)
+SHORT = max(W_MN3, W_MRA, W_MRB)
+SPAN = max(TALL + LVT_TO_HVT + max(W_MPF, W_MP2, W_MP1),
+           SHORT + LVT_TO_HVT + W_MP3)
+N_BOTTOM = MARGIN
+P_TOP = round(N_BOTTOM + SPAN, 3)
+H = round(P_TOP + MARGIN, 3)
+TOP_CON = round(H - TOP_CON_DROP, 3)
+# The decoder has no contact under its nMOS, so its bands open wider there
+DEC_BOTTOM = round(min(N_BOTTOM, P_TOP - W_PULL_UP - DEC_GAP - W_STACK), 3)
+assert DEC_BOTTOM >= TAP + 0.27
+S_CON = N_BOTTOM + TALL + 0.275      # S bar contact, 0.19 over the tall fingers
+R_ROUTE = N_BOTTOM + SHORT + 0.37    # R joined in li between the bands
+DEC_CON = DEC_BOTTOM + W_STACK + 0.275
+TRACK = {"WWLB": LOW_CON, "RWLA": LOW_CON + 0.63, "RWLB": LOW_CON + 1.26,
+         "WWL": TOP_CON}              # metal 3
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+# Well and implant edges
+WELL_LOW = snap((max(N_BOTTOM + max(SHORT, W_WWLB), DEC_BOTTOM + W_STACK) + N_TO_WELL
+                 + P_TOP - max(W_MP3, W_PULL_UP, W_WWLB) - WELL_OVER_P) / 2)
+WELL_HIGH = max(WELL_LOW, snap(N_BOTTOM + TALL + N_TO_WELL))
+SDM_LOW, SDM_HIGH = 0.44, H - 0.44
+SDM_MID = snap((N_BOTTOM + max(TALL, SHORT) + 0.125
+                + P_TOP - max(W_MP3, W_PULL_UP, W_WWLB) - 0.125) / 2)
+assert WELL_HIGH <= P_TOP - max(W_MPF, W_MP2, W_MP1) - WELL_OVER_P
+assert N_BOTTOM + max(TALL, SHORT) + 0.125 <= SDM_MID
+assert SDM_MID <= P_TOP - max(W_MP3, W_PULL_UP, W_WWLB) - 0.125
 
 # Column plan (x)
 BIT_PITCH = 5.16
-DEC_PITCH = 4.55
-WWLB_WIDTH = 1.0
-GATE = 0.15                   # L
+SHIFT = 0.135         # half a diffusion space at each mirrored cell edge
+WELL_STEP = 3.30      # bit cell: tall nMOS on its left, MP3 on its right
+DEC_PITCH = 4.83
+WWLB_WIDTH = 1.0 if WELL_HIGH == WELL_LOW else 1.24
+PORTS = "WAB"
+LINE_PITCH = 0.40     # address lines, metal 2
+LINE_FIRST = 0.30
+LINE_WIDTH = 0.26
+INPUT_TRACK = [0.44 + 0.40 * i for i in range(4)]   # decoder inputs, metal 1
+INPUT_SPAN = (0.10, 3.30)
+WL_CLIMB = 3.55
+
+
+def address_lines(port):
+    """Metal-2 lines over one decoder, left to right."""
+    names = []
+    for i in range(4):
+        names += ["%sT%d" % (port, i), "%sC%d" % (port, i)]
+    return names
 
 
 class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-        self.index = {k: self.layout.layer(*v) for k, v in LAYER.items()}
-        self.label_index = {k: self.layout.layer(*v) for k, v in LABEL.items()}
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.top = layout.create_cell(name)
+        self.index = {k: layout.layer(*v) for k, v in LAYER.items()}
+        self.label_index = {k: layout.layer(*v) for k, v in LABEL.items()}
 
     def box(self, layer, x0, y0, x1, y1):
         self.top.shapes(self.index[layer]).insert(
@@ -58,13 +117,24 @@ class Drawing:
         self.top.shapes(self.label_index[layer]).insert(
             db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
 
+    def place(self, cell, x, y, mirror_x=False, mirror_y=False):
+        if mirror_x and mirror_y:
+            rotation = db.Trans.R180
+        elif mirror_x:
+            rotation = db.Trans.M90
+        elif mirror_y:
+            rotation = db.Trans.M0
+        else:
+            rotation = db.Trans.R0
+        trans = db.Trans(rotation, round(x * 1000), round(y * 1000))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+
     # Contact a diffusion band with a column of licons under li
-    def diff_contact(self, x, band, count=None):
+    def diff_contact(self, x, band):
         y0, y1 = band
-        fit = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34) + 1)
-        span = 0.17 + 0.34 * ((count or fit) - 1)
-        first = (y0 + y1 - span) / 2 + 0.085 if count is None else y0 + 0.145
-        count = count or fit
+        count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34) + 1)
+        span = 0.17 + 0.34 * (count - 1)
+        first = (y0 + y1 - span) / 2 + 0.085
         ys = [first + 0.34 * i for i in range(count)]
         for y in ys:
             self.square("licon", x, y, 0.17)
@@ -83,7 +153,10 @@ class Drawing:
     def mcon(self, x, y, m1=True):
         self.square("mcon", x, y, 0.17)
         if m1:
-            self.box("m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+            self.box("m1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+    def via(self, x, y):
+        self.square("via", x, y, 0.15)
 
     # Climb from li to metal 2
     def up_to_m2(self, x, y, via_y=None):
@@ -104,106 +177,133 @@ class Drawing:
         self.box("poly", x - GATE / 2, y0, x + GATE / 2, y1)
 
 
+def n_band(width, bottom=N_BOTTOM):
+    return (bottom, bottom + width)
+
+
+def p_band(width):
+    return (P_TOP - width, P_TOP)
+
+
+def narrower(a, b):
+    return a if a[1] - a[0] <= b[1] - b[0] else b
+
+
+def well(d, x0, x1, bottom):
+    """N-well over [x0, x1] from BOTTOM to past the VDD tap, with its hvt implant."""
+    d.box("nwell", x0, bottom, x1, H + TAP + 0.18)
+    d.box("hvtp", x0, bottom, x1, SDM_HIGH)
+
+
 def rails(d, x0, x1):
-    """Taps, li and metal 1 rails, implants and well along [x0, x1]."""
-    d.box("tap", x0, PTAP[0], x1, PTAP[1])
-    d.box("tap", x0, NTAP[0], x1, NTAP[1])
-    d.box("li", x0, 0.06, x1, 0.23)
-    d.box("li", x0, 3.87, x1, 4.04)
-    d.box("m1", x0, 0.0, x1, 0.26)
-    d.box("m1", x0, 3.84, x1, H)
+    """Taps, li and metal-1 rails and implants along [x0, x1], centred on the edges."""
+    for y in (0, H):
+        d.box("tap", x0, y - TAP, x1, y + TAP)
+        d.box("li", x0, y - 0.085, x1, y + 0.085)
+        d.box("m1", x0, y - 0.165, x1, y + 0.165)
     x = x0 + 0.25
     while x < x1 - 0.2:
-        for y in (0.145, 3.955):
+        for y in (0, H):
             d.square("licon", x, y, 0.17)
             d.square("mcon", x, y, 0.17)
         x += 0.5
-    low, mid, high = SDM_SPLIT
-    d.box("psdm", x0 - 0.125, -0.125, x1 + 0.125, low)
-    d.box("nsdm", x0 - 0.125, low, x1 + 0.125, mid)
-    d.box("psdm", x0 - 0.125, mid, x1 + 0.125, high)
-    d.box("nsdm", x0 - 0.125, high, x1 + 0.125, H + 0.125)
-    d.box("nwell", x0 - 0.18, NWELL_BOTTOM, x1 + 0.18, H + 0.18)
-    d.box("hvtp", x0 - 0.125, NWELL_BOTTOM, x1 + 0.125, high)
+    d.box("psdm", x0 - 0.125, -TAP - 0.125, x1 + 0.125, SDM_LOW)
+    d.box("nsdm", x0 - 0.125, SDM_LOW, x1 + 0.125, SDM_MID)
+    d.box("psdm", x0 - 0.125, SDM_MID, x1 + 0.125, SDM_HIGH)
+    d.box("nsdm", x0 - 0.125, SDM_HIGH, x1 + 0.125, H + TAP + 0.125)
+    # Close the well past the row's ends; the last bit is mirrored, tall side out
+    d.box("nwell", x0 - 0.18, WELL_LOW, x0, H + TAP + 0.18)
+    d.box("nwell", x1, WELL_HIGH, x1 + 0.18, H + TAP + 0.18)
 
 
 def vss_stub(d, x, ys):
-    d.box("li", x - 0.085, 0.06, x + 0.085, ys[-1] + 0.165)
+    d.box("li", x - 0.085, 0, x + 0.085, ys[-1] + 0.165)
 
 
 def vdd_stub(d, x, ys):
-    d.box("li", x - 0.085, ys[0] - 0.165, x + 0.085, 4.04)
+    d.box("li", x - 0.085, ys[0] - 0.165, x + 0.085, H)
 
 
-def bit(d, x0, n):
-    """Bit cell n at x0: 11 devices, nets as cells/tl_bit.spice."""
-    X = lambda v: x0 + v
-    c1, c2, c3, c7, c8, c4, c5, c6 = (X(v) for v in (0.36, 0.93, 1.38, 1.95, 2.40, 2.97, 3.54, 4.53))
-    nlo, nhi = N_BIT
-    narrow = (nlo, nlo + 0.42)
+def draw_bit(layout):
+    """One bit cell, nets as cells/tl_bit.spice; odd columns place it mirrored in x."""
+    d = Drawing(layout, "tl_row_bit")
+    X = lambda v: SHIFT + v
+    c1, c2, c3, c7, c8, c4, c5, c6, c9 = (X(v) for v in (0.36, 0.93, 1.38, 1.95, 2.40, 2.97, 3.54, 4.53, 3.915))
+    wide_w, narrow_f, narrow_2 = n_band(W_MNW), n_band(W_MNF), n_band(W_MN2)
+    finger, short_3, short_a, short_b = n_band(W_MN1 / 2), n_band(W_MN3), n_band(W_MRA), n_band(W_MRB)
+    pf, p2, p1, p3 = p_band(W_MPF), p_band(W_MP2), p_band(W_MP1), p_band(W_MP3)
+
     # Draw the n diffusion: WBL | MNW | S | MNF | F | MN2 | VSS | MN1a | SB | MN1b | VSS | MN3 | R | MRA | RBLA
-    d.box("diff", X(0), nlo, X(0.78), nhi)
-    d.box("diff", X(0.78), nlo, X(1.53), narrow[1])
-    d.box("diff", X(1.53), nlo, X(3.90), nhi)
+    for (a, b), band in (((0, 0.78), wide_w), ((0.78, 1.155), narrow_f), ((1.155, 1.53), narrow_2),
+                         ((1.53, 2.82), finger), ((2.82, 3.255), short_3), ((3.255, 3.90), short_a)):
+        d.box("diff", X(a), band[0], X(b), band[1])
     # Draw R | MRB | RBLB
-    d.box("diff", X(4.17), nlo, X(4.89), nhi)
-    # Draw the p diffusion: S | MPF | F | MP2 | VDD | MP1 | SB, then VDD | MP3 | R
-    d.box("diff", X(0), P_BIT[0], X(2.32), P_BIT[1])
-    d.box("diff", X(2.61), P_BIT_WIDE[0], X(3.33), P_BIT_WIDE[1])
-    # Mark lvt over both passes, I1's pull-down and the read passes
-    for a, b in ((0.17, 0.55), (1.76, 2.59), (3.35, 4.72)):
-        d.box("lvtn", X(a), 0.70, X(b), 1.82)
+    d.box("diff", X(4.17), short_b[0], X(4.89), short_b[1])
+    # Draw the p diffusion: S | MPF | F | MP2 | VDD | MP1 | SB, and over the read passes R | MP3 | VDD
+    for (a, b), band in (((0, 1.155), pf), ((1.155, 1.665), p2), ((1.665, 2.32), p1)):
+        d.box("diff", X(a), band[0], X(b), band[1])
+    d.box("diff", X(3.52), p3[0], X(4.31), p3[1])
 
-    for y in (LOW_CON, GAP_CON, TOP_CON):
-        d.box("npc", X(0), y - 0.185, X(BIT_PITCH), y + 0.185)
+    # Mark lvt over the write pass, I1's pull-down and the read passes
+    for (a, b), top in (((0.17, 0.55), W_MNW), ((1.76, 2.59), W_MN1 / 2), ((3.35, 4.72), max(W_MRA, W_MRB))):
+        d.box("lvtn", X(a), N_BOTTOM - 0.14, X(b), N_BOTTOM + top + 0.14)
+    # Raise the well over the tall fingers, so it clears them by 0.34
+    well(d, 0, X(WELL_STEP), WELL_HIGH)
+    well(d, X(WELL_STEP), BIT_PITCH, WELL_LOW)
+
+    for y in (LOW_CON, TOP_CON):
+        d.box("npc", 0, y - 0.185, BIT_PITCH, y + 0.185)
+    d.box("npc", X(1.99), S_CON - 0.185, X(2.36), S_CON + 0.185)
 
     # Draw the gates
-    end_n = nlo - 0.13
-    d.gate(c1, end_n, 3.70)                      # WWL: MNW, MPF
-    d.gate(c2, 0.40, narrow[1] + 0.13)           # WWLB: MNF
-    d.gate(c3, end_n, 3.70)                      # SB: MN2, MP2
-    d.gate(c7, end_n, P_BIT[1] + 0.13)           # S: MN1a, MP1
-    d.gate(c8, end_n, 2.12)                      # S: MN1b
-    d.gate(c4, end_n, 3.70)                      # SB: MN3, MP3
-    d.gate(c5, 0.40, nhi + 0.13)                 # RWLA: MRA
-    d.gate(c6, 0.40, nhi + 0.13)                 # RWLB: MRB
-    d.box("poly", c7 - GATE / 2, 1.79, c8 + GATE / 2, 2.12)   # S bar
+    end_n = N_BOTTOM - 0.13
+    d.gate(c1, end_n, TOP_CON + 0.165)                   # WWL: MNW, MPF
+    d.gate(c2, LOW_CON - 0.165, narrow_f[1] + 0.13)      # WWLB: MNF
+    d.gate(c3, end_n, TOP_CON + 0.165)                   # SB: MN2, MP2
+    d.gate(c7, end_n, P_TOP + 0.13)                      # S: MN1a, MP1
+    d.gate(c8, end_n, S_CON + 0.165)                     # S: MN1b
+    d.gate(c4, end_n, TOP_CON + 0.165)                   # SB: MN3
+    d.gate(c5, LOW_CON - 0.165, short_a[1] + 0.13)       # RWLA: MRA
+    d.gate(c6, LOW_CON - 0.165, short_b[1] + 0.13)       # RWLB: MRB
+    d.gate(c9, p3[0] - 0.13, TOP_CON + 0.165)            # SB: MP3
+    d.box("poly", c7 - GATE / 2, S_CON - 0.165, c8 + GATE / 2, S_CON + 0.165)   # S bar
+    d.box("poly", c4 - GATE / 2, TOP_CON - 0.165, c9 + GATE / 2, TOP_CON + 0.165)   # SB bar
 
     # Contact the n diffusion
-    wbl = d.diff_contact(X(0.145), N_BIT)
-    s_n = d.diff_contact(X(0.645), N_BIT)
-    f_n = d.diff_contact(X(1.155), narrow)
-    vss1 = d.diff_contact(X(1.665), N_BIT)
-    sb_n = d.diff_contact(X(2.175), N_BIT)
-    vss2 = d.diff_contact(X(2.685), N_BIT)
-    r_n = d.diff_contact(X(3.255), N_BIT)
-    rbla = d.diff_contact(X(3.755), N_BIT)
-    r_n2 = d.diff_contact(X(4.315), N_BIT)
-    rblb = d.diff_contact(X(4.745), N_BIT)
+    wbl = d.diff_contact(X(0.145), wide_w)
+    s_n = d.diff_contact(X(0.645), wide_w)
+    f_n = d.diff_contact(X(1.155), narrower(narrow_f, narrow_2))
+    vss1 = d.diff_contact(X(1.665), finger)
+    sb_n = d.diff_contact(X(2.175), finger)
+    vss2 = d.diff_contact(X(2.685), finger)
+    r_n = d.diff_contact(X(3.255), narrower(short_3, short_a))
+    rbla = d.diff_contact(X(3.755), short_a)
+    r_n2 = d.diff_contact(X(4.315), short_b)
+    rblb = d.diff_contact(X(4.745), short_b)
     # Contact the p diffusion
-    s_p = d.diff_contact(X(0.145), P_BIT)
-    f_p = d.diff_contact(X(1.155), P_BIT)
-    vdd1 = d.diff_contact(X(1.665), P_BIT)
-    sb_p = d.diff_contact(X(2.175), P_BIT)
-    vdd2 = d.diff_contact(X(2.755), P_BIT_WIDE)
-    r_p = d.diff_contact(X(3.185), P_BIT_WIDE)
+    s_p = d.diff_contact(X(0.145), pf)
+    f_p = d.diff_contact(X(1.155), narrower(pf, p2))
+    vdd1 = d.diff_contact(X(1.665), narrower(p2, p1))
+    sb_p = d.diff_contact(X(2.175), p1)
+    r_p = d.diff_contact(X(3.665), p3)
+    vdd3 = d.diff_contact(X(4.165), p3)
 
     # Tie to the rails
     vss_stub(d, X(1.665), vss1)
     vss_stub(d, X(2.685), vss2)
     vdd_stub(d, X(1.665), vdd1)
-    vdd_stub(d, X(2.755), vdd2)
+    vdd_stub(d, X(4.165), vdd3)
 
     # Join S in li along the gap to the bar contact
-    d.poly_contact(X(2.175), GAP_CON, li_along="x")
-    d.box("li", X(0.06), GAP_CON - 0.085, X(2.34), GAP_CON + 0.085)
-    d.box("li", X(0.06), GAP_CON - 0.085, X(0.23), s_p[-1] + 0.165)
-    d.box("li", X(0.56), s_n[0] - 0.165, X(0.73), GAP_CON + 0.085)
+    d.poly_contact(X(2.175), S_CON, li_along="x")
+    d.box("li", X(0.06), S_CON - 0.085, X(2.34), S_CON + 0.085)
+    d.box("li", X(0.06), S_CON - 0.085, X(0.23), s_p[-1] + 0.165)
+    d.box("li", X(0.56), s_n[0] - 0.165, X(0.73), S_CON + 0.085)
     # Join R in li along the gap to both read passes and I3
-    d.box("li", X(3.10), GAP_CON - 0.085, X(4.40), GAP_CON + 0.085)
-    d.box("li", X(3.10), GAP_CON - 0.085, X(3.27), r_p[-1] + 0.165)
-    d.box("li", X(3.17), r_n[0] - 0.165, X(3.34), GAP_CON + 0.085)
-    d.box("li", X(4.23), r_n2[0] - 0.165, X(4.40), GAP_CON + 0.085)
+    d.box("li", X(3.17), R_ROUTE - 0.085, X(4.40), R_ROUTE + 0.085)
+    d.box("li", X(3.17), r_n[0] - 0.165, X(3.34), R_ROUTE + 0.085)
+    d.box("li", X(4.23), r_n2[0] - 0.165, X(4.40), R_ROUTE + 0.085)
+    d.box("li", X(3.58), R_ROUTE - 0.085, X(3.75), r_p[-1] + 0.165)
     # Join F in metal 1
     d.mcon(X(1.155), f_n[0], m1=False)
     d.mcon(X(1.155), f_p[-1], m1=False)
@@ -212,7 +312,6 @@ def bit(d, x0, n):
     d.poly_contact(X(1.10), TOP_CON, li_along="x")
     d.box("poly", c3 - GATE / 2, TOP_CON - 0.165, X(1.235), TOP_CON + 0.165)
     d.poly_contact(X(3.30), TOP_CON, li_along="x")
-    d.box("poly", c4 - GATE / 2, TOP_CON - 0.165, X(3.435), TOP_CON + 0.165)
     d.mcon(X(2.175), sb_n[0], m1=False)
     d.mcon(X(2.175), sb_p[-1], m1=False)
     d.mcon(X(1.10), TOP_CON, m1=False)
@@ -223,7 +322,7 @@ def bit(d, x0, n):
     # Take WWL from c1's top contact to its track
     d.poly_contact(X(0.60), TOP_CON, li_along="x")
     d.box("poly", c1 - GATE / 2, TOP_CON - 0.165, X(0.735), TOP_CON + 0.165)
-    d.up_to_m3(X(0.60), TOP_CON, TRACK["WWL"], via_y=3.57)
+    d.up_to_m3(X(0.60), TOP_CON, TRACK["WWL"], via_y=TOP_CON - 0.015)
     # WWLB, RWLA, RWLB: contacts under the n devices
     d.poly_contact(c2, LOW_CON, li_along="x")
     d.up_to_m3(c2, LOW_CON, TRACK["WWLB"])
@@ -234,146 +333,240 @@ def bit(d, x0, n):
     d.box("li", X(4.115), LOW_CON - 0.085, c6, LOW_CON + 0.085)
     d.up_to_m3(X(4.20), LOW_CON, TRACK["RWLB"])
 
-    # bit lines, metal 2 through the row
-    for x, ys, name in ((0.145, wbl, "WBL"), (3.755, rbla, "RBLA"), (4.745, rblb, "RBLB")):
+    # Column lines, metal 2 through the row
+    for x, ys in ((0.145, wbl), (3.755, rbla), (4.745, rblb)):
         d.up_to_m2(X(x), ys[0])
         d.box("m2", X(x) - 0.13, 0, X(x) + 0.13, H)
-        d.label("m2", X(x), H / 2, "%s%s" % (name, n))
+    return d.top
 
 
-def decoder(d, x0, pins, track):
-    """tl_dec at x0: NAND4 of pins (A at the top of the stack) and its driver."""
+# Column-line centres in a bit cell drawn as is
+COLUMN_X = {"WBL": SHIFT + 0.145, "RBLA": SHIFT + 3.755, "RBLB": SHIFT + 4.745}
+
+
+def decoder(d, x0, track):
+    """tl_dec at x0: NAND4 under its port's eight address lines, and its driver."""
     X = lambda v: x0 + v
-    g = [X(0.36 + 0.5 * i) for i in range(8)]
+    inputs = [X(0.665 + 0.5 * i) for i in range(4)]
+    drivers = [X(2.80 + 0.5 * i) for i in range(4)]
+    stack, finger_n = n_band(W_STACK, DEC_BOTTOM), n_band(W_FINGER, DEC_BOTTOM)
+    pull_up, finger_p = p_band(W_PULL_UP), p_band(W_FINGER)
+
     # Draw the n diffusion: N | A | B | C | D | VSS | driver | WL | driver | VSS
-    d.box("diff", X(0), N_DEC[0], X(2.20), N_DEC[1])
-    d.box("diff", X(2.20), N_DRV[0], X(3.255), N_DRV[1])
+    d.box("diff", X(0.135), stack[0], X(2.49), stack[1])
+    d.box("diff", X(2.49), finger_n[0], X(3.695), finger_n[1])
     # Draw the p diffusion: VDD | A | N | B | VDD | C | N | D | VDD | 4 driver fingers
-    d.box("diff", X(0), P_BIT_WIDE[0], X(2.20), P_BIT_WIDE[1])
-    d.box("diff", X(2.20), P_DRV[0], X(4.255), P_DRV[1])
-    # Draw the gates and the driver's gate bar
-    for i in range(6):
-        d.gate(g[i], N_DEC[0] - 0.13, P_BIT_WIDE[1] + 0.13)
-    for i in (6, 7):
-        d.gate(g[i], DEC_CON - 0.165, P_BIT_WIDE[1] + 0.13)
-    d.box("poly", g[4] - GATE / 2, DEC_CON - 0.165, X(4.335), DEC_CON + 0.165)   # driver gate bar
+    d.box("diff", X(0.135), pull_up[0], X(2.40), pull_up[1])
+    d.box("diff", X(2.40), finger_p[0], X(4.695), finger_p[1])
+    well(d, X(0), X(DEC_PITCH), WELL_LOW)
     d.box("npc", X(0), DEC_CON - 0.185, X(DEC_PITCH), DEC_CON + 0.185)
 
+    # Draw the gates and the driver's gate bar
+    for x in inputs + drivers[:2]:
+        d.gate(x, DEC_BOTTOM - 0.13, P_TOP + 0.13)
+    for x in drivers[2:]:
+        d.gate(x, DEC_CON - 0.165, P_TOP + 0.13)
+    d.box("poly", drivers[0] - GATE / 2, DEC_CON - 0.165, X(4.685), DEC_CON + 0.165)
+
     # Contact the diffusion
-    n_n = d.diff_contact(X(0.145), N_DEC, count=2)
-    vss1 = d.diff_contact(X(2.11), N_DEC, count=2)
-    wl_n = d.diff_contact(X(2.61), N_DRV)
-    vss2 = d.diff_contact(X(3.11), N_DRV)
-    n_p = [d.diff_contact(X(x), P_BIT_WIDE) for x in (0.61, 1.61)]
-    for x in (0.145, 1.11):
-        vdd_stub(d, X(x), d.diff_contact(X(x), P_BIT_WIDE))
-    for x in (2.11, 3.11, 4.11):
-        vdd_stub(d, X(x), d.diff_contact(X(x), P_DRV))
-    wl_p = [d.diff_contact(X(x), P_DRV) for x in (2.61, 3.61)]
-    # Tie VSS in metal 1, so N can pass under the stack in li
-    for x, ys in ((2.11, vss1), (3.11, vss2)):
-        d.mcon(X(x), ys[0], m1=False)
-        d.box("m1", X(x) - 0.115, 0.0, X(x) + 0.115, ys[0] + 0.145)
-    # Pin the inputs in metal 1 between the bands
-    for i, pin in enumerate(pins):
-        d.poly_contact(g[i], DEC_CON, li_along="y")
-        d.mcon(g[i], DEC_CON)
-        d.label("m1", g[i], DEC_CON, pin)
-    # Route N in li under the stack and in metal 1 over the p contacts
-    d.box("li", X(0.06), 0.45, X(0.23), n_n[0])
-    d.box("li", X(0.06), 0.45, X(4.285), 0.62)
-    d.box("li", X(4.115), 0.45, X(4.285), DEC_CON)
-    d.poly_contact(X(4.20), DEC_CON, li_along="y")
-    d.mcon(X(4.20), DEC_CON, m1=False)
-    for ys, x in zip(n_p, (0.61, 1.61)):
-        d.mcon(X(x), ys[-1], m1=False)
+    n_n = d.diff_contact(X(0.28), stack)
+    for x in (2.55, 3.55):
+        vss_stub(d, X(x), d.diff_contact(X(x), finger_n))
+    wl_n = d.diff_contact(X(3.05), finger_n)
+    n_p = [d.diff_contact(X(x), pull_up) for x in (0.915, 1.915)]
+    for x in (0.28, 1.415):
+        vdd_stub(d, X(x), d.diff_contact(X(x), pull_up))
+    for x in (2.55, 3.55, 4.55):
+        vdd_stub(d, X(x), d.diff_contact(X(x), finger_p))
+    wl_p = [d.diff_contact(X(x), finger_p) for x in (3.05, 4.05)]
+
+    # Take each input from its gate down to its own metal-1 track
+    for x, y in zip(inputs, INPUT_TRACK):
+        d.poly_contact(x, DEC_CON, li_along="y")
+        d.box("li", x - 0.085, y - 0.085, x + 0.085, DEC_CON)
+        d.mcon(x, y, m1=False)
+        d.box("m1", X(INPUT_SPAN[0]), y - 0.13, X(INPUT_SPAN[1]), y + 0.13)
+
+    # Join N in metal 1 over the pull-ups, down to the driver's gate bar
+    d.box("li", X(0.195), n_n[-1], X(0.365), DEC_CON + 0.155)
+    d.mcon(X(0.28), DEC_CON + 0.07)
+    d.poly_contact(X(4.55), DEC_CON, li_along="y")
+    d.mcon(X(4.55), DEC_CON)
     top = n_p[0][-1]
-    d.box("m1", X(0.465), top - 0.115, X(4.345), top + 0.115)
-    d.box("m1", X(4.055), DEC_CON - 0.145, X(4.345), top + 0.115)
-    # Route WL through the gap to its metal 3 track
-    d.box("li", X(2.525), wl_n[0] - 0.165, X(2.695), wl_p[0][-1] + 0.165)
-    d.box("li", X(2.525), DEC_CON - 0.085, X(3.695), DEC_CON + 0.085)
-    d.box("li", X(3.525), DEC_CON - 0.085, X(3.695), wl_p[1][-1] + 0.165)
-    d.up_to_m3(X(3.10), DEC_CON, track)
-    return X(3.10)
+    for ys, x in zip(n_p, (0.915, 1.915)):
+        d.mcon(X(x), ys[-1], m1=False)
+    d.box("m1", X(0.135), top - 0.115, X(4.695), top + 0.115)
+    d.box("m1", X(0.135), DEC_CON - 0.045, X(0.425), top)
+    d.box("m1", X(4.405), DEC_CON - 0.115, X(4.695), top)
+
+    # Join WL in li across the gap, then climb to its metal-3 track
+    d.box("li", X(2.965), wl_n[-1], X(3.135), wl_p[0][0])
+    d.box("li", X(2.965), DEC_CON - 0.085, X(4.135), DEC_CON + 0.085)
+    d.box("li", X(3.965), DEC_CON - 0.085, X(4.135), wl_p[1][0])
+    d.box("li", X(WL_CLIMB) - 0.085, DEC_CON - 0.085, X(WL_CLIMB) + 0.085, DEC_CON + 0.155)
+    d.up_to_m3(X(WL_CLIMB), DEC_CON + 0.07, track)
+    return X(WL_CLIMB)
 
 
 def wwlb_driver(d, x0):
     """tl_wwlb at x0: WWLB = !WWL, input from the WWL track."""
-    X = lambda v: x0 + v
+    X = lambda v: x0 + SHIFT + v
     gx = X(0.36)
+    n, p = n_band(W_WWLB), p_band(W_WWLB)
 
     # Draw the inverter
-    d.box("diff", X(0), N_BIT[0], X(0.72), N_BIT[1])
-    d.box("diff", X(0), P_BIT_WIDE[0], X(0.72), P_BIT_WIDE[1])
-    d.gate(gx, N_BIT[0] - 0.13, TOP_CON + 0.165)
+    d.box("diff", X(0), n[0], X(0.72), n[1])
+    d.box("diff", X(0), p[0], X(0.72), p[1])
+    # Step the well up 0.34 before the first bit's tall fingers
+    step = X(0.72) + WELL_OVER_P
+    well(d, x0, step, WELL_LOW)
+    well(d, step, x0 + WWLB_WIDTH, WELL_HIGH)
+    d.gate(gx, N_BOTTOM - 0.13, TOP_CON + 0.165)
     d.box("poly", gx - GATE / 2, TOP_CON - 0.165, X(0.71), TOP_CON + 0.165)
-    d.box("npc", X(0), TOP_CON - 0.185, X(WWLB_WIDTH), TOP_CON + 0.185)
-    vss_stub(d, X(0.145), d.diff_contact(X(0.145), N_BIT))
-    vdd_stub(d, X(0.145), d.diff_contact(X(0.145), P_BIT_WIDE))
+    d.box("npc", x0, TOP_CON - 0.185, x0 + WWLB_WIDTH, TOP_CON + 0.185)
+    vss_stub(d, X(0.145), d.diff_contact(X(0.145), n))
+    vdd_stub(d, X(0.145), d.diff_contact(X(0.145), p))
 
     # Take WWL in and WWLB out on their tracks
-    out_n = d.diff_contact(X(0.575), N_BIT)
-    out_p = d.diff_contact(X(0.575), P_BIT_WIDE)
+    out_n = d.diff_contact(X(0.575), n)
+    out_p = d.diff_contact(X(0.575), p)
     d.box("li", X(0.49), LOW_CON - 0.085, X(0.66), out_p[-1] + 0.165)
     d.poly_contact(X(0.575), TOP_CON, li_along="x")
-    d.up_to_m3(X(0.575), TOP_CON, TRACK["WWL"], via_y=3.57)
+    d.up_to_m3(X(0.575), TOP_CON, TRACK["WWL"], via_y=TOP_CON - 0.015)
     d.box("li", X(0.41), LOW_CON - 0.085, X(0.74), LOW_CON + 0.085)
     d.up_to_m3(X(0.575), LOW_CON, TRACK["WWLB"])
     return X(0.575)
 
 
-def draw_row(path):
-    d = Drawing("tl_row")
-    first_bit = 3 * DEC_PITCH + WWLB_WIDTH
-    width = first_bit + 8 * BIT_PITCH
+FIRST_BIT = 3 * DEC_PITCH + WWLB_WIDTH
+WIDTH = FIRST_BIT + 8 * BIT_PITCH
+
+
+def line_x(port, name):
+    """Centre of an address line: port k's decoder starts at k * DEC_PITCH."""
+    return PORTS.index(port) * DEC_PITCH + LINE_FIRST + LINE_PITCH * address_lines(port).index(name)
+
+
+def column_x(name, n):
+    x0 = FIRST_BIT + n * BIT_PITCH
+    x = COLUMN_X[name]
+    return x0 + (BIT_PITCH - x if n % 2 else x)
+
+
+def draw_body(layout):
+    """The bare row: no label, no address via."""
+    d = Drawing(layout, "tl_row_body")
+    bit = draw_bit(layout)
 
     # Draw the rails, decoders, WWLB driver and bits
-    rails(d, 0, width)
+    rails(d, 0, WIDTH)
     start = {}
-    for k, (pins, line) in enumerate(((["W0", "W1", "W2", "W3"], "WWL"),
-                                      (["A0", "A1", "A2", "A3"], "RWLA"),
-                                      (["B0", "B1", "B2", "B3"], "RWLB"))):
-        start[line] = decoder(d, k * DEC_PITCH, pins, TRACK[line])
+    for k, line in enumerate(("WWL", "RWLA", "RWLB")):
+        start[line] = decoder(d, k * DEC_PITCH, TRACK[line])
     start["WWLB"] = wwlb_driver(d, 3 * DEC_PITCH)
     for n in range(8):
-        bit(d, first_bit + n * BIT_PITCH, n)
+        if n % 2:
+            d.place(bit, FIRST_BIT + (n + 1) * BIT_PITCH, 0, mirror_x=True)
+        else:
+            d.place(bit, FIRST_BIT + n * BIT_PITCH, 0)
 
-    # Run the wordlines in metal 3 and label the rails
+    # Run the wordlines in metal 3 and the address lines in metal 2
     for line, x in start.items():
-        d.box("m3", x - 0.165, TRACK[line] - 0.165, width, TRACK[line] + 0.165)
-    d.label("m1", 1.0, 0.13, "VSS")
-    d.label("m1", 1.0, 3.97, "VDD")
-    write(d, path)
-    return width
+        d.box("m3", x - 0.165, TRACK[line] - 0.165, WIDTH, TRACK[line] + 0.165)
+    for port in PORTS:
+        for name in address_lines(port):
+            x = line_x(port, name)
+            d.box("m2", x - LINE_WIDTH / 2, 0, x + LINE_WIDTH / 2, H)
+    return d.top
 
 
-def write(drawing, path):
+def address_vias(d, address, y0=0.0, mirrored=False):
+    """One via a decoder input: bit i of ADDRESS picks the true line, else the complement."""
+    for port in PORTS:
+        for i in range(4):
+            name = "%s%s%d" % (port, "T" if (address >> i) & 1 else "C", i)
+            y = INPUT_TRACK[i]
+            d.via(line_x(port, name), y0 + (H - y if mirrored else y))
+
+
+def label_columns(d, y):
+    for n in range(8):
+        for name in COLUMN_X:
+            d.label("m2", column_x(name, n), y, "%s%d" % (name, n))
+
+
+def label_address_lines(d, y):
+    for port in PORTS:
+        for name in address_lines(port):
+            d.label("m2", line_x(port, name), y, name)
+
+
+def draw_row(path, address=None):
+    """tl_row, bare (ADDRESS None) or with its address vias."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    body = draw_body(layout)
+    d = Drawing(layout, "tl_row" if address is None else "tl_row_%d" % address)
+    d.place(body, 0, 0)
+    if address is None:
+        for k, port in enumerate(PORTS):
+            for i, y in enumerate(INPUT_TRACK):
+                d.label("m1", k * DEC_PITCH + LINE_FIRST + LINE_PITCH * (2 * i + 0.5), y,
+                        "%s%d" % (port, i))
+    else:
+        address_vias(d, address)
+    label_address_lines(d, H / 2)
+    label_columns(d, H / 2)
+    d.label("m1", 1.0, 0, "VSS")
+    d.label("m1", 1.0, H, "VDD")
+    write(layout, d.top, path)
+    return WIDTH
+
+
+STACK_ADDRESSES = (15, 0, 15, 0)
+
+
+def draw_stack(path, addresses=STACK_ADDRESSES):
+    """Rows mirrored in pairs, each with its address vias."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    body = draw_body(layout)
+    d = Drawing(layout, "tl_row_stack")
+    for k, address in enumerate(addresses):
+        mirrored = k % 2 == 1
+        y0 = (k + 1) * H if mirrored else k * H
+        d.place(body, 0, y0, mirror_y=mirrored)
+        address_vias(d, address, y0=k * H, mirrored=mirrored)
+
+    # Label the lines once and every rail piece
+    label_address_lines(d, H / 2)
+    label_columns(d, H / 2)
+    for k in range(len(addresses) + 1):
+        d.label("m1", 1.0, k * H, "VSS" if k % 2 == 0 else "VDD")
+    write(layout, d.top, path)
+
+
+def write(layout, top, path):
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    drawing.layout.write(path)
+    layout.write(path, db.SaveLayoutOptions())
 
 
-def draw_bit_alone(path):
-    d = Drawing("tl_bit")
-    rails(d, 0, BIT_PITCH)
-    bit(d, 0, "")
-    for name, y in TRACK.items():
-        d.box("m3", 0, y - 0.165, BIT_PITCH, y + 0.165)
-        d.label("m3", BIT_PITCH / 2, y, name)
-    d.label("m1", BIT_PITCH / 2, 0.13, "VSS")
-    d.label("m1", BIT_PITCH / 2, 3.97, "VDD")
-    write(d, path)
+def main(argv):
+    words = [a for a in argv if not a.startswith("--address=")]
+    chosen = [int(a.split("=", 1)[1]) for a in argv if a.startswith("--address=")]
+    if len(words) > 2 or len(chosen) > 1 or any(not 0 <= n < 16 for n in chosen):
+        raise SystemExit("usage: tl_row.py [--address=0..15] [ROW.gds [STACK.gds]]")
+    out = words[0] if words else "build/layout/tl_row.gds"
+    address = chosen[0] if chosen else None
+
+    # Draw the row, bare or with one word's vias, then the stack
+    draw_row(out, address)
+    print("tl_row.py: wrote %s (%s, %.2f x %.2f um between rail centres)" % (
+        out, "bare" if address is None else "word %d" % address, WIDTH, H))
+    if len(words) > 1:
+        draw_stack(words[1])
+        print("tl_row.py: wrote %s (words %s)" % (words[1], " ".join(map(str, STACK_ADDRESSES))))
 
 
 if __name__ == "__main__":
-    args = [a for a in sys.argv[1:] if not a.startswith("--cell")]
-    cell = "tl_row"
-    for a in sys.argv[1:]:
-        if a.startswith("--cell="):
-            cell = a.split("=", 1)[1]
-    out = args[0] if args else "build/layout/%s.gds" % cell
-    if cell == "tl_bit":
-        draw_bit_alone(out)
-    else:
-        draw_row(out)
-    print("tl_row.py: wrote %s" % out)
+    main(sys.argv[1:])

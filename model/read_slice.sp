@@ -26,30 +26,33 @@ RA3 SA3 RAA3 50
 XADR RAA0 RAA1 RAA2 RAA3 REA AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 VDD 0 tl_adrv
 XBDR RAA0 RAA1 RAA2 RAA3 REB BT0 BT1 BT2 BT3 BC0 BC1 BC2 BC3 VDD 0 tl_adrv
 
-* Address-line wire, as tl_array
-CAT0 AT0 0 {20f*sw_fox_cap}
-CAT1 AT1 0 {20f*sw_fox_cap}
-CAT2 AT2 0 {20f*sw_fox_cap}
-CAT3 AT3 0 {20f*sw_fox_cap}
-CAC0 AC0 0 {20f*sw_fox_cap}
-CAC1 AC1 0 {20f*sw_fox_cap}
-CAC2 AC2 0 {20f*sw_fox_cap}
-CAC3 AC3 0 {20f*sw_fox_cap}
-CBT0 BT0 0 {20f*sw_fox_cap}
-CBT1 BT1 0 {20f*sw_fox_cap}
-CBT2 BT2 0 {20f*sw_fox_cap}
-CBT3 BT3 0 {20f*sw_fox_cap}
-CBC0 BC0 0 {20f*sw_fox_cap}
-CBC1 BC1 0 {20f*sw_fox_cap}
-CBC2 BC2 0 {20f*sw_fox_cap}
-CBC3 BC3 0 {20f*sw_fox_cap}
+* Address-line wire: 2 fF past the last row, as tl_array, and 1 fF for each of the 14
+* rows that the slice leaves out (the run through rows 5 and 10 is in their extraction)
+CAT0 AT0 0 {16f*sw_fox_cap}
+CAT1 AT1 0 {16f*sw_fox_cap}
+CAT2 AT2 0 {16f*sw_fox_cap}
+CAT3 AT3 0 {16f*sw_fox_cap}
+CAC0 AC0 0 {16f*sw_fox_cap}
+CAC1 AC1 0 {16f*sw_fox_cap}
+CAC2 AC2 0 {16f*sw_fox_cap}
+CAC3 AC3 0 {16f*sw_fox_cap}
+CBT0 BT0 0 {16f*sw_fox_cap}
+CBT1 BT1 0 {16f*sw_fox_cap}
+CBT2 BT2 0 {16f*sw_fox_cap}
+CBT3 BT3 0 {16f*sw_fox_cap}
+CBC0 BC0 0 {16f*sw_fox_cap}
+CBC1 BC1 0 {16f*sw_fox_cap}
+CBC2 BC2 0 {16f*sw_fox_cap}
+CBC3 BC3 0 {16f*sw_fox_cap}
 
 * Rows 5 and 10
 XR5 0 0 0 0 AT0 AC1 AT2 AC3 BT0 BC1 BT2 BC3
++ 0 0 0 0 0 0 0 0 AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 BT0 BT1 BT2 BT3 BC0 BC1 BC2 BC3
 + 0 0 0 0 0 0 0 0
 + RBLA0 RBLA1 RBLA2 RBLA3 RBLA4 RBLA5 RBLA6 RBLA7
 + RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 VDD 0 tl_row
 XR10 0 0 0 0 AC0 AT1 AC2 AT3 BC0 BT1 BC2 BT3
++ 0 0 0 0 0 0 0 0 AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 BT0 BT1 BT2 BT3 BC0 BC1 BC2 BC3
 + 0 0 0 0 0 0 0 0
 + RBLA0 RBLA1 RBLA2 RBLA3 RBLA4 RBLA5 RBLA6 RBLA7
 + RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 VDD 0 tl_row

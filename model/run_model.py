@@ -480,6 +480,10 @@ def main():
               "stages": {s: dict(zip(("k", "vt", "alpha"), stages[s])) for s in stages},
               "read_access_transistor_ns": access, "read_access_error_pct": error_pct,
               "hold_margin_mv": hold, "hold_sigma_mv": hold_sigma,
+              # linear sigmas at the corner's supply, for the comparison with samples
+              "read_sigma_mv": model.norm(gradient["read"]),
+              "write_sigma_ps": model.norm(gradient[max(("write_%s" % k for k in WRITE_DIRECTIONS),
+                                                        key=lambda key: nominal[key])]),
               "hold_devices": [d[2] for d in HOLD_DEVICES],
               "write_devices": wspace.names(), "read_devices": rspace.names(),
               "boundaries": {key: direction_record(spaces[key], found[key]) for key in found}}

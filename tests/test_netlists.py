@@ -123,13 +123,67 @@ def test_row_is_flat_with_120_devices_and_no_capacitor():
     assert "tl_bit" not in text.split(".subckt", 1)[1]
 
 
+def test_row_ports_are_inputs_address_lines_then_columns():
+    ports = netlists.ROW_PORTS
+    assert ports[:12] == ["W0", "W1", "W2", "W3", "A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"]
+    assert ports[12:36] == netlists.address_lines() and ports[12] == "WT0" and ports[35] == "BC3"
+    assert ports[36:] == netlists.COLUMNS and len(ports) == 62
+    text, _ = netlists.row_netlist(CELLS)
+    header = text.split("\nX", 1)[0].replace("\n+", "")
+    subckt = [line for line in header.splitlines() if line.startswith(".subckt")][0]
+    assert subckt.split()[2:] == ports
+
+
+def test_taps_pick_true_lines_for_ones():
+    assert netlists.taps(5) == ["WT0", "WC1", "WT2", "WC3", "AT0", "AC1", "AT2", "AC3",
+                                "BT0", "BC1", "BT2", "BC3"]
+    assert netlists.taps(10) == ["WC0", "WT1", "WC2", "WT3", "AC0", "AT1", "AC2", "AT3",
+                                 "BC0", "BT1", "BC2", "BT3"]
+    assert netlists.taps(15) == [p + "T%d" % i for p in "WAB" for i in range(4)]
+    assert netlists.taps(0) == [p + "C%d" % i for p in "WAB" for i in range(4)]
+
+
 def test_array_taps_each_row_by_its_address():
     text = netlists.array_netlist()
     statements = text.replace("\n+", "").splitlines()
     row5 = [line for line in statements if line.startswith("XR5 ")][0].split()
-    assert row5[1:13] == ["WT0", "WC1", "WT2", "WC3", "AT0", "AC1", "AT2", "AC3",
-                          "BT0", "BC1", "BT2", "BC3"]
+    assert row5[1:13] == netlists.taps(5)
+    assert row5[13:37] == netlists.address_lines()
     assert row5[-1] == "tl_row" and len(row5) == 1 + len(netlists.ROW_PORTS) + 1
+    rows = [line for line in statements if line.startswith("XR")]
+    assert len(rows) == 16 and len(set(tuple(r.split()[1:13]) for r in rows)) == 16
+
+
+def test_array_estimates_only_the_address_wire_outside_the_rows():
+    caps = [line.split() for line in netlists.array_netlist().splitlines() if line.startswith("C")]
+    address = {c[1]: c[3] for c in caps if c[1] in netlists.address_lines()}
+    assert sorted(address) == sorted(netlists.address_lines())
+    assert set(address.values()) == {"{2f*sw_fox_cap}"}
+
+
+def test_stack_is_four_rows_on_their_address_lines():
+    text, devices = netlists.stack_netlist(CELLS)
+    assert devices == 480
+    statements = text.replace("\n+", "").splitlines()
+    assert statements[0].startswith("* tl_row_stack") and statements[1] == netlists.GENERATED
+    subckt = [line for line in statements if line.startswith(".subckt")][0].split()
+    assert subckt[1] == "tl_row_stack"
+    assert subckt[2:] == netlists.address_lines() + netlists.COLUMNS
+    body = [line.split() for line in statements if line.startswith("X")]
+    assert len(body) == 480
+    gates = {d[0]: d[2] for d in body}
+    assert gates["Xxr0_xdw_mn1"] == "WT0" and gates["Xxr1_xdw_mn1"] == "WC0"
+    assert gates["Xxr2_xdb_mn4"] == "BT3" and gates["Xxr3_xda_mn3"] == "AC2"
+    assert " xr3_xb7_s " in text and " xr0_wwlb " in text and " xb0_s " not in text
+
+
+def test_stack_follows_its_addresses():
+    text, devices = netlists.stack_netlist(CELLS, addresses=(10, 5))
+    assert devices == 240
+    gates = {d.split()[0]: d.split()[2] for d in text.replace("\n+", "").splitlines()
+             if d.startswith("X")}
+    assert [gates["Xxr0_xdw_mn%d" % i] for i in range(1, 5)] == ["WC0", "WT1", "WC2", "WT3"]
+    assert [gates["Xxr1_xdw_mn%d" % i] for i in range(1, 5)] == ["WT0", "WC1", "WT2", "WC3"]
 
 
 def test_a_changed_leaf_port_order_fails(tmp_path):
@@ -145,6 +199,6 @@ def test_a_changed_leaf_port_order_fails(tmp_path):
 
 def test_generated_netlists_equal_the_committed_ones(tmp_path):
     assert netlists.main(CELLS, str(tmp_path)) == 120
-    for name in ("tl_row.spice", "tl_array.spice", "tonlatch.spice"):
+    for name in ("tl_row.spice", "tl_row_stack.spice", "tl_array.spice", "tonlatch.spice"):
         with open(os.path.join(CELLS, name)) as committed:
             assert (tmp_path / name).read_text() == committed.read()
