@@ -3,7 +3,9 @@ Design review table
 
 The plan was reviewed twice before design work: once before any circuit was drawn
 (R1 to R8), and once before the row was drawn and the model fitted (R9 to R13). The
-review of the first landing found one more fault, the cell's device count. Each row
+review of the first landing found one more fault, the cell's device count. The landed
+macro was reviewed (R14 to R18), and so was the plan of the drawn macro and its views
+(R19 to R23). Each row
 gives the failing case, its severity, the fix, and the test or run that covers it.
 "Schematic" means the hand-written leaf netlists with estimated wire loads;
 "extracted" means the drawn word row (layout/tl_row.py) extracted by signoff, in all
@@ -147,3 +149,100 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - cells/tl_bit.spice holds 11 transistors; cells/netlists.py reports 120 devices
        in the row (8 x 11, 3 x 10, 2), which LVS matches against the drawn row. Hold,
        write and read line rerun at ss_cold and ss_hot (design notes, note 11).
+   * - R14
+     - The drawn row cannot be tiled as claimed: three rows stacked as the README said
+       they tile gave 222 licon.2, 222 ct.2 and 2 li.3 errors, the taps sitting inside
+       the row instead of on its edges.
+     - high
+     - Taps, their contacts, li and metal-1 rails centred on the row's top and bottom
+       edges, so rows mirrored in pairs share them.
+     - Cell tl_row_stack in signoff/tonlatch_row.toml: four rows mirrored in pairs
+       (both rail junctions), DRC clean in the kit's KLayout deck and Magic's full
+       rules, LVS matched, in CI. Closed.
+   * - R15
+     - The write's failure probability was a linear tail about 1e12 too low: 5.2e-14
+       ppm printed, while the write of 1 stopped settling within the pulse at
+       5.16 sigma (1.2e-7 a cell) at ss_cold.
+     - high
+     - Each failure found at its boundary (search along the sensitivity direction,
+       HL-RF refinement, importance sampling there); the write pass widened to 1.26 um
+       and I1's pull-down to 2.52 um (design notes, note 14).
+     - Bench model, ss_cold (schematic cell): write boundaries 8.36 and 14.23 sigma,
+       sampled 7.4e-17 +- 2.2e-17 a cell; row model_write_fail prints the floor, 2e-06
+       ppm. fault_circuit_2 (write pass at 0.42 um) moves the boundary to 2.47 sigma,
+       6.7e-3 a cell (sampled 9.1e-3 +- 1.6e-3), and the row fails. Closed.
+   * - R16
+     - No input hold time was ever run: inputs change 1.0 ns after CLK rises in every
+       bench, and the write wordline is above 0.3 V until 1.23 ns at ss_cold.
+     - medium
+     - Setup and hold of each input group characterised by a search at the slow and
+       fast corners; until then the datasheet states 1.0 ns as the only tested hold.
+     - The datasheet's section "Cycle" states 1.0 ns as the only tested input timing.
+       Open: the search belongs to the views and modes (the plan's section 7).
+   * - R17
+     - RBLB of one column couples 0.403 fF a row to WBL of the next, across a minimum
+       metal-2 gap.
+     - low
+     - Alternate bit cells mirrored, so like lines face each other at the cell edges
+       (WBL to WBL, RBLB to RBLB), with a 0.44 um gap between the read lines.
+     - The extracted row (signoff extract, tl_row): no read line couples to another
+       column's write line; the largest read-to-write coupling left is RBLA(n) to its
+       own WBL(n), 0.034 fF a row. The facing read lines that mirroring made couple
+       0.22 fF a row across a 0.44 um gap (design notes, note 19). Closed in the row; the drawn macro's figure comes
+       with the macro.
+   * - R18
+     - Three claims outran their runs: the power window had cycles without a read-line
+       toggle, the stretch rows claimed corners that no run made, and the crossings
+       row's stand-in left out the row's own extracted wiring.
+     - low
+     - The power bench has its own schedule in which every read line toggles every
+       cycle; the stretch rows name only ss_cold and ss_hot; the crossings row says
+       what its stand-in leaves out.
+     - tests/test_patterns.py checks the power schedule from its generator's data (and
+       fails a schedule with one still cycle); the README and datasheet rows; the
+       pending row crossings. Closed.
+   * - R19
+     - The bus taps could not reach the decoder inputs without a router: twelve
+       metal-1 pads on one line inside three decoders.
+     - high
+     - Each port's eight address lines run vertically in metal 2 over its own decoder,
+       each decoder input on its own metal-1 track under them, so a row's address is a
+       pattern of vias (layout/tl_row.py --address=N). This replaces R10's bus in
+       tl_array: the row now carries its address lines.
+     - Cell tl_row_stack (words 15, 0, 15, 0: every true and every complement line
+       tapped), DRC and LVS in CI; bench row drives the lines through tl_adrv, 0 bit
+       errors at every corner; pattern with the 16 rows wired as their vias. Closed.
+   * - R20
+     - Probes and the model break on the flat macro: names built in .control loops are
+       not renamed, and the model's cell list leaves tonlatch out.
+     - high
+     - Literal probe names written by the generator, tonlatch in the model's cell
+       list, the read slice's wires from the macro's extraction.
+     - Open: comes with the drawn macro (the plan's section 6).
+   * - R21
+     - CI on a 2-core machine has no margin: about 9,400 core-seconds, 78 minutes on 2
+       cores against CI's 120.
+     - high
+     - The plan budgets 170 core-minutes for the whole CI run; the model runs one
+       ngspice at a time; CI prints each bench's core-seconds and the measured CPU.
+     - .ci/run prints each bench's and fault's core-seconds and the whole run's CPU in
+       core-minutes; the closing note of each landing gives them.
+   * - R22
+     - The boundary method did not fit its budget or its space: only the cell's seven
+       devices, one write direction, a write that never flips clamped to the pulse.
+     - high
+     - The write's space is the cell, its write-data driver, its wordline decoder and
+       tl_wwlb (37 devices); each write direction has its own beta, the two added; a
+       run that never flips fails; seeds fixed in the script.
+     - Bench model: 286 runs at ss_cold, 193 at fs_cold, about 150 elsewhere, one at a
+       time; tests/test_model.py covers the search on a plane, a cliff where the cell
+       stops flipping, the cap, a failing nominal point and the sampling of a known
+       tail. Closed.
+   * - R23
+     - The floorplan's budgets did not close: 5,708 um2 from the landed row, over the
+       5,500 um2 target before straps.
+     - medium
+     - The row redrawn once (R14, R15, R17, R19) and the macro's budgets set from it.
+     - The redrawn row is 58.77 um x 3.90 um between rail centres (229.2 um2, 28.7 um2
+       a bit), its address bus inside it; 16 rows are 3,667 um2. Open: the macro's
+       area comes with the drawn macro.

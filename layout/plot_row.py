@@ -58,7 +58,7 @@ def main():
     v.zoom_box(box)
     v.save_image(whole, 1600, int(1600 * box.height() / box.width()) + 20)
     for name, x0, x1 in ((detail, tl_row.FIRST_BIT - tl_row.WWLB_WIDTH - 0.2,
-                          tl_row.FIRST_BIT + 2 * tl_row.BIT_PITCH + 0.2),
+                          tl_row.bit_x(2) + 0.2),
                          (decoders, box.left, 3 * tl_row.DEC_PITCH)):
         v.zoom_box(db.DBox(x0, box.bottom, x1, box.top))
         v.save_image(name, int(100 * (x1 - x0)), int(100 * box.height()) + 20)

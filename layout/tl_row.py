@@ -439,7 +439,13 @@ def wwlb_driver(d, x0):
 
 
 FIRST_BIT = 3 * DEC_PITCH + WWLB_WIDTH
-WIDTH = FIRST_BIT + 8 * BIT_PITCH
+READ_GAP = 0.44        # added where mirrored cells put RBLB beside RBLB, which move oppositely
+WIDTH = FIRST_BIT + 8 * BIT_PITCH + 4 * READ_GAP
+
+
+def bit_x(n):
+    """Left edge of bit n's cell: a read gap after every even bit."""
+    return FIRST_BIT + n * BIT_PITCH + (n + 1) // 2 * READ_GAP
 
 
 def line_x(port, name):
@@ -448,9 +454,16 @@ def line_x(port, name):
 
 
 def column_x(name, n):
-    x0 = FIRST_BIT + n * BIT_PITCH
+    x0 = bit_x(n)
     x = COLUMN_X[name]
     return x0 + (BIT_PITCH - x if n % 2 else x)
+
+
+def read_gap(d, x0):
+    """Well, hvt implant and poly-contact implant carried across a read gap."""
+    well(d, x0, x0 + READ_GAP, WELL_LOW)
+    for y in (LOW_CON, TOP_CON):
+        d.box("npc", x0, y - 0.185, x0 + READ_GAP, y + 0.185)
 
 
 def draw_body(layout):
@@ -466,9 +479,10 @@ def draw_body(layout):
     start["WWLB"] = wwlb_driver(d, 3 * DEC_PITCH)
     for n in range(8):
         if n % 2:
-            d.place(bit, FIRST_BIT + (n + 1) * BIT_PITCH, 0, mirror_x=True)
+            d.place(bit, bit_x(n) + BIT_PITCH, 0, mirror_x=True)
         else:
-            d.place(bit, FIRST_BIT + n * BIT_PITCH, 0)
+            d.place(bit, bit_x(n), 0)
+            read_gap(d, bit_x(n) + BIT_PITCH)
 
     # Run the wordlines in metal 3 and the address lines in metal 2
     for line, x in start.items():

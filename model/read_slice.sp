@@ -26,24 +26,40 @@ RA3 SA3 RAA3 50
 XADR RAA0 RAA1 RAA2 RAA3 REA AT0 AT1 AT2 AT3 AC0 AC1 AC2 AC3 VDD 0 tl_adrv
 XBDR RAA0 RAA1 RAA2 RAA3 REB BT0 BT1 BT2 BT3 BC0 BC1 BC2 BC3 VDD 0 tl_adrv
 
-* Address-line wire: 2 fF past the last row, as tl_array, and 1 fF for each of the 14
-* rows that the slice leaves out (the run through rows 5 and 10 is in their extraction)
-CAT0 AT0 0 {16f*sw_fox_cap}
-CAT1 AT1 0 {16f*sw_fox_cap}
-CAT2 AT2 0 {16f*sw_fox_cap}
-CAT3 AT3 0 {16f*sw_fox_cap}
-CAC0 AC0 0 {16f*sw_fox_cap}
-CAC1 AC1 0 {16f*sw_fox_cap}
-CAC2 AC2 0 {16f*sw_fox_cap}
-CAC3 AC3 0 {16f*sw_fox_cap}
-CBT0 BT0 0 {16f*sw_fox_cap}
-CBT1 BT1 0 {16f*sw_fox_cap}
-CBT2 BT2 0 {16f*sw_fox_cap}
-CBT3 BT3 0 {16f*sw_fox_cap}
-CBC0 BC0 0 {16f*sw_fox_cap}
-CBC1 BC1 0 {16f*sw_fox_cap}
-CBC2 BC2 0 {16f*sw_fox_cap}
-CBC3 BC3 0 {16f*sw_fox_cap}
+* Address-line wire of the 14 rows that the slice leaves out, from the extracted row:
+* to ground 2 fF past the last row and 0.4 fF a row, and 1.5 fF for the decoder-input
+* track of each of the 7 rows that tap the line; 0.44 fF a row to each neighbour line,
+* which in the order T0 C0 T1 C1 ... moves the opposite way.
+CAT0 AT0 0 {19f*sw_fox_cap}
+CAT1 AT1 0 {19f*sw_fox_cap}
+CAT2 AT2 0 {19f*sw_fox_cap}
+CAT3 AT3 0 {19f*sw_fox_cap}
+CAC0 AC0 0 {19f*sw_fox_cap}
+CAC1 AC1 0 {19f*sw_fox_cap}
+CAC2 AC2 0 {19f*sw_fox_cap}
+CAC3 AC3 0 {19f*sw_fox_cap}
+CBT0 BT0 0 {19f*sw_fox_cap}
+CBT1 BT1 0 {19f*sw_fox_cap}
+CBT2 BT2 0 {19f*sw_fox_cap}
+CBT3 BT3 0 {19f*sw_fox_cap}
+CBC0 BC0 0 {19f*sw_fox_cap}
+CBC1 BC1 0 {19f*sw_fox_cap}
+CBC2 BC2 0 {19f*sw_fox_cap}
+CBC3 BC3 0 {19f*sw_fox_cap}
+CAT0AC0 AT0 AC0 {6.2f*sw_fox_cap}
+CAC0AT1 AC0 AT1 {6.2f*sw_fox_cap}
+CAT1AC1 AT1 AC1 {6.2f*sw_fox_cap}
+CAC1AT2 AC1 AT2 {6.2f*sw_fox_cap}
+CAT2AC2 AT2 AC2 {6.2f*sw_fox_cap}
+CAC2AT3 AC2 AT3 {6.2f*sw_fox_cap}
+CAT3AC3 AT3 AC3 {6.2f*sw_fox_cap}
+CBT0BC0 BT0 BC0 {6.2f*sw_fox_cap}
+CBC0BT1 BC0 BT1 {6.2f*sw_fox_cap}
+CBT1BC1 BT1 BC1 {6.2f*sw_fox_cap}
+CBC1BT2 BC1 BT2 {6.2f*sw_fox_cap}
+CBT2BC2 BT2 BC2 {6.2f*sw_fox_cap}
+CBC2BT3 BC2 BT3 {6.2f*sw_fox_cap}
+CBT3BC3 BT3 BC3 {6.2f*sw_fox_cap}
 
 * Rows 5 and 10
 XR5 0 0 0 0 AT0 AC1 AT2 AC3 BT0 BC1 BT2 BC3
@@ -149,6 +165,12 @@ XRY6 RBLB6 0 ENBB OUTB6 VDD 0 tl_rx
 CRBLB6 RBLB6 0 {16f*sw_fox_cap}
 XRY7 RBLB7 0 ENBB OUTB7 VDD 0 tl_rx
 CRBLB7 RBLB7 0 {16f*sw_fox_cap}
+
+* Facing read lines of mirrored columns, 0.22 fF a row in the 14 rows left out
+CRBLB01 RBLB0 RBLB1 {3.1f*sw_fox_cap}
+CRBLB23 RBLB2 RBLB3 {3.1f*sw_fox_cap}
+CRBLB45 RBLB4 RBLB5 {3.1f*sw_fox_cap}
+CRBLB67 RBLB6 RBLB7 {3.1f*sw_fox_cap}
 
 * Other 14 cells of bits 0 and 1, idle
 XWBI 0 WWLBI VDD 0 tl_wwlb

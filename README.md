@@ -67,29 +67,35 @@ model fitted by bench model at that corner. Mismatch rows use 200 fixed-seed sam
 | pattern | 0 bit errors at every corner, extracted row | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | pattern, each corner, extracted |
 | read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C, extracted | 2.32 ns (ss_cold), 1.88 ns (ss_hot) | access, extracted |
 | write_flip | 2 ns pulse flips all 200 samples | 200 of 200 at ss_cold and at ss_hot | write, 200 samples a corner, schematic |
-| hold margin, mean - 5 sigma | >= 250 mV | 472 mV (ss_cold: 524.3 mean, 10.45 sigma); 475 mV (ss_hot: 522.6, 9.42) | hold, 200 samples a corner, schematic |
+| hold margin, mean - 5 sigma | >= 250 mV | 462 mV (ss_cold: 511.5 mean, 9.96 sigma); 459 mV (ss_hot: 501.8, 8.49) | hold, 200 samples a corner, schematic |
 | read-line margin, mean - 5 sigma | >= 120 mV | 263 mV (334.8 mean, 14.39 sigma) | readline, ss_cold, 200 samples, schematic |
-| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.193 uA | standby, ff_hot, extracted |
-| supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 117.5 uA | power, tt, extracted |
+| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.552 uA | standby, ff_hot, extracted |
+| supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 135.4 uA | power, tt, extracted |
 | row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted |
 | model_read_access | <= 15 % at each corner | 4.1 % (tt), 2.1 % (ss_cold), 0.4 % (ss_hot), 8.1 % (ff_hot), 4.1 % (fs_cold) | model, each corner, model against extracted |
-| stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot (and at tt, ff_hot, fs_cold) | pattern, vdd = 1.4, extracted |
-| stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot (and at tt, ff_hot, fs_cold) | pattern, tclk_ns = 10, extracted |
+| stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted |
+| stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, extracted |
 
-The drawn row has zero DRC errors in the kit's KLayout deck and in Magic's full rules,
-and its extraction matches the schematic in netgen (tonlatch_row, drc and lvs). The
-project's own rows: write-hold case (R1) 0 bit errors, WBL held 9.7 ns after the
-write wordline falls (writehold, tt, extracted); disabled port (R3) 0 bit errors, its
-read lines at most 14.8 mV above ground while port B toggles (disabled, tt,
-extracted; 0.07 mV on the schematic, the rest is coupling from port B's read line
-beside it and its wordline above); the model's failure probability of a cell at
-1.5 V, -20 C, at most 0.001 ppm: write 5.2e-14 ppm (model, ss_cold), read 1.8e-70
-ppm (model, fs_cold). The three planted faults are caught: a feedback nMOS gated by WWL
-(write_flip missed at ss_cold and ss_hot), a write pass at minimum width (the model's
-write failure at ss_cold rises to 3902 ppm) and a via2 left out of the row (LVS
-fails). `signoff/pending` holds one row: signoff extracts the drawn row at one
-wiring capacitance whatever the corner's cap, so the estimated wires, which follow the
-kit's capacitance corner, stand in (crossings, "tool:").
+The drawn row and a stack of four rows mirrored in pairs have zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, and their extractions match their
+schematics in netgen (tonlatch_row, drc and lvs). The project's own rows: write-hold
+case (R1) 0 bit errors, WBL held 9.7 ns after the write wordline falls (writehold, tt,
+extracted); disabled port (R3) 0 bit errors, its read lines at most 14.5 mV above
+ground while port B toggles (disabled, tt, extracted; the rest above the schematic's
+0.07 mV is coupling from port B's read line beside it and its wordline above); the
+model's failure probability of a cell at 1.5 V, -20 C, at most 0.001 ppm, each taken
+at its boundary: write beta 8.36 sigma (write of 1) and 14.23 sigma (write of 0), so
+the row prints the floor of 1e-12 a boundary, 2e-06 ppm, and importance sampling there
+gives 7.4e-11 +- 2.2e-11 ppm (model, ss_cold); read beta 17.84 sigma, 1e-06 ppm, the
+floor (model, fs_cold). A linear tail put the landed cell's write at 5.2e-14 ppm,
+while its boundary lay at 5.16 sigma, 0.12 ppm; the write pass and I1's pull-down were
+widened for it (design notes, note 14). The three planted faults are caught: a
+feedback nMOS gated by WWL (write_flip missed at ss_cold and ss_hot), a write pass at
+minimum width (the model's write boundary at ss_cold falls to 2.47 sigma, 6,748 ppm)
+and a via2 left out of the row (LVS fails). `signoff/pending` holds one row: signoff
+extracts the drawn row at one wiring capacitance whatever the corner's cap, so the
+estimated wires, which follow the kit's capacitance corner, stand in (crossings,
+"tool:").
 
 ## Commands
 
@@ -110,14 +116,22 @@ runs `signoff run` whole on both configurations and prints `signoff/pending`):
 
     make test
 
+`make test` installs pytest and matplotlib with pip where they are missing, then runs
+the tests. It works with an empty HOME, and it fails when no test runs. `.ci/run`
+prints each bench's and fault's core-seconds (the wall time of each run, at least its
+core time, since every run is one thread), the CPU of each `signoff run`, and the
+whole run's CPU in core-minutes, measured over every child process, against the
+budget of 170 core-minutes.
+
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then
 `signoff run signoff/tonlatch_row.toml`. The whole sign-off: `make signoff`. The
 crossing corners, outside CI: `make crossings` (table in `doc/crossings.md`).
 
-The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold` (78
-nominal runs, two at once, about 3 minutes); it prints its figures and writes
-model.json in its run folder.
+The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold` (286
+runs, one at a time, about 10 minutes at ss_cold; about 150 at a corner without a
+failure row). It prints its figures, each failure probability at its boundary, and
+writes model.json in its run folder.
 
 The datasheet's plots and model tables are made from named runs, outside CI, by
 
@@ -161,23 +175,39 @@ Standby: clock stopped high, WE = REA = REB = 0.
 
 ![tl_row, whole](doc/tl_row_whole.png)
 
+![tl_row, its three decoders with the address lines over them](doc/tl_row_decoders.png)
+
 `layout/tl_row.py` draws one word row with klayout.db: the three decoders at the left
-end, the WWLB inverter, then the eight bit cells, all drawn alike in the same
-orientation. The row is 55.93 um x 4.10 um between rail centres (229.3 um2, 28.7 um2 a
-bit; a bit cell is 5.16 um x 4.10 um, 21.2 um2). signoff reports tl_row.area_um2 =
-247.96, the bounding box with the well and implant overhang: 31.0 um2 a bit. For
-comparison, a register file built from sky130_fd_sc_hd latches takes about 30 um2 a
-bit in cells alone. Rows abut on their rails (mirrored in pairs) and on the bit lines
-(WBL, RBLA, RBLB in metal 2, vertical); the wordlines run in metal 3 over the cells.
-The twelve decoder inputs are metal-1 pins at the decoder end, since the address-line
-bus and its taps stay in tl_array. The pictures are made by `make pictures`
-(`layout/plot_row.py`).
+end, the WWLB inverter, then the eight bit cells, drawn alike, every other one mirrored
+so that like column lines face each other at the cell edges (WBL0 RBLA0 RBLB0 | gap |
+RBLB1 RBLA1 WBL1 | WBL2 ...), with a 0.44 um gap where two read lines would face. The
+row is 58.77 um x 3.90 um between rail centres (229.2 um2, 28.7 um2 a bit; a bit cell is
+5.16 um x 3.90 um, 20.1 um2, and a pair of columns 10.76 um). signoff reports
+tl_row.area_um2 = 265.79, the bounding box with the well and implant overhang: 33.2 um2
+a bit. For comparison, a register file built from sky130_fd_sc_hd latches takes
+about 30 um2 a bit in cells alone.
+
+Taps, contacts, li and the metal-1 rails are centred on the row's top (VDD) and bottom
+(VSS) edges, so rows mirrored in pairs share them. The column lines (WBL, RBLA, RBLB)
+run vertically in metal 2 through the row, and so do each port's eight address lines
+(true and complement of four bits), over that port's own decoder at a 0.40 um pitch.
+Each decoder input is a metal-1 track under them, so a row's address is only a pattern
+of vias: `layout/tl_row.py --address=N` draws them, and the bare row has none (its
+decoder inputs and its 24 address lines are separate ports). The wordlines run in
+metal 3 over the cells. A stack of four rows, mirrored in pairs and tapping every true
+(words 15) and every complement line (words 0), is drawn as well (tl_row_stack) and
+judged by DRC and LVS with the row. In the extracted row no read line couples to
+another column's write line (the landed row had 0.403 fF a row from RBLB(n) to
+WBL(n+1)); the largest read-to-write coupling left is RBLA(n) to its own WBL(n),
+0.034 fF a row, and the facing read lines RBLB(n) and RBLB(n+1) couple 0.22 fF a row
+across their gap (design notes, note 19). The pictures are made by `make pictures` (`layout/plot_row.py`).
 
 ## Layout of the repository
 
 - `cells/`: one block a file, hand-written SPICE, the reason for each size beside the
   device; `netlists.py` types the levels above (`tl_row`, `tl_array`, `tonlatch`).
-- `layout/`: `tl_row.py`, the drawn word row (klayout.db); `plot_row.py`, its pictures.
+- `layout/`: `tl_row.py`, the drawn word row and the four-row stack (klayout.db);
+  `plot_row.py`, its pictures.
 - `benches/`: plain ngspice decks, one a bench; `patterns.py` generates the stimuli
   (`*_stim.spice`) and the storage-node save list; `pattern_check.py` counts bit errors.
 - `signoff/`: `tonlatch.toml` (cells, benches, faults, the project's own rows)

@@ -111,20 +111,20 @@ README's section "Commands" shows.
 | pattern at tt | 0 bit errors | 0 of 1088 bits | `signoff sim pattern`, tt | extracted |
 | pattern at every corner | 0 bit errors at every corner | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | `signoff sim pattern`, five corners | extracted |
 | read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.32 ns (ss_cold), 1.88 ns (ss_hot) | `signoff sim access`, five corners | extracted |
-| write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.69 to 1.55 ns after WWL rises (ss_cold) and 0.45 to 0.66 ns (ss_hot) | `signoff sim write`, 200 samples a corner | schematic |
-| hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 472.1 mV (524.33 mV mean, 10.45 mV sigma) | `signoff sim hold`, 200 samples | schematic |
-| hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 475.5 mV (522.55 mV mean, 9.42 mV sigma) | `signoff sim hold`, 200 samples | schematic |
+| write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.63 to 1.10 ns after WWL rises (ss_cold) and 0.43 to 0.54 ns (ss_hot) | `signoff sim write`, 200 samples a corner | schematic |
+| hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 461.6 mV (511.46 mV mean, 9.96 mV sigma) | `signoff sim hold`, 200 samples | schematic |
+| hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 459.4 mV (501.78 mV mean, 8.49 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 262.8 mV (334.76 mV mean, 14.39 mV sigma) | `signoff sim readline`, 200 samples | schematic |
-| standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.193 uA | `signoff sim standby`, ff_hot | extracted |
-| supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 117.5 uA | `signoff sim power`, tt | extracted |
+| standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.552 uA | `signoff sim standby`, ff_hot | extracted |
+| supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 135.4 uA | `signoff sim power`, tt | extracted |
 | model read access | within 15 % of the transistors at each corner | 4.1 % (tt), 2.1 % (ss_cold), 0.4 % (ss_hot), 8.1 % (ff_hot), 4.1 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
-| stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot (and at tt, ff_hot, fs_cold) | `signoff sim pattern`, vdd = 1.4 | extracted |
-| stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot (and at tt, ff_hot, fs_cold) | `signoff sim pattern`, tclk_ns = 10 | extracted |
+| stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted |
+| stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted |
 | own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted |
 | own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted |
-| own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 14.8 mV | `signoff sim disabled`, tt | extracted |
-| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 5.2e-14 ppm | `signoff sim model`, ss_cold | model |
-| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1.8e-70 ppm | `signoff sim model`, fs_cold | model |
+| own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 14.5 mV | `signoff sim disabled`, tt | extracted |
+| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 2e-06 ppm, the floor (beta 8.36 and 14.23 sigma; sampled 7.4e-11 +- 2.2e-11 ppm) | `signoff sim model`, ss_cold | model, at its boundary |
+| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1e-06 ppm, the floor (beta 17.84 sigma; sampled 7.9e-66 +- 6.2e-66 ppm) | `signoff sim model`, fs_cold | model, at its boundary |
 
 The rows marked "own" are the project's checks of its design review findings, of the
 drawn row alone and of the model, and the two stretch rows gate nothing. In the
@@ -133,12 +133,14 @@ is, while the row netlist it simulated (netlists/tl_row.spice in each run folder
 Magic's extraction. DRC and LVS of the drawn row are in [Drawn row](#drawn-row).
 
 Each model row sits at its worst corner: the write row at ss_cold, where the write is
-slowest (nominal settle 0.94 ns), and the read row at fs_cold, where the slow nMOS read
+slowest (nominal settle 0.78 ns), and the read row at fs_cold, where the slow nMOS read
 pass gives the lowest read-line high and the fast pMOS raises the receiver's trip
 (nominal margin 272 mV against 335 mV at ss_cold). A bound of 0.001 ppm a cell keeps a
-part of 128 cells at about 0.13 ppm. The write row is the one that moves: a write pass
-at minimum width, the circuit slip that the project plants as a test fault, lifts it
-to 3902 ppm (`signoff sim model`, ss_cold, on a patched copy).
+part of 128 cells at about 0.13 ppm. Both are taken at their boundary (section
+"Failure probability" below). The write row is the one that moves: a write pass at
+minimum width, the circuit slip that the project plants as a test fault, moves the
+write's boundary to 2.47 sigma and the row to 6,748 ppm (`signoff sim model`, ss_cold,
+on a patched copy).
 
 ### Read access against supply
 
@@ -257,35 +259,72 @@ two cross: above 1.8 V at ss_cold and above 1.5 V at fs_cold.
 
 ### Failure probability
 
-A figure y, the read-line margin m, the write settle time t_s or the hold margin, has
-its mean from a nominal run. Its sigma comes from the kit's threshold mismatch of the
-devices n that move it, each times a sensitivity from one nominal run with that
-device's threshold stepped:
+A failure is found at its boundary, never from a linear tail. The space is the
+normalised threshold shift of every device that moves the figure, u_n = dVt_n /
+sigma_Vt,n, with the kit's mismatch
 
-    sigma_y    = sqrt(sum_n (S_n sigma_Vt,n)^2)
-    S_n        = dy / dVt_n
     sigma_Vt,n = A_Vt / sqrt(W_n L_n)
 
-The step is made by adding 10 mV to the instance's own delvto, which also carries the
-corner's shift. A_Vt comes from the kit's libs.tech/combined/continuous/models_global.spice
-(sw_mm_vth0 of each device): 3.356 mV um (nfet_01v8), 5.456 mV um (nfet_01v8_lvt),
-5.856 mV um (pfet_01v8) and 5.500 mV um (pfet_01v8_hvt). The devices are:
+A_Vt comes from the kit's libs.tech/combined/continuous/models_global.spice (sw_mm_vth0
+of each device): 3.356 mV um (nfet_01v8), 5.456 mV um (nfet_01v8_lvt), 5.856 mV um
+(pfet_01v8) and 5.500 mV um (pfet_01v8_hvt). A shift is made by adding to the
+instance's own delvto, which also carries the corner's shift. Each figure's excess is
+zero on the boundary and positive past it:
 
-| figure | devices stepped | runs behind each sigma |
+    write:  e(u) = t_s(u) - t_pulse      t_s: F settled after WWL rises, t_pulse = 2 ns
+    read:   e(u) = -(read-line high - trip)
+
+A write that never flips fails, and a write of 0, which starts from the bench's write of
+1, fails where that write failed. The worst-case distance beta is the shortest |u| at
+which e(u) reaches 0:
+
+1. One nominal run, then one run a device with its threshold shifted by 0.5 sigma,
+   give the gradient of e and the sensitivity direction d.
+2. The distance t along d is bracketed and narrowed by secant and halving steps until
+   the bracket is under 0.05 sigma. beta is its passing end.
+3. At the failure row's own corner (ss_cold for the write, fs_cold for the read) the
+   gradient is taken again at the boundary point u_b, by a 0.25 sigma step toward the
+   passing side for each device that carries 99.5 % of the nominal gradient's square,
+   and the HL-RF step gives the next direction:
+
+       u' = ((grad e(u_b) . u_b - e(u_b)) / |grad e(u_b)|^2) grad e(u_b)
+
+   The search is repeated along u' until beta moves by less than 0.05 sigma.
+4. There, 64 mean-shifted samples x_i = u* + z_i (z_i standard normal in every
+   coordinate, fixed seeds in model/run_model.py) confirm the probability:
+
+       P_is = (1/N) sum_i I(x_i) w_i,   w_i = exp(-u* . x_i + |u*|^2 / 2)
+       SE   = std(I w) / sqrt(N)
+
+Then P = Q(beta), Q(z) = erfc(z / sqrt 2) / 2, a beta for each write direction, the two
+added. Beyond 7 sigma a probability prints as the floor 1e-12, an upper bound, and is
+marked so in the bench's output. The search stops at 25 sigma, and a beta there is a
+bound ("> 25"). The curve against supply takes beta from a line search along each
+corner's final direction at each supply, to 0.1 sigma.
+
+| figure | space | runs at its row's corner |
 |---|---|---|
-| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's pull-down and pull-up | 5 nominal runs a supply, no mismatch samples |
-| write settle | the cell's write pass, both inverters and both feedback devices (7) | 8 nominal runs a supply, no mismatch samples |
-| hold margin | both inverters and both feedback devices (6) | 7 nominal runs at the corner's supply, no mismatch samples |
+| write, 1 over 0 and 0 over 1 | every device of the cell (11), its write-data driver (14), its wordline decoder and driver (10) and the row's WWLB driver (2), 37 in all | about 190 of the bench's 286 at ss_cold |
+| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's pull-down and pull-up | about 80 of its 193 at fs_cold |
+| hold margin (not a failure row) | both inverters and both feedback devices (6), linear: sigma = sqrt(sum (S_n sigma_Vt,n)^2) | 7 at the corner's supply |
 
-The failure probabilities are Gaussian tails of these:
+The failure figures at the rows' corners, from `signoff sim model --corner
+ss_cold,fs_cold` (schematic cell):
 
-    P_read(V)  = Q(m(V) / sigma_m(V))                  m = read-line high - trip
-    P_write(V) = Q((t_pulse - t_s(V)) / sigma_s(V))    t_pulse = 2 ns
-    Q(z)       = erfc(z / sqrt 2) / 2
+| boundary | corner | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) a cell | importance sampling, 64 samples |
+|---|---|---|---|---|---|---|
+| write 1 over 0 | ss_cold | 19.81 | 8.36 | 8.36 | 3.3e-17 | 7.4e-17 +- 2.2e-17 (both directions) |
+| write 0 over 1 | ss_cold | 58.61 | 16.48 | 14.23 | 3.1e-46 | 2.4e-46 +- 1.5e-46 |
+| read | fs_cold | 18.47 | 17.83 | 17.84 | 2.0e-71 | 7.9e-72 +- 6.2e-72 |
 
-A write whose nominal cell does not flip within the pulse counts as P_write = 1, and a
-stepped run that does not flip counts as settling at the end of the pulse, which
-bounds its sensitivity from below. The bench fails where a sigma comes out 0.
+Both rows print the floor: model_write_fail 2e-06 ppm (two boundaries at 1e-12) and
+model_read_fail 1e-06 ppm, against 0.001 ppm. The linear tail of the write overstates
+beta by more than a factor of 2, because the settle steepens and the cell stops
+flipping a few sigma past the boundary (design notes, note 14). The landed cell, with a
+0.84 um write pass and a 1.68 um pull-down, had its write boundary at 5.16 sigma, 1.2e-7
+a cell. The sampled write estimate is twice Q(beta) and within two standard errors of
+it, which a boundary that bends toward the nominal point gives. At beta = 8 to 18 a
+mean-shifted estimate of 64 samples carries a 30 to 80 % standard error.
 
 The model at each corner's supply, with the whole macro's read access beside it:
 
@@ -331,7 +370,7 @@ those, the standby limit, or a failure met in a testbench.
 | feedback pass, one pMOS gated by the write control | transmission gate, the pMOS gated by WWL beside an nMOS gated by WWLB | a pMOS passes a 0 only down to its threshold. With the pMOS alone a stored 0 sat at 0.28 V and the hold margin was 180 mV at mean minus 5 sigma at ss_cold, against 250 mV (design notes, notes 3 and 4) |
 | 10 devices a bit | 11 devices a bit, and one WWLB inverter (tl_wwlb) for the row's eight cells | the added feedback nMOS. The first cut made WWLB in every cell (13 devices), and the row now makes it once (design notes, note 11) |
 | write and read passes of the process's one nMOS | low-Vt nMOS (nfet_01v8_lvt) | a low-Vt follower lifts its node about 0.1 V higher at ss, -20 C (0.85 V against 0.74 V for a 0.42 um follower at 1.5 V) |
-| first inverter of the loop at minimum | its pull-down low-Vt at 1.68 um | the write pass lifts S only to about 0.75 V at ss, -20 C, and a standard-Vt pull-down did not bring SB down within 2 ns (design notes, note 5) |
+| first inverter of the loop at minimum | its pull-down low-Vt at 2.52 um | the write pass lifts S only to about 0.75 V at ss, -20 C, and a standard-Vt pull-down did not bring SB down within 2 ns (design notes, note 5). At 1.68 um the write's boundary lay at 5.2 sigma, under the project's 6.0 (note 14) |
 | pull-ups of the process's one pMOS | high-Vt pMOS (pfet_01v8_hvt) | standby. A 0.42 um pfet_01v8 leaks 3.6 nA at ff, 1.95 V, 85 C, against 23 pA for pfet_01v8_hvt |
 | read buffer at minimum | read buffer at 0.84 um | it sinks two read lines against their keepers |
 | read outputs settle near 0.8 V and are used as they are | each read line ends in a skewed receiver with a keeper and a clamp (tl_rx), then an output latch that inverts back to true polarity | the read line's high is 0.80 to 0.87 V at ss_cold, far from a full level |
@@ -341,7 +380,7 @@ those, the standby limit, or a failure met in a testbench.
 
 | gate | device | W / L (um) | gated by | reason |
 |---|---|---|---|---|
-| write pass, WBL to S | nfet_01v8_lvt | 0.84 / 0.15 | WWL | the highest 1 through an nMOS. At twice minimum, F settles 0.94 ns after WWL rises, against 1.31 ns at 0.42 um (the write runs of `signoff sim model`, ss_cold, nominal, schematic; 0.42 um on a patched copy) |
+| write pass, WBL to S | nfet_01v8_lvt | 1.26 / 0.15 | WWL | the highest 1 through an nMOS. At three times minimum, with I1's pull-down at 2.52 um, F settles 0.78 ns after WWL rises and the write's boundary lies at 8.36 sigma (`signoff sim model`, ss_cold, nominal, schematic); at 0.84 um with a 1.68 um pull-down it lay at 5.16 sigma (design notes, note 14) |
 | feedback pMOS, F to S | pfet_01v8_hvt | 0.42 / 0.15 | WWL | opens the loop for a write. Minimum, because F equals S in hold and neither feedback device carries current. High-Vt like every pMOS of the cell, since the plan's first choice, a low-Vt pMOS of L = 0.35 um, leaks 370 nA at ff, 1.95 V, 85 C |
 | feedback nMOS, F to S | nfet_01v8 | 0.42 / 0.15 | WWLB | holds a stored 0 at ground, which the pMOS alone cannot do. Minimum and standard-Vt, because it carries no current in hold and the pMOS beside it passes the high |
 | read pass A, R to RBLA | nfet_01v8_lvt | 0.84 / 0.15 | RWLA | the highest read line. Twice minimum for speed and for a threshold mismatch 1/sqrt(2) of minimum's |
@@ -358,22 +397,31 @@ from 0.4 to 0.5 um abnormally strong (76.6 uA against 19.2 uA at L = 0.15 um, at
 
 ![tl_row, whole](tl_row_whole.png)
 
+![tl_row, its three decoders with the address lines over them](tl_row_decoders.png)
+
 The word row is drawn by one klayout.db script (layout/tl_row.py). The three decoders
-sit at its left end, then the WWLB inverter, then eight bit cells, all drawn alike in
-the same orientation. Rows abut on their supply rails, mirrored in pairs, and on the
-vertical bit lines (WBL, RBLA, RBLB in metal 2). The wordlines run in metal 3 over the
-cells. The twelve decoder inputs are metal 1 pins at the decoder end, since the
-address-line bus and its taps are placed in the array outside the row.
+sit at its left end, then the WWLB inverter, then eight bit cells, drawn alike with
+every other one mirrored in x, so that like column lines face each other at the cell
+edges, with a 0.44 um gap where two read lines would face. Taps, contacts, li and
+metal-1 rails are centred on the row's top and bottom edges, so you tile rows mirrored in pairs and they share their rails. The column lines
+(WBL, RBLA, RBLB) and each port's eight address lines run vertically in metal 2 through
+the row, the address lines over their own decoder. Each decoder input is a metal-1
+track under them, and a row's address is the pattern of vias where its inputs meet the
+true or the complement line of each bit. The wordlines run in metal 3 over the cells.
 
 | figure | value | source |
 |---|---|---|
-| row, rail centre to rail centre | 55.93 um x 4.10 um, 229.3 um2 | the drawing (layout/tl_row.py) |
-| bit cell | 5.16 um x 4.10 um, 21.2 um2 | the drawing |
+| row, rail centre to rail centre | 58.77 um x 3.90 um, 229.2 um2 | the drawing (layout/tl_row.py) |
+| bit cell | 5.16 um x 3.90 um, 20.1 um2 | the drawing |
+| pair of columns, mirrored, with the read gap | 10.76 um | the drawing |
 | row per bit, decoders included | 28.7 um2 | the drawing |
-| row bounding box, with well and implant overhang | 247.96 um2, 31.0 um2 a bit | `signoff run signoff/tonlatch_row.toml --only drc,lvs` (tl_row.area_um2) |
-| DRC | no violation | the same run |
-| LVS | 120 devices and 38 ports match | the same run |
-| 16-word array of rows | 16 x 229.3 um2 = 3669 um2, periphery not included | the drawing |
+| row bounding box, with well and implant overhang | 265.79 um2, 33.2 um2 a bit | `signoff run signoff/tonlatch_row.toml` (tl_row.area_um2) |
+| DRC, row and four-row stack | no violation in the kit's KLayout deck or Magic's full rules | the same run |
+| LVS, row | 120 devices and 62 ports match | the same run |
+| LVS, four-row stack (words 15, 0, 15, 0) | 480 devices match | the same run |
+| worst read-to-write line coupling | 0.034 fF a row, RBLA(n) to its own WBL(n); none to another column's WBL | `signoff extract signoff/tonlatch_row.toml tl_row` |
+| facing read lines, RBLB(n) to RBLB(n+1) | 0.22 fF a row, across the 0.44 um gap | the same extraction |
+| 16-word array of rows | 16 x 229.2 um2 = 3,667 um2, periphery not included | the drawing |
 
 For comparison, the published cell takes 7.25 um2 a bit in 45 nm, and the SKY130 6T
 cell of "Custom 6T SRAM bit cell, taped out" takes 51.69 um2.

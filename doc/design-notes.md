@@ -196,3 +196,60 @@ name the run that made them (bench, corner, schematic or extracted).
 
   The cell takes 1.26 um and 2.52 um, which leaves 2.3 sigma over the bound for the
   wiring that the drawn cell adds on S. The write of 0 lies at 16.5 sigma.
+
+## 15. Poly contacts too close to p-diffusion in the redrawn row
+
+- Symptom: Magic's full rules reported 73 errors in the redrawn row ("poly contact
+  spacing to P-diffusion < 0.235um", licon.9 with psdm.5a) at the contacts above the
+  pMOS and at the decoder inputs.
+- Cause: the poly contacts were spaced 0.19 um from p-diffusion, the rule for
+  n-diffusion. Against p-diffusion the rule is 0.235 um.
+- Fix: the contact row under the VDD tap sits 0.42 um below the rail (0.19 um from the
+  n-tap), and inside each decoder the nMOS band moved down 15 nm, so the input contacts
+  sit 0.19 um from n- and 0.235 um from p-diffusion. The row stayed 3.90 um tall.
+
+## 16. A diffusion notch too close to a decoder gate
+
+- Symptom: "N-Diffusion overhang of nFET < 0.25um" (poly.7) once in each decoder.
+- Cause: the NAND4 stack's 1.0 um diffusion narrowed to the driver's 0.75 um only
+  0.16 um past the last stack gate.
+- Fix: the step moved to 0.25 um past the gate.
+
+## 17. Via pads crowding the VDD rail
+
+- Symptom: metal-1 spacing of 0.125 um (m1.2) at every climb of WWL to its track.
+- Cause: the via's metal-1 pad, 0.13 um around the via, reached within 0.125 um of the
+  centred VDD rail.
+- Fix: the via sits 15 nm below its contact.
+
+## 18. The read buffer's pMOS could not stay beside the taller I1
+
+- Symptom, while placing the resized cell: with 1.26 um fingers, I1's lvt pull-down
+  needs the n-well edge 0.34 um above it, while MP3 beside it needs the well 0.18 um
+  below its diffusion, and no one well edge serves both.
+- Cause: MP3 shared a poly column with MN3, right beside I1's fingers.
+- Fix: MP3 has its own poly over the read passes, where no pMOS stood, joined to the SB
+  gates by a poly bar. The well steps between the two regions (2.34 um over the tall
+  fingers, 2.10 um elsewhere), and the WWLB driver widened from 1.00 to 1.24 um so the
+  step stays 0.34 um from bit 0's fingers.
+
+## 19. Mirrored columns slowed the read through their facing read lines
+
+- Symptom: after the row was redrawn (note 18 and the column order of R17), read access
+  at ss_cold rose from 2.32 ns to 2.60 ns (access, extracted), while the model's read
+  slice, whose other 14 rows are schematic cells with estimated wire, stayed at 2.37 ns,
+  so model_read_access missed at fs_cold (15.7 %) and ff_hot (15.0 %).
+- Cause: mirroring alternate cells took every read line away from the next column's
+  write line but put RBLB(n) beside RBLB(n+1) at minimum gap, 0.386 fF a row. With a
+  checkerboard the two lines move in opposite directions during the read, so the
+  coupling counts about twice against the weak follower that lifts the rising line.
+  The address lines of a port, in the order T0 C0 T1 C1 and so on, also face their
+  complements, which always move oppositely (0.44 fF a row). Neither coupling was in
+  the slice.
+- Fix: a 0.44 um gap between the facing RBLB lines, after every even bit, cut their
+  coupling to 0.22 fF a row (the row grows from 57.01 um to 58.77 um), and read access at
+  ss_cold came back to 2.46 ns (access, extracted). The read slice now carries the
+  14 missing rows' couplings as estimated capacitors between the lines (3.1 fF between
+  facing read lines, 6.2 fF between neighbouring address lines) and their decoder-input
+  tracks. Model against the macro, on exploration runs of the slice: 0.0 % (tt), 10.9 %
+  (ss_cold), 6.2 % (ss_hot), 6.5 % (ff_hot), 2.2 % (fs_cold).
