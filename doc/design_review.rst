@@ -138,9 +138,9 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - medium
      - Nominal block sweeps only, at most about 100 short runs a corner, its minutes
        stated; its fault aims at one row at one corner.
-     - Bench model: 78 nominal runs a corner, two at once, about 3 minutes a corner
-       (ss_cold), its minutes stated (20); its fault aims at one row at ss_cold. CI
-       prints each check's time.
+     - Bench model: 78 nominal runs a corner when this was closed; since R22, 286
+       runs at ss_cold one at a time (about 10 minutes), its minutes stated (30); its
+       fault aims at one row at ss_cold. CI prints each check's core-seconds.
    * - Device count
      - tl_bit held 13 devices (11 and an in-cell WWLB inverter) while the documents
        said 12.

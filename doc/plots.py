@@ -475,7 +475,7 @@ def plot_failure(model_folder, out):
     right.set_yticks([tail_inverse(p) for p in ticks])
     right.set_yticklabels(["0.5", "1e-3", "1e-9", "1e-12", "1e-20", "1e-50", "1e-100"], fontsize=7)
     right.set_ylabel("failure probability a cell")
-    axes.set_title("Read and write failure against supply (model; beta on each corner's direction)",
+    axes.set_title("Read and write failure against supply (model; beta on each corner's direction, 25: search cap)",
                    fontsize=9)
     save(figure, out)
 
@@ -511,21 +511,36 @@ def model_tables(models):
         lines.append("| %s | %.2f | %.3f | %.3f | %.1f | %.1f | %s | %s | %.0f | %s | %s | %.1f | %.2f |" % (
             corner, model["vdd"], model["read_access_transistor_ns"], figure["read_access_model_ns"],
             model["read_access_error_pct"], figure["read_margin_mv"], sigma_figure(model, figure["read_beta"]),
-            probability(figure["read_fail"]), figure["write_settle_ps"],
+            failure_figure(figure["read_fail"], [figure["read_beta"]]), figure["write_settle_ps"],
             sigma_figure(model, min(figure["write_beta_1"], figure["write_beta_0"])),
-            probability(figure["write_fail"]), figure["hold_margin_mv"], figure["hold_sigma_mv"]))
+            failure_figure(figure["write_fail"], [figure["write_beta_1"], figure["write_beta_0"]]),
+            figure["hold_margin_mv"], figure["hold_sigma_mv"]))
     lines += ["", "| corner | boundary | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) "
               "| Q(beta) | importance sampling |", "|---|" + "---|" * 6]
     for corner in CORNERS:
         for key, found in sorted(models[corner].get("boundaries", {}).items()):
             history = found.get("history", [found["beta"]])
             sampled = found.get("sampled")
-            lines.append("| %s | %s | %.2f | %.2f | %s | %s | %s |" % (
-                corner, key.replace("_", " "), found["linear_beta"], history[0],
-                " -> ".join("%.2f" % b for b in history[1:]) or "-", probability(tail(found["beta"])),
+            at_cap = found.get("beyond_cap", False)
+            lines.append("| %s | %s | %.2f | %s | %s | %s | %s |" % (
+                corner, key.replace("_", " "), found["linear_beta"],
+                sigma_figure(models[corner], history[0]),
+                " -> ".join("%.2f" % b for b in history[1:]) or "-",
+                "-" if at_cap else probability(tail(found["beta"])),
                 "%s +- %s (%d samples)" % (probability(sampled["estimate"]), probability(sampled["error"]),
                                            sampled["samples"]) if sampled else "-"))
     return lines
+
+
+FLOOR_SIGMA = 7.0
+
+
+def failure_figure(p, betas):
+    """A failure probability as the table prints it: where every boundary lies beyond
+    7 sigma the model printed its floor, 1e-12 a boundary, an upper bound."""
+    if all(beta > FLOOR_SIGMA for beta in betas):
+        return "< %.0e" % (1e-12 * len(betas))
+    return probability(p)
 
 
 def sigma_figure(model, beta):

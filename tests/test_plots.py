@@ -269,7 +269,7 @@ def test_model_tables_take_the_corner_supply(tmp_path):
     lines = plots.model_tables(plots.read_model(table_model(tmp_path)))
     assert lines[2] == "| line | " + " | ".join(["0.1000 / 0.900 / 1.50"] * 5) + " |"
     ss_cold = [line for line in lines if line.startswith("| ss_cold |")][0]
-    assert "| 1.50 | 2.400 | 2.300 | 4.2 | 335.0 | 23.50 | 1.0e-09 | 938 | 5.15 | 1.0e-07 | 520.0 | 9.00 |" in ss_cold
+    assert "| 1.50 | 2.400 | 2.300 | 4.2 | 335.0 | 23.50 | < 1e-12 | 938 | 5.15 | 1.0e-07 | 520.0 | 9.00 |" in ss_cold
     boundary = [line for line in lines if line.startswith("| ss_cold | write 1 |")][0]
     assert boundary.startswith("| ss_cold | write 1 | 9.03 | 5.15 | 5.16 | 1.3e-07 | 1.2e-07 +- 3.0e-08 (64 samples) |")
 
@@ -281,6 +281,11 @@ def test_a_beta_at_the_cap_prints_as_a_bound(tmp_path):
     ff = [line for line in lines if line.startswith("| ff_hot |")][0]
     tt = [line for line in lines if line.startswith("| tt |")][0]
     assert "| > 25 |" in ff and "| 23.50 |" in tt
+
+
+@pytest.mark.parametrize("betas, shown", [([8.0, 14.0], "< 2e-12"), ([14.0, 6.5], "4.0e-11"), ([6.5, 14.0], "4.0e-11")])
+def test_a_failure_beyond_seven_sigma_prints_as_the_floor(betas, shown):
+    assert plots.failure_figure(4.0e-11, betas) == shown
 
 
 def test_model_tables_without_a_stage_fail(tmp_path):

@@ -110,14 +110,14 @@ README's section "Commands" shows.
 |---|---|---|---|---|
 | pattern at tt | 0 bit errors | 0 of 1088 bits | `signoff sim pattern`, tt | extracted |
 | pattern at every corner | 0 bit errors at every corner | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | `signoff sim pattern`, five corners | extracted |
-| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.32 ns (ss_cold), 1.88 ns (ss_hot) | `signoff sim access`, five corners | extracted |
+| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.46 ns (ss_cold), 1.91 ns (ss_hot) | `signoff sim access`, five corners | extracted |
 | write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.63 to 1.10 ns after WWL rises (ss_cold) and 0.43 to 0.54 ns (ss_hot) | `signoff sim write`, 200 samples a corner | schematic |
 | hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 461.6 mV (511.46 mV mean, 9.96 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 459.4 mV (501.78 mV mean, 8.49 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 262.8 mV (334.76 mV mean, 14.39 mV sigma) | `signoff sim readline`, 200 samples | schematic |
 | standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.552 uA | `signoff sim standby`, ff_hot | extracted |
 | supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 135.4 uA | `signoff sim power`, tt | extracted |
-| model read access | within 15 % of the transistors at each corner | 4.1 % (tt), 2.1 % (ss_cold), 0.4 % (ss_hot), 8.1 % (ff_hot), 4.1 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
+| model read access | within 15 % of the transistors at each corner | 0.0 % (tt), 10.9 % (ss_cold), 6.2 % (ss_hot), 6.5 % (ff_hot), 2.2 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
 | stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted |
 | stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted |
 | own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted |
@@ -147,20 +147,20 @@ on a patched copy).
 ![Read access against supply](read_access_supply.png)
 
 The points are the whole macro's worst read at each corner, from `signoff sim access
---corner tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted row): 0.99 ns (tt), 2.32 ns
-(ss_cold), 1.88 ns (ss_hot), 0.78 ns (ff_hot) and 1.67 ns (fs_cold). The lines are the
+--corner tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted row): 1.03 ns (tt), 2.46 ns
+(ss_cold), 1.91 ns (ss_hot), 0.82 ns (ff_hot) and 1.80 ns (fs_cold). The lines are the
 model at each corner from 1.4 to 1.95 V, from `signoff sim model` at that corner.
 
-At ss_cold the access bench splits the worst read (2.32 ns) into its stages, each a
+At ss_cold the access bench splits the worst read (2.46 ns) into its stages, each a
 time from the same address pin crossing.
 
 | stage | block | reached at (ns) | stage (ns) | budget (ns) |
 |---|---|---|---|---|
-| pin to the last address line at VDD/2 | tl_adrv | 0.30 | 0.30 | 0.6 |
-| to the NAND4 output falling through VDD/2 | tl_dec | 0.59 | 0.29 | 0.9 (NAND4 and wordline) |
-| to the read wordline rising through VDD/2 | tl_dec | 0.84 | 0.25 | |
-| to the read line crossing the receiver trip (489 mV) | tl_bit | 1.71 | 0.86 | 1.8 |
-| to the receiver output crossing VDD/2 | tl_rx | 2.32 | 0.61 | 0.4 |
+| pin to the last address line at VDD/2 | tl_adrv | 0.38 | 0.38 | 0.6 |
+| to the NAND4 output falling through VDD/2 | tl_dec | 0.65 | 0.27 | 0.9 (NAND4 and wordline) |
+| to the read wordline rising through VDD/2 | tl_dec | 0.91 | 0.26 | |
+| to the read line crossing the receiver trip (489 mV) | tl_bit | 1.86 | 0.94 | 1.8 |
+| to the receiver output crossing VDD/2 | tl_rx | 2.46 | 0.61 | 0.4 |
 
 The receiver takes 0.61 ns against its 0.4 ns budget because near its trip the skewed
 inverter is driven by two nearly balanced weak currents. The cell's share is well under
@@ -170,17 +170,17 @@ its own budget, so the pair stays inside the 2.2 ns they were given together.
 
 ![Read and write failure probability against supply](failure_supply.png)
 
-The model's margin of one cell in sigma, from 1.4 to 1.95 V at each corner, from
-`signoff sim model` at that corner: m / sigma_m for a read (solid), (t_pulse - t_s) /
-sigma_s for a write with a 2 ns pulse (dashed). The right-hand axis gives the failure
-probability Q(z) of the same margin, and the dotted line is the project's bound of
-1e-9 a cell (6.0 sigma). A point beyond 40 sigma, a probability under about 1e-300,
-is drawn on the top edge. At every corner's own supply both margins are far above
-the bound. The two points near 0 sigma are the write at 1.4 V, ss_cold and fs_cold:
-the nominal cell settles 2.40 ns (ss_cold) and 2.33 ns (fs_cold) after WWL rises, so
-a 2 ns pulse does not write it. In the macro the write wordline stays high for the
-whole low phase of CLK, 10 ns at 50 MHz, and the pattern at 1.4 V (stretch row above)
-writes every word.
+The distance beta of one cell to its failure boundary, from 1.4 to 1.95 V at each
+corner, from `signoff sim model` at that corner, each supply's beta from a line search
+along the corner's final direction: the read (solid) and the nearer of the two write
+directions with a 2 ns pulse (dashed). The right-hand axis gives Q(beta), and the dotted
+line is the project's bound of 1e-9 a cell (6.0 sigma). A point at 25 sigma is the
+search's cap: nothing failed within it. At every corner's own supply both are past the
+bound, the nearest being the write at ss_cold, 8.35 sigma. The two points near 1 to 2
+sigma are the write at 1.4 V, ss_cold and fs_cold, where the nominal cell settles close
+to the end of a 2 ns pulse. In the macro the write wordline stays high for the whole
+low phase of CLK, 10 ns at 50 MHz, and the pattern at 1.4 V (stretch row above) writes
+every word.
 
 ### Hold butterfly
 
@@ -192,7 +192,7 @@ runs a copy of that run's deck in plain ngspice with a `wrdata` line after each 
 three sweeps. The curve with S forced (blue) bounds both lobes. The lobe that stores 0
 is taken with the write line high and the lobe that stores 1 with it low (red, solid
 and dashed), so each lobe sees the write line opposite its bit. The squares are
-525.5 mV and 628.1 mV, and the deck printed hnm_mv = 525.57 mV on the same run.
+512.5 mV and 628.5 mV, and the deck printed hnm_mv = 512.55 mV on the same run.
 
 ### Read-line margin
 
@@ -212,16 +212,18 @@ failure probability of a cell against supply at each corner. You run it with
 `signoff sim signoff/tonlatch.toml model --corner CORNER`: the bench (model/run_model.py)
 simulates the blocks on the same netlists as every other bench, fits the model,
 prints its figures at the corner's supply and writes its curves to model.json in the
-run folder. It makes every number it compares in its own runs, 78 a corner, two at
-once, in about 3 minutes at ss_cold:
+run folder. It makes every number it compares in its own runs, one at a time: 286 at
+ss_cold in about 10 minutes, 193 at fs_cold, 77 to 111 at the other corners.
 
 - the read slice (model/read_slice.sp) at 1.4, 1.5, 1.65, 1.8 and 1.95 V: one
   address driver, the extracted rows 5 and 10 with their decoders, one read line
   rising and one falling, each with the other 14 cells of its column, and their
   receivers. It times each stage of the read.
-- the write bench and the read-line bench at the same five supplies, each nominal and
-  once more with the threshold of each device that moves its figure raised by 10 mV.
-- the hold bench at the corner's supply, the same way.
+- the write bench and the read-line bench: the nominal point and one shifted run a
+  device at the corner's supply, the boundary searches, and at a failure row's corner
+  the refinement and 64 importance samples; a line search at each other supply.
+- the hold bench at the corner's supply, nominal and once more with the threshold of
+  each device that moves it raised by 10 mV.
 - the whole macro's read access (the access bench, extracted row) at the corner's
   supply, the figure the model is compared with.
 
@@ -245,12 +247,17 @@ figures further on.
 
 | stage | tt | ss_cold | ss_hot | ff_hot | fs_cold |
 |---|---|---|---|---|---|
-| line | 0.0615 / 1.002 / 1.14 | 0.0637 / 1.111 / 1.17 | 0.0763 / 0.945 / 1.24 | 0.0665 / 0.882 / 1.12 | 0.0565 / 1.002 / 1.15 |
-| dec | 0.1125 / 0.916 / 1.53 | 0.1101 / 1.039 / 1.49 | 0.1521 / 0.872 / 1.60 | 0.1101 / 0.844 / 1.48 | 0.0997 / 0.948 / 1.53 |
-| rise | 0.1874 / 0.835 / 1.61 | 0.1945 / 1.078 / 1.36 | 0.2663 / 0.794 / 1.73 | 0.2068 / 0.578 / 1.74 | 0.1513 / 1.003 / 1.34 |
-| rx_rise | 0.0389 / 0.872 / 3.01 | 0.0309 / 1.134 / 2.55 | 0.0362 / 1.018 / 2.34 | 0.0560 / 0.591 / 3.46 | 0.0146 / 1.238 / 2.27 |
-| fall | 0.1469 / 1.030 / 0.93 | 0.1576 / 1.055 / 1.04 | 0.2119 / 1.017 / 0.96 | 0.1403 / 0.994 / 0.86 | 0.1409 / 1.065 / 0.99 |
-| rx_fall | 0.1752 / 0.668 / 2.69 | 0.1298 / 0.925 / 2.18 | 0.3068 / 0.540 / 2.93 | 0.1685 / 0.537 / 2.79 | 0.1649 / 0.716 / 2.65 |
+| line | 0.0796 / 1.017 / 1.15 | 0.0858 / 1.116 / 1.20 | 0.0999 / 0.953 / 1.28 | 0.0827 / 0.919 / 1.08 | 0.0718 / 1.018 / 1.16 |
+| dec | 0.1198 / 0.914 / 1.55 | 0.1166 / 1.041 / 1.51 | 0.1634 / 0.869 / 1.62 | 0.1179 / 0.835 / 1.52 | 0.1072 / 0.947 / 1.54 |
+| rise | 0.2065 / 0.858 / 1.60 | 0.2287 / 1.076 / 1.40 | 0.2919 / 0.813 / 1.71 | 0.2295 / 0.583 / 1.73 | 0.1713 / 0.992 / 1.35 |
+| rx_rise | 0.0490 / 0.812 / 3.27 | 0.0332 / 1.124 / 2.58 | 0.0415 / 0.976 / 2.50 | 0.0723 / 0.531 / 3.74 | 0.0153 / 1.239 / 2.24 |
+| fall | 0.1504 / 1.038 / 0.91 | 0.1604 / 1.063 / 1.02 | 0.2171 / 1.026 / 0.94 | 0.1442 / 0.998 / 0.85 | 0.1433 / 1.072 / 0.97 |
+| rx_fall | 0.1959 / 0.638 / 2.80 | 0.1407 / 0.904 / 2.25 | 0.3505 / 0.508 / 3.05 | 0.1739 / 0.533 / 2.82 | 0.1876 / 0.682 / 2.76 |
+
+The slice holds rows 5 and 10 extracted. The other 14 rows are their decoders and
+cells from the schematic, with their wiring as estimated capacitors taken from the
+extracted row, including the couplings between neighbouring address lines and between
+the facing read lines of mirrored columns, which move oppositely in this read.
 
 At each corner's own supply a read of 0 after a 1 (a falling read line) is the slower
 direction at tt, ss_hot and ff_hot, and a read of 1 (rising) at ss_cold and fs_cold.
@@ -328,34 +335,51 @@ mean-shifted estimate of 64 samples carries a 30 to 80 % standard error.
 
 The model at each corner's supply, with the whole macro's read access beside it:
 
-| corner | VDD (V) | read access, transistors (ns) | read access, model (ns) | error (%) | read margin (mV) | read sigma (mV) | read failure | write settle (ps) | write sigma (ps) | write failure | hold margin (mV) | hold sigma (mV) |
+| corner | VDD (V) | read access, transistors (ns) | read access, model (ns) | error (%) | read margin (mV) | read beta | read failure | write settle (ps) | write beta | write failure | hold margin (mV) | hold sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 0.992 | 0.951 | 4.1 | 644.4 | 14.52 | < 1e-300 | 195 | 1.7 | < 1e-300 | 577.7 | 8.33 |
-| ss_cold | 1.50 | 2.317 | 2.365 | 2.1 | 335.0 | 14.66 | 6.5e-116 | 938 | 116.9 | 5.2e-20 | 525.6 | 10.13 |
-| ss_hot | 1.50 | 1.883 | 1.875 | 0.4 | 410.0 | 14.37 | 2.2e-179 | 523 | 31.1 | < 1e-300 | 524.0 | 8.79 |
-| ff_hot | 1.95 | 0.778 | 0.715 | 8.1 | 926.2 | 14.46 | < 1e-300 | 133 | 1.4 | < 1e-300 | 493.8 | 8.00 |
-| fs_cold | 1.50 | 1.668 | 1.599 | 4.1 | 272.1 | 14.73 | 1.8e-76 | 832 | 121.1 | 2.7e-22 | 586.0 | 7.31 |
+| tt | 1.80 | 1.030 | 1.029 | 0.0 | 644.4 | > 25 | < 1e-12 | 198 | > 25 | < 2e-12 | 553.4 | 7.03 |
+| ss_cold | 1.50 | 2.463 | 2.731 | 10.9 | 335.0 | 22.46 | < 1e-12 | 778 | 8.35 | < 2e-12 | 512.6 | 9.41 |
+| ss_hot | 1.50 | 1.914 | 2.034 | 6.2 | 410.0 | > 25 | < 1e-12 | 464 | 20.37 | < 2e-12 | 503.1 | 7.75 |
+| ff_hot | 1.95 | 0.825 | 0.771 | 6.5 | 926.2 | > 25 | < 1e-12 | 138 | > 25 | < 2e-12 | 456.8 | 6.75 |
+| fs_cold | 1.50 | 1.800 | 1.761 | 2.2 | 272.1 | 17.83 | < 1e-12 | 620 | 9.21 | < 2e-12 | 569.3 | 6.49 |
+
+The boundaries at each corner's supply (linear: the nominal excess over the gradient's
+length, the old linear tail; refined only at the failure rows' corners):
+
+| corner | boundary | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) | importance sampling |
+|---|---|---|---|---|---|---|
+| tt | read, write 0, write 1 | 44.36, 689.29, 1190.47 | > 25 | - | - | - |
+| ss_cold | read | 22.86 | 22.46 | - | 4.8e-112 | - |
+| ss_cold | write 0 | 58.61 | 16.48 | 14.24 -> 14.23 | 3.1e-46 | 2.4e-46 +- 1.5e-46 (64 samples) |
+| ss_cold | write 1 | 19.81 | 8.36 | 8.35 | 3.3e-17 | 7.4e-17 +- 2.2e-17 (64 samples) |
+| ss_hot | read | 28.53 | > 25 | - | - | - |
+| ss_hot | write 0 | 139.04 | 21.47 | - | 1.4e-102 | - |
+| ss_hot | write 1 | 83.94 | 20.37 | - | 1.6e-92 | - |
+| ff_hot | read, write 0, write 1 | 64.05, 864.96, 1529.47 | > 25 | - | - | - |
+| fs_cold | read | 18.47 | 17.83 | 17.84 | 2.0e-71 | 7.9e-72 +- 6.2e-72 (64 samples) |
+| fs_cold | write 0 | 263.85 | > 25 | - | - | - |
+| fs_cold | write 1 | 21.66 | 9.21 | - | 1.7e-20 | - |
 
 ### Model sigma against 200 samples
 
 | figure | corner | mean, 200 samples | sigma, 200 samples | mean, model | sigma, model | sigma difference |
 |---|---|---|---|---|---|---|
-| hold margin (mV) | ss_cold | 524.33 | 10.45 | 525.57 | 10.13 | -3 % |
-| hold margin (mV) | ss_hot | 522.55 | 9.42 | 524.01 | 8.79 | -7 % |
+| hold margin (mV) | ss_cold | 511.46 | 9.96 | 512.55 | 9.41 | -6 % |
+| hold margin (mV) | ss_hot | 501.78 | 8.49 | 503.08 | 7.75 | -9 % |
 | read-line margin (mV) | ss_cold | 334.76 | 14.39 | 335.01 | 14.66 | +2 % |
-| write settle (ps) | ss_cold | 952.87 | 126.91 | 938.30 | 116.85 | -8 % |
-| write settle (ps) | ss_hot | 525.00 | 32.75 | 522.84 | 31.14 | -5 % |
+| write settle (ps) | ss_cold | 785.02 | 71.35 | 778.14 | 61.69 | -14 % |
+| write settle (ps) | ss_hot | 470.97 | 19.84 | 464.30 | 18.30 | -8 % |
 
 The sampled columns come from `signoff sim hold --corner ss_cold,ss_hot`, `signoff sim
 readline --corner ss_cold` and `signoff sim write --corner ss_cold,ss_hot`, 200 samples
 a corner (schematic), and the model columns from `signoff sim model` at the same
-corner. The model's sigma is within 8 % of the sampled one, and smaller in four of the
-five: it leaves out
-every device that is not stepped and the mismatch of parameters other than the
-threshold, and it takes each sensitivity as linear. The write sigma is the worst
-fitted: at ss_cold one sigma moves the settle by about 0.12 ns, and the settle's
-spread over the samples is skewed to the slow side (0.69 to 1.55 ns about a 0.94 ns
-nominal), which a Gaussian of the linear sensitivity understates in its slow tail.
+corner. The model's sigma here is the linear one, the gradient's length at the nominal
+point, which the model no longer uses for a failure probability. It is within 14 % of
+the sampled one and smaller in four of the five: it leaves out the mismatch of
+parameters other than the threshold and takes each sensitivity as linear. The write is
+the worst fitted, because its settle steepens on the slow side (0.63 to 1.10 ns about a
+0.78 ns nominal at ss_cold), the nonlinearity that the boundary search follows and a
+linear tail misses.
 
 ## Changes from the published cell
 
