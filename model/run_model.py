@@ -281,7 +281,7 @@ def linear_guess(nominal, gradient):
 
 
 def active_devices(gradient, share=ACTIVE_SHARE):
-    """Indices of the devices that carry share of the squared gradient, largest first."""
+    """Indices of the fewest devices that together carry share of the squared gradient."""
     order = sorted(range(len(gradient)), key=lambda n: -gradient[n] ** 2)
     total = sum(g * g for g in gradient)
     chosen, running = [], 0.0

@@ -129,7 +129,7 @@ One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 crossing corners, outside CI: `make crossings` (table in `doc/crossings.md`).
 
 The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold` (286
-runs, one at a time, about 10 minutes at ss_cold; about 150 at a corner without a
+runs, one at a time, about 10 minutes at ss_cold; 77 to 111 at a corner without a
 failure row). It prints its figures, each failure probability at its boundary, and
 writes model.json in its run folder.
 
