@@ -13,7 +13,7 @@ it rather than edit the file. It was made by `make crossings`, which ran
 `signoff sim crossings/tonlatch_crossings.toml BENCH --corner CORNER --samples 0 -j 1` for each case,
 2 at once.
 
-57 of 57 cases pass. The wall time was 15 min 40 s.
+57 of 57 cases pass. The wall time was 21 min 11 s.
 
 | corner | process | VDD (V) | temperature (C) | res | cap |
 |---|---|---|---|---|---|
@@ -30,60 +30,60 @@ it rather than edit the file. It was made by `make crossings`, which ran
 
 | bench | corner | exit | time (s) | figures | rows | verdict |
 |---|---|---|---|---|---|---|
-| hold | ss_cold_hv | 0 | 1 | s_mid=3.2647e-08, s_end=3.2647e-08, sb_end=1.95, f_end=2.8176e-08, hnm_mv=658.1, s_low_mv=3.2647e-05, split_mv=1950 | none | pass |
-| hold | ff_hot_lv | 0 | 1 | s_mid=1.0498e-06, s_end=1.0498e-06, sb_end=1.5, f_end=5.4489e-07, hnm_mv=452.79, s_low_mv=0.0010498, split_mv=1500 | none | pass |
-| hold | ff_cold_lv | 0 | 1 | s_mid=1.4666e-08, s_end=1.4666e-08, sb_end=1.5, f_end=1.0579e-08, hnm_mv=497.32, s_low_mv=1.4666e-05, split_mv=1500 | none | pass |
-| hold | sf_cold_lv | 0 | 1 | s_mid=1.5602e-08, s_end=1.5602e-08, sb_end=1.5, f_end=1.1208e-08, hnm_mv=441.28, s_low_mv=1.5602e-05, split_mv=1500 | none | pass |
-| hold | sf_hot_lv | 0 | 1 | s_mid=1.144e-06, s_end=1.144e-06, sb_end=1.5, f_end=5.7721e-07, hnm_mv=440.16, s_low_mv=0.0011439, split_mv=1500 | none | pass |
-| hold | fs_hot_lv | 0 | 1 | s_mid=1.8967e-07, s_end=1.8967e-07, sb_end=1.5, f_end=1.5504e-07, hnm_mv=527.02, s_low_mv=0.00018967, split_mv=1500 | none | pass |
-| hold | ss_cold_lowrc | 0 | 1 | s_mid=1.927e-08, s_end=1.927e-08, sb_end=1.5, f_end=1.4636e-08, hnm_mv=525.57, s_low_mv=1.927e-05, split_mv=1500 | none | pass |
-| hold | ff_hot_highrc | 0 | 1 | s_mid=1.4187e-06, s_end=1.4187e-06, sb_end=1.95, f_end=7.361e-07, hnm_mv=493.85, s_low_mv=0.0014187, split_mv=1950 | none | pass |
-| hold | fs_cold | 0 | 1 | s_mid=1.8046e-08, s_end=1.8046e-08, sb_end=1.5, f_end=1.3687e-08, hnm_mv=586.01, s_low_mv=1.8046e-05, split_mv=1500 | none | pass |
-| write | ss_cold_hv | 0 | 3 | tr1=1.2446e-09, tf1=3.2434e-09..3.413e-09, tr2=7.24e-09..7.24e-09, tf2=9.239e-09..9.4137e-09, s_p1=3.2647e-08, sb_p1=1.95, f_p1=2.8176e-08, s_j1=1.95, sb_j1=1.9823e-09, f_j1=1.95, s_p2=1.95, sb_p2=-6.3869e-09, f_p2=1.95, s_j2=3.3033e-07, sb_j2=1.95, f_j2=-7.5559e-07, c_s=3.2793e-08..1.95, c_sb=-2.4068e-07..1.95, wwlb_ps=82.348, f_up=1.4401e-09, f_dn=7.4364e-09, settle_ps=196.4, flipped=1, split_mv=1950 | none | pass |
-| write | ff_hot_lv | 0 | 3 | tr1=1.3002e-09, tf1=3.3004e-09..3.4126e-09, tr2=7.2908e-09..7.2908e-09, tf2=9.2902e-09..9.4133e-09, s_p1=1.0497e-06, sb_p1=1.5, f_p1=5.4489e-07, s_j1=1.5, sb_j1=7.4374e-09, f_j1=1.5, s_p2=1.5, sb_p2=-1.7661e-07, f_p2=1.5, s_j2=-8.0291e-07, sb_j2=1.5, f_j2=2.9874e-06, c_s=2.4932e-08..1.5, c_sb=7.4298e-09..1.5, wwlb_ps=91.084, f_up=1.5142e-09, f_dn=7.502e-09, settle_ps=214, flipped=1, split_mv=1500 | none | pass |
-| write | ff_cold_lv | 0 | 2 | tr1=1.2884e-09, tf1=3.287e-09..3.436e-09, tr2=7.2816e-09..7.2817e-09, tf2=9.2803e-09..9.4366e-09, s_p1=1.4666e-08, sb_p1=1.5, f_p1=1.058e-08, s_j1=1.5, sb_j1=3.8233e-09, f_j1=1.5, s_p2=1.5, sb_p2=1.1939e-07, f_p2=1.5, s_j2=1.6713e-07, sb_j2=1.5, f_j2=-8.3099e-07, c_s=1.6898e-08..1.5, c_sb=-2.4771e-07..1.5, wwlb_ps=93.51, f_up=1.5479e-09, f_dn=7.5137e-09, settle_ps=259.55, flipped=1, split_mv=1500 | none | pass |
-| write | sf_cold_lv | 0 | 3 | tr1=1.3449e-09, tf1=3.3456e-09..3.5988e-09, tr2=7.3372e-09..7.3373e-09, tf2=9.3383e-09..9.5995e-09, s_p1=1.5602e-08, sb_p1=1.5, f_p1=1.1211e-08, s_j1=1.5, sb_j1=-8.036e-10, f_j1=1.5, s_p2=1.5, sb_p2=1.1712e-07, f_p2=1.5, s_j2=-1.9317e-06, sb_j2=1.5, f_j2=2.3259e-07, c_s=-8.3196e-09..1.5, c_sb=-5.2686e-08..1.5, wwlb_ps=116.06, f_up=1.7025e-09, f_dn=7.6852e-09, settle_ps=357.61, flipped=1, split_mv=1500 | none | pass |
-| write | sf_hot_lv | 0 | 2 | tr1=1.3414e-09, tf1=3.3417e-09..3.4998e-09, tr2=7.332e-09..7.3321e-09, tf2=9.3323e-09..9.5004e-09, s_p1=1.144e-06, sb_p1=1.5, f_p1=5.772e-07, s_j1=1.5, sb_j1=-2.9462e-09, f_j1=1.5, s_p2=1.5, sb_p2=1.5663e-08, f_p2=1.5, s_j2=-2.4182e-06, sb_j2=1.5, f_j2=-1.2159e-06, c_s=1.828e-09..1.5, c_sb=1.2745e-09..1.5, wwlb_ps=107.38, f_up=1.6216e-09, f_dn=7.6208e-09, settle_ps=288.74, flipped=1, split_mv=1500 | none | pass |
-| write | fs_hot_lv | 0 | 3 | tr1=1.3601e-09, tf1=3.3587e-09..3.434e-09, tr2=7.345e-09..7.345e-09, tf2=9.3433e-09..9.4344e-09, s_p1=1.8967e-07, sb_p1=1.5, f_p1=1.5504e-07, s_j1=1.5, sb_j1=2.9575e-08, f_j1=1.5, s_p2=1.5, sb_p2=9.8466e-09, f_p2=1.5, s_j2=-2.8156e-07, sb_j2=1.5, f_j2=1.0215e-07, c_s=1.2433e-07..1.5, c_sb=2.025e-08..1.5, wwlb_ps=129.87, f_up=1.8015e-09, f_dn=7.6194e-09, settle_ps=441.4, flipped=1, split_mv=1500 | none | pass |
-| write | ss_cold_lowrc | 0 | 3 | tr1=1.3923e-09, tf1=3.3915e-09..3.6254e-09, tr2=7.3827e-09..7.3828e-09, tf2=9.3822e-09..9.6262e-09, s_p1=1.9272e-08, sb_p1=1.5, f_p1=1.4635e-08, s_j1=1.5, sb_j1=2.7366e-08, f_j1=1.5, s_p2=1.5, sb_p2=-2.3509e-08, f_p2=1.5, s_j2=-1.7494e-06, sb_j2=1.5, f_j2=-1.9082e-07, c_s=1.8352e-08..1.5, c_sb=-5.9777e-08..1.5, wwlb_ps=138.37, f_up=2.296e-09, f_dn=7.8358e-09, settle_ps=903.76, flipped=1, split_mv=1500 | none | pass |
-| write | ff_hot_highrc | 0 | 3 | tr1=1.2206e-09, tf1=3.2208e-09..3.3447e-09, tr2=7.2158e-09..7.2158e-09, tf2=9.2163e-09..9.3452e-09, s_p1=1.4186e-06, sb_p1=1.95, f_p1=7.3618e-07, s_j1=1.95, sb_j1=1.1411e-08, f_j1=1.95, s_p2=1.95, sb_p2=-4.0469e-07, f_p2=1.95, s_j2=1.3579e-06, sb_j2=1.95, f_j2=7.5482e-08, c_s=6.2329e-08..1.95, c_sb=9.7444e-09..1.95, wwlb_ps=68.905, f_up=1.347e-09, f_dn=7.337e-09, settle_ps=126.34, flipped=1, split_mv=1950 | none | pass |
-| write | fs_cold | 0 | 2 | tr1=1.3343e-09, tf1=3.334e-09..3.4518e-09, tr2=7.3251e-09..7.3251e-09, tf2=9.3251e-09..9.4523e-09, s_p1=1.8047e-08, sb_p1=1.5, f_p1=1.3687e-08, s_j1=1.5, sb_j1=-1.5122e-08, f_j1=1.5, s_p2=1.5, sb_p2=2.5828e-09, f_p2=1.5, s_j2=2.2266e-06, sb_j2=1.5, f_j2=-7.3849e-08, c_s=1.8152e-08..1.5, c_sb=8.4246e-10..1.5, wwlb_ps=124.37, f_up=2.1664e-09, f_dn=7.6097e-09, settle_ps=832.03, flipped=1, split_mv=1500 | none | pass |
-| readline | ss_cold_hv | 0 | 3 | min_split_mv=974.29, read_q=1, high_mv=1250.3, trip_mv=635.54, margin_mv=614.75 | none | pass |
-| readline | ff_hot_lv | 0 | 2 | min_split_mv=749.26, read_q=1, high_mv=1052.7, trip_mv=469.6, margin_mv=583.11 | none | pass |
+| hold | ss_cold_hv | 0 | 3 | s_mid=3.2711e-08, s_end=3.2711e-08, sb_end=1.95, f_end=2.8208e-08, hnm_mv=636.93, s_low_mv=3.2711e-05, split_mv=1950 | none | pass |
+| hold | ff_hot_lv | 0 | 2 | s_mid=3.2401e-06, s_end=3.2401e-06, sb_end=1.5, f_end=1.6401e-06, hnm_mv=425.18, s_low_mv=0.0032401, split_mv=1500 | none | pass |
+| hold | ff_cold_lv | 0 | 2 | s_mid=2.0118e-08, s_end=2.0118e-08, sb_end=1.5, f_end=1.3305e-08, hnm_mv=477.21, s_low_mv=2.0118e-05, split_mv=1500 | none | pass |
+| hold | sf_cold_lv | 0 | 2 | s_mid=1.7407e-08, s_end=1.7407e-08, sb_end=1.5, f_end=1.211e-08, hnm_mv=431.42, s_low_mv=1.7407e-05, split_mv=1500 | none | pass |
+| hold | sf_hot_lv | 0 | 2 | s_mid=2.0663e-06, s_end=2.0663e-06, sb_end=1.5, f_end=1.0384e-06, hnm_mv=421.29, s_low_mv=0.0020663, split_mv=1500 | none | pass |
+| hold | fs_hot_lv | 0 | 2 | s_mid=2.8676e-07, s_end=2.8676e-07, sb_end=1.5, f_end=2.0359e-07, hnm_mv=505.04, s_low_mv=0.00028676, split_mv=1500 | none | pass |
+| hold | ss_cold_lowrc | 0 | 2 | s_mid=1.9317e-08, s_end=1.9317e-08, sb_end=1.5, f_end=1.4659e-08, hnm_mv=512.55, s_low_mv=1.9317e-05, split_mv=1500 | none | pass |
+| hold | ff_hot_highrc | 0 | 2 | s_mid=5.3879e-06, s_end=5.3879e-06, sb_end=1.9499, f_end=2.7207e-06, hnm_mv=456.78, s_low_mv=0.0053879, split_mv=1949.9 | none | pass |
+| hold | fs_cold | 0 | 2 | s_mid=1.8106e-08, s_end=1.8106e-08, sb_end=1.5, f_end=1.3717e-08, hnm_mv=569.31, s_low_mv=1.8106e-05, split_mv=1500 | none | pass |
+| write | ss_cold_hv | 0 | 4 | tr1=1.2531e-09, tf1=3.2508e-09..3.4196e-09, tr2=7.2478e-09..7.2478e-09, tf2=9.2455e-09..9.4208e-09, s_p1=3.2711e-08, sb_p1=1.95, f_p1=2.821e-08, s_j1=1.95, sb_j1=3.8069e-09, f_j1=1.95, s_p2=1.95, sb_p2=6.1744e-08, f_p2=1.95, s_j2=3.5208e-08, sb_j2=1.95, f_j2=1.2643e-07, c_s=3.2973e-08..1.95, c_sb=-7.6739e-08..1.95, wwlb_ps=84.955, f_up=1.442e-09, settle_1_ps=188.91, f_dn=7.4738e-09, settle_0_ps=225.95, settle_ps=225.95, flipped=1, split_mv=1950 | none | pass |
+| write | ff_hot_lv | 0 | 4 | tr1=1.3126e-09, tf1=3.312e-09..3.4208e-09, tr2=7.3018e-09..7.3019e-09, tf2=9.3008e-09..9.4217e-09, s_p1=3.24e-06, sb_p1=1.5, f_p1=1.6401e-06, s_j1=1.5, sb_j1=1.2493e-08, f_j1=1.5, s_p2=1.5, sb_p2=-1.2436e-07, f_p2=1.5, s_j2=4.2324e-07, sb_j2=1.5, f_j2=-1.3778e-07, c_s=4.4499e-08..1.5, c_sb=4.0076e-09..1.5, wwlb_ps=95.126, f_up=1.516e-09, settle_1_ps=203.45, f_dn=7.5206e-09, settle_0_ps=218.7, settle_ps=218.7, flipped=1, split_mv=1500 | none | pass |
+| write | ff_cold_lv | 0 | 4 | tr1=1.3023e-09, tf1=3.302e-09..3.4421e-09, tr2=7.2941e-09..7.2941e-09, tf2=9.2937e-09..9.4429e-09, s_p1=2.0118e-08, sb_p1=1.5, f_p1=1.3305e-08, s_j1=1.5, sb_j1=2.7342e-09, f_j1=1.5, s_p2=1.5, sb_p2=3.0984e-07, f_p2=1.5, s_j2=1.1072e-06, sb_j2=1.5, f_j2=-1.5134e-06, c_s=1.385e-08..1.5, c_sb=5.3698e-10..1.5, wwlb_ps=97.339, f_up=1.5584e-09, settle_1_ps=256.09, f_dn=7.5322e-09, settle_0_ps=238.14, settle_ps=256.09, flipped=1, split_mv=1500 | none | pass |
+| write | sf_cold_lv | 0 | 7 | tr1=1.3624e-09, tf1=3.3629e-09..3.607e-09, tr2=7.3533e-09..7.3534e-09, tf2=9.3537e-09..9.6082e-09, s_p1=1.7408e-08, sb_p1=1.5, f_p1=1.2113e-08, s_j1=1.4999, sb_j1=3.327e-07, f_j1=1.4999, s_p2=1.5, sb_p2=-8.889e-08, f_p2=1.5, s_j2=1.7069e-06, sb_j2=1.5, f_j2=1.6752e-07, c_s=3.7694e-08..1.5, c_sb=-1.2283e-07..1.5, wwlb_ps=125.38, f_up=1.712e-09, settle_1_ps=349.58, f_dn=7.7674e-09, settle_0_ps=414.01, settle_ps=414.01, flipped=1, split_mv=1499.9 | none | pass |
+| write | sf_hot_lv | 0 | 5 | tr1=1.3558e-09, tf1=3.3556e-09..3.5081e-09, tr2=7.3451e-09..7.3452e-09, tf2=9.3452e-09..9.5091e-09, s_p1=2.0663e-06, sb_p1=1.5, f_p1=1.0384e-06, s_j1=1.5, sb_j1=1.1737e-07, f_j1=1.5, s_p2=1.5, sb_p2=5.2598e-08, f_p2=1.5, s_j2=-9.4127e-07, sb_j2=1.5, f_j2=6.3991e-08, c_s=2.0101e-08..1.5, c_sb=-2.159e-08..1.5, wwlb_ps=113.38, f_up=1.6239e-09, settle_1_ps=268.19, f_dn=7.663e-09, settle_0_ps=317.84, settle_ps=317.84, flipped=1, split_mv=1500 | none | pass |
+| write | fs_hot_lv | 0 | 3 | tr1=1.371e-09, tf1=3.3696e-09..3.442e-09, tr2=7.3548e-09..7.3549e-09, tf2=9.3534e-09..9.4427e-09, s_p1=2.8676e-07, sb_p1=1.5, f_p1=2.0359e-07, s_j1=1.5, sb_j1=2.5211e-08, f_j1=1.5, s_p2=1.5, sb_p2=-1.9248e-08, f_p2=1.5, s_j2=7.9985e-07, sb_j2=1.5, f_j2=2.0103e-07, c_s=1.3373e-07..1.5, c_sb=1.3258e-08..1.5, wwlb_ps=135.88, f_up=1.7391e-09, settle_1_ps=368.1, f_dn=7.6655e-09, settle_0_ps=310.62, settle_ps=368.1, flipped=1, split_mv=1500 | none | pass |
+| write | ss_cold_lowrc | 0 | 4 | tr1=1.409e-09, tf1=3.408e-09..3.6344e-09, tr2=7.3983e-09..7.3984e-09, tf2=9.3974e-09..9.6354e-09, s_p1=1.9318e-08, sb_p1=1.5, f_p1=1.4659e-08, s_j1=1.4998, sb_j1=5.2083e-07, f_j1=1.4999, s_p2=1.5, sb_p2=-6.3172e-09, f_p2=1.5, s_j2=-5.6532e-07, sb_j2=1.5, f_j2=3.2981e-07, c_s=1.9638e-08..1.5, c_sb=6.0353e-10..1.5, wwlb_ps=148.85, f_up=2.1538e-09, settle_1_ps=744.85, f_dn=7.9168e-09, settle_0_ps=518.42, settle_ps=744.85, flipped=1, split_mv=1499.8 | none | pass |
+| write | ff_hot_highrc | 0 | 4 | tr1=1.2298e-09, tf1=3.2301e-09..3.3496e-09, tr2=7.2234e-09..7.2234e-09, tf2=9.2243e-09..9.3504e-09, s_p1=5.3876e-06, sb_p1=1.9499, f_p1=2.7208e-06, s_j1=1.95, sb_j1=8.4771e-09, f_j1=1.95, s_p2=1.95, sb_p2=-3.0881e-07, f_p2=1.95, s_j2=9.5528e-07, sb_j2=1.9499, f_j2=-4.6871e-06, c_s=6.4708e-08..1.95, c_sb=-2.5873e-07..1.9499, wwlb_ps=69.697, f_up=1.3439e-09, settle_1_ps=114.16, f_dn=7.3532e-09, settle_0_ps=129.78, settle_ps=129.78, flipped=1, split_mv=1949.9 | none | pass |
+| write | fs_cold | 0 | 3 | tr1=1.3456e-09, tf1=3.345e-09..3.4593e-09, tr2=7.3355e-09..7.3356e-09, tf2=9.334e-09..9.4601e-09, s_p1=1.8107e-08, sb_p1=1.5, f_p1=1.3717e-08, s_j1=1.5, sb_j1=-5.3467e-10, f_j1=1.5, s_p2=1.5, sb_p2=1.5551e-08, f_p2=1.5, s_j2=-5.2811e-07, sb_j2=1.5, f_j2=6.3601e-07, c_s=1.8137e-08..1.5, c_sb=5.5369e-10..1.5, wwlb_ps=134.31, f_up=1.9658e-09, settle_1_ps=620.18, f_dn=7.6542e-09, settle_0_ps=318.63, settle_ps=620.18, flipped=1, split_mv=1500 | none | pass |
+| readline | ss_cold_hv | 0 | 4 | min_split_mv=974.29, read_q=1, high_mv=1250.3, trip_mv=635.54, margin_mv=614.75 | none | pass |
+| readline | ff_hot_lv | 0 | 3 | min_split_mv=749.26, read_q=1, high_mv=1052.7, trip_mv=469.6, margin_mv=583.11 | none | pass |
 | readline | ff_cold_lv | 0 | 3 | min_split_mv=749.42, read_q=1, high_mv=962.26, trip_mv=469.6, margin_mv=492.65 | none | pass |
-| readline | sf_cold_lv | 0 | 3 | min_split_mv=749, read_q=1, high_mv=962.35, trip_mv=420.25, margin_mv=542.1 | none | pass |
-| readline | sf_hot_lv | 0 | 2 | min_split_mv=748.88, read_q=1, high_mv=1047.8, trip_mv=427.17, margin_mv=620.66 | none | pass |
-| readline | fs_hot_lv | 0 | 3 | min_split_mv=748.97, read_q=1, high_mv=904.03, trip_mv=547.09, margin_mv=356.93 | none | pass |
-| readline | ss_cold_lowrc | 0 | 2 | min_split_mv=748.68, read_q=1, high_mv=830.52, trip_mv=488.74, margin_mv=341.77 | none | pass |
-| readline | ff_hot_highrc | 0 | 3 | min_split_mv=974.5, read_q=1, high_mv=1476.9, trip_mv=560.81, margin_mv=916.05 | none | pass |
-| readline | fs_cold | 0 | 3 | min_split_mv=749.22, read_q=1, high_mv=817.04, trip_mv=544.9, margin_mv=272.14 | none | pass |
-| access | ss_cold_hv | 0 | 93 | trip_mv=635.54, acc_line_ns=0.1557, acc_nand_ns=0.28847, acc_rwl_ns=0.41096, acc_rbl_ns=0.73371, read_access_ns=0.99368 | row read_access, met on the schematic: 0.99368 ns (at most 5) at ss_cold_hv | pass |
-| access | ff_hot_lv | 0 | 83 | trip_mv=469.6, acc_line_ns=0.1723, acc_nand_ns=0.36633, acc_rwl_ns=0.49341, acc_rbl_ns=0.91191, read_access_ns=1.2196 | row read_access, met on the schematic: 1.21962 ns (at most 5) at ff_hot_lv | pass |
-| access | ff_cold_lv | 0 | 93 | trip_mv=469.6, acc_line_ns=0.19791, acc_nand_ns=0.38383, acc_rwl_ns=0.52815, acc_rbl_ns=0.87458, read_access_ns=1.2399 | row read_access, met on the schematic: 1.23993 ns (at most 5) at ff_cold_lv | pass |
-| access | sf_cold_lv | 0 | 95 | trip_mv=420.25, acc_line_ns=0.27221, acc_nand_ns=0.49597, acc_rwl_ns=0.73141, acc_rbl_ns=1.3614, read_access_ns=1.7268 | row read_access, met on the schematic: 1.72685 ns (at most 5) at sf_cold_lv | pass |
-| access | sf_hot_lv | 0 | 84 | trip_mv=427.17, acc_line_ns=0.22109, acc_nand_ns=0.43438, acc_rwl_ns=0.62351, acc_rbl_ns=1.0717, read_access_ns=1.4692 | row read_access, met on the schematic: 1.46918 ns (at most 5) at sf_hot_lv | pass |
-| access | fs_hot_lv | 0 | 82 | trip_mv=547.09, acc_line_ns=0.17961, acc_nand_ns=0.42729, acc_rwl_ns=0.56828, acc_rbl_ns=1.1503, read_access_ns=1.5738 | row read_access, met on the schematic: 1.57384 ns (at most 5) at fs_hot_lv | pass |
-| access | ss_cold_lowrc | 0 | 91 | trip_mv=488.74, acc_line_ns=0.25964, acc_nand_ns=0.52709, acc_rwl_ns=0.77186, acc_rbl_ns=1.6139, read_access_ns=2.2187 | row read_access, met on the schematic: 2.21874 ns (at most 5) at ss_cold_lowrc | pass |
-| access | ff_hot_highrc | 0 | 92 | trip_mv=560.81, acc_line_ns=0.14137, acc_nand_ns=0.26089, acc_rwl_ns=0.34061, acc_rbl_ns=0.65909, read_access_ns=0.80819 | row read_access, met on the schematic: 0.80819 ns (at most 5) at ff_hot_highrc | pass |
-| access | fs_cold | 0 | 90 | trip_mv=544.9, acc_line_ns=0.19315, acc_nand_ns=0.42321, acc_rwl_ns=0.57681, acc_rbl_ns=1.1684, read_access_ns=1.6677 | row read_access, met on the schematic: 1.66767 ns (at most 5) at fs_cold | pass |
-| writehold | ss_cold_hv | 0 | 42 | wwl_off_ns=0.68482, wbl_hold_ns=9.7117, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold_hv<br>row r1_wbl_hold, met on the schematic: 9.71171 ns (at least 3) at ss_cold_hv | pass |
-| writehold | ff_hot_lv | 0 | 39 | wwl_off_ns=0.77468, wbl_hold_ns=9.666, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.66604 ns (at least 3) at ff_hot_lv | pass |
-| writehold | ff_cold_lv | 0 | 39 | wwl_off_ns=0.77627, wbl_hold_ns=9.6957, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_cold_lv<br>row r1_wbl_hold, met on the schematic: 9.69573 ns (at least 3) at ff_cold_lv | pass |
-| writehold | sf_cold_lv | 0 | 46 | wwl_off_ns=1.0572, wbl_hold_ns=9.6305, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at sf_cold_lv<br>row r1_wbl_hold, met on the schematic: 9.63052 ns (at least 3) at sf_cold_lv | pass |
-| writehold | sf_hot_lv | 0 | 34 | wwl_off_ns=0.93718, wbl_hold_ns=9.6314, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at sf_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.63136 ns (at least 3) at sf_hot_lv | pass |
-| writehold | fs_hot_lv | 0 | 32 | wwl_off_ns=0.90739, wbl_hold_ns=9.5958, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at fs_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.59583 ns (at least 3) at fs_hot_lv | pass |
-| writehold | ss_cold_lowrc | 0 | 36 | wwl_off_ns=1.1938, wbl_hold_ns=9.5574, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold_lowrc<br>row r1_wbl_hold, met on the schematic: 9.55744 ns (at least 3) at ss_cold_lowrc | pass |
-| writehold | ff_hot_highrc | 0 | 32 | wwl_off_ns=0.55535, wbl_hold_ns=9.7501, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_hot_highrc<br>row r1_wbl_hold, met on the schematic: 9.7501 ns (at least 3) at ff_hot_highrc | pass |
-| writehold | fs_cold | 0 | 32 | wwl_off_ns=0.89625, wbl_hold_ns=9.6349, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at fs_cold<br>row r1_wbl_hold, met on the schematic: 9.63494 ns (at least 3) at fs_cold | pass |
-| disabled | ss_cold_hv | 0 | 61 | rbla_max_mv=14.651, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold_hv<br>row r3_clamp, met on the schematic: 14.6511 mV (at most 100) at ss_cold_hv | pass |
-| disabled | ff_hot_lv | 0 | 56 | rbla_max_mv=12.227, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_hot_lv<br>row r3_clamp, met on the schematic: 12.2272 mV (at most 100) at ff_hot_lv | pass |
-| disabled | ff_cold_lv | 0 | 63 | rbla_max_mv=9.704, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_cold_lv<br>row r3_clamp, met on the schematic: 9.70397 mV (at most 100) at ff_cold_lv | pass |
-| disabled | sf_cold_lv | 0 | 63 | rbla_max_mv=6.7581, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at sf_cold_lv<br>row r3_clamp, met on the schematic: 6.75814 mV (at most 100) at sf_cold_lv | pass |
-| disabled | sf_hot_lv | 0 | 61 | rbla_max_mv=10.255, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at sf_hot_lv<br>row r3_clamp, met on the schematic: 10.2552 mV (at most 100) at sf_hot_lv | pass |
-| disabled | fs_hot_lv | 0 | 58 | rbla_max_mv=13.93, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at fs_hot_lv<br>row r3_clamp, met on the schematic: 13.9299 mV (at most 100) at fs_hot_lv | pass |
-| disabled | ss_cold_lowrc | 0 | 59 | rbla_max_mv=8.4314, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold_lowrc<br>row r3_clamp, met on the schematic: 8.43139 mV (at most 100) at ss_cold_lowrc | pass |
-| disabled | ff_hot_highrc | 0 | 55 | rbla_max_mv=17.247, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_hot_highrc<br>row r3_clamp, met on the schematic: 17.247 mV (at most 100) at ff_hot_highrc | pass |
-| disabled | fs_cold | 0 | 62 | rbla_max_mv=11.286, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at fs_cold<br>row r3_clamp, met on the schematic: 11.286 mV (at most 100) at fs_cold | pass |
-| writehold | ss_cold | 0 | 34 | wwl_off_ns=1.2337, wbl_hold_ns=9.5423, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold<br>row r1_wbl_hold, met on the schematic: 9.5423 ns (at least 3) at ss_cold | pass |
-| disabled | ss_cold | 0 | 67 | rbla_max_mv=8.245, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold<br>row r3_clamp, met on the schematic: 8.24497 mV (at most 100) at ss_cold | pass |
-| writehold | ss_cold vdd=1.4 | 0 | 36 | wwl_off_ns=1.5848, wbl_hold_ns=9.4259, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold vdd=1.4<br>row r1_wbl_hold, met on the schematic: 9.42594 ns (at least 3) at ss_cold vdd=1.4 | pass |
+| readline | sf_cold_lv | 0 | 4 | min_split_mv=749, read_q=1, high_mv=962.35, trip_mv=420.25, margin_mv=542.1 | none | pass |
+| readline | sf_hot_lv | 0 | 3 | min_split_mv=748.88, read_q=1, high_mv=1047.8, trip_mv=427.17, margin_mv=620.66 | none | pass |
+| readline | fs_hot_lv | 0 | 4 | min_split_mv=748.97, read_q=1, high_mv=904.03, trip_mv=547.09, margin_mv=356.93 | none | pass |
+| readline | ss_cold_lowrc | 0 | 4 | min_split_mv=748.68, read_q=1, high_mv=830.52, trip_mv=488.74, margin_mv=341.77 | none | pass |
+| readline | ff_hot_highrc | 0 | 4 | min_split_mv=974.5, read_q=1, high_mv=1476.9, trip_mv=560.81, margin_mv=916.05 | none | pass |
+| readline | fs_cold | 0 | 4 | min_split_mv=749.22, read_q=1, high_mv=817.04, trip_mv=544.9, margin_mv=272.14 | none | pass |
+| access | ss_cold_hv | 0 | 130 | trip_mv=635.54, acc_line_ns=0.1926, acc_nand_ns=0.3179, acc_rwl_ns=0.4441, acc_rbl_ns=0.7684, read_access_ns=1.0131 | row read_access, met on the schematic: 1.0131 ns (at most 5) at ss_cold_hv | pass |
+| access | ff_hot_lv | 0 | 122 | trip_mv=469.6, acc_line_ns=0.245, acc_nand_ns=0.4432, acc_rwl_ns=0.571, acc_rbl_ns=0.978, read_access_ns=1.2957 | row read_access, met on the schematic: 1.2957 ns (at most 5) at ff_hot_lv | pass |
+| access | ff_cold_lv | 0 | 149 | trip_mv=469.6, acc_line_ns=0.27219, acc_nand_ns=0.46991, acc_rwl_ns=0.6191, acc_rbl_ns=0.96173, read_access_ns=1.3362 | row read_access, met on the schematic: 1.33618 ns (at most 5) at ff_cold_lv | pass |
+| access | sf_cold_lv | 0 | 143 | trip_mv=420.25, acc_line_ns=0.362, acc_nand_ns=0.5918, acc_rwl_ns=0.8386, acc_rbl_ns=1.5645, read_access_ns=1.9345 | row read_access, met on the schematic: 1.9345 ns (at most 5) at sf_cold_lv | pass |
+| access | sf_hot_lv | 0 | 121 | trip_mv=427.17, acc_line_ns=0.28043, acc_nand_ns=0.4996, acc_rwl_ns=0.69759, acc_rbl_ns=1.1349, read_access_ns=1.5407 | row read_access, met on the schematic: 1.54065 ns (at most 5) at sf_hot_lv | pass |
+| access | fs_hot_lv | 0 | 127 | trip_mv=547.09, acc_line_ns=0.2151, acc_nand_ns=0.47977, acc_rwl_ns=0.61589, acc_rbl_ns=1.1934, read_access_ns=1.6181 | row read_access, met on the schematic: 1.61807 ns (at most 5) at fs_hot_lv | pass |
+| access | ss_cold_lowrc | 0 | 138 | trip_mv=488.74, acc_line_ns=0.3715, acc_nand_ns=0.643, acc_rwl_ns=0.9053, acc_rbl_ns=1.8276, read_access_ns=2.427 | row read_access, met on the schematic: 2.427 ns (at most 5) at ss_cold_lowrc | pass |
+| access | ff_hot_highrc | 0 | 122 | trip_mv=560.81, acc_line_ns=0.16689, acc_nand_ns=0.28884, acc_rwl_ns=0.36787, acc_rbl_ns=0.67971, read_access_ns=0.82818 | row read_access, met on the schematic: 0.82818 ns (at most 5) at ff_hot_highrc | pass |
+| access | fs_cold | 0 | 117 | trip_mv=544.9, acc_line_ns=0.24504, acc_nand_ns=0.4824, acc_rwl_ns=0.63684, acc_rbl_ns=1.2709, read_access_ns=1.8004 | row read_access, met on the schematic: 1.80036 ns (at most 5) at fs_cold | pass |
+| writehold | ss_cold_hv | 0 | 53 | wwl_off_ns=0.7179, wbl_hold_ns=9.6828, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold_hv<br>row r1_wbl_hold, met on the schematic: 9.68283 ns (at least 3) at ss_cold_hv | pass |
+| writehold | ff_hot_lv | 0 | 50 | wwl_off_ns=0.83322, wbl_hold_ns=9.6088, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.60882 ns (at least 3) at ff_hot_lv | pass |
+| writehold | ff_cold_lv | 0 | 56 | wwl_off_ns=0.83065, wbl_hold_ns=9.6452, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_cold_lv<br>row r1_wbl_hold, met on the schematic: 9.64523 ns (at least 3) at ff_cold_lv | pass |
+| writehold | sf_cold_lv | 0 | 57 | wwl_off_ns=1.1106, wbl_hold_ns=9.5822, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at sf_cold_lv<br>row r1_wbl_hold, met on the schematic: 9.58223 ns (at least 3) at sf_cold_lv | pass |
+| writehold | sf_hot_lv | 0 | 43 | wwl_off_ns=0.99479, wbl_hold_ns=9.5744, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at sf_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.57436 ns (at least 3) at sf_hot_lv | pass |
+| writehold | fs_hot_lv | 0 | 49 | wwl_off_ns=0.97112, wbl_hold_ns=9.5383, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at fs_hot_lv<br>row r1_wbl_hold, met on the schematic: 9.53834 ns (at least 3) at fs_hot_lv | pass |
+| writehold | ss_cold_lowrc | 0 | 49 | wwl_off_ns=1.282, wbl_hold_ns=9.4772, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold_lowrc<br>row r1_wbl_hold, met on the schematic: 9.47717 ns (at least 3) at ss_cold_lowrc | pass |
+| writehold | ff_hot_highrc | 0 | 41 | wwl_off_ns=0.58547, wbl_hold_ns=9.7233, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ff_hot_highrc<br>row r1_wbl_hold, met on the schematic: 9.72327 ns (at least 3) at ff_hot_highrc | pass |
+| writehold | fs_cold | 0 | 55 | wwl_off_ns=0.95791, wbl_hold_ns=9.5773, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at fs_cold<br>row r1_wbl_hold, met on the schematic: 9.5773 ns (at least 3) at fs_cold | pass |
+| disabled | ss_cold_hv | 0 | 59 | rbla_max_mv=14.553, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold_hv<br>row r3_clamp, met on the schematic: 14.5526 mV (at most 100) at ss_cold_hv | pass |
+| disabled | ff_hot_lv | 0 | 56 | rbla_max_mv=11.875, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_hot_lv<br>row r3_clamp, met on the schematic: 11.8749 mV (at most 100) at ff_hot_lv | pass |
+| disabled | ff_cold_lv | 0 | 62 | rbla_max_mv=9.3789, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_cold_lv<br>row r3_clamp, met on the schematic: 9.37886 mV (at most 100) at ff_cold_lv | pass |
+| disabled | sf_cold_lv | 0 | 62 | rbla_max_mv=6.7069, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at sf_cold_lv<br>row r3_clamp, met on the schematic: 6.70695 mV (at most 100) at sf_cold_lv | pass |
+| disabled | sf_hot_lv | 0 | 67 | rbla_max_mv=10.065, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at sf_hot_lv<br>row r3_clamp, met on the schematic: 10.0647 mV (at most 100) at sf_hot_lv | pass |
+| disabled | fs_hot_lv | 0 | 68 | rbla_max_mv=13.214, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at fs_hot_lv<br>row r3_clamp, met on the schematic: 13.2141 mV (at most 100) at fs_hot_lv | pass |
+| disabled | ss_cold_lowrc | 0 | 84 | rbla_max_mv=8.2807, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold_lowrc<br>row r3_clamp, met on the schematic: 8.28073 mV (at most 100) at ss_cold_lowrc | pass |
+| disabled | ff_hot_highrc | 0 | 86 | rbla_max_mv=16.728, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ff_hot_highrc<br>row r3_clamp, met on the schematic: 16.7282 mV (at most 100) at ff_hot_highrc | pass |
+| disabled | fs_cold | 0 | 88 | rbla_max_mv=11.023, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at fs_cold<br>row r3_clamp, met on the schematic: 11.0229 mV (at most 100) at fs_cold | pass |
+| writehold | ss_cold | 0 | 55 | wwl_off_ns=1.2837, wbl_hold_ns=9.5006, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold<br>row r1_wbl_hold, met on the schematic: 9.5006 ns (at least 3) at ss_cold | pass |
+| disabled | ss_cold | 0 | 91 | rbla_max_mv=8.1429, bits_compared=192, bit_errors=0 | row r3_disabled_reads, met on the schematic: 0 (at most 0) at ss_cold<br>row r3_clamp, met on the schematic: 8.14287 mV (at most 100) at ss_cold | pass |
+| writehold | ss_cold vdd=1.4 | 0 | 49 | wwl_off_ns=1.6497, wbl_hold_ns=9.3703, bits_compared=96, bit_errors=0 | row r1_writehold_reads, met on the schematic: 0 (at most 0) at ss_cold vdd=1.4<br>row r1_wbl_hold, met on the schematic: 9.37032 ns (at least 3) at ss_cold vdd=1.4 | pass |
