@@ -138,8 +138,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - medium
      - Nominal block sweeps only, at most about 100 short runs a corner, its minutes
        stated; its fault aims at one row at one corner.
-     - Bench model: 78 nominal runs a corner when this was closed; since R22, 286
-       runs at ss_cold one at a time (about 10 minutes), its minutes stated (30); its
+     - Bench model: 78 nominal runs a corner when this was closed; since R22, 274
+       runs at ss_cold, up to three at once (about 6 minutes), its minutes stated (30); its
        fault aims at one row at ss_cold. CI prints each check's core-seconds.
    * - Device count
      - tl_bit held 13 devices (11 and an in-cell WWLB inverter) while the documents
@@ -167,7 +167,7 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - Each failure found at its boundary (search along the sensitivity direction,
        HL-RF refinement, importance sampling there); the write pass widened to 1.26 um
        and I1's pull-down to 2.52 um (design notes, note 14).
-     - Bench model, ss_cold (schematic cell): write boundaries 8.36 and 14.23 sigma,
+     - Bench model, ss_cold (schematic cell): write boundaries 8.36 and 14.24 sigma,
        sampled 7.4e-17 +- 2.2e-17 a cell; row model_write_fail prints the floor, 2e-06
        ppm. fault_circuit_2 (write pass at 0.42 um) moves the boundary to 2.47 sigma,
        6.7e-3 a cell (sampled 9.1e-3 +- 1.6e-3), and the row fails. Closed.
@@ -234,8 +234,7 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - The write's space is the cell, its write-data driver, its wordline decoder and
        tl_wwlb (37 devices); each write direction has its own beta, the two added; a
        run that never flips fails; seeds fixed in the script.
-     - Bench model: 286 runs at ss_cold, 193 at fs_cold, about 150 elsewhere, one at a
-       time; tests/test_model.py covers the search on a plane, a cliff where the cell
+     - Bench model: 274 runs at ss_cold, 193 at fs_cold, 77 to 111 elsewhere; tests/test_model.py covers the search on a plane, a cliff where the cell
        stops flipping, the cap, a failing nominal point and the sampling of a known
        tail. Closed.
    * - R23

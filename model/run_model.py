@@ -1,4 +1,5 @@
 """tonlatch model bench"""
+import concurrent.futures
 import json
 import math
 import os
@@ -6,6 +7,7 @@ import random
 import re
 import subprocess
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tonlatch_model as model  # noqa: E402
@@ -25,6 +27,7 @@ REFINEMENTS = 4               # most direction updates at the boundary
 ACTIVE_SHARE = 0.995          # of the squared nominal gradient, retaken at the boundary
 SAMPLES = 64                  # importance samples a boundary
 SEEDS = {"write_1": 1101, "write_0": 1102, "read": 1103}
+WORKERS = 3                   # runs at once where they do not depend on each other
 
 # The corners of the rows model_write_fail and model_read_fail
 ROW_CORNER = {"write": "ss_cold", "read": "fs_cold"}
@@ -158,7 +161,7 @@ def need(figures, names, where):
     return [figures[n] for n in names]
 
 
-# Runs, one ngspice at a time
+# Runs
 class Runner:
     """Runs decks in numbered folders under SIGNOFF_DIR and keeps count."""
 
@@ -167,17 +170,26 @@ class Runner:
         self.cells = cells
         self.listed = set(cells)
         self.count = 0
+        self.lock = threading.Lock()
 
     def run(self, bench, vdd, shifts=None, what=""):
-        self.count += 1
+        with self.lock:
+            self.count += 1
+            number = self.count
         path = {"write": "benches/write.sp", "readline": "benches/readline.sp",
                 "hold": "benches/hold.sp", "slice": "model/read_slice.sp",
                 "access": "benches/access.sp"}[bench]
-        folder = os.path.join(self.env["SIGNOFF_DIR"], bench, "%04d" % self.count)
+        folder = os.path.join(self.env["SIGNOFF_DIR"], bench, "%04d" % number)
         text = deck(path, vdd, shifts or {}, self.env, self.listed)
         figures = simulate((folder, text))
-        say("run %d: %s at %.2f V%s" % (self.count, bench, vdd, (", " + what) if what else ""))
+        say("run %d: %s at %.2f V%s" % (number, bench, vdd, (", " + what) if what else ""))
         return figures
+
+
+def at_once(calls):
+    """Results of independent calls, WORKERS at a time, in the calls' order."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda call: call(), calls))
 
 
 class Space:
@@ -249,10 +261,14 @@ def sensitivities(runner, bench, space, vdd, excesses):
         if not math.isfinite(value):
             raise model.ModelError("%s %s fails at the nominal point at %.2f V" % (bench, key, vdd))
     gradient = {key: [] for key in nominal}
-    for n, name in enumerate(space.names()):
+
+    def shifted_run(n, name):
         point = [0.0] * len(space.devices)
         point[n] = NOMINAL_STEP
-        shifted = excesses(runner.run(bench, vdd, space.shifts(point), "%s +%.2g sigma" % (name, NOMINAL_STEP)))
+        return excesses(runner.run(bench, vdd, space.shifts(point), "%s +%.2g sigma" % (name, NOMINAL_STEP)))
+
+    runs = at_once([lambda n=n, name=name: shifted_run(n, name) for n, name in enumerate(space.names())])
+    for shifted in runs:
         for key in nominal:
             # a shifted run that fails counts as reaching the boundary, a bound
             value = shifted[key] if math.isfinite(shifted[key]) else 0.0
@@ -294,7 +310,8 @@ def active_devices(gradient, share=ACTIVE_SHARE):
 
 
 def refine(figure, vdd, nominal, gradient, found):
-    """Direction updates at the boundary until beta moves by under TOLERANCE."""
+    """Direction updates at the boundary until beta moves by under TOLERANCE, or lies
+    2 sigma past the floor after at least one update."""
     best = found
     active = active_devices(gradient)
     history = [found["beta"]]
@@ -304,21 +321,24 @@ def refine(figure, vdd, nominal, gradient, found):
         base = found["point"]
         e_base = found["excess"]
         local = list(gradient)
-        for n in active:
+
+        def stepped(n):
             point = list(base)
-            delta = -BOUNDARY_STEP if gradient[n] > 0 else BOUNDARY_STEP
-            point[n] += delta
-            _, e = figure.at(vdd, point, "%s gradient, %s" % (figure.name, figure.space.names()[n]))
+            point[n] += -BOUNDARY_STEP if gradient[n] > 0 else BOUNDARY_STEP
+            return figure.at(vdd, point, "%s gradient, %s" % (figure.name, figure.space.names()[n]))[1]
+
+        for n, e in zip(active, at_once([lambda n=n: stepped(n) for n in active])):
             if not math.isfinite(e):
                 raise model.ModelError("%s: a step toward the passing side failed at the boundary"
                                        % figure.name)
-            local[n] = (e - e_base) / delta
+            local[n] = (e - e_base) / (-BOUNDARY_STEP if gradient[n] > 0 else BOUNDARY_STEP)
         target = model.design_point(base, local, e_base)
         found = line_search(figure, vdd, model.unit(target), nominal, model.norm(target), TOLERANCE)
         history.append(found["beta"])
         if found["beta"] < best["beta"]:
             best = found
-        if abs(history[-1] - history[-2]) < TOLERANCE:
+        # Past the floor by 2 sigma the row prints the floor however far the boundary is
+        if abs(history[-1] - history[-2]) < TOLERANCE or best["beta"] > model.FLOOR_SIGMA + 2:
             break
     best = dict(best, history=history, active=[figure.space.names()[n] for n in active])
     return best
@@ -327,11 +347,10 @@ def refine(figure, vdd, nominal, gradient, found):
 def sample(figure, vdd, shift, seed, count=SAMPLES):
     """Mean-shifted importance sampling at shift: the estimate and its error."""
     rng = random.Random(seed)
-    outcomes = []
-    for i in range(count):
-        x = [u + rng.gauss(0.0, 1.0) for u in shift]
-        _, e = figure.at(vdd, x, "%s sample %d of %d" % (figure.name, i + 1, count))
-        outcomes.append((e >= 0, model.shifted_weight(x, shift)))
+    points = [[u + rng.gauss(0.0, 1.0) for u in shift] for _ in range(count)]
+    excesses = at_once([lambda i=i, x=x: figure.at(vdd, x, "%s sample %d of %d" % (figure.name, i + 1, count))[1]
+                        for i, x in enumerate(points)])
+    outcomes = [(e >= 0, model.shifted_weight(x, shift)) for x, e in zip(points, excesses)]
     estimate, error = model.importance_estimate(outcomes)
     return {"estimate": estimate, "error": error, "samples": count, "seed": seed,
             "failed": sum(1 for failed, _ in outcomes if failed)}
@@ -339,12 +358,16 @@ def sample(figure, vdd, shift, seed, count=SAMPLES):
 
 def hold_figure(runner, vdd, cells):
     """Hold margin and its linear sigma at vdd."""
-    nominal = need(runner.run("hold", vdd, {}, "nominal"), ["hnm_mv"], "hold")[0]
-    pairs = []
+    calls = [lambda: runner.run("hold", vdd, {}, "nominal")]
     for name, cell, device in HOLD_DEVICES:
+        kit = cells[cell][device][0]
+        calls.append(lambda name=name, device=device, kit=kit:
+                     runner.run("hold", vdd, {(name, device): (kit, STEP_V)}, "%s.%s" % (name, device)))
+    runs = [need(figures, ["hnm_mv"], "hold")[0] for figures in at_once(calls)]
+    nominal = runs[0]
+    pairs = []
+    for (name, cell, device), shifted in zip(HOLD_DEVICES, runs[1:]):
         kit, w, l = cells[cell][device]
-        figures = runner.run("hold", vdd, {(name, device): (kit, STEP_V)}, "%s.%s" % (name, device))
-        shifted = need(figures, ["hnm_mv"], "hold")[0]
         pairs.append(((shifted - nominal) / STEP_V, model.sigma_vt(kit, w, l)))
     return nominal, model.sigma_from_sensitivities(pairs)
 
@@ -390,13 +413,15 @@ def main():
         if cell not in cells:
             raise model.ModelError("the netlist holds no %s" % cell)
     runner = Runner(env, cells)
-    say("corner %s at %.2f V, one run at a time" % (corner, vdd))
+    say("corner %s at %.2f V, up to %d runs at once" % (corner, vdd, WORKERS))
 
-    # Time the whole macro's read access
-    access = need(runner.run("access", vdd, {}, "whole macro"), ["read_access_ns"], "access")[0]
+    # Time the whole macro's read access beside the read slice
+    first = at_once([lambda: runner.run("access", vdd, {}, "whole macro")]
+                    + [lambda v=v: runner.run("slice", v, {}, "read slice") for v in SUPPLIES])
+    access = need(first[0], ["read_access_ns"], "access")[0]
+    slices = dict(zip(SUPPLIES, first[1:]))
 
     # Fit the stage laws from the read slice
-    slices = {v: runner.run("slice", v, {}, "read slice") for v in SUPPLIES}
     stages = {}
     for stage in model.STAGES:
         delays = [need(slices[v], ["slice_%s_ns" % stage], "slice")[0] for v in SUPPLIES]
@@ -448,18 +473,22 @@ def main():
     curve = {"read_access_model_ns": [], "read_access_slice_ns": [], "write_settle_ps": [],
              "read_margin_mv": [], "write_beta_1": [], "write_beta_0": [], "read_beta": [],
              "write_fail": [], "read_fail": []}
+    def supply_point(v):
+        write_run = runner.run("write", v, {}, "nominal")
+        excess = {"write_%s" % k: write_excess(write_run, k) for k in WRITE_DIRECTIONS}
+        excess["read"] = read_excess(runner.run("readline", v, {}, "nominal"))
+        betas = {}
+        for key, figure in figures.items():
+            guess = linear_guess(excess[key], gradient[key]) if math.isfinite(excess[key]) else CAP
+            betas[key] = line_search(figure, v, found[key]["direction"], excess[key], guess,
+                                     CURVE_TOLERANCE)["beta"]
+        return excess, betas
+
+    others = [v for v in SUPPLIES if v != vdd]
+    points = dict(zip(others, at_once([lambda v=v: supply_point(v) for v in others])))
+    points[vdd] = (nominal, {key: found[key]["beta"] for key in found})
     for v in SUPPLIES:
-        if v == vdd:
-            excess, betas = nominal, {key: found[key]["beta"] for key in found}
-        else:
-            write_run = runner.run("write", v, {}, "nominal")
-            excess = {"write_%s" % k: write_excess(write_run, k) for k in WRITE_DIRECTIONS}
-            excess["read"] = read_excess(runner.run("readline", v, {}, "nominal"))
-            betas = {}
-            for key, figure in figures.items():
-                guess = linear_guess(excess[key], gradient[key]) if math.isfinite(excess[key]) else CAP
-                betas[key] = line_search(figure, v, found[key]["direction"], excess[key], guess,
-                                         CURVE_TOLERANCE)["beta"]
+        excess, betas = points[v]
         settles = [excess["write_%s" % k] + PULSE_PS for k in WRITE_DIRECTIONS]
         curve["write_settle_ps"].append(max(settles) if all(map(math.isfinite, settles)) else None)
         curve["read_margin_mv"].append(-excess["read"])

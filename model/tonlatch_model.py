@@ -29,7 +29,8 @@ gradient retaken there by simulation):
 
     u' = ((grad e(u_b) . u_b - e(u_b)) / |grad e(u_b)|^2) grad e(u_b)
 
-and the search is repeated along u' until beta moves by less than 0.05 sigma. Then
+and the search is repeated along u' until beta moves by less than 0.05 sigma (or,
+after one update, lies 2 sigma past the 7 sigma floor). Then
 
     P = Q(beta),   Q(z) = erfc(z / sqrt(2)) / 2
 

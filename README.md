@@ -84,7 +84,7 @@ extracted); disabled port (R3) 0 bit errors, its read lines at most 14.5 mV abov
 ground while port B toggles (disabled, tt, extracted; the rest above the schematic's
 0.07 mV is coupling from port B's read line beside it and its wordline above); the
 model's failure probability of a cell at 1.5 V, -20 C, at most 0.001 ppm, each taken
-at its boundary: write beta 8.36 sigma (write of 1) and 14.23 sigma (write of 0), so
+at its boundary: write beta 8.36 sigma (write of 1) and 14.24 sigma (write of 0), so
 the row prints the floor of 1e-12 a boundary, 2e-06 ppm, and importance sampling there
 gives 7.4e-11 +- 2.2e-11 ppm (model, ss_cold); read beta 17.84 sigma, 1e-06 ppm, the
 floor (model, fs_cold). A linear tail put the landed cell's write at 5.2e-14 ppm,
@@ -128,8 +128,8 @@ One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 `signoff run signoff/tonlatch_row.toml`. The whole sign-off: `make signoff`. The
 crossing corners, outside CI: `make crossings` (table in `doc/crossings.md`).
 
-The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold` (286
-runs, one at a time, about 10 minutes at ss_cold; 77 to 111 at a corner without a
+The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold` (274
+runs, up to three at once, about 6 minutes at ss_cold; 77 to 111 at a corner without a
 failure row). It prints its figures, each failure probability at its boundary, and
 writes model.json in its run folder.
 

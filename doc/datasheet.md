@@ -123,7 +123,7 @@ README's section "Commands" shows.
 | own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted |
 | own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted |
 | own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 14.5 mV | `signoff sim disabled`, tt | extracted |
-| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 2e-06 ppm, the floor (beta 8.36 and 14.23 sigma; sampled 7.4e-11 +- 2.2e-11 ppm) | `signoff sim model`, ss_cold | model, at its boundary |
+| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 2e-06 ppm, the floor (beta 8.36 and 14.24 sigma; sampled 7.4e-11 +- 2.2e-11 ppm) | `signoff sim model`, ss_cold | model, at its boundary |
 | own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1e-06 ppm, the floor (beta 17.84 sigma; sampled 7.9e-66 +- 6.2e-66 ppm) | `signoff sim model`, fs_cold | model, at its boundary |
 
 The rows marked "own" are the project's checks of its design review findings, of the
@@ -212,8 +212,9 @@ failure probability of a cell against supply at each corner. You run it with
 `signoff sim signoff/tonlatch.toml model --corner CORNER`: the bench (model/run_model.py)
 simulates the blocks on the same netlists as every other bench, fits the model,
 prints its figures at the corner's supply and writes its curves to model.json in the
-run folder. It makes every number it compares in its own runs, one at a time: 286 at
-ss_cold in about 10 minutes, 193 at fs_cold, 77 to 111 at the other corners.
+run folder. It makes every number it compares in its own runs, up to three at once
+where they do not depend on each other: 274 at ss_cold in about 6 minutes, 193 at
+fs_cold, 77 to 111 at the other corners.
 
 - the read slice (model/read_slice.sp) at 1.4, 1.5, 1.65, 1.8 and 1.95 V: one
   address driver, the extracted rows 5 and 10 with their decoders, one read line
@@ -296,7 +297,9 @@ which e(u) reaches 0:
 
        u' = ((grad e(u_b) . u_b - e(u_b)) / |grad e(u_b)|^2) grad e(u_b)
 
-   The search is repeated along u' until beta moves by less than 0.05 sigma.
+   The search is repeated along u' until beta moves by less than 0.05 sigma, or, after
+   one update, lies 2 sigma past the floor of 7 sigma, where the row prints the floor
+   however far the boundary is.
 4. There, 64 mean-shifted samples x_i = u* + z_i (z_i standard normal in every
    coordinate, fixed seeds in model/run_model.py) confirm the probability:
 
@@ -311,7 +314,7 @@ corner's final direction at each supply, to 0.1 sigma.
 
 | figure | space | runs at its row's corner |
 |---|---|---|
-| write, 1 over 0 and 0 over 1 | every device of the cell (11), its write-data driver (14), its wordline decoder and driver (10) and the row's WWLB driver (2), 37 in all | about 190 of the bench's 286 at ss_cold |
+| write, 1 over 0 and 0 over 1 | every device of the cell (11), its write-data driver (14), its wordline decoder and driver (10) and the row's WWLB driver (2), 37 in all | about 180 of the bench's 274 at ss_cold |
 | read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's pull-down and pull-up | about 80 of its 193 at fs_cold |
 | hold margin (not a failure row) | both inverters and both feedback devices (6), linear: sigma = sqrt(sum (S_n sigma_Vt,n)^2) | 7 at the corner's supply |
 
@@ -321,7 +324,7 @@ ss_cold,fs_cold` (schematic cell):
 | boundary | corner | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) a cell | importance sampling, 64 samples |
 |---|---|---|---|---|---|---|
 | write 1 over 0 | ss_cold | 19.81 | 8.36 | 8.36 | 3.3e-17 | 7.4e-17 +- 2.2e-17 (both directions) |
-| write 0 over 1 | ss_cold | 58.61 | 16.48 | 14.23 | 3.1e-46 | 2.4e-46 +- 1.5e-46 |
+| write 0 over 1 | ss_cold | 58.61 | 16.48 | 14.24 | 2.6e-46 | 3.6e-47 +- 1.4e-47 |
 | read | fs_cold | 18.47 | 17.83 | 17.84 | 2.0e-71 | 7.9e-72 +- 6.2e-72 |
 
 Both rows print the floor: model_write_fail 2e-06 ppm (two boundaries at 1e-12) and
@@ -350,7 +353,7 @@ length, the old linear tail; refined only at the failure rows' corners):
 |---|---|---|---|---|---|---|
 | tt | read, write 0, write 1 | 44.36, 689.29, 1190.47 | > 25 | - | - | - |
 | ss_cold | read | 22.86 | 22.46 | - | 4.8e-112 | - |
-| ss_cold | write 0 | 58.61 | 16.48 | 14.24 -> 14.23 | 3.1e-46 | 2.4e-46 +- 1.5e-46 (64 samples) |
+| ss_cold | write 0 | 58.61 | 16.48 | 14.24 | 2.6e-46 | 3.6e-47 +- 1.4e-47 (64 samples) |
 | ss_cold | write 1 | 19.81 | 8.36 | 8.35 | 3.3e-17 | 7.4e-17 +- 2.2e-17 (64 samples) |
 | ss_hot | read | 28.53 | > 25 | - | - | - |
 | ss_hot | write 0 | 139.04 | 21.47 | - | 1.4e-102 | - |

@@ -195,7 +195,7 @@ name the run that made them (bench, corner, schematic or extracted).
   | 1.68 | 2.52 | 725 | 10.20 |
 
   The cell takes 1.26 um and 2.52 um, which leaves 2.3 sigma over the bound for the
-  wiring that the drawn cell adds on S. The write of 0 lies at 16.5 sigma.
+  wiring that the drawn cell adds on S. The write of 0 lies at 14.2 sigma (bench model, ss_cold).
 
 ## 15. Poly contacts too close to p-diffusion in the redrawn row
 
@@ -253,3 +253,23 @@ name the run that made them (bench, corner, schematic or extracted).
   facing read lines, 6.2 fF between neighbouring address lines) and their decoder-input
   tracks. Model against the macro, on exploration runs of the slice: 0.0 % (tt), 10.9 %
   (ss_cold), 6.2 % (ss_hot), 6.5 % (ff_hot), 2.2 % (fs_cold).
+
+## 20. CI over its CPU budget and its time after the boundary search
+
+- Symptom: .ci/run on a clean clone (with make crossings running beside it) took
+  2604 s and 182.6 core-minutes of CPU, against the plan's 170 core-minutes and the
+  25-minute aim. Bench model used 3223 core-seconds and its fault 930, and the fault's
+  rerun of the model at ss_cold ran one ngspice at a time for about a quarter of an
+  hour while nothing else ran.
+- Cause: the boundary search at a failure row's corner is about 280 runs, and the
+  model ran them one after another, so the row's corner set CI's wall time twice, once
+  in the main run and once in the fault. The write of 0 at ss_cold was refined four
+  times (16.48, 14.24, 14.68, 14.12, 14.16 sigma) although its row prints the floor
+  from 9 sigma on.
+- Fix: the model runs up to three runs at once where they do not depend on each other
+  (the sensitivity runs, the gradient at the boundary, the importance samples, the
+  supplies of the curve, and the slice beside the whole macro's access run), and a
+  refinement stops once beta lies 2 sigma past the floor after one update. Bench model
+  at ss_cold and fs_cold then took 6 min 16 s together (signoff sim, two corners at
+  once), with the same figures at the write of 1 (8.355 sigma, sampled 7.4e-17) and
+  the read (17.84 sigma), and the write of 0 at 14.24 sigma against 14.16.
