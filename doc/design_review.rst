@@ -226,7 +226,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - The plan budgets 170 core-minutes for the whole CI run; the model runs one
        ngspice at a time; CI prints each bench's core-seconds and the measured CPU.
      - .ci/run prints each bench's and fault's core-seconds and the whole run's CPU in
-       core-minutes; the closing note of each landing gives them.
+       core-minutes: 189.1 core-minutes and 1735 s on 8 cores on a clean clone, over
+       the budget. Open: the pending row ci_cpu (design notes, note 20).
    * - R22
      - The boundary method did not fit its budget or its space: only the cell's seven
        devices, one write direction, a write that never flips clamped to the pulse.

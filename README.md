@@ -70,7 +70,7 @@ model fitted by bench model at that corner. Mismatch rows use 200 fixed-seed sam
 | hold margin, mean - 5 sigma | >= 250 mV | 462 mV (ss_cold: 511.5 mean, 9.96 sigma); 459 mV (ss_hot: 501.8, 8.49) | hold, 200 samples a corner, schematic |
 | read-line margin, mean - 5 sigma | >= 120 mV | 263 mV (334.8 mean, 14.39 sigma) | readline, ss_cold, 200 samples, schematic |
 | standby | <= 5 uA at 1.95 V, ff, 85 C | 0.552 uA | standby, ff_hot, extracted |
-| supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 135.4 uA | power, tt, extracted |
+| supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 133.8 uA | power, tt, extracted |
 | row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted |
 | model_read_access | <= 15 % at each corner | 0.0 % (tt), 10.9 % (ss_cold), 6.2 % (ss_hot), 6.5 % (ff_hot), 2.2 % (fs_cold) | model, each corner, model against extracted |
 | stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted |
@@ -92,10 +92,11 @@ while its boundary lay at 5.16 sigma, 0.12 ppm; the write pass and I1's pull-dow
 widened for it (design notes, note 14). The three planted faults are caught: a
 feedback nMOS gated by WWL (write_flip missed at ss_cold and ss_hot), a write pass at
 minimum width (the model's write boundary at ss_cold falls to 2.47 sigma, 6,748 ppm)
-and a via2 left out of the row (LVS fails). `signoff/pending` holds one row: signoff
+and a via2 left out of the row (LVS fails). `signoff/pending` holds two rows. One is a tool row: signoff
 extracts the drawn row at one wiring capacitance whatever the corner's cap, so the
 estimated wires, which follow the kit's capacitance corner, stand in (crossings,
-"tool:").
+"tool:"). The other is the project's own budget for CI, 170 core-minutes of CPU, which
+the whole run misses at 189.1 core-minutes (ci_cpu; design notes, note 20).
 
 ## Commands
 

@@ -116,7 +116,7 @@ README's section "Commands" shows.
 | hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 459.4 mV (501.78 mV mean, 8.49 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 262.8 mV (334.76 mV mean, 14.39 mV sigma) | `signoff sim readline`, 200 samples | schematic |
 | standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.552 uA | `signoff sim standby`, ff_hot | extracted |
-| supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 135.4 uA | `signoff sim power`, tt | extracted |
+| supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 133.8 uA | `signoff sim power`, tt | extracted |
 | model read access | within 15 % of the transistors at each corner | 0.0 % (tt), 10.9 % (ss_cold), 6.2 % (ss_hot), 6.5 % (ff_hot), 2.2 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
 | stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted |
 | stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted |

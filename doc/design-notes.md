@@ -273,3 +273,7 @@ name the run that made them (bench, corner, schematic or extracted).
   at ss_cold and fs_cold then took 6 min 16 s together (signoff sim, two corners at
   once), with the same figures at the write of 1 (8.355 sigma, sampled 7.4e-17) and
   the read (17.84 sigma), and the write of 0 at 14.24 sigma against 14.16.
+- Still missed: on a clean clone with nothing beside it, .ci/run then took 1735 s and
+  189.1 core-minutes (both configurations SIGNOFF PASS). The wall time fell, the CPU
+  did not, and the budget stands in signoff/pending (ci_cpu) with the next savings to
+  try.
