@@ -132,8 +132,9 @@ XLOAD QA0 QA1 QA2 QA3 QA4 QA5 QA6 QA7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 VDDQ 0 tl_
 
 * Estimate the address-line wire
 * The row under test brings its own run, so each line gets 2 fF plus 1 fF a row for
-* the other 15 rows. The other rows' NAND4 inputs, about 20 fF of gate a line, are
-* left out.
+* the other 15 rows. The other rows' NAND4 inputs (about 20 fF of gate a line), their
+* decoder-input tracks and the coupling between neighbouring lines are left out, so
+* the lines here are lighter than in the macro.
 CWT0 WT0 0 {17f*sw_fox_cap}
 CWT1 WT1 0 {17f*sw_fox_cap}
 CWT2 WT2 0 {17f*sw_fox_cap}
