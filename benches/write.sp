@@ -1,9 +1,13 @@
 tonlatch write bench
 
-* Place the cell under test
-XD WWL WWLB WBL 0 0 0 0 VDD 0 tl_bit
+* Place the word row: bit 0 under test, its own write decoder and WWLB driver
+* The read decoders see address 0 on their inputs, so both read wordlines stay low.
+XROW AA AB AC STB 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ WBL VDD VDD VDD VDD 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0 tl_row
 
-* Load WBL with 15 idle cells
+* Load WBL with the other 15 rows
 XC1 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 XC2 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 XC3 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
@@ -20,25 +24,14 @@ XC13 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 XC14 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 XC15 0 WWLBI WBL 0 0 0 0 VDD 0 tl_bit
 
-* Load the wordlines with the rest of the row
-XR1 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
-XR2 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
-XR3 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
-XR4 WWL WWLB VDD 0 0 0 0 VDD 0 tl_bit
-XR5 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
-XR6 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
-XR7 WWL WWLB 0 0 0 0 0 VDD 0 tl_bit
+* Estimate the wire of those rows
+* The row brings its own wordlines and its share of WBL, so WBL gets 2 fF plus 1 fF
+* a row for the other 15.
+CWBL WBL 0 {17f*sw_fox_cap}
 
-* Estimate the wires
-CWWL WWL 0 {10f*sw_fox_cap}
-CWWLB WWLB 0 {10f*sw_fox_cap}
-CWBL WBL 0 {20f*sw_fox_cap}
-
-* Drive the wordlines and the write line
-XWB WWL WWLB VDD 0 tl_wwlb
+* Drive the idle rows' WWLB and the write line
 XWI 0 WWLBI VDD 0 tl_wwlb
 XWD DIN CKL CKLB WBL VDD 0 tl_wdrv
-XDEC AA AB AC STB WWL VDD 0 tl_dec
 
 * Supply the bench
 VDD VDD 0 {vdd}
@@ -63,7 +56,7 @@ RSTB s0 STB 50
 
 * Preset every cell
 * The rest of the row stores the opposite of its column's rail, so it is written too.
-.ic v(xd.s)=0 v(xd.sb)={vdd} v(xd.f)=0
+.ic v(xrow.xb0_s)=0 v(xrow.xb0_sb)={vdd} v(xrow.xb0_f)=0
 + v(xc1.s)=0 v(xc1.sb)={vdd} v(xc1.f)=0
 + v(xc2.s)={vdd} v(xc2.sb)=0 v(xc2.f)={vdd}
 + v(xc3.s)=0 v(xc3.sb)={vdd} v(xc3.f)=0
@@ -79,22 +72,22 @@ RSTB s0 STB 50
 + v(xc13.s)=0 v(xc13.sb)={vdd} v(xc13.f)=0
 + v(xc14.s)={vdd} v(xc14.sb)=0 v(xc14.f)={vdd}
 + v(xc15.s)=0 v(xc15.sb)={vdd} v(xc15.f)=0
-+ v(xr1.s)=0 v(xr1.sb)={vdd} v(xr1.f)=0
-+ v(xr2.s)=0 v(xr2.sb)={vdd} v(xr2.f)=0
-+ v(xr3.s)=0 v(xr3.sb)={vdd} v(xr3.f)=0
-+ v(xr4.s)=0 v(xr4.sb)={vdd} v(xr4.f)=0
-+ v(xr5.s)={vdd} v(xr5.sb)=0 v(xr5.f)={vdd}
-+ v(xr6.s)={vdd} v(xr6.sb)=0 v(xr6.f)={vdd}
-+ v(xr7.s)={vdd} v(xr7.sb)=0 v(xr7.f)={vdd}
++ v(xrow.xb1_s)=0 v(xrow.xb1_sb)={vdd} v(xrow.xb1_f)=0
++ v(xrow.xb2_s)=0 v(xrow.xb2_sb)={vdd} v(xrow.xb2_f)=0
++ v(xrow.xb3_s)=0 v(xrow.xb3_sb)={vdd} v(xrow.xb3_f)=0
++ v(xrow.xb4_s)=0 v(xrow.xb4_sb)={vdd} v(xrow.xb4_f)=0
++ v(xrow.xb5_s)={vdd} v(xrow.xb5_sb)=0 v(xrow.xb5_f)={vdd}
++ v(xrow.xb6_s)={vdd} v(xrow.xb6_sb)=0 v(xrow.xb6_f)={vdd}
++ v(xrow.xb7_s)={vdd} v(xrow.xb7_sb)=0 v(xrow.xb7_f)={vdd}
 .control
 * Save the judged nodes
-save v(wwl) v(wwlb) v(wbl) v(xd.s) v(xd.sb) v(xd.f) v(xc1.s) v(xc1.sb) v(xc2.s)
+save v(xrow.wwl) v(xrow.wwlb) v(wbl) v(xrow.xb0_s) v(xrow.xb0_sb) v(xrow.xb0_f) v(xc1.s) v(xc1.sb) v(xc2.s)
 save v(xc2.sb) v(xc3.s) v(xc3.sb) v(xc4.s) v(xc4.sb) v(xc5.s) v(xc5.sb) v(xc6.s)
 save v(xc6.sb) v(xc7.s) v(xc7.sb) v(xc8.s) v(xc8.sb) v(xc9.s) v(xc9.sb) v(xc10.s)
 save v(xc10.sb) v(xc11.s) v(xc11.sb) v(xc12.s) v(xc12.sb) v(xc13.s) v(xc13.sb) v(xc14.s)
-save v(xc14.sb) v(xc15.s) v(xc15.sb) v(xr1.s) v(xr1.sb) v(xr2.s) v(xr2.sb) v(xr3.s)
-save v(xr3.sb) v(xr4.s) v(xr4.sb) v(xr5.s) v(xr5.sb) v(xr6.s) v(xr6.sb) v(xr7.s)
-save v(xr7.sb)
+save v(xc14.sb) v(xc15.s) v(xc15.sb) v(xrow.xb1_s) v(xrow.xb1_sb) v(xrow.xb2_s) v(xrow.xb2_sb) v(xrow.xb3_s)
+save v(xrow.xb3_sb) v(xrow.xb4_s) v(xrow.xb4_sb) v(xrow.xb5_s) v(xrow.xb5_sb) v(xrow.xb6_s) v(xrow.xb6_sb) v(xrow.xb7_s)
+save v(xrow.xb7_sb)
 
 * Set the levels
 let vd = @vdd[dc]
@@ -109,10 +102,10 @@ let tr1 = -1
 let tf1 = -1
 let tr2 = -1
 let tf2 = -1
-meas tran tr1 when v(wwl)=$&vh rise=1
-meas tran tf1 when v(wwl)=$&vh fall=1
-meas tran tr2 when v(wwl)=$&vh rise=2
-meas tran tf2 when v(wwl)=$&vh fall=2
+meas tran tr1 when v(xrow.wwl)=$&vh rise=1
+meas tran tf1 when v(xrow.wwl)=$&vh fall=1
+meas tran tr2 when v(xrow.wwl)=$&vh rise=2
+meas tran tf2 when v(xrow.wwl)=$&vh fall=2
 if tr1 lt 0 | tf1 lt 0 | tr2 lt 0 | tf2 lt 0
   echo "write: WWL made no two pulses in the trim run"
   quit 1
@@ -129,10 +122,10 @@ let tr1 = -1
 let tf1 = -1
 let tr2 = -1
 let tf2 = -1
-meas tran tr1 when v(wwl)=$&vh rise=1
-meas tran tf1 when v(wwl)=$&vh fall=1
-meas tran tr2 when v(wwl)=$&vh rise=2
-meas tran tf2 when v(wwl)=$&vh fall=2
+meas tran tr1 when v(xrow.wwl)=$&vh rise=1
+meas tran tf1 when v(xrow.wwl)=$&vh fall=1
+meas tran tr2 when v(xrow.wwl)=$&vh rise=2
+meas tran tf2 when v(xrow.wwl)=$&vh fall=2
 if tr1 lt 0 | tf1 lt 0 | tr2 lt 0 | tf2 lt 0
   echo "write: WWL made no two pulses"
   quit 1
@@ -159,18 +152,18 @@ if tj2 gt 11.7n
   echo "write: the second judge time falls after the run"
   quit 1
 end
-meas tran s_p1 find v(xd.s) at=1n
-meas tran sb_p1 find v(xd.sb) at=1n
-meas tran f_p1 find v(xd.f) at=1n
-meas tran s_j1 find v(xd.s) at=$&tj1
-meas tran sb_j1 find v(xd.sb) at=$&tj1
-meas tran f_j1 find v(xd.f) at=$&tj1
-meas tran s_p2 find v(xd.s) at=7n
-meas tran sb_p2 find v(xd.sb) at=7n
-meas tran f_p2 find v(xd.f) at=7n
-meas tran s_j2 find v(xd.s) at=$&tj2
-meas tran sb_j2 find v(xd.sb) at=$&tj2
-meas tran f_j2 find v(xd.f) at=$&tj2
+meas tran s_p1 find v(xrow.xb0_s) at=1n
+meas tran sb_p1 find v(xrow.xb0_sb) at=1n
+meas tran f_p1 find v(xrow.xb0_f) at=1n
+meas tran s_j1 find v(xrow.xb0_s) at=$&tj1
+meas tran sb_j1 find v(xrow.xb0_sb) at=$&tj1
+meas tran f_j1 find v(xrow.xb0_f) at=$&tj1
+meas tran s_p2 find v(xrow.xb0_s) at=7n
+meas tran sb_p2 find v(xrow.xb0_sb) at=7n
+meas tran f_p2 find v(xrow.xb0_f) at=7n
+meas tran s_j2 find v(xrow.xb0_s) at=$&tj2
+meas tran sb_j2 find v(xrow.xb0_sb) at=$&tj2
+meas tran f_j2 find v(xrow.xb0_f) at=$&tj2
 
 * Check each preset at its strobe and each write at its judge time
 if s_p1 gt vlo | f_p1 gt vlo | sb_p1 lt vhi
@@ -291,52 +284,52 @@ if c_s gt vlo | c_sb lt vhi
 end
 
 * Check the rest of the row took its column's rail
-meas tran c_s find v(xr1.s) at=11.7n
-meas tran c_sb find v(xr1.sb) at=11.7n
+meas tran c_s find v(xrow.xb1_s) at=11.7n
+meas tran c_sb find v(xrow.xb1_sb) at=11.7n
 if c_s lt vhi | c_sb gt vlo
-  echo "write: row cell xr1 not written to 1"
+  echo "write: row cell xb1 not written to 1"
   let ok = 0
 end
-meas tran c_s find v(xr2.s) at=11.7n
-meas tran c_sb find v(xr2.sb) at=11.7n
+meas tran c_s find v(xrow.xb2_s) at=11.7n
+meas tran c_sb find v(xrow.xb2_sb) at=11.7n
 if c_s lt vhi | c_sb gt vlo
-  echo "write: row cell xr2 not written to 1"
+  echo "write: row cell xb2 not written to 1"
   let ok = 0
 end
-meas tran c_s find v(xr3.s) at=11.7n
-meas tran c_sb find v(xr3.sb) at=11.7n
+meas tran c_s find v(xrow.xb3_s) at=11.7n
+meas tran c_sb find v(xrow.xb3_sb) at=11.7n
 if c_s lt vhi | c_sb gt vlo
-  echo "write: row cell xr3 not written to 1"
+  echo "write: row cell xb3 not written to 1"
   let ok = 0
 end
-meas tran c_s find v(xr4.s) at=11.7n
-meas tran c_sb find v(xr4.sb) at=11.7n
+meas tran c_s find v(xrow.xb4_s) at=11.7n
+meas tran c_sb find v(xrow.xb4_sb) at=11.7n
 if c_s lt vhi | c_sb gt vlo
-  echo "write: row cell xr4 not written to 1"
+  echo "write: row cell xb4 not written to 1"
   let ok = 0
 end
-meas tran c_s find v(xr5.s) at=11.7n
-meas tran c_sb find v(xr5.sb) at=11.7n
+meas tran c_s find v(xrow.xb5_s) at=11.7n
+meas tran c_sb find v(xrow.xb5_sb) at=11.7n
 if c_s gt vlo | c_sb lt vhi
-  echo "write: row cell xr5 not written to 0"
+  echo "write: row cell xb5 not written to 0"
   let ok = 0
 end
-meas tran c_s find v(xr6.s) at=11.7n
-meas tran c_sb find v(xr6.sb) at=11.7n
+meas tran c_s find v(xrow.xb6_s) at=11.7n
+meas tran c_sb find v(xrow.xb6_sb) at=11.7n
 if c_s gt vlo | c_sb lt vhi
-  echo "write: row cell xr6 not written to 0"
+  echo "write: row cell xb6 not written to 0"
   let ok = 0
 end
-meas tran c_s find v(xr7.s) at=11.7n
-meas tran c_sb find v(xr7.sb) at=11.7n
+meas tran c_s find v(xrow.xb7_s) at=11.7n
+meas tran c_sb find v(xrow.xb7_sb) at=11.7n
 if c_s gt vlo | c_sb lt vhi
-  echo "write: row cell xr7 not written to 0"
+  echo "write: row cell xb7 not written to 0"
   let ok = 0
 end
 
 * Time WWLB's fall after WWL's rise
 let twb = -1
-meas tran twb when v(wwlb)=$&vh fall=1 > /dev/null
+meas tran twb when v(xrow.wwlb)=$&vh fall=1 > /dev/null
 if twb gt tr1
   let wwlb_ps = 1e12 * (twb - tr1)
   echo "wwlb_ps = $&wwlb_ps"
@@ -353,7 +346,7 @@ if ok eq 0
 end
 if ok1 eq 1
   let f_up = -1
-  meas tran f_up when v(xd.f)=$&vhi rise=1
+  meas tran f_up when v(xrow.xb0_f)=$&vhi rise=1
   if f_up gt tr1
     let settle_1_ps = 1e12 * (f_up - tr1)
     echo "settle_1_ps = $&settle_1_ps"
@@ -364,7 +357,7 @@ if ok1 eq 1
 end
 if ok1 eq 1 & ok0 eq 1
   let f_dn = -1
-  meas tran f_dn when v(xd.f)=$&vlo fall=1
+  meas tran f_dn when v(xrow.xb0_f)=$&vlo fall=1
   if f_dn gt tr2
     let settle_0_ps = 1e12 * (f_dn - tr2)
     echo "settle_0_ps = $&settle_0_ps"
