@@ -2,8 +2,11 @@
 .subckt tl_bit WWL WWLB WBL RWLA RWLB RBLA RBLB VDD VSS
 
 * Invert S onto SB
-* lvt at 6x minimum, so S at the write pass's 0.75 V pulls SB down with little Vt spread
-XMN1 SB S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.52 L=0.15 AD=0.7308 AS=0.7308 PD=5.62 PS=5.62
+* Two lvt fingers as drawn, so S at the write pass's 0.75 V pulls SB down with little Vt
+* spread. At L 0.18 a finger leaks 0.13 nA/um off (ff, 85 C), where the kit's 1 to 3 um
+* bins at L 0.15 leak 1 to 3.5 nA/um, and it drives more at 0.75 V.
+XMN1A SB S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.18 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+XMN1B SB S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.18 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
 * minimum hvt, all but off at S = 0.75 V cold
 XMP1 SB S VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
@@ -19,8 +22,8 @@ XMPF S WWL F VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 P
 XMNF S WWLB F VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * Write pass, WBL to S
-* lvt at 3x minimum, write boundary 8.4 sigma at ss, -20 C (0.84 um with 1.68 um I1: 5.2)
-XMNW S WWL WBL VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
+* lvt at 3x minimum for the write boundary; L 0.18 for its leak, as I1
+XMNW S WWL WBL VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.18 AD=0.3654 AS=0.3654 PD=3.1 PS=3.1
 
 * Buffer SB onto R
 * 2x minimum, it sinks two read lines against their keepers

@@ -32,6 +32,7 @@ W_PULL_UP = 0.84      # NAND4 pMOS
 W_FINGER = 0.75       # driver: 4 pMOS and 2 nMOS fingers
 W_WWLB = 0.84
 GATE = 0.15           # L
+LONG_GATE = 0.18      # L of the write pass and I1's fingers, over their n diffusion
 
 # Row section (y): rails centred on y = 0 (VSS) and y = H (VDD)
 TAP = 0.145           # tap half height, shared with the mirrored row
@@ -76,9 +77,9 @@ assert N_BOTTOM + max(TALL, SHORT) + 0.125 <= SDM_MID
 assert SDM_MID <= P_TOP - max(W_MP3, W_PULL_UP, W_WWLB) - 0.125
 
 # Column plan (x)
-BIT_PITCH = 5.16
+BIT_PITCH = 5.19
 SHIFT = 0.135         # half a diffusion space at each mirrored cell edge
-WELL_STEP = 3.30      # bit cell: tall nMOS on its left, MP3 on its right
+WELL_STEP = 3.33      # bit cell: tall nMOS on its left, MP3 on its right
 DEC_PITCH = 4.83
 WWLB_WIDTH = 1.0 if WELL_HIGH == WELL_LOW else 1.24
 PORTS = "WAB"
@@ -228,24 +229,24 @@ def draw_bit(layout):
     """One bit cell, nets as cells/tl_bit.spice; odd columns place it mirrored in x."""
     d = Drawing(layout, "tl_row_bit")
     X = lambda v: SHIFT + v
-    c1, c2, c3, c7, c8, c4, c5, c6, c9 = (X(v) for v in (0.36, 0.93, 1.38, 1.95, 2.40, 2.97, 3.54, 4.53, 3.915))
+    c1, c2, c3, c7, c8, c4, c5, c6, c9 = (X(v) for v in (0.375, 0.955, 1.385, 1.965, 2.425, 3.005, 3.57, 4.56, 3.945))
     wide_w, narrow_f, narrow_2 = n_band(W_MNW), n_band(W_MNF), n_band(W_MN2)
     finger, short_3, short_a, short_b = n_band(W_MN1 / 2), n_band(W_MN3), n_band(W_MRA), n_band(W_MRB)
     pf, p2, p1, p3 = p_band(W_MPF), p_band(W_MP2), p_band(W_MP1), p_band(W_MP3)
 
     # Draw the n diffusion: WBL | MNW | S | MNF | F | MN2 | VSS | MN1a | SB | MN1b | VSS | MN3 | R | MRA | RBLA
-    for (a, b), band in (((0, 0.78), wide_w), ((0.78, 1.155), narrow_f), ((1.155, 1.53), narrow_2),
-                         ((1.53, 2.82), finger), ((2.82, 3.255), short_3), ((3.255, 3.90), short_a)):
+    for (a, b), band in (((0, 0.78), wide_w), ((0.78, 1.17), narrow_f), ((1.17, 1.535), narrow_2),
+                         ((1.535, 2.82), finger), ((2.82, 3.285), short_3), ((3.285, 3.93), short_a)):
         d.box("diff", X(a), band[0], X(b), band[1])
     # Draw R | MRB | RBLB
-    d.box("diff", X(4.17), short_b[0], X(4.89), short_b[1])
+    d.box("diff", X(4.20), short_b[0], X(4.92), short_b[1])
     # Draw the p diffusion: S | MPF | F | MP2 | VDD | MP1 | SB, and over the read passes R | MP3 | VDD
-    for (a, b), band in (((0, 1.155), pf), ((1.155, 1.665), p2), ((1.665, 2.32), p1)):
+    for (a, b), band in (((0, 1.17), pf), ((1.17, 1.665), p2), ((1.665, 2.34), p1)):
         d.box("diff", X(a), band[0], X(b), band[1])
-    d.box("diff", X(3.52), p3[0], X(4.31), p3[1])
+    d.box("diff", X(3.55), p3[0], X(4.34), p3[1])
 
     # Mark lvt over the write pass, I1's pull-down and the read passes
-    for (a, b), top in (((0.17, 0.55), W_MNW), ((1.76, 2.59), W_MN1 / 2), ((3.35, 4.72), max(W_MRA, W_MRB))):
+    for (a, b), top in (((0.175, 0.575), W_MNW), ((1.765, 2.625), W_MN1 / 2), ((3.38, 4.75), max(W_MRA, W_MRB))):
         d.box("lvtn", X(a), N_BOTTOM - 0.14, X(b), N_BOTTOM + top + 0.14)
     # Raise the well over the tall fingers, so it clears them by 0.34
     well(d, 0, X(WELL_STEP), WELL_HIGH)
@@ -253,7 +254,7 @@ def draw_bit(layout):
 
     for y in (LOW_CON, TOP_CON):
         d.box("npc", 0, y - 0.185, BIT_PITCH, y + 0.185)
-    d.box("npc", X(1.99), S_CON - 0.185, X(2.36), S_CON + 0.185)
+    d.box("npc", X(2.01), S_CON - 0.185, X(2.38), S_CON + 0.185)
 
     # Draw the gates
     end_n = N_BOTTOM - 0.13
@@ -266,58 +267,60 @@ def draw_bit(layout):
     d.gate(c5, LOW_CON - 0.165, short_a[1] + 0.13)       # RWLA: MRA
     d.gate(c6, LOW_CON - 0.165, short_b[1] + 0.13)       # RWLB: MRB
     d.gate(c9, p3[0] - 0.13, TOP_CON + 0.165)            # SB: MP3
+    for x, top in ((c1, wide_w[1]), (c7, finger[1]), (c8, finger[1])):
+        d.box("poly", x - LONG_GATE / 2, end_n, x + LONG_GATE / 2, top + 0.13)
     d.box("poly", c7 - GATE / 2, S_CON - 0.165, c8 + GATE / 2, S_CON + 0.165)   # S bar
     d.box("poly", c4 - GATE / 2, TOP_CON - 0.165, c9 + GATE / 2, TOP_CON + 0.165)   # SB bar
 
     # Contact the n diffusion
     wbl = d.diff_contact(X(0.145), wide_w)
     s_n = d.diff_contact(X(0.645), wide_w)
-    f_n = d.diff_contact(X(1.155), narrower(narrow_f, narrow_2))
+    f_n = d.diff_contact(X(1.17), narrower(narrow_f, narrow_2))
     vss1 = d.diff_contact(X(1.665), finger)
-    sb_n = d.diff_contact(X(2.175), finger)
+    sb_n = d.diff_contact(X(2.195), finger)
     vss2 = d.diff_contact(X(2.685), finger)
-    r_n = d.diff_contact(X(3.255), narrower(short_3, short_a))
-    rbla = d.diff_contact(X(3.755), short_a)
-    r_n2 = d.diff_contact(X(4.315), short_b)
-    rblb = d.diff_contact(X(4.745), short_b)
+    r_n = d.diff_contact(X(3.285), narrower(short_3, short_a))
+    rbla = d.diff_contact(X(3.785), short_a)
+    r_n2 = d.diff_contact(X(4.345), short_b)
+    rblb = d.diff_contact(X(4.775), short_b)
     # Contact the p diffusion
     s_p = d.diff_contact(X(0.145), pf)
-    f_p = d.diff_contact(X(1.155), narrower(pf, p2))
+    f_p = d.diff_contact(X(1.17), narrower(pf, p2))
     vdd1 = d.diff_contact(X(1.665), narrower(p2, p1))
-    sb_p = d.diff_contact(X(2.175), p1)
-    r_p = d.diff_contact(X(3.665), p3)
-    vdd3 = d.diff_contact(X(4.165), p3)
+    sb_p = d.diff_contact(X(2.195), p1)
+    r_p = d.diff_contact(X(3.695), p3)
+    vdd3 = d.diff_contact(X(4.195), p3)
 
     # Tie to the rails
     vss_stub(d, X(1.665), vss1)
     vss_stub(d, X(2.685), vss2)
     vdd_stub(d, X(1.665), vdd1)
-    vdd_stub(d, X(4.165), vdd3)
+    vdd_stub(d, X(4.195), vdd3)
 
     # Join S in li along the gap to the bar contact
-    d.poly_contact(X(2.175), S_CON, li_along="x")
-    d.box("li", X(0.06), S_CON - 0.085, X(2.34), S_CON + 0.085)
+    d.poly_contact(X(2.195), S_CON, li_along="x")
+    d.box("li", X(0.06), S_CON - 0.085, X(2.36), S_CON + 0.085)
     d.box("li", X(0.06), S_CON - 0.085, X(0.23), s_p[-1] + 0.165)
     d.box("li", X(0.56), s_n[0] - 0.165, X(0.73), S_CON + 0.085)
     # Join R in li along the gap to both read passes and I3
-    d.box("li", X(3.17), R_ROUTE - 0.085, X(4.40), R_ROUTE + 0.085)
-    d.box("li", X(3.17), r_n[0] - 0.165, X(3.34), R_ROUTE + 0.085)
-    d.box("li", X(4.23), r_n2[0] - 0.165, X(4.40), R_ROUTE + 0.085)
-    d.box("li", X(3.58), R_ROUTE - 0.085, X(3.75), r_p[-1] + 0.165)
+    d.box("li", X(3.20), R_ROUTE - 0.085, X(4.43), R_ROUTE + 0.085)
+    d.box("li", X(3.20), r_n[0] - 0.165, X(3.37), R_ROUTE + 0.085)
+    d.box("li", X(4.26), r_n2[0] - 0.165, X(4.43), R_ROUTE + 0.085)
+    d.box("li", X(3.61), R_ROUTE - 0.085, X(3.78), r_p[-1] + 0.165)
     # Join F in metal 1
-    d.mcon(X(1.155), f_n[0], m1=False)
-    d.mcon(X(1.155), f_p[-1], m1=False)
-    d.box("m1", X(1.04), f_n[0] - 0.145, X(1.27), f_p[-1] + 0.145)
+    d.mcon(X(1.17), f_n[0], m1=False)
+    d.mcon(X(1.17), f_p[-1], m1=False)
+    d.box("m1", X(1.055), f_n[0] - 0.145, X(1.285), f_p[-1] + 0.145)
     # Join SB in metal 1 to both gate contacts along the top
     d.poly_contact(X(1.10), TOP_CON, li_along="x")
     d.box("poly", c3 - GATE / 2, TOP_CON - 0.165, X(1.235), TOP_CON + 0.165)
-    d.poly_contact(X(3.30), TOP_CON, li_along="x")
-    d.mcon(X(2.175), sb_n[0], m1=False)
-    d.mcon(X(2.175), sb_p[-1], m1=False)
+    d.poly_contact(X(3.33), TOP_CON, li_along="x")
+    d.mcon(X(2.195), sb_n[0], m1=False)
+    d.mcon(X(2.195), sb_p[-1], m1=False)
     d.mcon(X(1.10), TOP_CON, m1=False)
-    d.mcon(X(3.30), TOP_CON, m1=False)
-    d.box("m1", X(2.06), sb_n[0] - 0.145, X(2.29), TOP_CON + 0.115)
-    d.box("m1", X(0.955), TOP_CON - 0.115, X(3.445), TOP_CON + 0.115)
+    d.mcon(X(3.33), TOP_CON, m1=False)
+    d.box("m1", X(2.08), sb_n[0] - 0.145, X(2.31), TOP_CON + 0.115)
+    d.box("m1", X(0.955), TOP_CON - 0.115, X(3.475), TOP_CON + 0.115)
 
     # Take WWL from c1's top contact to its track
     d.poly_contact(X(0.60), TOP_CON, li_along="x")
@@ -327,21 +330,21 @@ def draw_bit(layout):
     d.poly_contact(c2, LOW_CON, li_along="x")
     d.up_to_m3(c2, LOW_CON, TRACK["WWLB"])
     d.poly_contact(c5, LOW_CON, li_along="x")
-    d.box("li", X(3.115), LOW_CON - 0.085, c5, LOW_CON + 0.085)
-    d.up_to_m3(X(3.20), LOW_CON, TRACK["RWLA"])
+    d.box("li", X(3.145), LOW_CON - 0.085, c5, LOW_CON + 0.085)
+    d.up_to_m3(X(3.23), LOW_CON, TRACK["RWLA"])
     d.poly_contact(c6, LOW_CON, li_along="x")
-    d.box("li", X(4.115), LOW_CON - 0.085, c6, LOW_CON + 0.085)
-    d.up_to_m3(X(4.20), LOW_CON, TRACK["RWLB"])
+    d.box("li", X(4.145), LOW_CON - 0.085, c6, LOW_CON + 0.085)
+    d.up_to_m3(X(4.23), LOW_CON, TRACK["RWLB"])
 
     # Column lines, metal 2 through the row
-    for x, ys in ((0.145, wbl), (3.755, rbla), (4.745, rblb)):
+    for x, ys in ((0.145, wbl), (3.785, rbla), (4.775, rblb)):
         d.up_to_m2(X(x), ys[0])
         d.box("m2", X(x) - 0.13, 0, X(x) + 0.13, H)
     return d.top
 
 
 # Column-line centres in a bit cell drawn as is
-COLUMN_X = {"WBL": SHIFT + 0.145, "RBLA": SHIFT + 3.755, "RBLB": SHIFT + 4.745}
+COLUMN_X = {"WBL": SHIFT + 0.145, "RBLA": SHIFT + 3.785, "RBLB": SHIFT + 4.775}
 
 
 def decoder(d, x0, track):

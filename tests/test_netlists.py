@@ -112,13 +112,13 @@ def test_missing_file_fails(tmp_path):
 
 
 # Check the project's netlists
-def test_row_is_flat_with_120_devices_and_no_capacitor():
+def test_row_is_flat_with_128_devices_and_no_capacitor():
     text, devices = netlists.row_netlist(CELLS)
     lines = text.splitlines()
-    assert devices == 120
+    assert devices == 128
     assert lines[0].startswith("* tl_row") and lines[1] == netlists.GENERATED
     body = [line for line in lines if line and not line.startswith(("*", "+", "."))]
-    assert len(body) == 120 and all(line.startswith("X") for line in body)
+    assert len(body) == 128 and all(line.startswith("X") for line in body)
     assert " xb0_s " in text and " xdw_x3 " in text and " wwlb " in text
     assert "tl_bit" not in text.split(".subckt", 1)[1]
 
@@ -163,14 +163,14 @@ def test_array_estimates_only_the_address_wire_outside_the_rows():
 
 def test_stack_is_four_rows_on_their_address_lines():
     text, devices = netlists.stack_netlist(CELLS)
-    assert devices == 480
+    assert devices == 512
     statements = text.replace("\n+", "").splitlines()
     assert statements[0].startswith("* tl_row_stack") and statements[1] == netlists.GENERATED
     subckt = [line for line in statements if line.startswith(".subckt")][0].split()
     assert subckt[1] == "tl_row_stack"
     assert subckt[2:] == netlists.address_lines() + netlists.COLUMNS
     body = [line.split() for line in statements if line.startswith("X")]
-    assert len(body) == 480
+    assert len(body) == 512
     gates = {d[0]: d[2] for d in body}
     assert gates["Xxr0_xdw_mn1"] == "WT0" and gates["Xxr1_xdw_mn1"] == "WC0"
     assert gates["Xxr2_xdb_mn4"] == "BT3" and gates["Xxr3_xda_mn3"] == "AC2"
@@ -179,7 +179,7 @@ def test_stack_is_four_rows_on_their_address_lines():
 
 def test_stack_follows_its_addresses():
     text, devices = netlists.stack_netlist(CELLS, addresses=(10, 5))
-    assert devices == 240
+    assert devices == 256
     gates = {d.split()[0]: d.split()[2] for d in text.replace("\n+", "").splitlines()
              if d.startswith("X")}
     assert [gates["Xxr0_xdw_mn%d" % i] for i in range(1, 5)] == ["WC0", "WT1", "WC2", "WT3"]
@@ -198,7 +198,7 @@ def test_a_changed_leaf_port_order_fails(tmp_path):
 
 
 def test_generated_netlists_equal_the_committed_ones(tmp_path):
-    assert netlists.main(CELLS, str(tmp_path)) == 120
+    assert netlists.main(CELLS, str(tmp_path)) == 128
     for name in ("tl_row.spice", "tl_row_stack.spice", "tl_array.spice", "tonlatch.spice"):
         with open(os.path.join(CELLS, name)) as committed:
             assert (tmp_path / name).read_text() == committed.read()
