@@ -14,7 +14,13 @@ at the corner; Vt_i is an effective threshold of the whole stage.
 Each failure is found at its boundary in the space of normalised threshold shifts
 u, one coordinate a device, u_n = dVt_n / sigma_Vt,n with the kit's mismatch
 
-    sigma_Vt,n = A_Vt / sqrt(W_n * L_n)
+    sigma_Vt,n = A_Vt / sqrt(W_n L_n)          (W, L in um)
+
+save for the standard nMOS, whose mismatch the kit scales by its length, width and
+area factors:
+
+    sigma_Vt,n = A_Vt / sqrt(W_n L_n) (0.064 / L_n + 0.992) (0.245 / W_n + 0.965)
+                                      (0.056 / (W_n L_n) + 0.999)
 
 A figure's excess e(u) is zero on the failure boundary and positive past it:
 
@@ -57,6 +63,13 @@ A_VT = {
     "sky130_fd_pr__nfet_01v8_lvt": 5.456e-3,
     "sky130_fd_pr__pfet_01v8": 5.856e-3,
     "sky130_fd_pr__pfet_01v8_hvt": 5.500e-3,
+}
+
+# Length, width and area factors (a, b) of a / L + b, a / W + b and a / (W L) + b on
+# the mismatch, as models_fet.spice writes them: only nfet_01v8 puts its mismatch
+# inside swx_vth; the other kinds add it after the factors
+FACTORS = {
+    "sky130_fd_pr__nfet_01v8": ((0.008 * 8, 0.992), (0.035 * 7, 0.965), (0.001 * 56, 0.999)),
 }
 
 STAGES = ("line", "dec", "rise", "rx_rise", "fall", "rx_fall")
@@ -118,10 +131,17 @@ def read_access(v, stages):
 
 
 def sigma_vt(model, w, l):
-    """Threshold mismatch sigma of one device, V."""
+    """Threshold mismatch sigma of one device, V; w and l in um."""
     if model not in A_VT:
         raise ModelError("no matching constant for %s" % model)
-    return A_VT[model] / math.sqrt(w * l)
+    if not (w > 0 and l > 0):
+        raise ModelError("%s: no sigma at W %r, L %r um" % (model, w, l))
+    sigma = A_VT[model] / math.sqrt(w * l)
+    if model in FACTORS:
+        length, width, area = FACTORS[model]
+        sigma *= ((length[0] / l + length[1]) * (width[0] / w + width[1])
+                  * (area[0] / (w * l) + area[1]))
+    return sigma
 
 
 def sigma_from_sensitivities(sensitivities):
