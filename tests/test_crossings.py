@@ -18,7 +18,7 @@ def read(case, bench, returncode):
 
 
 def test_figures_come_from_the_rows():
-    assert run.bench_figures(CONFIG, "hold") == ["hnm_mv"]
+    assert run.bench_figures(CONFIG, "hold") == ["hnm_mv", "s_low_mv"]
     assert run.bench_figures(CONFIG, "access") == ["read_access_ns"]
     assert run.bench_figures(CONFIG, "disabled") == ["bit_errors", "rbla_max_mv"]
 
@@ -54,7 +54,7 @@ def test_missed_row_fails(returncode):
 def test_crash_fails(returncode):
     printed, _, reasons = read("crossings_hold_ngspice_error.txt", "hold", returncode)
     assert printed[0].startswith("ngspice: Error")
-    assert reasons[-1] == "no figure hnm_mv"
+    assert reasons[-2:] == ["no figure hnm_mv", "no figure s_low_mv"]
 
 
 @pytest.mark.parametrize("returncode", [0, 1])
