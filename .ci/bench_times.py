@@ -174,7 +174,10 @@ def main(argv):
         if args.command == "runs":
             print_runs(args.report, args.folder)
         elif args.name:
-            print_cpu(args.pid, args.name, args.since, args.budget)
+            minutes = print_cpu(args.pid, args.name, args.since, args.budget)
+            if args.budget is not None and minutes > args.budget:
+                raise SystemExit("%s: %.1f core-minutes, over the budget of %g"
+                                 % (args.name, minutes, args.budget))
         else:
             print("%.2f" % sum(cpu_seconds(args.pid)))
     except TimesError as error:

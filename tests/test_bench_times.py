@@ -132,3 +132,15 @@ def test_cpu_prints_core_minutes_against_the_budget():
 def test_cpu_of_no_such_process_fails():
     with pytest.raises(bench_times.TimesError, match="can't read /proc"):
         bench_times.cpu_seconds(2 ** 22 + 1)
+
+
+def test_cpu_over_the_budget_fails(capfd):
+    with pytest.raises(SystemExit) as ended:
+        bench_times.main(["cpu", str(os.getpid()), "--name", "ci", "--budget", "0"])
+    assert "over the budget of 0" in str(ended.value)
+    assert "OVER the budget of 0" in capfd.readouterr().out
+
+
+def test_cpu_within_the_budget_passes(capfd):
+    bench_times.main(["cpu", str(os.getpid()), "--name", "ci", "--budget", "1e6"])
+    assert "within the budget of 1e+06" in capfd.readouterr().out
