@@ -145,8 +145,9 @@ def cpu_seconds(pid):
     return (utime + cutime) / ticks, (stime + cstime) / ticks
 
 
-def print_cpu(pid, name, since=None, budget=None, out=sys.stdout):
+def print_cpu(pid, name, since=None, budget=None, out=None):
     """Print the CPU of pid and its children, or what was added since a total, in core-minutes."""
+    out = out or sys.stdout
     user, system = cpu_seconds(pid)
     minutes = (user + system - (since or 0.0)) / 60
     line = "%s: %.1f core-minutes of CPU" % (name, minutes)
