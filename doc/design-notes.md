@@ -277,3 +277,36 @@ name the run that made them (bench, corner, schematic or extracted).
   189.1 core-minutes (both configurations SIGNOFF PASS). The wall time fell, the CPU
   did not, and the budget stands in signoff/pending (ci_cpu) with the next savings to
   try.
+
+## 21. Standby nearly tripled after the write was widened
+
+- Symptom: standby at ff_hot (extracted row, every cell storing 0 under a high WBL)
+  rose from 0.193 uA to 0.552 uA when the write pass went from 0.84 to 1.26 um and
+  I1's pull-down from 1.68 to 2.52 um (note 14), though the low-Vt width that sits
+  off under the full supply grew by half. With the schematic row it was 1.336 uA.
+- Cause: the kit's low-Vt nMOS leaks far more per um in its bins between about 1 and
+  5 um at L 0.15 um: 0.24 nA/um at 0.42 um, 0.38 at 0.84, 1.00 at 1.26, 1.91 at 1.68
+  and 3.46 at 2.52 (ff, 85 C, VDS 1.95 V). Bench leakage splits a cell's current by
+  device at ff_hot: a stored 0 leaks 10.07 nA with I1 as one 2.52 um device (8.72 nA
+  of it in I1, 1.26 nA in the write pass), and 3.87 nA with I1 as the two drawn
+  1.26 um fingers (2.51 nA in I1). 128 such cells plus a periphery of 46.7 nA give
+  the bench's figure to within 0.1 nA in every case below.
+- Fix: I1's two fingers and the write pass take L = 0.18 um. At that length the same
+  kind leaks 0.11 to 0.17 nA/um at every width, and at 0.75 V of gate and drain
+  (ss, -20 C), where I1 turns SB during a write, it drives 5 % more per um at 2.52 um
+  and 13 % more at 1.26 um; at full gate drive it gives up 9 %. The bit cell grows
+  0.03 um in x, since each longer gate must keep 0.415 um (lvtn.3b) from the
+  standard-Vt gates beside it. Standby at ff_hot, each device in turn (bench standby):
+
+  | cell | row | standby (uA) | a stored 0 (nA) |
+  |---|---|---|---|
+  | I1 one 2.52 um device, write pass 1.26 um, both L 0.15 | schematic | 1.336 | 10.07 |
+  | I1 two 1.26 um fingers, L 0.15 | schematic | 0.541 | 3.87 |
+  | the fingers at L 0.18, the write pass at 0.15 | schematic | 0.262 | 1.69 |
+  | the fingers and the write pass at L 0.18 | schematic | 0.123 | 0.60 |
+  | the fingers and the write pass at L 0.18 | extracted | 0.133 | |
+
+  A stored 1 under a low WBL now leaks 0.89 nA, 0.64 nA of it in the two read passes
+  (0.84 um, L 0.15), so a macro storing all 1s would draw about 0.16 uA (estimate from
+  bench leakage, not a standby run). The write at ss_cold on the drawn row settles
+  its 1 in 1.122 ns against 1.113 ns at L 0.15 (bench write, nominal).
