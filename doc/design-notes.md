@@ -290,7 +290,7 @@ name the run that made them (bench, corner, schematic or extracted).
   device at ff_hot: a stored 0 leaks 10.07 nA with I1 as one 2.52 um device (8.72 nA
   of it in I1, 1.26 nA in the write pass), and 3.87 nA with I1 as the two drawn
   1.26 um fingers (2.51 nA in I1). 128 such cells plus a periphery of 46.7 nA give
-  the bench's figure to within 0.1 nA in every case below.
+  the bench's figure to within 0.1 nA in each schematic case below.
 - Fix: I1's two fingers and the write pass take L = 0.18 um. At that length the same
   kind leaks 0.11 to 0.17 nA/um at every width, and at 0.75 V of gate and drain
   (ss, -20 C), where I1 turns SB during a write, it drives 5 % more per um at 2.52 um
