@@ -11,9 +11,12 @@ feedback loop during a write, an nMOS pass forces the data in, and an inverting 
 buffer drives two nMOS read passes. In SKY130 at low supply, slow and cold, the read
 line's high (a threshold under the rail) and the single-nMOS write fail first; the
 design answers with low-Vt (nfet_01v8_lvt) write and read passes and a low-Vt
-pull-down in the first inverter, a transmission-gate feedback pass (an nMOS beside
-the published pMOS, so a stored 0 is held at ground; 11 devices a cell, with WWLB
-made once a row), high-Vt pull-ups for standby leakage, and a receiver skewed well below the read line's high.
+pull-down in the first inverter, the write pass and that pull-down at L = 0.18 um,
+where the kit's low-Vt nMOS leaks a tenth of what it does at 0.15 um, a
+transmission-gate feedback pass (an nMOS beside the published pMOS, so a stored 0 is
+held at ground; 12 devices a cell, the pull-down in two fingers, with WWLB made once
+a row), high-Vt pull-ups for standby leakage, and a receiver skewed well below the
+read line's high.
 
 ## Block diagram
 
@@ -182,9 +185,9 @@ Standby: clock stopped high, WE = REA = REB = 0.
 end, the WWLB inverter, then the eight bit cells, drawn alike, every other one mirrored
 so that like column lines face each other at the cell edges (WBL0 RBLA0 RBLB0 | gap |
 RBLB1 RBLA1 WBL1 | WBL2 ...), with a 0.44 um gap where two read lines would face. The
-row is 58.77 um x 3.90 um between rail centres (229.2 um2, 28.7 um2 a bit; a bit cell is
-5.16 um x 3.90 um, 20.1 um2, and a pair of columns 10.76 um). signoff reports
-tl_row.area_um2 = 265.79, the bounding box with the well and implant overhang: 33.2 um2
+row is 59.01 um x 3.90 um between rail centres (230.1 um2, 28.8 um2 a bit; a bit cell is
+5.19 um x 3.90 um, 20.2 um2, and a pair of columns 10.82 um). signoff reports
+tl_row.area_um2 = 266.87, the bounding box with the well and implant overhang: 33.4 um2
 a bit. For comparison, a register file built from sky130_fd_sc_hd latches takes
 about 30 um2 a bit in cells alone.
 

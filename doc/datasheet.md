@@ -395,9 +395,9 @@ those, the standby limit, or a failure met in a testbench.
 | published cell | tonlatch | why |
 |---|---|---|
 | feedback pass, one pMOS gated by the write control | transmission gate, the pMOS gated by WWL beside an nMOS gated by WWLB | a pMOS passes a 0 only down to its threshold. With the pMOS alone a stored 0 sat at 0.28 V and the hold margin was 180 mV at mean minus 5 sigma at ss_cold, against 250 mV (design notes, notes 3 and 4) |
-| 10 devices a bit | 11 devices a bit, and one WWLB inverter (tl_wwlb) for the row's eight cells | the added feedback nMOS. The first cut made WWLB in every cell (13 devices), and the row now makes it once (design notes, note 11) |
+| 10 devices a bit | 12 devices a bit, and one WWLB inverter (tl_wwlb) for the row's eight cells | the added feedback nMOS, and I1's pull-down drawn and simulated as two fingers. The first cut made WWLB in every cell (13 devices), and the row now makes it once (design notes, note 11) |
 | write and read passes of the process's one nMOS | low-Vt nMOS (nfet_01v8_lvt) | a low-Vt follower lifts its node about 0.1 V higher at ss, -20 C (0.85 V against 0.74 V for a 0.42 um follower at 1.5 V) |
-| first inverter of the loop at minimum | its pull-down low-Vt at 2.52 um | the write pass lifts S only to about 0.75 V at ss, -20 C, and a standard-Vt pull-down did not bring SB down within 2 ns (design notes, note 5). At 1.68 um the write's boundary lay at 5.2 sigma, under the project's 6.0 (note 14) |
+| first inverter of the loop at minimum | its pull-down low-Vt, two fingers of 1.26 / 0.18 um | the write pass lifts S only to about 0.75 V at ss, -20 C, and a standard-Vt pull-down did not bring SB down within 2 ns (design notes, note 5). At 1.68 um the write's boundary lay at 5.2 sigma, under the project's 6.0 (note 14). L = 0.18 um for standby (note 21) |
 | pull-ups of the process's one pMOS | high-Vt pMOS (pfet_01v8_hvt) | standby. A 0.42 um pfet_01v8 leaks 3.6 nA at ff, 1.95 V, 85 C, against 23 pA for pfet_01v8_hvt |
 | read buffer at minimum | read buffer at 0.84 um | it sinks two read lines against their keepers |
 | read outputs settle near 0.8 V and are used as they are | each read line ends in a skewed receiver with a keeper and a clamp (tl_rx), then an output latch that inverts back to true polarity | the read line's high is 0.80 to 0.87 V at ss_cold, far from a full level |
@@ -438,17 +438,17 @@ true or the complement line of each bit. The wordlines run in metal 3 over the c
 
 | figure | value | source |
 |---|---|---|
-| row, rail centre to rail centre | 58.77 um x 3.90 um, 229.2 um2 | the drawing (layout/tl_row.py) |
-| bit cell | 5.16 um x 3.90 um, 20.1 um2 | the drawing |
-| pair of columns, mirrored, with the read gap | 10.76 um | the drawing |
-| row per bit, decoders included | 28.7 um2 | the drawing |
-| row bounding box, with well and implant overhang | 265.79 um2, 33.2 um2 a bit | `signoff run signoff/tonlatch_row.toml` (tl_row.area_um2) |
+| row, rail centre to rail centre | 59.01 um x 3.90 um, 230.1 um2 | the drawing (layout/tl_row.py) |
+| bit cell | 5.19 um x 3.90 um, 20.2 um2 | the drawing |
+| pair of columns, mirrored, with the read gap | 10.82 um | the drawing |
+| row per bit, decoders included | 28.8 um2 | the drawing |
+| row bounding box, with well and implant overhang | 266.87 um2, 33.4 um2 a bit | `signoff run signoff/tonlatch_row.toml` (tl_row.area_um2) |
 | DRC, row and four-row stack | no violation in the kit's KLayout deck or Magic's full rules | the same run |
-| LVS, row | 120 devices and 62 ports match | the same run |
+| LVS, row | 120 devices (netgen joins I1's two fingers) and 62 ports match | the same run |
 | LVS, four-row stack (words 15, 0, 15, 0) | 480 devices match | the same run |
 | worst read-to-write line coupling | 0.034 fF a row, RBLA(n) to its own WBL(n); none to another column's WBL | `signoff extract signoff/tonlatch_row.toml tl_row` |
 | facing read lines, RBLB(n) to RBLB(n+1) | 0.22 fF a row, across the 0.44 um gap | the same extraction |
-| 16-word array of rows | 16 x 229.2 um2 = 3,667 um2, periphery not included | the drawing |
+| 16-word array of rows | 16 x 230.1 um2 = 3,682 um2, periphery not included | the drawing |
 
 For comparison, the published cell takes 7.25 um2 a bit in 45 nm, and the SKY130 6T
 cell of "Custom 6T SRAM bit cell, taped out" takes 51.69 um2.
