@@ -72,7 +72,7 @@ model fitted by bench model at that corner. Mismatch rows use 200 fixed-seed sam
 | write_flip | 2 ns pulse flips all 200 samples | 200 of 200 at ss_cold and at ss_hot | write, 200 samples a corner, schematic |
 | hold margin, mean - 5 sigma | >= 250 mV | 462 mV (ss_cold: 511.5 mean, 9.96 sigma); 459 mV (ss_hot: 501.8, 8.49) | hold, 200 samples a corner, schematic |
 | read-line margin, mean - 5 sigma | >= 120 mV | 263 mV (334.8 mean, 14.39 sigma) | readline, ss_cold, 200 samples, schematic |
-| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.552 uA | standby, ff_hot, extracted |
+| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.133 uA | standby, ff_hot, extracted |
 | supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 133.8 uA | power, tt, extracted |
 | row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted |
 | model_read_access | <= 15 % at each corner | 0.0 % (tt), 10.9 % (ss_cold), 6.2 % (ss_hot), 6.5 % (ff_hot), 2.2 % (fs_cold) | model, each corner, model against extracted |

@@ -115,7 +115,7 @@ README's section "Commands" shows.
 | hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 461.6 mV (511.46 mV mean, 9.96 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 459.4 mV (501.78 mV mean, 8.49 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 262.8 mV (334.76 mV mean, 14.39 mV sigma) | `signoff sim readline`, 200 samples | schematic |
-| standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.552 uA | `signoff sim standby`, ff_hot | extracted |
+| standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.133 uA | `signoff sim standby`, ff_hot | extracted |
 | supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 133.8 uA | `signoff sim power`, tt | extracted |
 | model read access | within 15 % of the transistors at each corner | 0.0 % (tt), 10.9 % (ss_cold), 6.2 % (ss_hot), 6.5 % (ff_hot), 2.2 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
 | stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted |
@@ -412,6 +412,26 @@ those, the standby limit, or a failure met in a testbench.
 | feedback nMOS, F to S | nfet_01v8 | 0.42 / 0.15 | WWLB | holds a stored 0 at ground, which the pMOS alone cannot do. Minimum and standard-Vt, because it carries no current in hold and the pMOS beside it passes the high |
 | read pass A, R to RBLA | nfet_01v8_lvt | 0.84 / 0.15 | RWLA | the highest read line. Twice minimum for speed and for a threshold mismatch 1/sqrt(2) of minimum's |
 | read pass B, R to RBLB | nfet_01v8_lvt | 0.84 / 0.15 | RWLB | as read pass A |
+
+### Standby leakage of each low-Vt device
+
+The kit's nfet_01v8_lvt at L = 0.15 um leaks far more per um in its bins between about
+1 and 5 um (3.46 nA/um at 2.52 um, ff, 1.95 V, 85 C) than at 0.42 to 0.84 um (0.24 to
+0.38 nA/um), while at L = 0.18 um it leaks 0.11 to 0.17 nA/um at every width. The write
+pass and I1's pull-down, which sit off under the full supply in a stored 0, therefore
+take L = 0.18 um (design notes, note 21). Each figure is one cell's device at ff_hot
+(bench leakage, schematic cell):
+
+| device | W / L (um) | off when | leakage (nA) | at L = 0.15 um (nA) |
+|---|---|---|---|---|
+| I1 pull-down, two fingers | 2 x 1.26 / 0.18 | the cell stores 0 | 0.333 | 2.512 (one 2.52 um device: 8.716) |
+| write pass | 1.26 / 0.18 | WBL differs from S | 0.166 | 1.256 |
+| read pass A | 0.84 / 0.15 | the cell stores 1, its read line clamped low | 0.321 | |
+| read pass B | 0.84 / 0.15 | as read pass A | 0.321 | |
+
+A cell storing 0 under a high WBL leaks 0.60 nA, and one storing 1 under a low WBL
+0.89 nA. Standby at ff_hot, every cell storing 0 under a high WBL, is 0.133 uA on the
+extracted row against 0.552 uA at L = 0.15 um (bench standby, ff_hot, extracted).
 
 nfet_01v8_lvt has no model under W = 0.42 um in the kit, so no low-Vt device is
 narrower than that. Note that the kit's ss section makes a 0.42 um pfet_01v8_hvt with L
