@@ -7,7 +7,7 @@ PYTHON_EXE ?= $(error PYTHON_EXE, a Python with the klayout module, is not set)
 SAMPLES ?=
 TESTS   ?= tests
 
-.PHONY: all pattern test sim stim netlists layout pictures signoff crossings
+.PHONY: all pattern test sim stim netlists layout pictures signoff crossings characterise
 all: pattern
 
 pattern: layout
@@ -41,3 +41,7 @@ signoff: layout
 
 crossings: layout
 	$(PYTHON) crossings/run.py
+
+# The model's curves, boundaries and sigmas at every corner, outside CI
+characterise: layout
+	signoff sim model/characterise.toml characterise --corner tt,ss_cold,ss_hot,ff_hot,fs_cold --out build/characterise

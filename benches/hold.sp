@@ -34,6 +34,11 @@ save v(xc.s) v(xc.sb) v(xc.f) v(fs) v(fb)
 let vd = @vdd[dc]
 let r2 = sqrt(2)
 
+* Undo an earlier run's forcing
+alter rfs = 1e15
+alter rfb = 1e15
+alter vwbl dc = $&vd
+
 * Settle the stored 0 for 1 s
 * Leakage of pA into a few fF moves S by 1 V in ms, hence the long run.
 tran 1m 1

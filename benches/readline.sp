@@ -74,6 +74,10 @@ VFORCE NFORCE 0 0
 
 .control
 set num_threads=1
+
+* Free RBLA of an earlier sweep
+alter rforce = 1e15
+
 save v(vdd) v(rbla) v(out) v(q) v(xlat.x) v(xlat.y)
 + v(xb0.s) v(xb0.sb) v(xb0.f) v(xb1.s) v(xb1.sb) v(xb1.f) v(xb2.s) v(xb2.sb) v(xb2.f) v(xb3.s) v(xb3.sb) v(xb3.f)
 + v(xb4.s) v(xb4.sb) v(xb4.f) v(xb5.s) v(xb5.sb) v(xb5.f) v(xb6.s) v(xb6.sb) v(xb6.f) v(xb7.s) v(xb7.sb) v(xb7.f)

@@ -95,6 +95,9 @@ let vh = vd / 2
 let vlo = vd / 4
 let vhi = 3 * vd / 4
 
+* Undo an earlier run's trim
+alter @vstb[pwl] = [ 0 0 1n 0 1.1n $&vd 3.1n $&vd 3.2n 0 7n 0 7.1n $&vd 9.1n $&vd 9.2n 0 ]
+
 * Measure WWL's width in a trim run
 * A failed meas keeps its old value, so each starts from a sentinel and is checked.
 tran 50p 10.5n

@@ -1,4 +1,6 @@
 """tonlatch model bench"""
+import argparse
+import collections
 import concurrent.futures
 import json
 import math
@@ -27,23 +29,41 @@ REFINEMENTS = 4               # most direction updates at the boundary
 ACTIVE_SHARE = 0.995          # of the squared nominal gradient, retaken at the boundary
 SAMPLES = 64                  # importance samples a boundary
 SEEDS = {"write_1": 1101, "write_0": 1102, "read": 1103}
-WORKERS = 3                   # runs at once where they do not depend on each other
+
+# Processes
+WORKERS = 3                   # ngspice processes at once
+CHUNK = 4                     # fewest points that get a process of their own
 
 # The corners of the rows model_write_fail and model_read_fail
 ROW_CORNER = {"write": "ss_cold", "read": "fs_cold"}
 
-# Devices whose threshold moves each figure: (deck instance, cell, device); the
-# write's space is every device of the cell and its three drivers
-WRITE_INSTANCES = (("xd", "tl_bit"), ("xwd", "tl_wdrv"), ("xdec", "tl_dec"), ("xwb", "tl_wwlb"))
+# The write's space: the word row's devices with a drain or source on bit 0, the
+# write decoder or the wordlines, and the write driver
+ROW_PREFIXES = ("xb0_", "xdw_")
+ROW_LINES = ("wwl", "wwlb")
+WRITE_DRIVER = ("xwd", "tl_wdrv")
 WRITE_DIRECTIONS = ("1", "0")
+
+# The read's space and the hold's cell: (deck instance, cell, device)
 READ_DEVICES = [("xb0", "tl_bit", "XMRA"), ("xb0", "tl_bit", "XMP3"),
                 ("xrx", "tl_rx", "XMN1"), ("xrx", "tl_rx", "XMP1")]
-HOLD_DEVICES = [("xc", "tl_bit", d) for d in
-                ("XMN1", "XMP1", "XMN2", "XMP2", "XMPF", "XMNF")]
+HOLD_CELL = ("xc", "tl_bit")
+
+BENCHES = {"write": "benches/write.sp", "readline": "benches/readline.sp",
+           "hold": "benches/hold.sp", "slice": "model/read_slice.sp",
+           "access": "benches/access.sp"}
+
+# ngspice as signoff starts it for every deck
+# The kit's netlists expand in seconds under ngbehavior=hsa, in minutes without it.
+START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+            "set ngbehavior=hsa"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+POINT = re.compile(r"^model point (\d+)\s*$")
+BATCH_END = "model batch end"
+QUIT_REASON = re.compile(r"^\s*(model:|write:|hold:|error|Error)")
 
 
 def say(text):
@@ -52,6 +72,8 @@ def say(text):
 
 # Cells from the netlist
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+Device = collections.namedtuple("Device", "name drain gate source body kind w l")
 
 
 def spice_number(text):
@@ -62,27 +84,128 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
+def logical_lines(path):
+    """(line number, text) of a netlist with its continuation lines joined and its
+    comments left out."""
+    lines = []
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            text = line.rstrip("\n")
+            if text.startswith("+"):
+                if not lines:
+                    raise model.ModelError("%s line %d: a continuation with nothing before it"
+                                           % (path, number))
+                lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
+            elif text.strip() and not text.lstrip().startswith("*"):
+                lines.append((number, text))
+    return lines
+
+
 def read_cells(netlist):
-    """Subcircuit names of the netlist, and each device's model, W and L by cell."""
+    """Each subcircuit's transistors, {cell: {DEVICE NAME: Device}} in netlist order.
+    A line that names w and l is a transistor: four nets, its model, and the sizes in
+    um; an instance of a subcircuit without sizes is left out."""
     cells, current = {}, None
-    with open(netlist) as f:
-        for line in f:
-            match = SUBCKT.match(line)
-            if match:
-                current = match.group(1).lower()
-                cells[current] = {}
-            elif line.lower().startswith(".ends"):
-                current = None
-            elif current and line[:1] in "Xx":
-                words = line.split()
-                sizes = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
-                if "w" in sizes and "l" in sizes:
-                    cells[current][words[0].upper()] = (
-                        words[5], spice_number(sizes["w"]), spice_number(sizes["l"]))
+    for number, line in logical_lines(netlist):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise model.ModelError("%s line %d: a .subckt without a name" % (netlist, number))
+            current = words[1].lower()
+            cells[current] = {}
+        elif head.startswith(".ends"):
+            current = None
+        elif current is not None and head.startswith("x"):
+            sizes = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            if "w" not in sizes and "l" not in sizes:
+                continue
+            nets = [w for w in words[1:] if "=" not in w]
+            if "w" not in sizes or "l" not in sizes or len(nets) != 5:
+                raise model.ModelError("%s line %d: a transistor needs four nets, a model, w and l: %s"
+                                       % (netlist, number, line.strip()))
+            drain, gate, source, body, kind = nets
+            cells[current][words[0].upper()] = Device(
+                words[0], drain, gate, source, body, kind.lower(),
+                spice_number(sizes["w"]), spice_number(sizes["l"]))
     return cells
 
 
-# Deck assembly
+# Spaces
+class Space:
+    """Normalised threshold space: one coordinate a device, u = dVt / sigma_Vt. members
+    are (deck instance, Device)."""
+
+    def __init__(self, members):
+        if not members:
+            raise model.ModelError("a threshold space without devices")
+        self.members = list(members)
+        self.sigmas = [model.sigma_vt(device.kind, device.w, device.l) for _, device in self.members]
+
+    def __len__(self):
+        return len(self.members)
+
+    def names(self):
+        return [device_label(instance, device) for instance, device in self.members]
+
+    def vectors(self):
+        """Each device's threshold shift as ngspice names it."""
+        return ["@m.%s.%s.m%s[delvto]" % (instance, device.name.lower(), device.kind)
+                for instance, device in self.members]
+
+    def volts(self, point):
+        return [u * sigma for u, sigma in zip(point, self.sigmas)]
+
+
+def device_label(instance, device):
+    """The device's schematic name, or for an extracted device its kind, width and nets."""
+    if re.fullmatch(r"x\d+", device.name.lower()):
+        return "%s.%s %s W=%g d=%s g=%s s=%s" % (
+            instance, device.name, device.kind.replace("sky130_fd_pr__", ""), device.w,
+            device.drain, device.gate, device.source)
+    return "%s.%s" % (instance, device.name)
+
+
+def on_write_path(net):
+    net = net.lower()
+    return net.startswith(ROW_PREFIXES) or net in ROW_LINES
+
+
+def write_space(cells):
+    """Bit 0, the write decoder and the WWLB driver of the word row (a drain or source on
+    their nets; the other bits only take wordlines on their gates), and the write driver."""
+    for cell in ("tl_row", WRITE_DRIVER[1]):
+        if cell not in cells:
+            raise model.ModelError("the netlist holds no %s" % cell)
+    row = [d for d in cells["tl_row"].values() if on_write_path(d.drain) or on_write_path(d.source)]
+    nets = {n.lower() for d in row for n in (d.drain, d.source)}
+    for want in ("xb0_s", "xb0_sb", "xb0_f") + ROW_LINES:
+        if want not in nets:
+            raise model.ModelError("the row's write space has no device on %s" % want)
+    if not any(n.startswith("xdw_") for n in nets):
+        raise model.ModelError("the row's write space has no write decoder")
+    driver = list(cells[WRITE_DRIVER[1]].values())
+    return Space([("xrow", d) for d in row] + [(WRITE_DRIVER[0], d) for d in driver])
+
+
+def listed_space(cells, listed):
+    members = []
+    for instance, cell, name in listed:
+        if name not in cells.get(cell, {}):
+            raise model.ModelError("the netlist's %s holds no %s" % (cell, name))
+        members.append((instance, cells[cell][name]))
+    return Space(members)
+
+
+def hold_space(cells):
+    """Every device of the held cell, as the netlist names them."""
+    instance, cell = HOLD_CELL
+    if not cells.get(cell):
+        raise model.ModelError("the netlist holds no %s" % cell)
+    return Space([(instance, d) for d in cells[cell].values()])
+
+
+# Decks
 def header_at(header, vdd):
     """The corner's header with its supply replaced by vdd."""
     text = open(header).read()
@@ -111,47 +234,91 @@ def expand(path, listed, seen=()):
     return out
 
 
-def deck(path, vdd, shifts, env, listed):
-    """A run deck: title, corner header at vdd, the netlist, the deck's body, and an
-    alter of each shifted device's delvto ahead of its analyses."""
+def bench_parts(path, vdd, env, listed):
+    """A bench's circuit (title, corner header at vdd, the netlist, its elements) and
+    the body of its .control section."""
     body = expand(path, listed)
     control = [i for i, l in enumerate(body) if l.strip().lower() == ".control"]
-    if not body or len(control) != 1:
+    ends = [i for i, l in enumerate(body) if l.strip().lower() == ".endc"]
+    if not body or len(control) != 1 or len(ends) != 1 or ends[0] < control[0]:
         raise model.ModelError("%s: needs a title and one .control section" % path)
-    lines = body[:1] + header_at(env["SIGNOFF_HEADER"], vdd).splitlines()
-    lines.append(".include %s" % env["SIGNOFF_NETLIST"])
-    at = control[0] + 1
-    alters = []
-    for name, device in shifts:
-        vector = "@m.%s.%s.m%s[delvto]" % (name, device.lower(), shifts[(name, device)][0])
-        alters += ["let shifted = %s + %g" % (vector, shifts[(name, device)][1]),
-                   "alter %s = shifted" % vector]
-    return "\n".join(lines + body[1:at] + alters + body[at:]) + "\n"
+    circuit = body[:1] + header_at(env["SIGNOFF_HEADER"], vdd).splitlines()
+    circuit.append(".include %s" % env["SIGNOFF_NETLIST"])
+    circuit += body[1:control[0]]
+    return circuit, body[control[0] + 1:ends[0]]
 
 
-def simulate(job):
-    """Run one deck in its own folder; its figures, or an error."""
-    folder, text = job
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as f:
-        f.write(text)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT)
-    if code != 0:
-        raise model.ModelError("%s: ngspice exited %d" % (folder, code))
-    return read_figures(os.path.join(folder, "run.log"))
+def batch_text(circuit, control, space, shifts):
+    """One deck for many points: each base threshold read once, then for each point
+    every device of the space altered to its base plus the point's shift (V), read
+    back, and the bench's control body run under the point's marker."""
+    lines = list(circuit) + [".control", "set num_threads=1", "option noinit"]
+    vectors = space.vectors() if space else []
+    if vectors:
+        lines.append("* Read each base threshold once")
+    for n, vector in enumerate(vectors):
+        lines += ["let base%d = 1e9" % n, "let base%d = %s" % (n, vector),
+                  "if base%d gt 1e8" % n, '  echo "model: no threshold %s"' % vector,
+                  "  quit 1", "end"]
+    # Clear the last point's plots, and its saves where the body makes its own
+    resets = ["destroy all"]
+    if any(l.split()[:1] == ["save"] for l in control):
+        resets.append("delete all")
+    for number, volts in enumerate(shifts, 1):
+        if len(volts) != len(vectors):
+            raise model.ModelError("a point of %d shifts in a space of %d devices" % (len(volts), len(vectors)))
+        lines += ["* Point %d" % number] + (resets if number > 1 else []) + ['echo "model point %d"' % number]
+        for n, (vector, shift) in enumerate(zip(vectors, volts)):
+            lines.append("alter %s = base%d + %.10g" % (vector, n, shift))
+            if shift != 0:
+                # A silent no-op alter would leave the device at its base
+                lines += ["let moved = -1e9", "let moved = %s - base%d" % (vector, n),
+                          "if abs(moved - %.10g) gt 1e-7" % shift,
+                          '  echo "model: %s did not move"' % vector, "  quit 1", "end"]
+        lines += control
+    lines += ['echo "%s"' % BATCH_END, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Runs
+Split = collections.namedtuple("Split", "whole cut cut_lines ended")
+
+
+def split_points(text):
+    """A batch log by its point markers: {number: lines} of every point whose output
+    ended (another marker or the batch's end follows), the number and lines of a point
+    cut off, and whether the batch ended."""
+    whole, current, lines, ended = {}, None, [], False
+    for line in text.splitlines():
+        match = POINT.match(line)
+        if match or line.strip() == BATCH_END:
+            if current is not None:
+                whole[current] = lines
+            if not match:
+                current, ended = None, True
+                break
+            current, lines = int(match.group(1)), []
+            if current != len(whole) + 1:
+                raise model.ModelError("a batch log jumps to point %d after %d points" % (current, len(whole)))
+        elif current is not None:
+            lines.append(line)
+    return Split(whole, current, lines if current is not None else [], ended)
+
+
+def figures_of(lines):
+    """Every "name = number" line."""
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
 
 
 def read_figures(log):
     """Every "name = number" line of a run's log."""
-    figures = {}
     with open(log) as f:
-        for line in f:
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
+        return figures_of(f.read().splitlines())
 
 
 def need(figures, names, where):
@@ -161,65 +328,101 @@ def need(figures, names, where):
     return [figures[n] for n in names]
 
 
-# Runs
+def quit_reason(lines):
+    reasons = [l.strip() for l in lines if QUIT_REASON.match(l)]
+    return reasons[-1] if reasons else "no message"
+
+
 class Runner:
-    """Runs decks in numbered folders under SIGNOFF_DIR and keeps count."""
+    """Runs batches of points in numbered folders under SIGNOFF_DIR, at most WORKERS
+    ngspice processes at once, and counts points and processes."""
 
     def __init__(self, env, cells):
         self.env = env
-        self.cells = cells
         self.listed = set(cells)
         self.count = 0
+        self.processes = 0
         self.lock = threading.Lock()
+        self.slots = threading.Semaphore(WORKERS)
+        start_up = os.path.join(env["SIGNOFF_DIR"], "spice")
+        os.makedirs(start_up, exist_ok=True)
+        with open(os.path.join(start_up, ".spiceinit"), "w") as f:
+            f.write("\n".join(START_UP) + "\n")
+        self.spice_env = dict(os.environ, SPICE_USERINIT_DIR=start_up)
 
-    def run(self, bench, vdd, shifts=None, what=""):
-        with self.lock:
-            self.count += 1
-            number = self.count
-        path = {"write": "benches/write.sp", "readline": "benches/readline.sp",
-                "hold": "benches/hold.sp", "slice": "model/read_slice.sp",
-                "access": "benches/access.sp"}[bench]
-        folder = os.path.join(self.env["SIGNOFF_DIR"], bench, "%04d" % number)
-        text = deck(path, vdd, shifts or {}, self.env, self.listed)
-        figures = simulate((folder, text))
-        say("run %d: %s at %.2f V%s" % (number, bench, vdd, (", " + what) if what else ""))
-        return figures
+    def ngspice(self, bench, text):
+        """Run one deck in a folder of its own; its exit code, log text and folder."""
+        with self.slots:
+            with self.lock:
+                self.processes += 1
+                folder = os.path.join(self.env["SIGNOFF_DIR"], bench, "%04d" % self.processes)
+            os.makedirs(folder, exist_ok=True)
+            with open(os.path.join(folder, "run.sp"), "w") as f:
+                f.write(text)
+            with open(os.path.join(folder, "run.log"), "w") as log:
+                code = subprocess.call(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder,
+                                       stdout=log, stderr=subprocess.STDOUT, env=self.spice_env)
+        with open(os.path.join(folder, "run.log")) as f:
+            return code, f.read(), folder
+
+    def batch(self, bench, vdd, space, shifts, what):
+        """Figures of each point (shifts in V, one a device of space) in one process;
+        the points after one that quit rerun in a fresh process. Results are figure
+        dicts, or a ModelError for a point that quit."""
+        circuit, control = bench_parts(BENCHES[bench], vdd, self.env, self.listed)
+        results = []
+        while len(results) < len(shifts):
+            rest = shifts[len(results):]
+            code, log, folder = self.ngspice(bench, batch_text(circuit, control, space, rest))
+            split = split_points(log)
+            done = [figures_of(split.whole[n]) for n in sorted(split.whole)]
+            if split.ended:
+                if code != 0 or len(done) != len(rest):
+                    raise model.ModelError("%s: ngspice exited %d after %d of %d points"
+                                           % (folder, code, len(done), len(rest)))
+            elif split.cut is None:
+                raise model.ModelError("%s: ngspice exited %d before its first point: %s"
+                                       % (folder, code, quit_reason(log.splitlines())))
+            elif code == 0:
+                # the bench quit by itself after its figures
+                done.append(figures_of(split.cut_lines))
+            else:
+                done.append(model.ModelError("%s: point %d (%s) quit: %s" % (
+                    folder, split.cut, what, quit_reason(split.cut_lines))))
+            with self.lock:
+                self.count += len(done)
+            say("%s at %.2f V: %d of %d points in %s (%s)"
+                % (bench, vdd, len(done), len(rest), os.path.relpath(folder, self.env["SIGNOFF_DIR"]), what))
+            results += done
+        return results
+
+    def many(self, bench, vdd, space, shifts, what):
+        """Figures of independent points, in up to WORKERS processes at once; fails on
+        the first point that quit once every point has run."""
+        count = max(1, min(WORKERS, len(shifts) // CHUNK))
+        size = -(-len(shifts) // count)
+        chunks = [shifts[i:i + size] for i in range(0, len(shifts), size)]
+        parts = at_once([lambda c=c: self.batch(bench, vdd, space, c, what) for c in chunks])
+        results = [r for part in parts for r in part]
+        for result in results:
+            if isinstance(result, Exception):
+                raise result
+        return results
+
+    def one(self, bench, vdd, space=None, shift=None, what=""):
+        return self.many(bench, vdd, space, [shift or ([0.0] * len(space) if space else [])], what)[0]
 
 
 def at_once(calls):
-    """Results of independent calls, WORKERS at a time, in the calls' order."""
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    """Results of independent calls, in the calls' order; the Runner's slots bound the
+    processes."""
+    if len(calls) == 1:
+        return [calls[0]()]
+    with concurrent.futures.ThreadPoolExecutor(len(calls)) as pool:
         return list(pool.map(lambda call: call(), calls))
 
 
-class Space:
-    """Normalised threshold space: one coordinate a device, u = dVt / sigma_Vt."""
-
-    def __init__(self, devices, cells):
-        self.devices = devices
-        self.sigmas = []
-        for name, cell, device in devices:
-            kit, w, l = cells[cell][device]
-            self.sigmas.append((kit, model.sigma_vt(kit, w, l)))
-
-    def shifts(self, point):
-        return {(name, device): (kit, u * sigma)
-                for (name, _cell, device), (kit, sigma), u in zip(self.devices, self.sigmas, point)
-                if u != 0}
-
-    def names(self):
-        return ["%s.%s" % (name, device) for name, _cell, device in self.devices]
-
-
-def write_space(cells):
-    devices = []
-    for name, cell in WRITE_INSTANCES:
-        if cell not in cells:
-            raise model.ModelError("the netlist holds no %s" % cell)
-        devices += [(name, cell, device) for device in sorted(cells[cell])]
-    return Space(devices, cells)
-
-
+# Figures
 def write_excess(figures, direction):
     """Settle time of one write direction over the pulse, ps; math.inf where it did
     not flip (a write of 0 whose preset, the write of 1, failed is not judged and
@@ -234,41 +437,55 @@ def write_excess(figures, direction):
     return math.inf
 
 
+def write_excesses(figures):
+    return {"write_%s" % k: write_excess(figures, k) for k in WRITE_DIRECTIONS}
+
+
 def read_excess(figures):
     return -need(figures, ["margin_mv"], "readline")[0]
+
+
+def read_excesses(figures):
+    return {"read": read_excess(figures)}
 
 
 class Figure:
     """One failure figure: its bench, its space and its excess from a run."""
 
-    def __init__(self, name, bench, space, excess, runner):
-        self.name = name
+    def __init__(self, key, bench, space, excess, runner):
+        self.key = key
+        self.name = key.replace("_", " ")
         self.bench = bench
         self.space = space
         self.excess = excess
         self.runner = runner
 
     def at(self, vdd, point, what):
-        figures = self.runner.run(self.bench, vdd, self.space.shifts(point), what)
-        return figures, self.excess(figures)
+        """The excess at one point, a process of its own: a search's next step
+        depends on this one."""
+        return self.excess(self.runner.one(self.bench, vdd, self.space, self.space.volts(point), what))
+
+    def at_many(self, vdd, points, what):
+        runs = self.runner.many(self.bench, vdd, self.space, [self.space.volts(p) for p in points], what)
+        return [self.excess(figures) for figures in runs]
 
 
+# Boundary search
 def sensitivities(runner, bench, space, vdd, excesses):
     """Nominal excesses and their gradient per sigma, one run a device. excesses maps
-    a run's figures to {direction: excess}."""
-    nominal = excesses(runner.run(bench, vdd, {}, "nominal"))
+    a run's figures to {key: excess}."""
+    points = [[0.0] * len(space)]
+    for n in range(len(space)):
+        points.append([NOMINAL_STEP if m == n else 0.0 for m in range(len(space))])
+    runs = runner.many(bench, vdd, space, [space.volts(p) for p in points],
+                       "nominal and %d devices +%.2g sigma" % (len(space), NOMINAL_STEP))
+    nominal = excesses(runs[0])
     for key, value in nominal.items():
         if not math.isfinite(value):
             raise model.ModelError("%s %s fails at the nominal point at %.2f V" % (bench, key, vdd))
     gradient = {key: [] for key in nominal}
-
-    def shifted_run(n, name):
-        point = [0.0] * len(space.devices)
-        point[n] = NOMINAL_STEP
-        return excesses(runner.run(bench, vdd, space.shifts(point), "%s +%.2g sigma" % (name, NOMINAL_STEP)))
-
-    runs = at_once([lambda n=n, name=name: shifted_run(n, name) for n, name in enumerate(space.names())])
-    for shifted in runs:
+    for figures in runs[1:]:
+        shifted = excesses(figures)
         for key in nominal:
             # a shifted run that fails counts as reaching the boundary, a bound
             value = shifted[key] if math.isfinite(shifted[key]) else 0.0
@@ -280,7 +497,7 @@ def line_search(figure, vdd, direction, nominal, guess, tolerance):
     """beta along a unit direction from a first guess, the passing end of the final
     bracket as the boundary point, and the bracket's middle as the sampling shift."""
     def excess(t):
-        return figure.at(vdd, [t * d for d in direction], "%s at %.3f sigma" % (figure.name, t))[1]
+        return figure.at(vdd, [t * d for d in direction], "%s at %.3f sigma" % (figure.name, t))
 
     search = model.Search(excess, tolerance, CAP)
     beta, e_pass, failed = search.find(guess, nominal)
@@ -321,17 +538,18 @@ def refine(figure, vdd, nominal, gradient, found):
         base = found["point"]
         e_base = found["excess"]
         local = list(gradient)
-
-        def stepped(n):
+        steps = {n: -BOUNDARY_STEP if gradient[n] > 0 else BOUNDARY_STEP for n in active}
+        points = []
+        for n in active:
             point = list(base)
-            point[n] += -BOUNDARY_STEP if gradient[n] > 0 else BOUNDARY_STEP
-            return figure.at(vdd, point, "%s gradient, %s" % (figure.name, figure.space.names()[n]))[1]
-
-        for n, e in zip(active, at_once([lambda n=n: stepped(n) for n in active])):
+            point[n] += steps[n]
+            points.append(point)
+        excesses = figure.at_many(vdd, points, "%s gradient at %.3f sigma" % (figure.name, found["beta"]))
+        for n, e in zip(active, excesses):
             if not math.isfinite(e):
                 raise model.ModelError("%s: a step toward the passing side failed at the boundary"
                                        % figure.name)
-            local[n] = (e - e_base) / (-BOUNDARY_STEP if gradient[n] > 0 else BOUNDARY_STEP)
+            local[n] = (e - e_base) / steps[n]
         target = model.design_point(base, local, e_base)
         found = line_search(figure, vdd, model.unit(target), nominal, model.norm(target), TOLERANCE)
         history.append(found["beta"])
@@ -348,35 +566,82 @@ def sample(figure, vdd, shift, seed, count=SAMPLES):
     """Mean-shifted importance sampling at shift: the estimate and its error."""
     rng = random.Random(seed)
     points = [[u + rng.gauss(0.0, 1.0) for u in shift] for _ in range(count)]
-    excesses = at_once([lambda i=i, x=x: figure.at(vdd, x, "%s sample %d of %d" % (figure.name, i + 1, count))[1]
-                        for i, x in enumerate(points)])
+    excesses = figure.at_many(vdd, points, "%s, %d samples" % (figure.name, count))
     outcomes = [(e >= 0, model.shifted_weight(x, shift)) for x, e in zip(points, excesses)]
     estimate, error = model.importance_estimate(outcomes)
     return {"estimate": estimate, "error": error, "samples": count, "seed": seed,
             "failed": sum(1 for failed, _ in outcomes if failed)}
 
 
-def hold_figure(runner, vdd, cells):
-    """Hold margin and its linear sigma at vdd."""
-    calls = [lambda: runner.run("hold", vdd, {}, "nominal")]
-    for name, cell, device in HOLD_DEVICES:
-        kit = cells[cell][device][0]
-        calls.append(lambda name=name, device=device, kit=kit:
-                     runner.run("hold", vdd, {(name, device): (kit, STEP_V)}, "%s.%s" % (name, device)))
-    runs = [need(figures, ["hnm_mv"], "hold")[0] for figures in at_once(calls)]
-    nominal = runs[0]
-    pairs = []
-    for (name, cell, device), shifted in zip(HOLD_DEVICES, runs[1:]):
-        kit, w, l = cells[cell][device]
-        pairs.append(((shifted - nominal) / STEP_V, model.sigma_vt(kit, w, l)))
-    return nominal, model.sigma_from_sensitivities(pairs)
+def boundary(figure, vdd, nominal, gradient, refined):
+    """A figure's boundary on its sensitivity direction; refined and sampled where
+    asked."""
+    linear = linear_guess(nominal, gradient)
+    result = line_search(figure, vdd, model.unit(gradient), nominal, linear, TOLERANCE)
+    say("%s: linear %.2f sigma, on the sensitivity direction %.2f sigma (%d runs)"
+        % (figure.name, linear, result["beta"], result["runs"]))
+    if refined:
+        result = refine(figure, vdd, nominal, gradient, result)
+        say("%s: refined %s sigma" % (figure.name, " -> ".join("%.3f" % b for b in result["history"])))
+        if not result["beyond_cap"]:
+            result["sampled"] = sample(figure, vdd, result["shift"], SEEDS[figure.key])
+            say("%s: importance sampling %.3g, standard error %.2g (%d of %d failed), Q(beta) %.3g"
+                % (figure.name, result["sampled"]["estimate"], result["sampled"]["error"],
+                   result["sampled"]["failed"], SAMPLES, model.tail(result["beta"])))
+    if result["beyond_cap"]:
+        say("%s: nothing fails within %.0f sigma; its beta prints as that bound" % (figure.name, CAP))
+    result["linear_beta"] = linear
+    return result
 
 
+# Read access
 def slice_access(figures):
     """The slice's own read access: line, decoder, then the slower read-line direction."""
     line, dec, rise, rx_rise, fall, rx_fall = need(
         figures, ["slice_%s_ns" % s for s in model.STAGES], "slice")
     return line + dec + max(rise + rx_rise, fall + rx_fall)
+
+
+def read_access(runner, vdd):
+    """The whole macro's read access beside the stage laws fitted to the read slice."""
+    runs = at_once([lambda: runner.one("access", vdd, what="whole macro")]
+                   + [lambda v=v: runner.one("slice", v, what="read slice") for v in SUPPLIES])
+    access = need(runs[0], ["read_access_ns"], "access")[0]
+    slices = dict(zip(SUPPLIES, runs[1:]))
+    stages = {}
+    for stage in model.STAGES:
+        delays = [need(slices[v], ["slice_%s_ns" % stage], "slice")[0] for v in SUPPLIES]
+        stages[stage] = model.fit_alpha_power(SUPPLIES, delays)
+        say("stage %s: k %.4g, Vt %.3f V, alpha %.3f" % ((stage,) + stages[stage]))
+    return access, slices, stages
+
+
+# Characterisation
+def hold_figure(runner, vdd, space):
+    """Hold margin and its linear sigma at vdd."""
+    shifts = [[0.0] * len(space)]
+    for n in range(len(space)):
+        shifts.append([STEP_V if m == n else 0.0 for m in range(len(space))])
+    runs = [need(figures, ["hnm_mv"], "hold")[0] for figures in
+            runner.many("hold", vdd, space, shifts, "nominal and %d devices +%g V" % (len(space), STEP_V))]
+    pairs = [((shifted - runs[0]) / STEP_V, sigma) for shifted, sigma in zip(runs[1:], space.sigmas)]
+    return runs[0], model.sigma_from_sensitivities(pairs)
+
+
+def supply_point(figures, found, gradient, v):
+    """Nominal excesses and each figure's beta along its final direction at supply v."""
+    write_run, read_run = at_once([
+        lambda: figures["write_1"].runner.one("write", v, figures["write_1"].space, what="nominal"),
+        lambda: figures["read"].runner.one("readline", v, figures["read"].space, what="nominal")])
+    excess = dict(write_excesses(write_run), **read_excesses(read_run))
+
+    def search(key):
+        guess = linear_guess(excess[key], gradient[key]) if math.isfinite(excess[key]) else CAP
+        return line_search(figures[key], v, found[key]["direction"], excess[key], guess,
+                           CURVE_TOLERANCE)["beta"]
+
+    betas = dict(zip(figures, at_once([lambda k=k: search(k) for k in figures])))
+    return excess, betas
 
 
 def failure(betas):
@@ -399,7 +664,17 @@ def ppm(p):
     return p * 1e6
 
 
-def main():
+def wanted(corner, characterise):
+    """The failure figures a run computes: in CI each row's at its own corner only."""
+    keys = ["write_%s" % k for k in WRITE_DIRECTIONS] + ["read"]
+    return [k for k in keys if characterise or corner == ROW_CORNER[k.split("_")[0]]]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tonlatch model bench")
+    parser.add_argument("--characterise", action="store_true",
+                        help="also the curves against supply, every boundary, the hold margin and the sigmas")
+    args = parser.parse_args(argv)
     env = os.environ
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
                 "SIGNOFF_CORNER"):
@@ -413,134 +688,122 @@ def main():
         if cell not in cells:
             raise model.ModelError("the netlist holds no %s" % cell)
     runner = Runner(env, cells)
-    say("corner %s at %.2f V, up to %d runs at once" % (corner, vdd, WORKERS))
+    keys = wanted(corner, args.characterise)
+    say("corner %s at %.2f V, %s; up to %d processes at once"
+        % (corner, vdd, "characterisation" if args.characterise else
+           "figures of its rows: read access%s" % "".join(", " + k.replace("_", " ") for k in keys), WORKERS))
 
-    # Time the whole macro's read access beside the read slice
-    first = at_once([lambda: runner.run("access", vdd, {}, "whole macro")]
-                    + [lambda v=v: runner.run("slice", v, {}, "read slice") for v in SUPPLIES])
-    access = need(first[0], ["read_access_ns"], "access")[0]
-    slices = dict(zip(SUPPLIES, first[1:]))
+    # Set up each failure figure on its space
+    spaces, figures = {}, {}
+    if any(k.startswith("write") for k in keys):
+        spaces["write"] = write_space(cells)
+        say("write space: %d devices of the word row and the write driver" % len(spaces["write"]))
+        for k in WRITE_DIRECTIONS:
+            figures["write_%s" % k] = Figure("write_%s" % k, "write", spaces["write"],
+                                             lambda f, k=k: write_excess(f, k), runner)
+    if "read" in keys:
+        spaces["read"] = listed_space(cells, READ_DEVICES)
+        figures["read"] = Figure("read", "readline", spaces["read"], read_excess, runner)
+    hold_devices = hold_space(cells) if args.characterise else None
 
-    # Fit the stage laws from the read slice
-    stages = {}
-    for stage in model.STAGES:
-        delays = [need(slices[v], ["slice_%s_ns" % stage], "slice")[0] for v in SUPPLIES]
-        stages[stage] = model.fit_alpha_power(SUPPLIES, delays)
-        say("stage %s: k %.4g, Vt %.3f V, alpha %.3f" % ((stage,) + stages[stage]))
+    def failures():
+        """Sensitivities at the nominal point, then each boundary, refined and sampled
+        at its failure row's corner; the hold margin where characterised."""
+        sweeps = []
+        if "write" in spaces:
+            sweeps.append(lambda: sensitivities(runner, "write", spaces["write"], vdd, write_excesses))
+        if "read" in spaces:
+            sweeps.append(lambda: sensitivities(runner, "readline", spaces["read"], vdd, read_excesses))
+        if hold_devices:
+            sweeps.append(lambda: hold_figure(runner, vdd, hold_devices))
+        done = at_once(sweeps) if sweeps else []
+        nominal, gradient = {}, {}
+        for result in done[:len(spaces)]:
+            nominal.update(result[0])
+            gradient.update(result[1])
+        found = dict(zip(keys, at_once([
+            lambda k=k: boundary(figures[k], vdd, nominal[k], gradient[k],
+                                 corner == ROW_CORNER[k.split("_")[0]]) for k in keys]))) if keys else {}
+        return nominal, gradient, found, done[-1] if hold_devices else None
+
+    # Time the whole macro's read access beside the read slice, while the rest runs
+    (access, slices, stages), (nominal, gradient, found, hold) = at_once(
+        [lambda: read_access(runner, vdd), failures])
     access_model = model.read_access(vdd, stages)
     error_pct = abs(access_model - access) / access * 100
 
-    # Take the hold margin and its sigma
-    hold, hold_sigma = hold_figure(runner, vdd, cells)
-    say("hold margin %.1f mV, sigma %.2f mV" % (hold, hold_sigma))
-
-    # Take the write's and the read's sensitivities at the nominal point
-    wspace = write_space(cells)
-    rspace = Space(READ_DEVICES, cells)
-    figures = {"write_%s" % k: Figure("write %s" % k, "write", wspace,
-                                      lambda f, k=k: write_excess(f, k), runner)
-               for k in WRITE_DIRECTIONS}
-    figures["read"] = Figure("read", "readline", rspace, read_excess, runner)
-    w_nominal, w_gradient = sensitivities(
-        runner, "write", wspace, vdd, lambda f: {"write_%s" % k: write_excess(f, k) for k in WRITE_DIRECTIONS})
-    r_nominal, r_gradient = sensitivities(runner, "readline", rspace, vdd, lambda f: {"read": read_excess(f)})
-    nominal = dict(w_nominal, **r_nominal)
-    gradient = dict(w_gradient, **r_gradient)
-
-    # Find each boundary; refine and sample at the failure row's corner
-    found = {}
-    for key, figure in figures.items():
-        kind = key.split("_")[0]
-        linear = linear_guess(nominal[key], gradient[key])
-        direction = model.unit(gradient[key])
-        result = line_search(figure, vdd, direction, nominal[key], linear, TOLERANCE)
-        say("%s: linear %.2f sigma, on the sensitivity direction %.2f sigma (%d runs)"
-            % (figure.name, linear, result["beta"], result["runs"]))
-        if corner == ROW_CORNER[kind]:
-            result = refine(figure, vdd, nominal[key], gradient[key], result)
-            say("%s: refined %s sigma" % (figure.name, " -> ".join("%.3f" % b for b in result["history"])))
-            if not result["beyond_cap"]:
-                result["sampled"] = sample(figure, vdd, result["shift"], SEEDS[key])
-                say("%s: importance sampling %.3g, standard error %.2g (%d of %d failed), Q(beta) %.3g"
-                    % (figure.name, result["sampled"]["estimate"], result["sampled"]["error"],
-                       result["sampled"]["failed"], SAMPLES, model.tail(result["beta"])))
-        if result["beyond_cap"]:
-            say("%s: nothing fails within %.0f sigma; its beta prints as that bound" % (figure.name, CAP))
-        result["linear_beta"] = linear
-        found[key] = result
-
-    # Take the curve against supply on each final direction
-    curve = {"read_access_model_ns": [], "read_access_slice_ns": [], "write_settle_ps": [],
-             "read_margin_mv": [], "write_beta_1": [], "write_beta_0": [], "read_beta": [],
-             "write_fail": [], "read_fail": []}
-    def supply_point(v):
-        write_run = runner.run("write", v, {}, "nominal")
-        excess = {"write_%s" % k: write_excess(write_run, k) for k in WRITE_DIRECTIONS}
-        excess["read"] = read_excess(runner.run("readline", v, {}, "nominal"))
-        betas = {}
-        for key, figure in figures.items():
-            guess = linear_guess(excess[key], gradient[key]) if math.isfinite(excess[key]) else CAP
-            betas[key] = line_search(figure, v, found[key]["direction"], excess[key], guess,
-                                     CURVE_TOLERANCE)["beta"]
-        return excess, betas
-
-    others = [v for v in SUPPLIES if v != vdd]
-    points = dict(zip(others, at_once([lambda v=v: supply_point(v) for v in others])))
-    points[vdd] = (nominal, {key: found[key]["beta"] for key in found})
-    for v in SUPPLIES:
-        excess, betas = points[v]
-        settles = [excess["write_%s" % k] + PULSE_PS for k in WRITE_DIRECTIONS]
-        curve["write_settle_ps"].append(max(settles) if all(map(math.isfinite, settles)) else None)
-        curve["read_margin_mv"].append(-excess["read"])
-        for key in betas:
-            curve[key.replace("write_", "write_beta_") if key.startswith("write") else "read_beta"].append(
-                betas[key])
-        curve["write_fail"].append(failure([betas["write_%s" % k] for k in WRITE_DIRECTIONS])[0])
-        curve["read_fail"].append(failure([betas["read"]])[0])
-        curve["read_access_model_ns"].append(model.read_access(v, stages))
-        curve["read_access_slice_ns"].append(slice_access(slices[v]))
-        say("%.2f V: write beta %.2f (1) and %.2f (0) sigma, read beta %.2f sigma"
-            % (v, betas["write_1"], betas["write_0"], betas["read"]))
-
-    # Record the model for the datasheet's plots
-    spaces = {"write_1": wspace, "write_0": wspace, "read": rspace}
     record = {"corner": corner, "vdd": vdd, "supplies": list(SUPPLIES), "pulse_ps": PULSE_PS,
-              "runs": runner.count, "cap_sigma": CAP, "floor": model.FLOOR,
+              "cap_sigma": CAP, "floor": model.FLOOR, "characterised": args.characterise,
               "stages": {s: dict(zip(("k", "vt", "alpha"), stages[s])) for s in stages},
               "read_access_transistor_ns": access, "read_access_error_pct": error_pct,
-              "hold_margin_mv": hold, "hold_sigma_mv": hold_sigma,
-              # linear sigmas at the corner's supply, for the comparison with samples
-              "read_sigma_mv": model.norm(gradient["read"]),
-              "write_sigma_ps": model.norm(gradient[max(("write_%s" % k for k in WRITE_DIRECTIONS),
-                                                        key=lambda key: nominal[key])]),
-              "hold_devices": [d[2] for d in HOLD_DEVICES],
-              "write_devices": wspace.names(), "read_devices": rspace.names(),
-              "boundaries": {key: direction_record(spaces[key], found[key]) for key in found}}
-    record.update(curve)
+              "read_access_model_ns": [model.read_access(v, stages) for v in SUPPLIES],
+              "read_access_slice_ns": [slice_access(slices[v]) for v in SUPPLIES],
+              "boundaries": {k: direction_record(figures[k].space, found[k]) for k in keys}}
+    for kind, space in spaces.items():
+        record["%s_devices" % kind] = space.names()
+    if "read" in gradient:
+        record["read_sigma_mv"] = model.norm(gradient["read"])
+    if "write_1" in gradient:
+        # linear sigma of the slower direction, for the comparison with samples
+        slower = max(("write_%s" % k for k in WRITE_DIRECTIONS), key=lambda k: nominal[k])
+        record["write_sigma_ps"] = model.norm(gradient[slower])
+
+    if args.characterise:
+        hold, hold_sigma = hold
+        say("hold margin %.1f mV, sigma %.2f mV" % (hold, hold_sigma))
+        record.update(hold_margin_mv=hold, hold_sigma_mv=hold_sigma, hold_devices=hold_devices.names())
+
+        # Take the curve against supply on each final direction
+        others = [v for v in SUPPLIES if v != vdd]
+        points = dict(zip(others, at_once([lambda v=v: supply_point(figures, found, gradient, v)
+                                           for v in others])))
+        points[vdd] = (nominal, {key: found[key]["beta"] for key in found})
+        curve = {"write_settle_ps": [], "read_margin_mv": [], "write_beta_1": [], "write_beta_0": [],
+                 "read_beta": [], "write_fail": [], "read_fail": []}
+        for v in SUPPLIES:
+            excess, betas = points[v]
+            settles = [excess["write_%s" % k] + PULSE_PS for k in WRITE_DIRECTIONS]
+            curve["write_settle_ps"].append(max(settles) if all(map(math.isfinite, settles)) else None)
+            curve["read_margin_mv"].append(-excess["read"])
+            for k in WRITE_DIRECTIONS:
+                curve["write_beta_%s" % k].append(betas["write_%s" % k])
+            curve["read_beta"].append(betas["read"])
+            curve["write_fail"].append(failure([betas["write_%s" % k] for k in WRITE_DIRECTIONS])[0])
+            curve["read_fail"].append(failure([betas["read"]])[0])
+            say("%.2f V: write beta %.2f (1) and %.2f (0) sigma, read beta %.2f sigma"
+                % (v, betas["write_1"], betas["write_0"], betas["read"]))
+        record.update(curve)
+
+    record.update(runs=runner.count, processes=runner.processes)
     with open(os.path.join(env["SIGNOFF_DIR"], "model.json"), "w") as f:
         json.dump(record, f, indent=1)
 
     # Print the figures at the corner's supply
-    write_fail, write_floor = failure([found["write_%s" % k]["beta"] for k in WRITE_DIRECTIONS])
-    read_fail, read_floor = failure([found["read"]["beta"]])
     print("read_access_model_ns = %.5g" % access_model)
     print("read_access_transistor_ns = %.5g" % access)
     print("read_access_error_pct = %.4g" % error_pct)
-    print("read_margin_mv = %.5g" % -nominal["read"])
-    print("read_linear_beta = %.4g" % found["read"]["linear_beta"])
-    print("read_beta = %.4g" % found["read"]["beta"])
-    print("read_fail_ppm = %.4g" % ppm(read_fail))
-    for k in WRITE_DIRECTIONS:
-        print("write_settle_%s_ps = %.5g" % (k, nominal["write_%s" % k] + PULSE_PS))
-        print("write_linear_beta_%s = %.4g" % (k, found["write_%s" % k]["linear_beta"]))
-        print("write_beta_%s = %.4g" % (k, found["write_%s" % k]["beta"]))
-    print("write_beta = %.4g" % min(found["write_%s" % k]["beta"] for k in WRITE_DIRECTIONS))
-    print("write_fail_ppm = %.4g" % ppm(write_fail))
-    for kind, floor in (("write", write_floor), ("read", read_floor)):
+    floors = []
+    if "read" in found:
+        read_fail, read_floor = failure([found["read"]["beta"]])
+        floors.append(("read", read_floor))
+        print("read_margin_mv = %.5g" % -nominal["read"])
+        print("read_linear_beta = %.4g" % found["read"]["linear_beta"])
+        print("read_beta = %.4g" % found["read"]["beta"])
+        print("read_fail_ppm = %.4g" % ppm(read_fail))
+    if "write_1" in found:
+        write_fail, write_floor = failure([found["write_%s" % k]["beta"] for k in WRITE_DIRECTIONS])
+        floors.append(("write", write_floor))
+        for k in WRITE_DIRECTIONS:
+            print("write_settle_%s_ps = %.5g" % (k, nominal["write_%s" % k] + PULSE_PS))
+            print("write_linear_beta_%s = %.4g" % (k, found["write_%s" % k]["linear_beta"]))
+            print("write_beta_%s = %.4g" % (k, found["write_%s" % k]["beta"]))
+        print("write_beta = %.4g" % min(found["write_%s" % k]["beta"] for k in WRITE_DIRECTIONS))
+        print("write_fail_ppm = %.4g" % ppm(write_fail))
+    for kind, floor in floors:
         if floor:
             say("%s failure beyond %.0f sigma: printed as the floor, < %.0e a cell a boundary"
                 % (kind, model.FLOOR_SIGMA, model.FLOOR))
-    if corner == ROW_CORNER["write"]:
+    if corner == ROW_CORNER["write"] and "write_1" in found:
         # A direction with nothing failing within the cap has no boundary to sample
         sampled = [found["write_%s" % k].get("sampled") for k in WRITE_DIRECTIONS
                    if not found["write_%s" % k]["beyond_cap"]]
@@ -548,16 +811,18 @@ def main():
             raise model.ModelError("no write boundary at the row's corner was sampled")
         print("write_is_ppm = %.4g" % ppm(sum(s["estimate"] for s in sampled)))
         print("write_is_se_ppm = %.4g" % ppm(math.sqrt(sum(s["error"] ** 2 for s in sampled))))
-    if corner == ROW_CORNER["read"]:
+    if corner == ROW_CORNER["read"] and "read" in found:
         sampled = found["read"].get("sampled")
         if sampled is None:
             raise model.ModelError("the read boundary at the row's corner was not sampled: "
                                    "nothing fails within %.0f sigma" % CAP)
         print("read_is_ppm = %.4g" % ppm(sampled["estimate"]))
         print("read_is_se_ppm = %.4g" % ppm(sampled["error"]))
-    print("hold_margin_mv = %.5g" % hold)
-    print("hold_sigma_mv = %.4g" % hold_sigma)
+    if args.characterise:
+        print("hold_margin_mv = %.5g" % record["hold_margin_mv"])
+        print("hold_sigma_mv = %.4g" % record["hold_sigma_mv"])
     print("model_runs = %d" % runner.count)
+    say("%d points in %d ngspice processes" % (runner.count, runner.processes))
 
 
 if __name__ == "__main__":

@@ -234,6 +234,195 @@ def test_a_write_run_without_its_figures_fails():
         run_model.write_excess({}, "1")
 
 
+# Batches of points in one ngspice process
+def batch_log(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def test_a_whole_batch_splits_by_point():
+    split = run_model.split_points(batch_log("model_batch.log"))
+    assert split.ended and split.cut is None
+    assert sorted(split.whole) == [1, 2, 3]
+    figures = [run_model.figures_of(split.whole[n]) for n in (1, 2, 3)]
+    assert figures[0]["settle_1_ps"] == pytest.approx(1113.1)
+    assert figures[1]["settle_1_ps"] == pytest.approx(1346.77)
+    assert "settle_1_ps" not in figures[2] and figures[2]["flipped"] == 0
+    # each point reads only its own lines
+    assert "wwlb_ps" in figures[0] and "wwlb_ps" not in figures[1]
+
+
+def test_a_batch_cut_off_keeps_its_whole_points():
+    split = run_model.split_points(batch_log("model_batch_cut.log"))
+    assert not split.ended
+    assert sorted(split.whole) == [1, 2] and split.cut == 3
+    assert run_model.quit_reason(split.cut_lines) == "write: WWL made no two pulses in the trim run"
+    assert run_model.figures_of(split.whole[2])["settle_1_ps"] == pytest.approx(917.282)
+
+
+def test_a_batch_log_that_skips_a_point_fails():
+    with pytest.raises(model.ModelError):
+        run_model.split_points(batch_log("model_batch_garbled.log"))
+
+
+def test_a_log_without_markers_has_no_points():
+    split = run_model.split_points("Circuit: tonlatch write bench\nError: no such device\n")
+    assert split.whole == {} and split.cut is None and not split.ended
+
+
+class CannedRunner(run_model.Runner):
+    """A Runner whose ngspice answers from canned logs, one a process."""
+
+    def __init__(self, tmp_path, logs):
+        super().__init__({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""}, {})
+        self.logs = list(logs)
+        self.decks = []
+
+    def ngspice(self, bench, text):
+        self.decks.append(text)
+        self.processes += 1
+        return self.logs.pop(0) + (str(self.processes),)
+
+
+def canned(tmp_path, monkeypatch, logs):
+    monkeypatch.setattr(run_model, "bench_parts", lambda *args: (["title"], ["tran 1n 10n"]))
+    return CannedRunner(tmp_path, logs)
+
+
+def test_points_after_one_that_quit_rerun_in_a_fresh_process(tmp_path, monkeypatch):
+    rest = "model point 1\nsettle_1_ps = 1200\nflipped = 1\nmodel batch end\n"
+    runner = canned(tmp_path, monkeypatch, [(1, batch_log("model_batch_cut.log")), (0, rest)])
+    results = runner.batch("write", 1.5, None, [[], [], [], []], "test")
+    assert [r["settle_1_ps"] for r in results[:2]] == [pytest.approx(1113.1), pytest.approx(917.282)]
+    assert isinstance(results[2], model.ModelError) and "no two pulses" in str(results[2])
+    assert results[3]["settle_1_ps"] == pytest.approx(1200)
+    # the fresh process holds only the point after the one that quit
+    assert runner.decks[1].count('echo "model point') == 1
+    assert runner.count == 4 and runner.processes == 2
+
+
+def test_many_fails_on_a_point_that_quit(tmp_path, monkeypatch):
+    runner = canned(tmp_path, monkeypatch, [(1, batch_log("model_batch_cut.log"))])
+    with pytest.raises(model.ModelError, match="point 3"):
+        runner.many("write", 1.5, None, [[], [], []], "test")
+
+
+def test_a_process_that_dies_before_its_first_point_fails(tmp_path, monkeypatch):
+    runner = canned(tmp_path, monkeypatch, [(1, "Error: no such device\n")])
+    with pytest.raises(model.ModelError, match="before its first point"):
+        runner.batch("write", 1.5, None, [[]], "test")
+
+
+def test_a_batch_that_ends_short_fails(tmp_path, monkeypatch):
+    runner = canned(tmp_path, monkeypatch, [(0, batch_log("model_batch.log"))])
+    with pytest.raises(model.ModelError, match="after 3 of 4 points"):
+        runner.batch("write", 1.5, None, [[]] * 4, "test")
+
+
+def test_a_batch_that_ended_with_an_error_code_fails(tmp_path, monkeypatch):
+    runner = canned(tmp_path, monkeypatch, [(1, batch_log("model_batch.log"))])
+    with pytest.raises(model.ModelError, match="exited 1 after 3 of 3 points"):
+        runner.batch("write", 1.5, None, [[]] * 3, "test")
+
+
+def test_a_batch_deck_alters_every_device_from_its_base():
+    space = run_model.write_space(run_model.read_cells(os.path.join(CASES, "model_row_extracted.spice")))
+    shifts = [[0.0] * len(space), space.volts([1.0] + [0.0] * (len(space) - 1))]
+    text = run_model.batch_text(["title", "V1 a 0 1"], ["tran 1n 10n", 'echo "x = 1"'], space, shifts)
+    lines = text.splitlines()
+    vectors = space.vectors()
+    assert vectors[0] == "@m.xrow.x1.msky130_fd_pr__pfet_01v8_hvt[delvto]"
+    # each base read once, before the first point
+    first = lines.index('echo "model point 1"')
+    for n, vector in enumerate(vectors):
+        assert lines.index("let base%d = %s" % (n, vector)) < first
+    # every device altered at every point, and a shifted one read back
+    assert sum(1 for l in lines if l.startswith("alter @m.")) == 2 * len(space)
+    assert "alter %s = base0 + %.10g" % (vectors[0], space.sigmas[0]) in lines
+    assert "let moved = %s - base0" % vectors[0] in lines
+    assert lines.count("tran 1n 10n") == 2
+    # the second point starts from no plots; the deck's own saves stay
+    assert lines.count("destroy all") == 1 and "delete all" not in lines
+    assert lines.index("destroy all") > first
+    assert lines.index('echo "model point 2"') > first
+    assert lines[-3:] == ['echo "model batch end"', ".endc", ".end"]
+
+
+def test_a_body_that_saves_its_own_nodes_clears_the_last_saves():
+    text = run_model.batch_text(["title"], ["save v(s)", "tran 1n 10n"], None, [[], []])
+    lines = text.splitlines()
+    assert lines.count("delete all") == 1
+    assert lines.index("delete all") > lines.index('echo "model point 1"')
+
+
+def test_a_point_of_the_wrong_size_fails():
+    space = run_model.write_space(run_model.read_cells(os.path.join(CASES, "model_row_extracted.spice")))
+    with pytest.raises(model.ModelError):
+        run_model.batch_text(["title"], [], space, [[0.0]])
+
+
+# The write's space on the word row
+def test_write_space_of_the_schematic_row():
+    cells = run_model.read_cells(os.path.join(CASES, "model_row_schematic.spice"))
+    space = run_model.write_space(cells)
+    assert space.names() == [
+        "xrow.Xxdw_mn1", "xrow.Xxdw_mpd", "xrow.Xxdw_mnd", "xrow.Xxwb_mp", "xrow.Xxwb_mn",
+        "xrow.Xxb0_mn1a", "xrow.Xxb0_mn1b", "xrow.Xxb0_mn2", "xrow.Xxb0_mpf", "xrow.Xxb0_mnf",
+        "xrow.Xxb0_mnw", "xwd.XMP6", "xwd.XMN6"]
+    assert space.vectors()[10] == "@m.xrow.xxb0_mnw.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+    # each finger and each length draws its own sigma
+    widths = dict(zip(space.names(), space.sigmas))
+    assert widths["xrow.Xxb0_mn1a"] == pytest.approx(model.sigma_vt("sky130_fd_pr__nfet_01v8_lvt", 1.26, 0.15))
+    assert widths["xrow.Xxb0_mnw"] == pytest.approx(model.sigma_vt("sky130_fd_pr__nfet_01v8_lvt", 1.26, 0.18))
+
+
+def test_write_space_of_the_extracted_row():
+    cells = run_model.read_cells(os.path.join(CASES, "model_row_extracted.spice"))
+    space = run_model.write_space(cells)
+    names = space.names()
+    # bit 1 and the read decoder stay out; their gates alone sit on the wordlines
+    assert [n.split()[0] for n in names] == [
+        "xrow.X1", "xrow.X2", "xrow.X4", "xrow.X5", "xrow.X7", "xrow.X8", "xrow.X9", "xrow.X10",
+        "xrow.X11", "xrow.X12", "xwd.XMP6", "xwd.XMN6"]
+    assert names[2] == "xrow.X4 nfet_01v8_lvt W=1.26 d=xb0_s g=wwl s=WBL0"
+    assert space.vectors()[2] == "@m.xrow.x4.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+    assert space.sigmas[2] == pytest.approx(model.sigma_vt("sky130_fd_pr__nfet_01v8_lvt", 1.26, 0.18))
+
+
+def test_a_garbled_row_fails():
+    with pytest.raises(model.ModelError, match="line 7"):
+        run_model.read_cells(os.path.join(CASES, "model_row_garbled.spice"))
+
+
+def test_a_row_without_its_write_path_fails(tmp_path):
+    text = open(os.path.join(CASES, "model_row_extracted.spice")).read().replace("xb0_", "xb9_")
+    (tmp_path / "row.spice").write_text(text)
+    with pytest.raises(model.ModelError, match="xb0_s"):
+        run_model.write_space(run_model.read_cells(str(tmp_path / "row.spice")))
+
+
+def test_a_netlist_without_the_write_driver_fails(tmp_path):
+    text = open(os.path.join(CASES, "model_row_extracted.spice")).read().split("* tl_wdrv")[0]
+    (tmp_path / "row.spice").write_text(text)
+    with pytest.raises(model.ModelError, match="tl_wdrv"):
+        run_model.write_space(run_model.read_cells(str(tmp_path / "row.spice")))
+
+
+def test_the_hold_space_takes_every_device_of_the_cell(tmp_path):
+    text = open(os.path.join(CASES, "model_row_schematic.spice")).read().replace(
+        ".subckt tl_row W0 W1 W2 W3 WBL0 WBL1 RBLA0 RBLB0 VDD VSS", ".subckt tl_bit WWL WWLB WBL VDD VSS")
+    (tmp_path / "bit.spice").write_text(text)
+    space = run_model.hold_space(run_model.read_cells(str(tmp_path / "bit.spice")))
+    assert len(space) == 14 and space.vectors()[0].startswith("@m.xc.xxdw_mn1.")
+
+
+def test_ci_computes_each_failure_row_at_its_own_corner():
+    assert run_model.wanted("tt", False) == []
+    assert run_model.wanted("ss_cold", False) == ["write_1", "write_0"]
+    assert run_model.wanted("fs_cold", False) == ["read"]
+    assert run_model.wanted("ff_hot", True) == ["write_1", "write_0", "read"]
+
+
 @pytest.mark.parametrize("gradient, chosen", [
     ([10.0, 0.1, -3.0, 0.05], [0, 2]),
     ([0.05, -3.0, 0.1, 10.0], [1, 3]),
