@@ -66,11 +66,11 @@ def sizes(netlist):
         if len(cells[cell]) != lines[cell]:
             raise model.ModelError("%s: %d device lines, %d read"
                                    % (cell, lines[cell], len(cells[cell])))
-        for name, (kind, w, l) in sorted(cells[cell].items()):
-            if kind not in model.A_VT:
+        for name, device in sorted(cells[cell].items()):
+            if device.kind not in model.A_VT:
                 raise model.ModelError("%s.%s: no device kind the model knows, %s"
-                                       % (cell, name, kind))
-            found.add((kind, round(w, 6), round(l, 6)))
+                                       % (cell, name, device.kind))
+            found.add((device.kind, round(device.w, 6), round(device.l, 6)))
     if not found:
         raise model.ModelError("no devices in %s" % ", ".join(CELLS))
     return sorted(found)
