@@ -5,8 +5,9 @@
 * Two lvt fingers as drawn, so S at the write pass's 0.75 V pulls SB down with little Vt
 * spread. At L 0.18 a finger leaks 0.13 nA/um off (ff, 85 C), where the kit's 1 to 3 um
 * bins at L 0.15 leak 1 to 3.5 nA/um, and it drives more at 0.75 V.
-XMN1A SB S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.18 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
-XMN1B SB S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.18 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+* A finger as wide as the write pass, which sets the row's height anyway.
+XMN1A SB S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.47 L=0.18 AD=0.4263 AS=0.4263 PD=3.52 PS=3.52
+XMN1B SB S VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.47 L=0.18 AD=0.4263 AS=0.4263 PD=3.52 PS=3.52
 * minimum hvt, all but off at S = 0.75 V cold
 XMP1 SB S VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
@@ -22,8 +23,8 @@ XMPF S WWL F VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 AD=0.1218 AS=0.1218 P
 XMNF S WWLB F VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * Write pass, WBL to S
-* lvt at 3x minimum for the write boundary; L 0.18 for its leak, as I1
-XMNW S WWL WBL VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.18 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
+* lvt 1.47 um: write of 1 at 7.3 sigma on the drawn row, ss_cold; L 0.18 for its leak
+XMNW S WWL WBL VSS sky130_fd_pr__nfet_01v8_lvt W=1.47 L=0.18 AD=0.4263 AS=0.4263 PD=3.52 PS=3.52
 
 * Buffer SB onto R
 * 2x minimum, it sinks two read lines against their keepers

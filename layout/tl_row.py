@@ -14,13 +14,13 @@ LAYER = {
 LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
 
 # Bit cell widths, as cells/tl_bit.spice
-W_MN1 = 3.36          # two fingers
+W_MN1 = 2.94          # two fingers
 W_MP1 = 0.42
 W_MN2 = 0.42
 W_MP2 = 0.42
 W_MPF = 0.42
 W_MNF = 0.42
-W_MNW = 1.68
+W_MNW = 1.47
 W_MN3 = 0.84
 W_MP3 = 0.84
 W_MRA = 0.84
