@@ -194,8 +194,11 @@ name the run that made them (bench, corner, schematic or extracted).
   | 1.26 | 2.52 | 778 | 8.35 |
   | 1.68 | 2.52 | 725 | 10.20 |
 
-  The cell takes 1.26 um and 2.52 um, which leaves 2.3 sigma over the bound for the
-  wiring that the drawn cell adds on S. The write of 0 lies at 14.2 sigma (bench model, ss_cold).
+  The cell took 1.26 um and 2.52 um, and this note claimed that the 2.3 sigma over the
+  bound would cover the wiring that the drawn cell adds. No run showed it; run on the
+  drawn row with the kit's own mismatch, the write of 1 fell to 5.84 sigma, and the
+  cell was widened again (notes 22 and 23). The write of 0 lay at 14.2 sigma (bench
+  model, ss_cold, schematic).
 
 ## 15. Poly contacts too close to p-diffusion in the redrawn row
 
@@ -310,3 +313,81 @@ name the run that made them (bench, corner, schematic or extracted).
   (0.84 um, L 0.15), so a macro storing all 1s would draw about 0.16 uA (estimate from
   bench leakage, not a standby run). The write at ss_cold on the drawn row settles
   its 1 in 1.122 ns against 1.113 ns at L 0.15 (bench write, nominal).
+- Since: note 23 widened the write pass and I1's fingers to 1.47 um at L = 0.18 um. A
+  stored 0 now leaks 0.65 nA (0.37 nA in I1's fingers, 0.19 nA in the write pass) and
+  a stored 1 0.91 nA (bench leakage, ff_hot, schematic cell), and standby at ff_hot is
+  0.140 uA (bench standby, ff_hot, extracted), under the 0.3 uA that leaves the whole
+  macro inside the plan's 0.5 uA.
+
+## 22. The model took the standard nMOS's mismatch four times too small
+
+- Symptom: 200 instances of nfet_01v8 at 0.42/0.15 um, at tt with the kit's mismatch
+  on, spread their delvto by 54.8 mV, where the model took 13.4 mV from A_Vt /
+  sqrt(W L); at 2.52/0.15 um 8.8 mV against 5.5 mV. The low-Vt nMOS and the pMOS kinds
+  agreed.
+- Cause: for nfet_01v8 the kit writes its threshold mismatch inside swx_vth and
+  multiplies it by the device's length, width and area factors (its delvto lines in
+  the combined models). The other kinds add their mismatch outside the factors, so
+  A_Vt / sqrt(W L) holds for them. The datasheet blamed the model's low write sigma on
+  parameters other than the threshold, but the kit varies only the threshold here.
+- Fix: model.sigma_vt multiplies the nfet_01v8 sigma by the kit's three factors,
+  (0.064 / L + 0.992) (0.245 / W + 0.965) (0.056 / (W L) + 0.999) with W and L in um.
+  Bench sigmas draws every device kind and size that the model's spaces hold, 200
+  instances each at one operating point, and row model_sigma_vt fails where the kit's
+  spread and the model's sigma differ by more than 3 standard errors of the deck
+  (bench sigmas, tt):
+
+  | kind | W / L (um) | kit (mV) | model (mV) |
+  |---|---|---|---|
+  | nfet_01v8 | 0.42 / 0.15 | 59.03 | 55.45 |
+  | nfet_01v8 | 0.75 / 0.15 | 29.46 | 27.44 |
+  | nfet_01v8 | 0.84 / 0.15 | 24.93 | 24.33 |
+  | nfet_01v8 | 1.00 / 0.15 | 18.67 | 20.41 |
+  | nfet_01v8 | 1.50 / 0.15 | 14.80 | 14.13 |
+  | nfet_01v8_lvt | 0.84 / 0.15 | 15.89 | 15.37 |
+  | nfet_01v8_lvt | 1.47 / 0.18 | 11.60 | 10.61 |
+  | nfet_01v8_lvt | 5.04 / 0.15 | 5.95 | 6.27 |
+  | pfet_01v8_hvt | 0.42 / 0.15 | 23.84 | 21.91 |
+  | pfet_01v8_hvt | 0.75 / 0.15 | 18.04 | 16.40 |
+  | pfet_01v8_hvt | 0.84 / 0.15 | 14.67 | 15.49 |
+  | pfet_01v8_hvt | 0.84 / 0.30 | 10.55 | 10.96 |
+  | pfet_01v8_hvt | 2.00 / 0.15 | 10.40 | 10.04 |
+  | pfet_01v8_hvt | 3.00 / 0.15 | 8.09 | 8.20 |
+
+  No size lies outside; the largest ratio is 1.10, and a standard error of a
+  200-instance spread is 5 % of it. The write of 0, which carries I2's pull-down and
+  the decoder's nMOS, and the write of 1 were rerun (note 23); the read at fs_cold,
+  which rests on low-Vt and high-Vt devices, lies at 17.83 sigma (bench model,
+  fs_cold) against 17.84 before.
+
+## 23. The write's boundary fell under the bound on the drawn cell
+
+- Symptom: the model's write search run on the drawn row's bit 0 (with its write
+  decoder, WWLB driver and write-data driver, and the kit's own mismatch of note 22)
+  found the write of 1 at 5.84 sigma at ss_cold, and importance sampling there gave
+  0.0029 +- 0.0009 ppm a cell, over the project's 0.001 ppm; row model_write_fail
+  missed. The same cell as a schematic gave 8.36 sigma.
+- Cause: the drawn row adds about 1.0 fF on S, 2.3 fF on SB and 0.5 fF on F, 20 to
+  70 % of those nodes (the design review's fifth round, on signoff's extraction of
+  tl_row), so the nominal write of 1 settles in 1.12 ns at ss_cold against
+  0.77 ns on the schematic, and fewer sigma of the pass's and I1's thresholds stop it
+  within the 2 ns pulse. Note 14 had claimed margin for this wiring without a run.
+- Fix: the write pass and each of I1's two fingers widened together. The row's
+  height is set by the write pass, which stands vertically beside the fingers, so I1
+  takes the pass's width at no further area. Attempts, bench model at ss_cold, the
+  write's space on the drawn row (nominal settle from the same run):
+
+  | write pass, I1 finger (um) | sigma of nfet_01v8 | cell | write of 1 (sigma) | write of 0 (sigma) | settle of 1 (ps) | row height (um) |
+  |---|---|---|---|---|---|---|
+  | 1.26, L 0.15 | A_Vt / sqrt(W L) | drawn | 5.31 | 12.97 | | 3.90 |
+  | 1.26, L 0.18 | the kit's | schematic | 8.36 | 13.81 | 769 | |
+  | 1.26, L 0.18 | the kit's | drawn | 5.84 | 11.99 | 1122 | 3.90 |
+  | 1.47, L 0.18 | the kit's | schematic | 9.92 | 14.20 | 720 | |
+  | 1.47, L 0.18 | the kit's | drawn | 7.30 | 11.57 | 1047 | 4.11 |
+  | 1.68, L 0.18 | the kit's | drawn | 8.56 | 11.28 | 1003 | 4.32 |
+
+  The cell takes 1.47 um: the write of 1 lies 1.3 sigma over the bound on the drawn
+  row, sampled 8.0e-8 +- 2.9e-8 ppm, and row model_write_fail prints the floor. The
+  cost is 0.21 um of row height (230.1 to 242.5 um2 a row, 28.8 to 30.3 um2 a bit) and
+  7 nA of standby at ff_hot (0.133 to 0.140 uA, note 21). 1.68 um would give 1.3 sigma
+  more for another 0.21 um. The read at fs_cold is unchanged, 17.83 sigma.
