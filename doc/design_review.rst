@@ -5,7 +5,8 @@ The plan was reviewed twice before design work: once before any circuit was draw
 (R1 to R8), and once before the row was drawn and the model fitted (R9 to R13). The
 review of the first landing found one more fault, the cell's device count. The landed
 macro was reviewed (R14 to R18), and so was the plan of the drawn macro and its views
-(R19 to R23). Each row
+(R19 to R23). The landing of the boundary method, the stronger write and the redrawn
+row was reviewed (R24 to R27). Each row
 gives the failing case, its severity, the fix, and the test or run that covers it.
 "Schematic" means the hand-written leaf netlists with estimated wire loads;
 "extracted" means the drawn word row (layout/tl_row.py) extracted by signoff, in all
@@ -246,3 +247,37 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - The redrawn row is 58.77 um x 3.90 um between rail centres (229.2 um2, 28.7 um2
        a bit), its address bus inside it; 16 rows are 3,667 um2. Open: the macro's
        area comes with the drawn macro.
+   * - R24
+     - The model took the standard nMOS's threshold mismatch four times too small:
+       the kit spreads nfet_01v8 at 0.42/0.15 um by 54.8 mV, the model took 13.4 mV.
+     - medium
+     - model.sigma_vt follows the kit's own expression for each kind (for nfet_01v8
+       its length, width and area factors); a deck compares the kit's spread with the
+       model's sigma for every kind and size of the model's spaces; the boundaries
+       rerun.
+     - Bench sigmas (200 instances of 14 kinds and sizes, tt), row model_sigma_vt: no
+       size outside 3 standard errors, worst ratio 1.10 (design notes, note 22). Bench
+       model: write of 0 at 11.57 sigma and write of 1 at 7.30 sigma (ss_cold, drawn
+       row), read at 17.83 sigma (fs_cold). Closed.
+   * - R25
+     - The write's boundary was taken on the schematic cell; design note 14's margin
+       for the drawn wiring was never run.
+     - high
+     - The model's write space is the extracted row's bit 0 with its decoder, WWLB
+       driver and write-data driver, and the write bench places the extracted row. On
+       the drawn row the write of 1 fell to 5.84 sigma (0.0029 ppm), so the write pass
+       and I1's fingers widened from 1.26 to 1.47 um, the row from 3.90 to 4.11 um.
+     - Bench model, ss_cold: write of 1 at 7.30 sigma on the drawn row against 9.92 on
+       the schematic, sampled 8.0e-8 +- 2.9e-8 ppm; row model_write_fail prints the
+       floor (design notes, note 23, with the attempts at 1.26 and 1.68 um). Closed.
+   * - R26
+     - Standby at ff_hot nearly tripled with the write's resize (0.193 to 0.552 uA,
+       extracted), over the whole macro's 0.5 uA.
+     - medium
+     - Cause found by bench leakage (each device's current, each resized device in
+       turn): the kit's low-Vt nMOS leaks 1 to 3.5 nA/um in its 1 to 3 um bins at
+       L 0.15 um. I1's fingers and the write pass take L 0.18 um, 0.11 to 0.17 nA/um.
+     - Bench standby, ff_hot, extracted: 0.140 uA; row r26_standby (at most 0.3 uA).
+       The datasheet's table of each low-Vt device's leakage (design notes, note 21).
+       Closed.
+

@@ -573,13 +573,15 @@ def sample(figure, vdd, shift, seed, count=SAMPLES):
             "failed": sum(1 for failed, _ in outcomes if failed)}
 
 
-def boundary(figure, vdd, nominal, gradient, refined):
+def boundary(figure, vdd, nominal, gradient, refined, near=False):
     """A figure's boundary on its sensitivity direction; refined and sampled where
-    asked."""
+    asked, or, with near, where it lies within 2 sigma past the floor."""
     linear = linear_guess(nominal, gradient)
     result = line_search(figure, vdd, model.unit(gradient), nominal, linear, TOLERANCE)
     say("%s: linear %.2f sigma, on the sensitivity direction %.2f sigma (%d runs)"
         % (figure.name, linear, result["beta"], result["runs"]))
+    if near and not result["beyond_cap"] and result["beta"] < model.FLOOR_SIGMA + 2:
+        refined = True
     if refined:
         result = refine(figure, vdd, nominal, gradient, result)
         say("%s: refined %s sigma" % (figure.name, " -> ".join("%.3f" % b for b in result["history"])))
@@ -723,7 +725,8 @@ def main(argv=None):
             gradient.update(result[1])
         found = dict(zip(keys, at_once([
             lambda k=k: boundary(figures[k], vdd, nominal[k], gradient[k],
-                                 corner == ROW_CORNER[k.split("_")[0]]) for k in keys]))) if keys else {}
+                                 corner == ROW_CORNER[k.split("_")[0]], args.characterise)
+            for k in keys]))) if keys else {}
         return nominal, gradient, found, done[-1] if hold_devices else None
 
     # Time the whole macro's read access beside the read slice, while the rest runs

@@ -119,6 +119,37 @@ def test_search_stops_at_its_cap():
     assert beta == 25 and failed is None
 
 
+class Boundary:
+    """A stand-in figure whose direction search lands at a given beta."""
+    name, key = "write_1", "write_1"
+
+    def __init__(self, monkeypatch, beta):
+        self.refined = []
+        found = {"beta": beta, "beyond_cap": False, "runs": 9, "shift": [beta, 0.0]}
+        monkeypatch.setattr(run_model, "line_search", lambda *args: dict(found))
+        monkeypatch.setattr(run_model, "refine", lambda *args: self.refined.append(beta) or dict(
+            found, beta=beta - 0.1, history=[beta, beta - 0.1]))
+        monkeypatch.setattr(run_model, "sample", lambda *args: {"estimate": 1e-9, "error": 1e-10,
+                                                                "samples": 64, "failed": 30})
+
+    def find(self, refined, near):
+        return run_model.boundary(self, 1.5, -100.0, [10.0, 0.0], refined, near)
+
+
+@pytest.mark.parametrize("beta, near, refined", [
+    (6.2, True, True), (8.9, True, True), (9.1, True, False), (6.2, False, False)])
+def test_characterisation_refines_a_boundary_near_the_floor(monkeypatch, beta, near, refined):
+    stand_in = Boundary(monkeypatch, beta)
+    result = stand_in.find(False, near)
+    assert bool(stand_in.refined) == refined
+    assert ("sampled" in result) == refined
+
+
+def test_a_row_corner_refines_however_far(monkeypatch):
+    stand_in = Boundary(monkeypatch, 14.0)
+    assert stand_in.find(True, False)["beta"] == pytest.approx(13.9)
+
+
 def test_a_failing_nominal_point_gives_a_negative_beta():
     beta, _, failed = model.Search(lambda t: 10.0 * (t + 1.2), 0.05, 25).find(1.0, 12.0)
     assert beta <= -1.2 <= failed and failed - beta <= 0.05

@@ -397,7 +397,7 @@ those, the standby limit, or a failure met in a testbench.
 | feedback pass, one pMOS gated by the write control | transmission gate, the pMOS gated by WWL beside an nMOS gated by WWLB | a pMOS passes a 0 only down to its threshold. With the pMOS alone a stored 0 sat at 0.28 V and the hold margin was 180 mV at mean minus 5 sigma at ss_cold, against 250 mV (design notes, notes 3 and 4) |
 | 10 devices a bit | 12 devices a bit, and one WWLB inverter (tl_wwlb) for the row's eight cells | the added feedback nMOS, and I1's pull-down drawn and simulated as two fingers. The first cut made WWLB in every cell (13 devices), and the row now makes it once (design notes, note 11) |
 | write and read passes of the process's one nMOS | low-Vt nMOS (nfet_01v8_lvt) | a low-Vt follower lifts its node about 0.1 V higher at ss, -20 C (0.85 V against 0.74 V for a 0.42 um follower at 1.5 V) |
-| first inverter of the loop at minimum | its pull-down low-Vt, two fingers of 1.26 / 0.18 um | the write pass lifts S only to about 0.75 V at ss, -20 C, and a standard-Vt pull-down did not bring SB down within 2 ns (design notes, note 5). At 1.68 um the write's boundary lay at 5.2 sigma, under the project's 6.0 (note 14). L = 0.18 um for standby (note 21) |
+| first inverter of the loop at minimum | its pull-down low-Vt, two fingers of 1.47 / 0.18 um | the write pass lifts S only to about 0.75 V at ss, -20 C, and a standard-Vt pull-down did not bring SB down within 2 ns (design notes, note 5). At 1.68 um the write's boundary lay at 5.2 sigma, under the project's 6.0 (note 14), and with two 1.26 um fingers on the drawn row at 5.84 sigma (note 23). L = 0.18 um for standby (note 21) |
 | pull-ups of the process's one pMOS | high-Vt pMOS (pfet_01v8_hvt) | standby. A 0.42 um pfet_01v8 leaks 3.6 nA at ff, 1.95 V, 85 C, against 23 pA for pfet_01v8_hvt |
 | read buffer at minimum | read buffer at 0.84 um | it sinks two read lines against their keepers |
 | read outputs settle near 0.8 V and are used as they are | each read line ends in a skewed receiver with a keeper and a clamp (tl_rx), then an output latch that inverts back to true polarity | the read line's high is 0.80 to 0.87 V at ss_cold, far from a full level |
@@ -407,7 +407,7 @@ those, the standby limit, or a failure met in a testbench.
 
 | gate | device | W / L (um) | gated by | reason |
 |---|---|---|---|---|
-| write pass, WBL to S | nfet_01v8_lvt | 1.26 / 0.15 | WWL | the highest 1 through an nMOS. At three times minimum, with I1's pull-down at 2.52 um, F settles 0.78 ns after WWL rises and the write's boundary lies at 8.36 sigma (`signoff sim model`, ss_cold, nominal, schematic); at 0.84 um with a 1.68 um pull-down it lay at 5.16 sigma (design notes, note 14) |
+| write pass, WBL to S | nfet_01v8_lvt | 1.47 / 0.18 | WWL | the highest 1 through an nMOS. At 1.47 um, with I1's two fingers as wide, F settles 1.05 ns after WWL rises on the drawn row and the write of 1's boundary lies at 7.30 sigma (`signoff sim model`, ss_cold, drawn row); at 1.26 um it lay at 5.84 sigma on the drawn row, and at 0.84 um with a 1.68 um pull-down at 5.16 sigma on the schematic (design notes, notes 14 and 23). L = 0.18 um for standby (note 21) |
 | feedback pMOS, F to S | pfet_01v8_hvt | 0.42 / 0.15 | WWL | opens the loop for a write. Minimum, because F equals S in hold and neither feedback device carries current. High-Vt like every pMOS of the cell, since the plan's first choice, a low-Vt pMOS of L = 0.35 um, leaks 370 nA at ff, 1.95 V, 85 C |
 | feedback nMOS, F to S | nfet_01v8 | 0.42 / 0.15 | WWLB | holds a stored 0 at ground, which the pMOS alone cannot do. Minimum and standard-Vt, because it carries no current in hold and the pMOS beside it passes the high |
 | read pass A, R to RBLA | nfet_01v8_lvt | 0.84 / 0.15 | RWLA | the highest read line. Twice minimum for speed and for a threshold mismatch 1/sqrt(2) of minimum's |
@@ -424,14 +424,16 @@ take L = 0.18 um (design notes, note 21). Each figure is one cell's device at ff
 
 | device | W / L (um) | off when | leakage (nA) | at L = 0.15 um (nA) |
 |---|---|---|---|---|
-| I1 pull-down, two fingers | 2 x 1.26 / 0.18 | the cell stores 0 | 0.333 | 2.512 (one 2.52 um device: 8.716) |
-| write pass | 1.26 / 0.18 | WBL differs from S | 0.166 | 1.256 |
+| I1 pull-down, two fingers | 2 x 1.47 / 0.18 | the cell stores 0 | 0.371 | 2.512 at 2 x 1.26 um (one 2.52 um device: 8.716) |
+| write pass | 1.47 / 0.18 | WBL differs from S | 0.185 | 1.256 at 1.26 um |
 | read pass A | 0.84 / 0.15 | the cell stores 1, its read line clamped low | 0.321 | |
 | read pass B | 0.84 / 0.15 | as read pass A | 0.321 | |
 
-A cell storing 0 under a high WBL leaks 0.60 nA, and one storing 1 under a low WBL
-0.89 nA. Standby at ff_hot, every cell storing 0 under a high WBL, is 0.133 uA on the
-extracted row against 0.552 uA at L = 0.15 um (bench standby, ff_hot, extracted).
+A cell storing 0 under a high WBL leaks 0.65 nA, and one storing 1 under a low WBL
+0.91 nA. Standby at ff_hot, every cell storing 0 under a high WBL, is 0.140 uA on the
+extracted row, against 0.552 uA with 1.26 um devices at L = 0.15 um (bench standby,
+ff_hot, extracted). The column "at L = 0.15 um" was run at the widths the cell had
+then (design notes, note 21).
 
 nfet_01v8_lvt has no model under W = 0.42 um in the kit, so no low-Vt device is
 narrower than that. Note that the kit's ss section makes a 0.42 um pfet_01v8_hvt with L
