@@ -171,7 +171,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - Bench model, ss_cold (schematic cell): write boundaries 8.36 and 14.24 sigma,
        sampled 7.4e-17 +- 2.2e-17 a cell; row model_write_fail prints the floor, 2e-06
        ppm. fault_circuit_2 (write pass at 0.42 um) moves the boundary to 2.47 sigma,
-       6.7e-3 a cell (sampled 9.1e-3 +- 1.6e-3), and the row fails. Closed.
+       6.7e-3 a cell (sampled 9.1e-3 +- 1.6e-3), and the row fails; on the drawn row
+       with the kit's mismatch (R24, R25) it moves it to 1.15 sigma, 0.126 a cell. Closed.
    * - R16
      - No input hold time was ever run: inputs change 1.0 ns after CLK rises in every
        bench, and the write wordline is above 0.3 V until 1.23 ns at ss_cold.
@@ -188,8 +189,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
        (WBL to WBL, RBLB to RBLB), with a 0.44 um gap between the read lines.
      - The extracted row (signoff extract, tl_row): no read line couples to another
        column's write line; the largest read-to-write coupling left is RBLA(n) to its
-       own WBL(n), 0.034 fF a row. The facing read lines that mirroring made couple
-       0.22 fF a row across a 0.44 um gap (design notes, note 19). Closed in the row; the drawn macro's figure comes
+       own WBL(n), 0.037 fF a row. The facing read lines that mirroring made couple
+       0.23 fF a row across a 0.44 um gap (design notes, note 19). Closed in the row; the drawn macro's figure comes
        with the macro.
    * - R18
      - Three claims outran their runs: the power window had cycles without a read-line
@@ -245,7 +246,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - medium
      - The row redrawn once (R14, R15, R17, R19) and the macro's budgets set from it.
      - The redrawn row is 58.77 um x 3.90 um between rail centres (229.2 um2, 28.7 um2
-       a bit), its address bus inside it; 16 rows are 3,667 um2. Open: the macro's
+       a bit), its address bus inside it; 16 rows are 3,667 um2. Since widened for the
+       write (R25): 59.01 um x 4.11 um, 242.5 um2, 30.3 um2 a bit; 16 rows are 3,880 um2. Open: the macro's
        area comes with the drawn macro.
    * - R24
      - The model took the standard nMOS's threshold mismatch four times too small:

@@ -647,9 +647,10 @@ def supply_point(figures, found, gradient, v):
 
 
 def failure(betas):
-    """Failure probability of the boundaries added, and whether every one is the floor."""
+    """Failure probability of the boundaries added, at most 1, and whether every one is
+    the floor."""
     terms = [model.failure_from_beta(b) for b in betas]
-    return sum(p for p, _ in terms), all(floor for _, floor in terms)
+    return min(1.0, sum(p for p, _ in terms)), all(floor for _, floor in terms)
 
 
 def direction_record(space, found):

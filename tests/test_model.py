@@ -145,6 +145,11 @@ def test_characterisation_refines_a_boundary_near_the_floor(monkeypatch, beta, n
     assert ("sampled" in result) == refined
 
 
+def test_two_failing_directions_add_to_at_most_one():
+    assert run_model.failure([-1.65, -25.0]) == (1.0, False)
+    assert run_model.failure([8.0, 9.0])[1]
+
+
 def test_a_row_corner_refines_however_far(monkeypatch):
     stand_in = Boundary(monkeypatch, 14.0)
     assert stand_in.find(True, False)["beta"] == pytest.approx(13.9)

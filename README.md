@@ -68,14 +68,14 @@ model fitted by bench model at that corner. Mismatch rows use 200 fixed-seed sam
 |---|---|---|---|
 | pattern_tt | 0 bit errors | 0 of 1088 bits | pattern, tt, extracted |
 | pattern | 0 bit errors at every corner, extracted row | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | pattern, each corner, extracted |
-| read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C, extracted | 2.46 ns (ss_cold), 1.91 ns (ss_hot) | access, extracted |
-| write_flip | 2 ns pulse flips all 200 samples | 200 of 200 at ss_cold and at ss_hot | write, 200 samples a corner, schematic |
-| hold margin, mean - 5 sigma | >= 250 mV | 462 mV (ss_cold: 511.5 mean, 9.96 sigma); 459 mV (ss_hot: 501.8, 8.49) | hold, 200 samples a corner, schematic |
-| read-line margin, mean - 5 sigma | >= 120 mV | 263 mV (334.8 mean, 14.39 sigma) | readline, ss_cold, 200 samples, schematic |
-| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.133 uA | standby, ff_hot, extracted |
-| supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 133.8 uA | power, tt, extracted |
+| read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C, extracted | 2.49 ns (ss_cold), 1.93 ns (ss_hot) | access, extracted |
+| write_flip | 2 ns pulse flips all 200 samples | 200 of 200 at ss_cold and at ss_hot | write, 200 samples a corner, extracted row (bit 0 of the drawn row under test) |
+| hold margin, mean - 5 sigma | >= 250 mV | 472 mV (ss_cold: 517.3 mean, 9.05 sigma); 476 mV (ss_hot: 512.9, 7.36) | hold, 200 samples a corner, schematic |
+| read-line margin, mean - 5 sigma | >= 120 mV | 262 mV (335.1 mean, 14.64 sigma) | readline, ss_cold, 200 samples, schematic |
+| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.140 uA | standby, ff_hot, extracted |
+| supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 137.5 uA | power, tt, extracted |
 | row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted |
-| model_read_access | <= 15 % at each corner | 0.0 % (tt), 10.9 % (ss_cold), 6.2 % (ss_hot), 6.5 % (ff_hot), 2.2 % (fs_cold) | model, each corner, model against extracted |
+| model_read_access | <= 15 % at each corner | 0.7 % (tt), 10.0 % (ss_cold), 5.6 % (ss_hot), 6.6 % (ff_hot), 3.4 % (fs_cold) | model, each corner, model against extracted |
 | stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted |
 | stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, extracted |
 
@@ -83,18 +83,24 @@ The drawn row and a stack of four rows mirrored in pairs have zero DRC errors in
 kit's KLayout deck and in Magic's full rules, and their extractions match their
 schematics in netgen (tonlatch_row, drc and lvs). The project's own rows: write-hold
 case (R1) 0 bit errors, WBL held 9.7 ns after the write wordline falls (writehold, tt,
-extracted); disabled port (R3) 0 bit errors, its read lines at most 14.5 mV above
+extracted); disabled port (R3) 0 bit errors, its read lines at most 15.7 mV above
 ground while port B toggles (disabled, tt, extracted; the rest above the schematic's
-0.07 mV is coupling from port B's read line beside it and its wordline above); the
-model's failure probability of a cell at 1.5 V, -20 C, at most 0.001 ppm, each taken
-at its boundary: write beta 8.36 sigma (write of 1) and 14.24 sigma (write of 0), so
-the row prints the floor of 1e-12 a boundary, 2e-06 ppm, and importance sampling there
-gives 7.4e-11 +- 2.2e-11 ppm (model, ss_cold); read beta 17.84 sigma, 1e-06 ppm, the
-floor (model, fs_cold). A linear tail put the landed cell's write at 5.2e-14 ppm,
-while its boundary lay at 5.16 sigma, 0.12 ppm; the write pass and I1's pull-down were
-widened for it (design notes, note 14). The three planted faults are caught: a
-feedback nMOS gated by WWL (write_flip missed at ss_cold and ss_hot), a write pass at
-minimum width (the model's write boundary at ss_cold falls to 2.47 sigma, 6,748 ppm)
+0.07 mV is coupling from port B's read line beside it and its wordline above); a
+stored 0 under a high WBL (R5) under 0.001 mV (hold, nominal, ss_cold and ss_hot,
+schematic); the model's threshold sigma against the kit's own spread (R24), 0 of 14
+device sizes outside 3 standard errors (sigmas, tt, 200 instances a size); standby
+within the whole macro's share (R26), 0.140 uA against 0.3 uA (standby, ff_hot,
+extracted); the model's failure probability of a cell at 1.5 V, -20 C, at most 0.001 ppm, each taken
+at its boundary with the kit's own mismatch (design notes, note 22): write beta 7.30
+sigma (write of 1) and 11.57 sigma (write of 0) on the drawn row's bit, so the row
+prints the floor of 1e-12 a boundary, 2e-06 ppm, and importance sampling there gives
+8.0e-08 +- 2.9e-08 ppm (model, ss_cold); read beta 17.83 sigma, 1e-06 ppm, the floor
+(model, fs_cold). A linear tail put the landed cell's write at 5.2e-14 ppm, while its
+boundary lay at 5.16 sigma, 0.12 ppm; the write pass and I1's pull-down were widened
+for it (design notes, note 14), and once more when the drawn row's wiring put the
+write of 1 at 5.84 sigma (note 23). The three planted faults are caught: a
+feedback nMOS gated by WWL (row r5_stored_0: a stored 0 no longer held at ground in hold at ss_cold), a write pass at
+minimum width (the model's write boundary at ss_cold falls to 1.15 sigma, 125,600 ppm)
 and a via2 left out of the row (LVS fails). `signoff/pending` holds two rows. One is a tool row: signoff
 extracts the drawn row at one wiring capacitance whatever the corner's cap, so the
 estimated wires, which follow the kit's capacitance corner, stand in (crossings,
@@ -132,19 +138,24 @@ One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 `signoff run signoff/tonlatch_row.toml`. The whole sign-off: `make signoff`. The
 crossing corners, outside CI: `make crossings` (table in `doc/crossings.md`).
 
-The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold` (274
-runs, up to three at once, about 6 minutes at ss_cold; 77 to 111 at a corner without a
-failure row). It prints its figures, each failure probability at its boundary, and
-writes model.json in its run folder.
+The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold`. In CI it
+computes only what its rows read (216 runs at ss_cold, 86 at fs_cold, up to three
+ngspice processes at once). It prints its figures, each failure probability at its
+boundary, and writes model.json in its run folder. The model's characterisation, the
+curves against supply, every corner's boundaries, the hold margin and sigma, runs
+outside CI:
+
+    make characterise
 
 The datasheet's plots and model tables are made from named runs, outside CI, by
 
+    make characterise
     signoff sim signoff/tonlatch.toml hold --corner ss_cold --samples 0 --out build/d/hold0
-    signoff sim signoff/tonlatch.toml access model --corner tt,ss_cold,ss_hot,ff_hot,fs_cold --out build/d/all
+    signoff sim signoff/tonlatch.toml access --corner tt,ss_cold,ss_hot,ff_hot,fs_cold --out build/d/all
     signoff sim signoff/tonlatch.toml readline --corner ss_cold --out build/d/readline
     signoff sim signoff/tonlatch.toml hold write --corner ss_cold,ss_hot --out build/d/sampled
     python3 doc/plots.py --hold build/d/hold0 --readline build/d/readline \
-        --access build/d/all --model build/d/all/spec/model \
+        --access build/d/all --model build/characterise/spec/characterise \
         --sigmas build/d/sampled build/d/readline
 
 `--hold` runs a copy of the nominal hold deck with its curves written out, `--model`
@@ -185,10 +196,11 @@ Standby: clock stopped high, WE = REA = REB = 0.
 end, the WWLB inverter, then the eight bit cells, drawn alike, every other one mirrored
 so that like column lines face each other at the cell edges (WBL0 RBLA0 RBLB0 | gap |
 RBLB1 RBLA1 WBL1 | WBL2 ...), with a 0.44 um gap where two read lines would face. The
-row is 59.01 um x 3.90 um between rail centres (230.1 um2, 28.8 um2 a bit; a bit cell is
-5.19 um x 3.90 um, 20.2 um2, and a pair of columns 10.82 um). signoff reports
-tl_row.area_um2 = 266.87, the bounding box with the well and implant overhang: 33.4 um2
-a bit. For comparison, a register file built from sky130_fd_sc_hd latches takes
+row is 59.01 um x 4.11 um between rail centres (242.5 um2, 30.3 um2 a bit; a bit cell is
+5.19 um x 4.11 um, 21.3 um2, and a pair of columns 10.82 um). The row's height is set by
+the write pass and I1's fingers, 1.47 um each, which stand vertically in the cell
+(design notes, note 23). signoff reports tl_row.area_um2 = 279.34, the bounding box
+with the well and implant overhang: 34.9 um2 a bit. For comparison, a register file built from sky130_fd_sc_hd latches takes
 about 30 um2 a bit in cells alone.
 
 Taps, contacts, li and the metal-1 rails are centred on the row's top (VDD) and bottom
@@ -203,7 +215,7 @@ metal 3 over the cells. A stack of four rows, mirrored in pairs and tapping ever
 judged by DRC and LVS with the row. In the extracted row no read line couples to
 another column's write line (the landed row had 0.403 fF a row from RBLB(n) to
 WBL(n+1)); the largest read-to-write coupling left is RBLA(n) to its own WBL(n),
-0.034 fF a row, and the facing read lines RBLB(n) and RBLB(n+1) couple 0.22 fF a row
+0.037 fF a row, and the facing read lines RBLB(n) and RBLB(n+1) couple 0.23 fF a row
 across their gap (design notes, note 19). The pictures are made by `make pictures` (`layout/plot_row.py`).
 
 ## Layout of the repository

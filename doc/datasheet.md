@@ -110,21 +110,24 @@ README's section "Commands" shows.
 |---|---|---|---|---|
 | pattern at tt | 0 bit errors | 0 of 1088 bits | `signoff sim pattern`, tt | extracted |
 | pattern at every corner | 0 bit errors at every corner | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | `signoff sim pattern`, five corners | extracted |
-| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.46 ns (ss_cold), 1.91 ns (ss_hot) | `signoff sim access`, five corners | extracted |
-| write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.63 to 1.10 ns after WWL rises (ss_cold) and 0.43 to 0.54 ns (ss_hot) | `signoff sim write`, 200 samples a corner | schematic |
-| hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 461.6 mV (511.46 mV mean, 9.96 mV sigma) | `signoff sim hold`, 200 samples | schematic |
-| hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 459.4 mV (501.78 mV mean, 8.49 mV sigma) | `signoff sim hold`, 200 samples | schematic |
-| read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 262.8 mV (334.76 mV mean, 14.39 mV sigma) | `signoff sim readline`, 200 samples | schematic |
-| standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.133 uA | `signoff sim standby`, ff_hot | extracted |
-| supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 133.8 uA | `signoff sim power`, tt | extracted |
-| model read access | within 15 % of the transistors at each corner | 0.0 % (tt), 10.9 % (ss_cold), 6.2 % (ss_hot), 6.5 % (ff_hot), 2.2 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
+| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.49 ns (ss_cold), 1.93 ns (ss_hot) | `signoff sim access`, five corners | extracted |
+| write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.85 to 1.32 ns after WWL rises (ss_cold) and 0.59 to 0.76 ns (ss_hot) | `signoff sim write`, 200 samples a corner | extracted row's bit 0 |
+| hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 472.1 mV (517.33 mV mean, 9.05 mV sigma) | `signoff sim hold`, 200 samples | schematic |
+| hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 476.1 mV (512.87 mV mean, 7.36 mV sigma) | `signoff sim hold`, 200 samples | schematic |
+| read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 261.9 mV (335.14 mV mean, 14.64 mV sigma) | `signoff sim readline`, 200 samples | schematic |
+| standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.140 uA | `signoff sim standby`, ff_hot | extracted |
+| supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 137.5 uA | `signoff sim power`, tt | extracted |
+| model read access | within 15 % of the transistors at each corner | 0.7 % (tt), 10.0 % (ss_cold), 5.6 % (ss_hot), 6.6 % (ff_hot), 3.4 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
 | stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted |
 | stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted |
 | own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted |
 | own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted |
-| own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 14.5 mV | `signoff sim disabled`, tt | extracted |
-| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 2e-06 ppm, the floor (beta 8.36 and 14.24 sigma; sampled 7.4e-11 +- 2.2e-11 ppm) | `signoff sim model`, ss_cold | model, at its boundary |
-| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1e-06 ppm, the floor (beta 17.84 sigma; sampled 7.9e-66 +- 6.2e-66 ppm) | `signoff sim model`, fs_cold | model, at its boundary |
+| own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 15.7 mV | `signoff sim disabled`, tt | extracted |
+| own: a stored 0 held at ground (R5) | -1 to 50 mV under a high WBL, nominal cell, ss_cold and ss_hot | 0.00002 mV (ss_cold), 0.00014 mV (ss_hot) | `signoff sim hold`, nominal | schematic |
+| own: model sigma (R24) | the model's threshold sigma of each device kind and size within 3 standard errors of the kit's spread | 0 of 14 sizes outside, largest ratio 1.10 | `signoff sim sigmas`, tt | the kit's mismatch, 200 instances a size |
+| own: standby for the macro (R26) | at most 0.3 uA at 1.95 V, ff, 85 C | 0.140 uA | `signoff sim standby`, ff_hot | extracted |
+| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 2e-06 ppm, the floor (beta 7.30 and 11.57 sigma; sampled 8.0e-08 +- 2.9e-08 ppm) | `signoff sim model`, ss_cold | model, at its boundary, the extracted row's bit 0 |
+| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1e-06 ppm, the floor (beta 17.83 sigma; sampled 7.9e-66 +- 6.2e-66 ppm) | `signoff sim model`, fs_cold | model, at its boundary |
 
 The rows marked "own" are the project's checks of its design review findings, of the
 drawn row alone and of the model, and the two stretch rows gate nothing. In the
@@ -139,7 +142,7 @@ pass gives the lowest read-line high and the fast pMOS raises the receiver's tri
 part of 128 cells at about 0.13 ppm. Both are taken at their boundary (section
 "Failure probability" below). The write row is the one that moves: a write pass at
 minimum width, the circuit slip that the project plants as a test fault, moves the
-write's boundary to 2.47 sigma and the row to 6,748 ppm (`signoff sim model`, ss_cold,
+write's boundary to 1.15 sigma and the row to 125,600 ppm (`signoff sim model`, ss_cold,
 on a patched copy).
 
 ### Read access against supply
@@ -208,13 +211,21 @@ minus 5 sigma is 262.8 mV against the 120 mV limit.
 ## Behavioural model
 
 The model (model/tonlatch_model.py) predicts read access and the read and write
-failure probability of a cell against supply at each corner. You run it with
-`signoff sim signoff/tonlatch.toml model --corner CORNER`: the bench (model/run_model.py)
-simulates the blocks on the same netlists as every other bench, fits the model,
-prints its figures at the corner's supply and writes its curves to model.json in the
-run folder. It makes every number it compares in its own runs, up to three at once
-where they do not depend on each other: 274 at ss_cold in about 6 minutes, 193 at
-fs_cold, 77 to 111 at the other corners.
+failure probability of a cell against supply at each corner. The bench
+(model/run_model.py) simulates the blocks on the same netlists as every other bench,
+fits the model, prints its figures at the corner's supply and writes them to model.json
+in the run folder. It makes every number it compares in its own runs, up to three
+ngspice processes at once where they do not depend on each other, and the points of a
+search or a sampling share one process. It runs in two ways:
+
+- `signoff sim signoff/tonlatch.toml model --corner CORNER`, in CI, computes only what
+  its rows read: the read slice and the whole macro's access at every corner, the
+  write's boundaries and sampling at ss_cold (216 runs), the read's at fs_cold (86
+  runs).
+- `make characterise` runs `signoff sim model/characterise.toml characterise` at the
+  five corners into build/characterise: the curves against supply, every corner's
+  boundaries, the hold margin and sigma, and the comparison with 200 samples (115 to
+  288 runs a corner). The tables and plots of this section come from that run.
 
 - the read slice (model/read_slice.sp) at 1.4, 1.5, 1.65, 1.8 and 1.95 V: one
   address driver, the extracted rows 5 and 10 with their decoders, one read line
@@ -222,9 +233,10 @@ fs_cold, 77 to 111 at the other corners.
   receivers. It times each stage of the read.
 - the write bench and the read-line bench: the nominal point and one shifted run a
   device at the corner's supply, the boundary searches, and at a failure row's corner
-  the refinement and 64 importance samples; a line search at each other supply.
-- the hold bench at the corner's supply, nominal and once more with the threshold of
-  each device that moves it raised by 10 mV.
+  (and, when characterised, wherever a boundary lies within 9 sigma) the refinement
+  and 64 importance samples; when characterised, a line search at each other supply.
+- when characterised, the hold bench at the corner's supply, nominal and once more
+  with the threshold of each device that moves it raised by 10 mV.
 - the whole macro's read access (the access bench, extracted row) at the corner's
   supply, the figure the model is compared with.
 
@@ -271,11 +283,18 @@ A failure is found at its boundary, never from a linear tail. The space is the
 normalised threshold shift of every device that moves the figure, u_n = dVt_n /
 sigma_Vt,n, with the kit's mismatch
 
-    sigma_Vt,n = A_Vt / sqrt(W_n L_n)
+    sigma_Vt,n = A_Vt / sqrt(W_n L_n) x f_n
 
 A_Vt comes from the kit's libs.tech/combined/continuous/models_global.spice (sw_mm_vth0
 of each device): 3.356 mV um (nfet_01v8), 5.456 mV um (nfet_01v8_lvt), 5.856 mV um
-(pfet_01v8) and 5.500 mV um (pfet_01v8_hvt). A shift is made by adding to the
+(pfet_01v8) and 5.500 mV um (pfet_01v8_hvt). For nfet_01v8 the kit multiplies its
+threshold mismatch by the device's length, width and area factors,
+
+    f = (0.064 / L + 0.992) (0.245 / W + 0.965) (0.056 / (W L) + 0.999)   (W, L in um)
+
+which makes a 0.42/0.15 um device 4.1 times A_Vt / sqrt(W L); the other kinds add
+their mismatch outside the factors, so f = 1 for them. Table "Model sigma against the
+kit's spread" below checks each kind and size. A shift is made by adding to the
 instance's own delvto, which also carries the corner's shift. Each figure's excess is
 zero on the boundary and positive past it:
 
@@ -290,8 +309,8 @@ which e(u) reaches 0:
    give the gradient of e and the sensitivity direction d.
 2. The distance t along d is bracketed and narrowed by secant and halving steps until
    the bracket is under 0.05 sigma. beta is its passing end.
-3. At the failure row's own corner (ss_cold for the write, fs_cold for the read) the
-   gradient is taken again at the boundary point u_b, by a 0.25 sigma step toward the
+3. At the failure row's own corner (ss_cold for the write, fs_cold for the read),
+   and, when characterised, wherever step 2 ends within 9 sigma, the gradient is taken again at the boundary point u_b, by a 0.25 sigma step toward the
    passing side for each device that carries 99.5 % of the nominal gradient's square,
    and the HL-RF step gives the next direction:
 
@@ -362,6 +381,33 @@ length, the old linear tail; refined only at the failure rows' corners):
 | fs_cold | read | 18.47 | 17.83 | 17.84 | 2.0e-71 | 7.9e-72 +- 6.2e-72 (64 samples) |
 | fs_cold | write 0 | 263.85 | > 25 | - | - | - |
 | fs_cold | write 1 | 21.66 | 9.21 | - | 1.7e-20 | - |
+
+### Model sigma against the kit's spread
+
+Each device kind and size that the model's spaces hold, 200 instances at one operating
+point with the kit's mismatch on, the spread of each instance's delvto against the
+model's sigma_Vt (`signoff sim sigmas --corner tt`, row model_sigma_vt; a standard error
+of a 200-instance spread is 5 % of it):
+
+| kind | W / L (um) | kit spread (mV) | model sigma (mV) | ratio |
+|---|---|---|---|---|
+| nfet_01v8 | 0.42 / 0.15 | 59.03 | 55.45 | 1.065 |
+| nfet_01v8 | 0.75 / 0.15 | 29.46 | 27.44 | 1.074 |
+| nfet_01v8 | 0.84 / 0.15 | 24.93 | 24.33 | 1.025 |
+| nfet_01v8 | 1.00 / 0.15 | 18.67 | 20.41 | 0.914 |
+| nfet_01v8 | 1.50 / 0.15 | 14.80 | 14.13 | 1.047 |
+| nfet_01v8_lvt | 0.84 / 0.15 | 15.89 | 15.37 | 1.034 |
+| nfet_01v8_lvt | 1.47 / 0.18 | 11.60 | 10.61 | 1.094 |
+| nfet_01v8_lvt | 5.04 / 0.15 | 5.95 | 6.27 | 0.948 |
+| pfet_01v8_hvt | 0.42 / 0.15 | 23.84 | 21.91 | 1.088 |
+| pfet_01v8_hvt | 0.75 / 0.15 | 18.04 | 16.40 | 1.100 |
+| pfet_01v8_hvt | 0.84 / 0.15 | 14.67 | 15.49 | 0.947 |
+| pfet_01v8_hvt | 0.84 / 0.30 | 10.55 | 10.96 | 0.963 |
+| pfet_01v8_hvt | 2.00 / 0.15 | 10.40 | 10.04 | 1.036 |
+| pfet_01v8_hvt | 3.00 / 0.15 | 8.09 | 8.20 | 0.987 |
+
+Before this check the model took A_Vt / sqrt(W L) for every kind, 13.4 mV for a
+0.42/0.15 um nfet_01v8 against the kit's 54.8 mV (design notes, note 22).
 
 ### Model sigma against 200 samples
 
@@ -460,17 +506,17 @@ true or the complement line of each bit. The wordlines run in metal 3 over the c
 
 | figure | value | source |
 |---|---|---|
-| row, rail centre to rail centre | 59.01 um x 3.90 um, 230.1 um2 | the drawing (layout/tl_row.py) |
-| bit cell | 5.19 um x 3.90 um, 20.2 um2 | the drawing |
+| row, rail centre to rail centre | 59.01 um x 4.11 um, 242.5 um2 | the drawing (layout/tl_row.py) |
+| bit cell | 5.19 um x 4.11 um, 21.3 um2 | the drawing |
 | pair of columns, mirrored, with the read gap | 10.82 um | the drawing |
-| row per bit, decoders included | 28.8 um2 | the drawing |
-| row bounding box, with well and implant overhang | 266.87 um2, 33.4 um2 a bit | `signoff run signoff/tonlatch_row.toml` (tl_row.area_um2) |
+| row per bit, decoders included | 30.3 um2 | the drawing |
+| row bounding box, with well and implant overhang | 279.34 um2, 34.9 um2 a bit | `signoff run signoff/tonlatch_row.toml` (tl_row.area_um2) |
 | DRC, row and four-row stack | no violation in the kit's KLayout deck or Magic's full rules | the same run |
 | LVS, row | 120 devices (netgen joins I1's two fingers) and 62 ports match | the same run |
 | LVS, four-row stack (words 15, 0, 15, 0) | 480 devices match | the same run |
-| worst read-to-write line coupling | 0.034 fF a row, RBLA(n) to its own WBL(n); none to another column's WBL | `signoff extract signoff/tonlatch_row.toml tl_row` |
-| facing read lines, RBLB(n) to RBLB(n+1) | 0.22 fF a row, across the 0.44 um gap | the same extraction |
-| 16-word array of rows | 16 x 230.1 um2 = 3,682 um2, periphery not included | the drawing |
+| worst read-to-write line coupling | 0.037 fF a row, RBLA(n) to its own WBL(n); none to another column's WBL | `signoff extract signoff/tonlatch_row.toml tl_row` |
+| facing read lines, RBLB(n) to RBLB(n+1) | 0.23 fF a row, across the 0.44 um gap | the same extraction |
+| 16-word array of rows | 16 x 242.5 um2 = 3,880 um2, periphery not included | the drawing |
 
 For comparison, the published cell takes 7.25 um2 a bit in 45 nm, and the SKY130 6T
 cell of "Custom 6T SRAM bit cell, taped out" takes 51.69 um2.
