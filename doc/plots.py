@@ -475,7 +475,7 @@ def plot_failure(model_folder, out):
     right.set_yticks([tail_inverse(p) for p in ticks])
     right.set_yticklabels(["0.5", "1e-3", "1e-9", "1e-12", "1e-20", "1e-50", "1e-100"], fontsize=7)
     right.set_ylabel("failure probability a cell")
-    axes.set_title("Read and write failure against supply (model; beta on each corner's direction, 25: search cap)",
+    axes.set_title("Read and write failure against supply\n(model; beta on each corner's direction, 25: search cap)",
                    fontsize=9)
     save(figure, out)
 

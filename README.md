@@ -95,7 +95,9 @@ at its boundary with the kit's own mismatch (design notes, note 22): write beta 
 sigma (write of 1) and 11.57 sigma (write of 0) on the drawn row's bit, so the row
 prints the floor of 1e-12 a boundary, 2e-06 ppm, and importance sampling there gives
 8.0e-08 +- 2.9e-08 ppm (model, ss_cold); read beta 17.83 sigma, 1e-06 ppm, the floor
-(model, fs_cold). A linear tail put the landed cell's write at 5.2e-14 ppm, while its
+(model, fs_cold). Of all five corners the write's nearest boundary is the write of 1
+at fs_cold, 6.17 sigma, 3.3e-10 a cell, inside the project's 1e-9 (make characterise,
+drawn row; design notes, note 23). A linear tail put the landed cell's write at 5.2e-14 ppm, while its
 boundary lay at 5.16 sigma, 0.12 ppm; the write pass and I1's pull-down were widened
 for it (design notes, note 14), and once more when the drawn row's wiring put the
 write of 1 at 5.84 sigma (note 23). The three planted faults are caught: a

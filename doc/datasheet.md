@@ -136,9 +136,10 @@ is, while the row netlist it simulated (netlists/tl_row.spice in each run folder
 Magic's extraction. DRC and LVS of the drawn row are in [Drawn row](#drawn-row).
 
 Each model row sits at its worst corner: the write row at ss_cold, where the write is
-slowest (nominal settle 0.78 ns), and the read row at fs_cold, where the slow nMOS read
+slowest on the ss section (nominal settle 1.05 ns on the drawn row), and the read row at fs_cold, where the slow nMOS read
 pass gives the lowest read-line high and the fast pMOS raises the receiver's trip
-(nominal margin 272 mV against 335 mV at ss_cold). A bound of 0.001 ppm a cell keeps a
+(nominal margin 272 mV against 335 mV at ss_cold). The write's nearest boundary of all
+five corners lies at fs_cold, 6.17 sigma, inside the bound; see "Failure probability". A bound of 0.001 ppm a cell keeps a
 part of 128 cells at about 0.13 ppm. Both are taken at their boundary (section
 "Failure probability" below). The write row is the one that moves: a write pass at
 minimum width, the circuit slip that the project plants as a test fault, moves the
@@ -150,20 +151,20 @@ on a patched copy).
 ![Read access against supply](read_access_supply.png)
 
 The points are the whole macro's worst read at each corner, from `signoff sim access
---corner tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted row): 1.03 ns (tt), 2.46 ns
-(ss_cold), 1.91 ns (ss_hot), 0.82 ns (ff_hot) and 1.80 ns (fs_cold). The lines are the
-model at each corner from 1.4 to 1.95 V, from `signoff sim model` at that corner.
+--corner tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted row): 1.04 ns (tt), 2.49 ns
+(ss_cold), 1.93 ns (ss_hot), 0.83 ns (ff_hot) and 1.83 ns (fs_cold). The lines are the
+model at each corner from 1.4 to 1.95 V, from `make characterise`.
 
-At ss_cold the access bench splits the worst read (2.46 ns) into its stages, each a
+At ss_cold the access bench splits the worst read (2.49 ns) into its stages, each a
 time from the same address pin crossing.
 
 | stage | block | reached at (ns) | stage (ns) | budget (ns) |
 |---|---|---|---|---|
 | pin to the last address line at VDD/2 | tl_adrv | 0.38 | 0.38 | 0.6 |
-| to the NAND4 output falling through VDD/2 | tl_dec | 0.65 | 0.27 | 0.9 (NAND4 and wordline) |
-| to the read wordline rising through VDD/2 | tl_dec | 0.91 | 0.26 | |
-| to the read line crossing the receiver trip (489 mV) | tl_bit | 1.86 | 0.94 | 1.8 |
-| to the receiver output crossing VDD/2 | tl_rx | 2.46 | 0.61 | 0.4 |
+| to the NAND4 output falling through VDD/2 | tl_dec | 0.66 | 0.28 | 0.9 (NAND4 and wordline) |
+| to the read wordline rising through VDD/2 | tl_dec | 0.93 | 0.27 | |
+| to the read line crossing the receiver trip (489 mV) | tl_bit | 1.88 | 0.95 | 1.8 |
+| to the receiver output crossing VDD/2 | tl_rx | 2.49 | 0.61 | 0.4 |
 
 The receiver takes 0.61 ns against its 0.4 ns budget because near its trip the skewed
 inverter is driven by two nearly balanced weak currents. The cell's share is well under
@@ -174,14 +175,15 @@ its own budget, so the pair stays inside the 2.2 ns they were given together.
 ![Read and write failure probability against supply](failure_supply.png)
 
 The distance beta of one cell to its failure boundary, from 1.4 to 1.95 V at each
-corner, from `signoff sim model` at that corner, each supply's beta from a line search
+corner, from `make characterise`, each supply's beta from a line search
 along the corner's final direction: the read (solid) and the nearer of the two write
 directions with a 2 ns pulse (dashed). The right-hand axis gives Q(beta), and the dotted
 line is the project's bound of 1e-9 a cell (6.0 sigma). A point at 25 sigma is the
 search's cap: nothing failed within it. At every corner's own supply both are past the
-bound, the nearest being the write at ss_cold, 8.35 sigma. The two points near 1 to 2
-sigma are the write at 1.4 V, ss_cold and fs_cold, where the nominal cell settles close
-to the end of a 2 ns pulse. In the macro the write wordline stays high for the whole
+bound, the nearest being the write of 1 at fs_cold, 6.17 sigma, then at ss_cold, 7.30
+sigma. At 1.4 V, ss_cold and fs_cold, the nominal cell does not settle within a 2 ns
+pulse, so beta is below zero (-1.05 and -1.65 sigma for the write of 1; at fs_cold the
+write of 0, which starts from that failed write, prints -25 and is drawn on the edge). In the macro the write wordline stays high for the whole
 low phase of CLK, 10 ns at 50 MHz, and the pattern at 1.4 V (stretch row above) writes
 every word.
 
@@ -195,7 +197,7 @@ runs a copy of that run's deck in plain ngspice with a `wrdata` line after each 
 three sweeps. The curve with S forced (blue) bounds both lobes. The lobe that stores 0
 is taken with the write line high and the lobe that stores 1 with it low (red, solid
 and dashed), so each lobe sees the write line opposite its bit. The squares are
-512.5 mV and 628.5 mV, and the deck printed hnm_mv = 512.55 mV on the same run.
+518.7 mV and 628.8 mV, and the deck printed hnm_mv = 518.73 mV on the same run.
 
 ### Read-line margin
 
@@ -205,8 +207,8 @@ The read line's high minus the receiver trip over 200 mismatch samples of 16 cel
 a receiver, keeper off, from `signoff sim readline --corner ss_cold` (schematic). Each
 sample's high is the line where the output latch closes in a 50 MHz read that starts
 from a low line, and its trip is the same sample's receiver swept at DC. The margin
-runs from 284.5 to 369.3 mV, with a mean of 334.76 mV and a sigma of 14.39 mV, so mean
-minus 5 sigma is 262.8 mV against the 120 mV limit.
+runs from 285.6 to 377.8 mV, with a mean of 335.14 mV and a sigma of 14.64 mV, so mean
+minus 5 sigma is 261.9 mV against the 120 mV limit.
 
 ## Behavioural model
 
@@ -260,12 +262,12 @@ figures further on.
 
 | stage | tt | ss_cold | ss_hot | ff_hot | fs_cold |
 |---|---|---|---|---|---|
-| line | 0.0796 / 1.017 / 1.15 | 0.0858 / 1.116 / 1.20 | 0.0999 / 0.953 / 1.28 | 0.0827 / 0.919 / 1.08 | 0.0718 / 1.018 / 1.16 |
-| dec | 0.1198 / 0.914 / 1.55 | 0.1166 / 1.041 / 1.51 | 0.1634 / 0.869 / 1.62 | 0.1179 / 0.835 / 1.52 | 0.1072 / 0.947 / 1.54 |
-| rise | 0.2065 / 0.858 / 1.60 | 0.2287 / 1.076 / 1.40 | 0.2919 / 0.813 / 1.71 | 0.2295 / 0.583 / 1.73 | 0.1713 / 0.992 / 1.35 |
-| rx_rise | 0.0490 / 0.812 / 3.27 | 0.0332 / 1.124 / 2.58 | 0.0415 / 0.976 / 2.50 | 0.0723 / 0.531 / 3.74 | 0.0153 / 1.239 / 2.24 |
-| fall | 0.1504 / 1.038 / 0.91 | 0.1604 / 1.063 / 1.02 | 0.2171 / 1.026 / 0.94 | 0.1442 / 0.998 / 0.85 | 0.1433 / 1.072 / 0.97 |
-| rx_fall | 0.1959 / 0.638 / 2.80 | 0.1407 / 0.904 / 2.25 | 0.3505 / 0.508 / 3.05 | 0.1739 / 0.533 / 2.82 | 0.1876 / 0.682 / 2.76 |
+| line | 0.0797 / 1.018 / 1.15 | 0.0859 / 1.116 / 1.20 | 0.1001 / 0.953 / 1.28 | 0.0828 / 0.920 / 1.07 | 0.0719 / 1.018 / 1.16 |
+| dec | 0.1205 / 0.914 / 1.56 | 0.1173 / 1.041 / 1.51 | 0.1643 / 0.869 / 1.62 | 0.1187 / 0.834 / 1.52 | 0.1078 / 0.947 / 1.54 |
+| rise | 0.2068 / 0.857 / 1.60 | 0.2289 / 1.076 / 1.40 | 0.2919 / 0.813 / 1.71 | 0.2290 / 0.585 / 1.73 | 0.1714 / 0.992 / 1.35 |
+| rx_rise | 0.0489 / 0.812 / 3.27 | 0.0332 / 1.124 / 2.58 | 0.0415 / 0.976 / 2.51 | 0.0719 / 0.533 / 3.73 | 0.0153 / 1.239 / 2.24 |
+| fall | 0.1506 / 1.038 / 0.91 | 0.1606 / 1.063 / 1.02 | 0.2173 / 1.026 / 0.94 | 0.1442 / 1.000 / 0.85 | 0.1435 / 1.072 / 0.97 |
+| rx_fall | 0.1956 / 0.638 / 2.79 | 0.1405 / 0.905 / 2.25 | 0.3508 / 0.507 / 3.05 | 0.1748 / 0.531 / 2.83 | 0.1871 / 0.683 / 2.76 |
 
 The slice holds rows 5 and 10 extracted. The other 14 rows are their decoders and
 cells from the schematic, with their wiring as estimated capacitors taken from the
@@ -331,56 +333,72 @@ marked so in the bench's output. The search stops at 25 sigma, and a beta there 
 bound ("> 25"). The curve against supply takes beta from a line search along each
 corner's final direction at each supply, to 0.1 sigma.
 
-| figure | space | runs at its row's corner |
+| figure | space | runs |
 |---|---|---|
-| write, 1 over 0 and 0 over 1 | every device of the cell (11), its write-data driver (14), its wordline decoder and driver (10) and the row's WWLB driver (2), 37 in all | about 180 of the bench's 274 at ss_cold |
-| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's pull-down and pull-up | about 80 of its 193 at fs_cold |
-| hold margin (not a failure row) | both inverters and both feedback devices (6), linear: sigma = sqrt(sum (S_n sigma_Vt,n)^2) | 7 at the corner's supply |
+| write, 1 over 0 and 0 over 1 | bit 0 of the extracted row (12), its write decoder and driver (14), the row's WWLB driver (2) and the write-data driver (12), 40 in all | 216 in CI at ss_cold, the whole bench |
+| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's pull-down and pull-up | 86 in CI at fs_cold, the whole bench |
+| hold margin (characterised, not a failure row) | the cell's 12 devices, linear: sigma = sqrt(sum (S_n sigma_Vt,n)^2) | 13 at the corner's supply |
 
 The failure figures at the rows' corners, from `signoff sim model --corner
-ss_cold,fs_cold` (schematic cell):
+ss_cold,fs_cold` (the write's space on the extracted row's bit 0):
 
 | boundary | corner | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) a cell | importance sampling, 64 samples |
 |---|---|---|---|---|---|---|
-| write 1 over 0 | ss_cold | 19.81 | 8.36 | 8.36 | 3.3e-17 | 7.4e-17 +- 2.2e-17 (both directions) |
-| write 0 over 1 | ss_cold | 58.61 | 16.48 | 14.24 | 2.6e-46 | 3.6e-47 +- 1.4e-47 |
+| write 1 over 0 | ss_cold | 12.33 | 7.31 | 7.30 | 1.4e-13 | 8.0e-14 +- 2.9e-14 |
+| write 0 over 1 | ss_cold | 21.82 | 12.47 | 11.57 | 3.1e-31 | 8.1e-30 +- 6.1e-30 |
 | read | fs_cold | 18.47 | 17.83 | 17.84 | 2.0e-71 | 7.9e-72 +- 6.2e-72 |
 
 Both rows print the floor: model_write_fail 2e-06 ppm (two boundaries at 1e-12) and
 model_read_fail 1e-06 ppm, against 0.001 ppm. The linear tail of the write overstates
-beta by more than a factor of 2, because the settle steepens and the cell stops
-flipping a few sigma past the boundary (design notes, note 14). The landed cell, with a
-0.84 um write pass and a 1.68 um pull-down, had its write boundary at 5.16 sigma, 1.2e-7
-a cell. The sampled write estimate is twice Q(beta) and within two standard errors of
-it, which a boundary that bends toward the nominal point gives. At beta = 8 to 18 a
-mean-shifted estimate of 64 samples carries a 30 to 80 % standard error.
+beta by almost a factor of 2, because the settle steepens and the cell stops flipping a
+few sigma past the boundary (design notes, note 14). The landed cell, with a 0.84 um
+write pass and a 1.68 um pull-down, had its write boundary at 5.16 sigma on the
+schematic, 1.2e-7 a cell, and the 1.26 um cell at 5.84 sigma on the drawn row (note
+23). At beta = 7 to 18 a mean-shifted estimate of 64 samples carries a 35 to 80 %
+standard error. The write of 0's sampled estimate lies well over Q(beta): its boundary
+bends toward the nominal point, which the 64 samples around the design point see and
+the plane through it does not.
 
-The model at each corner's supply, with the whole macro's read access beside it:
+The model at each corner's supply, with the whole macro's read access beside it
+(`make characterise`):
 
 | corner | VDD (V) | read access, transistors (ns) | read access, model (ns) | error (%) | read margin (mV) | read beta | read failure | write settle (ps) | write beta | write failure | hold margin (mV) | hold sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 1.030 | 1.029 | 0.0 | 644.4 | > 25 | < 1e-12 | 198 | > 25 | < 2e-12 | 553.4 | 7.03 |
-| ss_cold | 1.50 | 2.463 | 2.731 | 10.9 | 335.0 | 22.46 | < 1e-12 | 778 | 8.35 | < 2e-12 | 512.6 | 9.41 |
-| ss_hot | 1.50 | 1.914 | 2.034 | 6.2 | 410.0 | > 25 | < 1e-12 | 464 | 20.37 | < 2e-12 | 503.1 | 7.75 |
-| ff_hot | 1.95 | 0.825 | 0.771 | 6.5 | 926.2 | > 25 | < 1e-12 | 138 | > 25 | < 2e-12 | 456.8 | 6.75 |
-| fs_cold | 1.50 | 1.800 | 1.761 | 2.2 | 272.1 | 17.83 | < 1e-12 | 620 | 9.21 | < 2e-12 | 569.3 | 6.49 |
+| tt | 1.80 | 1.038 | 1.031 | 0.7 | 644.4 | > 25 | < 1e-12 | 280 | 19.84 | < 2e-12 | 585.9 | 6.24 |
+| ss_cold | 1.50 | 2.488 | 2.736 | 10.0 | 335.0 | 22.46 | < 1e-12 | 1047 | 7.30 | < 2e-12 | 518.3 | 8.99 |
+| ss_hot | 1.50 | 1.930 | 2.038 | 5.6 | 410.0 | > 25 | < 1e-12 | 634 | 14.06 | < 2e-12 | 514.3 | 7.58 |
+| ff_hot | 1.95 | 0.827 | 0.773 | 6.6 | 926.2 | > 25 | < 1e-12 | 202 | > 25 | < 2e-12 | 543.7 | 6.36 |
+| fs_cold | 1.50 | 1.826 | 1.764 | 3.4 | 272.1 | 17.83 | < 1e-12 | 1014 | 6.17 | 3.3e-10 | 589.1 | 10.49 |
+
+The nearest boundary of any corner is the write of 1 at fs_cold, 6.17 sigma, 3.3e-10
+a cell (sampled 2.1e-10 +- 7.4e-11): the slow nMOS pass meets a fast pMOS in I1. It
+lies inside the project's 1e-9 a cell, and the write row's corner stays ss_cold as the
+specification sets it (design notes, note 23).
 
 The boundaries at each corner's supply (linear: the nominal excess over the gradient's
-length, the old linear tail; refined only at the failure rows' corners):
+length, the old linear tail; refined at the failure rows' corners and, characterised,
+wherever the search along the sensitivity direction ends within 9 sigma; where the
+refined direction finds no nearer point, beta keeps the first):
 
 | corner | boundary | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) | importance sampling |
 |---|---|---|---|---|---|---|
-| tt | read, write 0, write 1 | 44.36, 689.29, 1190.47 | > 25 | - | - | - |
+| corner | boundary | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) | importance sampling |
+|---|---|---|---|---|---|---|
+| tt | read | 44.36 | > 25 | - | - | - |
+| tt | write 0 | 104.04 | 19.84 | - | 6.4e-88 | - |
+| tt | write 1 | 204.49 | > 25 | - | - | - |
 | ss_cold | read | 22.86 | 22.46 | - | 4.8e-112 | - |
-| ss_cold | write 0 | 58.61 | 16.48 | 14.24 | 2.6e-46 | 3.6e-47 +- 1.4e-47 (64 samples) |
-| ss_cold | write 1 | 19.81 | 8.36 | 8.35 | 3.3e-17 | 7.4e-17 +- 2.2e-17 (64 samples) |
+| ss_cold | write 0 | 21.82 | 12.47 | 11.57 | 3.1e-31 | 8.1e-30 +- 6.1e-30 (64 samples) |
+| ss_cold | write 1 | 12.33 | 7.31 | 7.30 | 1.4e-13 | 8.0e-14 +- 2.9e-14 (64 samples) |
 | ss_hot | read | 28.53 | > 25 | - | - | - |
-| ss_hot | write 0 | 139.04 | 21.47 | - | 1.4e-102 | - |
-| ss_hot | write 1 | 83.94 | 20.37 | - | 1.6e-92 | - |
-| ff_hot | read, write 0, write 1 | 64.05, 864.96, 1529.47 | > 25 | - | - | - |
+| ss_hot | write 0 | 45.00 | 14.06 | - | 3.5e-45 | - |
+| ss_hot | write 1 | 51.88 | 19.42 | - | 2.5e-84 | - |
+| ff_hot | read | 64.05 | > 25 | - | - | - |
+| ff_hot | write 0 | 178.20 | > 25 | - | - | - |
+| ff_hot | write 1 | 1217.40 | > 25 | - | - | - |
 | fs_cold | read | 18.47 | 17.83 | 17.84 | 2.0e-71 | 7.9e-72 +- 6.2e-72 (64 samples) |
-| fs_cold | write 0 | 263.85 | > 25 | - | - | - |
-| fs_cold | write 1 | 21.66 | 9.21 | - | 1.7e-20 | - |
+| fs_cold | write 0 | 70.86 | 13.21 | - | 3.9e-40 | - |
+| fs_cold | write 1 | 10.22 | 6.17 | 6.20 | 3.3e-10 | 2.1e-10 +- 7.4e-11 (64 samples) |
 
 ### Model sigma against the kit's spread
 
@@ -413,22 +431,25 @@ Before this check the model took A_Vt / sqrt(W L) for every kind, 13.4 mV for a
 
 | figure | corner | mean, 200 samples | sigma, 200 samples | mean, model | sigma, model | sigma difference |
 |---|---|---|---|---|---|---|
-| hold margin (mV) | ss_cold | 511.46 | 9.96 | 512.55 | 9.41 | -6 % |
-| hold margin (mV) | ss_hot | 501.78 | 8.49 | 503.08 | 7.75 | -9 % |
-| read-line margin (mV) | ss_cold | 334.76 | 14.39 | 335.01 | 14.66 | +2 % |
-| write settle (ps) | ss_cold | 785.02 | 71.35 | 778.14 | 61.69 | -14 % |
-| write settle (ps) | ss_hot | 470.97 | 19.84 | 464.30 | 18.30 | -8 % |
+| hold margin (mV) | ss_cold | 517.33 | 9.05 | 518.30 | 8.99 | -1 % |
+| hold margin (mV) | ss_hot | 512.87 | 7.36 | 514.32 | 7.58 | +3 % |
+| read-line margin (mV) | ss_cold | 335.14 | 14.64 | 335.01 | 14.66 | +0 % |
+| write settle (ps) | ss_cold | 1054.85 | 81.50 | 1047.30 | 77.25 | -5 % |
+| write settle (ps) | ss_hot | 647.79 | 26.95 | 634.04 | 26.33 | -2 % |
 
 The sampled columns come from `signoff sim hold --corner ss_cold,ss_hot`, `signoff sim
 readline --corner ss_cold` and `signoff sim write --corner ss_cold,ss_hot`, 200 samples
-a corner (schematic), and the model columns from `signoff sim model` at the same
-corner. The model's sigma here is the linear one, the gradient's length at the nominal
-point, which the model no longer uses for a failure probability. It is within 14 % of
-the sampled one and smaller in four of the five: it leaves out the mismatch of
-parameters other than the threshold and takes each sensitivity as linear. The write is
-the worst fitted, because its settle steepens on the slow side (0.63 to 1.10 ns about a
-0.78 ns nominal at ss_cold), the nonlinearity that the boundary search follows and a
-linear tail misses.
+a corner (hold and read line on the schematic cell, write on the extracted row's bit
+0), and the model columns from `make characterise` at the same corner. The model's
+sigma here is the linear one, the gradient's length at the nominal point, which the
+model no longer uses for a failure probability. It is within 5 % of the sampled one.
+Before the model took the kit's own mismatch for nfet_01v8 (design notes, note 22),
+the write's sigma was 14 % low and the hold's 6 to 9 % low, and this datasheet put it
+down to parameters other than the threshold; the kit varies only the threshold here,
+and the difference was the standard nMOS's sigma, four times too small. What is left
+is the sampling error of 200 samples (5 % of a sigma) and the write's settle, which
+steepens on the slow side (0.85 to 1.32 ns about a 1.05 ns nominal at ss_cold), the
+nonlinearity that the boundary search follows and a linear sigma misses.
 
 ## Changes from the published cell
 

@@ -391,3 +391,13 @@ name the run that made them (bench, corner, schematic or extracted).
   cost is 0.21 um of row height (230.1 to 242.5 um2 a row, 28.8 to 30.3 um2 a bit) and
   7 nA of standby at ff_hot (0.133 to 0.140 uA, note 21). 1.68 um would give 1.3 sigma
   more for another 0.21 um. The read at fs_cold is unchanged, 17.83 sigma.
+- Still near: at fs_cold, where the slow nMOS pass meets a fast pMOS in I1, the write
+  of 1 lies at 6.17 sigma, 3.3e-10 a cell (sampled 2.1e-10 +- 0.7e-10), inside the
+  project's 1e-9 but the nearest boundary of the five corners (make characterise,
+  drawn row). The row's corner is ss_cold, so CI does not watch fs_cold's write. The
+  1.68 um cell would add margin there, at a row 4.32 um tall: with the plan's 18 um
+  column periphery under 16 rows, the macro would take about 59.0 x 87.1 = 5,140 um2
+  before its straps, against 4,940 um2 at 1.47 um and the plan's 5,500 um2 aim (an
+  estimate from the plan's floorplan, not a drawing). The 1.47 um row keeps the plan's
+  4.10 um height. Should the drawn macro's wiring move
+  this boundary under 6.0 sigma, the 1.68 um cell is the answer.
