@@ -229,7 +229,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
        ngspice at a time; CI prints each bench's core-seconds and the measured CPU.
      - .ci/run prints each bench's and fault's core-seconds and the whole run's CPU in
        core-minutes: 189.1 core-minutes and 1735 s on 8 cores on a clean clone, over
-       the budget. Open: the pending row ci_cpu (design notes, note 20).
+       the budget (design notes, note 20); 122.7 core-minutes and 1159 s after R27, and
+       the run now fails over 170. Closed for the 170; R27's 120 stays open.
    * - R22
      - The boundary method did not fit its budget or its space: only the cell's seven
        devices, one write direction, a write that never flips clamped to the pulse.
@@ -282,4 +283,17 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - Bench standby, ff_hot, extracted: 0.140 uA; row r26_standby (at most 0.3 uA).
        The datasheet's table of each low-Vt device's leakage (design notes, note 21).
        Closed.
+   * - R27
+     - CI spends its CPU on figures that no row reads: 164, 189 and 199 core-minutes
+       in three clean-clone runs against the plan's 170, before the macro's
+       extraction goes under every macro bench.
+     - high
+     - In CI the model computes only what its rows read, the rest under `make
+       characterise`; a search's points and a sampling's samples share one ngspice
+       process; each fault aims at the shortest row that catches it; the read slice
+       steps at most 50 ps; .ci/run fails over 170 core-minutes.
+     - .ci/run on a clean clone: 125.5, then 122.7 core-minutes (1159 s on 8 cores),
+       both configurations SIGNOFF PASS; bench model 2021 core-seconds and its fault
+       474 (design notes, note 24). Open: the aim of 120 is missed by 2.7
+       core-minutes, the pending row ci_cpu.
 

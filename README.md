@@ -75,7 +75,7 @@ model fitted by bench model at that corner. Mismatch rows use 200 fixed-seed sam
 | standby | <= 5 uA at 1.95 V, ff, 85 C | 0.140 uA | standby, ff_hot, extracted |
 | supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 137.5 uA | power, tt, extracted |
 | row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted |
-| model_read_access | <= 15 % at each corner | 0.7 % (tt), 10.0 % (ss_cold), 5.6 % (ss_hot), 6.6 % (ff_hot), 3.4 % (fs_cold) | model, each corner, model against extracted |
+| model_read_access | <= 15 % at each corner | 0.6 % (tt), 9.6 % (ss_cold), 5.4 % (ss_hot), 6.0 % (ff_hot), 3.5 % (fs_cold) | model, each corner, model against extracted |
 | stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted |
 | stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, extracted |
 
@@ -106,8 +106,10 @@ minimum width (the model's write boundary at ss_cold falls to 1.15 sigma, 125,60
 and a via2 left out of the row (LVS fails). `signoff/pending` holds two rows. One is a tool row: signoff
 extracts the drawn row at one wiring capacitance whatever the corner's cap, so the
 estimated wires, which follow the kit's capacitance corner, stand in (crossings,
-"tool:"). The other is the project's own budget for CI, 170 core-minutes of CPU, which
-the whole run misses at 189.1 core-minutes (ci_cpu; design notes, note 20).
+"tool:"). The other is the design review's aim for CI, 120 core-minutes of CPU, which
+the whole run misses at 122.7 core-minutes (1159 s on 8 cores, clean clone; ci_cpu;
+design notes, note 24); it stays inside the plan's budget of 170, over which .ci/run
+fails.
 
 ## Commands
 
@@ -132,8 +134,9 @@ runs `signoff run` whole on both configurations and prints `signoff/pending`):
 the tests. It works with an empty HOME, and it fails when no test runs. `.ci/run`
 prints each bench's and fault's core-seconds (the wall time of each run, at least its
 core time, since every run is one thread), the CPU of each `signoff run`, and the
-whole run's CPU in core-minutes, measured over every child process, against the
-budget of 170 core-minutes.
+whole run's CPU in core-minutes, measured over every child process; the run fails
+over the budget of 170 core-minutes. On a clean clone it took 122.7 core-minutes and
+1159 s on 8 cores (both configurations SIGNOFF PASS).
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then

@@ -117,7 +117,7 @@ README's section "Commands" shows.
 | read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 261.9 mV (335.14 mV mean, 14.64 mV sigma) | `signoff sim readline`, 200 samples | schematic |
 | standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.140 uA | `signoff sim standby`, ff_hot | extracted |
 | supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 137.5 uA | `signoff sim power`, tt | extracted |
-| model read access | within 15 % of the transistors at each corner | 0.7 % (tt), 10.0 % (ss_cold), 5.6 % (ss_hot), 6.6 % (ff_hot), 3.4 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
+| model read access | within 15 % of the transistors at each corner | 0.6 % (tt), 9.6 % (ss_cold), 5.4 % (ss_hot), 6.0 % (ff_hot), 3.5 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
 | stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted |
 | stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted |
 | own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted |
@@ -232,7 +232,8 @@ search or a sampling share one process. It runs in two ways:
 - the read slice (model/read_slice.sp) at 1.4, 1.5, 1.65, 1.8 and 1.95 V: one
   address driver, the extracted rows 5 and 10 with their decoders, one read line
   rising and one falling, each with the other 14 cells of its column, and their
-  receivers. It times each stage of the read.
+  receivers. It times each stage of the read, in steps of at most 50 ps (each stage
+  within 3 ps of 10 ps steps).
 - the write bench and the read-line bench: the nominal point and one shifted run a
   device at the corner's supply, the boundary searches, and at a failure row's corner
   (and, when characterised, wherever a boundary lies within 9 sigma) the refinement
