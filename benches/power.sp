@@ -3,14 +3,17 @@ tonlatch power bench
 .include benches/macro_tb.spice
 .include benches/power_stim.spice
 
+* Start from the checkerboard, as the fill that no cycle is spent on leaves it
+.include benches/power_ic.spice
+
 * Save the supply and storage nodes
 .save v(VDD) i(VDD) v(CLK)
 .include benches/storage_saves.spice
 
-* Simulate a quarter cycle past the 32nd rise
+* Simulate a quarter cycle past the 18th rise
 * By then the last write's feedback has closed, so its cell can be checked.
 .options method=gear klu
-.tran 0.1n {32.25*tclk_ns*1n} 0 0.5n
+.tran 0.1n {18.25*tclk_ns*1n} 0 0.5n
 
 .control
 run
@@ -20,9 +23,9 @@ let half = vdd_end/2
 
 * Average the current over 16 whole periods
 * In each of them every read line and write line toggles and a cell flips.
-meas tran t16 when v(CLK)=$&half rise=16 > /dev/null
-meas tran t32 when v(CLK)=$&half rise=32 > /dev/null
-meas tran iavg avg i(VDD) from=$&t16 to=$&t32 > /dev/null
+meas tran t2 when v(CLK)=$&half rise=2 > /dev/null
+meas tran t18 when v(CLK)=$&half rise=18 > /dev/null
+meas tran iavg avg i(VDD) from=$&t2 to=$&t18 > /dev/null
 
 * Find every storage node's distance from mid-rail
 let split_min = vdd_end

@@ -3,15 +3,18 @@ tonlatch standby bench
 .include benches/macro_tb.spice
 .include benches/standby_stim.spice
 
+* Start with every cell storing 0
+.include benches/standby_ic.spice
+
 * Save the supply and storage nodes
 .save v(VDD) i(VDD) v(CLK)
 .include benches/storage_saves.spice
 
-* Simulate 17 cycles, then 1 us with the clock stopped
+* Simulate one cycle, which raises the write lines, then 1 us with the clock stopped
 * Take the current from a transient, since latches from an operating point can sit
 * metastable.
 .options method=gear klu
-.tran 0.1n {17*tclk_ns*1n+1u} 0 0.5n
+.tran 0.1n {1*tclk_ns*1n+1u} 0 0.5n
 
 .control
 run

@@ -44,12 +44,27 @@ def test_pwl_changes_only_where_level_changes():
     assert text.startswith("PWL(0 0 ")
 
 
-def test_standby_writes_zeros_then_high_write_lines():
+def test_standby_raises_write_lines_over_preset_zeros():
     cyc = patterns.standby_schedule()
-    assert all(c["we"] == 1 and c["d"] == 0 for c in cyc[:16])
-    assert sorted(c["wa"] for c in cyc[:16]) == list(range(16))
+    assert len(cyc) == 1
     last = cyc[-1]
     assert last["we"] == 0 and last["d"] == 0xFF and last["rea"] == 0 and last["reb"] == 0
+    here = os.path.dirname(os.path.abspath(patterns.__file__))
+    with open(os.path.join(here, "standby.sp")) as f:
+        assert ".include benches/standby_ic.spice" in f.read()
+    with open(os.path.join(here, "standby_ic.spice")) as f:
+        text = f.read()
+    assert text == patterns.preset_ic({w: 0 for w in range(16)}, "standby bench")
+    assert text.count("_s)=0 ") == 128
+
+
+def test_preset_sets_each_cell_as_its_word_holds_it():
+    lines = patterns.preset_ic(patterns.checkerboard(), "x").splitlines()[2:]
+    assert len(lines) == 128
+    # word 0 holds 0x55: bit 0 is 1, bit 1 is 0
+    assert lines[0] == ".ic v(xdut.xarr.xr0.xb0_s)={vdd} v(xdut.xarr.xr0.xb0_sb)=0 v(xdut.xarr.xr0.xb0_f)={vdd}"
+    assert lines[1] == ".ic v(xdut.xarr.xr0.xb1_s)=0 v(xdut.xarr.xr0.xb1_sb)={vdd} v(xdut.xarr.xr0.xb1_f)=0"
+    assert lines[8].startswith(".ic v(xdut.xarr.xr1.xb0_s)=0 ")
 
 
 def test_clock_stops_high():
@@ -108,7 +123,7 @@ def test_power_window_toggles_every_read_line_every_cycle():
     cycles = patterns.power_schedule()
     window = power_window()
     assert len(cycles) >= window.stop
-    memory = {}
+    memory = patterns.checkerboard()
     lines = []
     for k, c in enumerate(cycles):
         read = []
@@ -129,12 +144,15 @@ def test_power_window_toggles_every_read_line_every_cycle():
             for port in (0, 1):
                 assert lines[k][port] ^ lines[k - 1][port] == 0xFF, \
                     "cycle %d: port %s read lines hold still" % (k, "AB"[port])
-    assert patterns.power_faults(cycles) == []
+    assert patterns.power_faults(cycles, memory=patterns.checkerboard()) == []
+    # the lead cycles write what their words already hold
+    for c in cycles[:patterns.POWER_FIRST]:
+        assert c["we"] and c["d"] == patterns.checkerboard()[c["wa"]]
 
 
 def test_power_window_writes_alternate_by_word_and_flip_cells():
     cycles = patterns.power_schedule()
-    stored = {}
+    stored = patterns.checkerboard()
     for k, c in enumerate(cycles):
         if k in power_window():
             assert c["we"]
@@ -149,9 +167,12 @@ def test_power_bench_averages_the_window():
     with open(os.path.join(here, "power.sp")) as f:
         deck = f.read()
     assert ".include benches/power_stim.spice" in deck
+    assert ".include benches/power_ic.spice" in deck
     assert "rise=%d " % patterns.POWER_FIRST in deck
     assert "rise=%d " % (patterns.POWER_FIRST + patterns.POWER_CYCLES) in deck
-    assert "{32.25*tclk_ns*1n}" in deck
+    assert "{18.25*tclk_ns*1n}" in deck
+    with open(os.path.join(here, "power_ic.spice")) as f:
+        assert f.read() == patterns.preset_ic(patterns.checkerboard(), "power bench")
     cycles = patterns.power_schedule()
     with open(os.path.join(here, "power_stim.spice")) as f:
         assert f.read() == patterns.stimulus_spice(cycles, "power bench", len(cycles))
@@ -165,7 +186,7 @@ def with_read(cycles, k, port, address):
 
 def with_read_of(cycles, k, port, data):
     """The schedule with one port's read in cycle k moved to a free word holding data."""
-    memory = {}
+    memory = patterns.checkerboard()
     for c in cycles[:k]:
         memory[c["wa"]] = c["d"]
     taken = {cycles[k]["wa"], cycles[k]["rab" if port == "a" else "raa"]}
@@ -177,7 +198,7 @@ def with_read_of(cycles, k, port, data):
 @pytest.mark.parametrize("end", ["first", "last"])
 def test_power_faults_name_one_still_cycle(end, port):
     cycles = patterns.power_schedule()
-    lines = patterns.read_lines(cycles)
+    lines = patterns.read_lines(cycles, patterns.checkerboard())
     i = "ab".index(port)
 
     # Repeat the data of the cycle before the last, or read the first's a cycle early
@@ -187,7 +208,7 @@ def test_power_faults_name_one_still_cycle(end, port):
     else:
         k = power_window()[0]
         still = with_read_of(cycles, k - 1, port, lines[k][i])
-    assert patterns.power_faults(still) == [
+    assert patterns.power_faults(still, memory=patterns.checkerboard()) == [
         "cycle %d: port %s read lines 0xFF hold still" % (k, port.upper())]
 
 
@@ -206,10 +227,12 @@ def test_power_faults_name_a_shared_word_a_read_of_the_written_word_and_a_blank_
     cycles = patterns.power_schedule()
     k = power_window()[3]
     c = cycles[k]
+    preset = patterns.checkerboard()
     assert "cycle %d: both ports read word %d" % (k, c["rab"]) in \
-        patterns.power_faults(with_read(cycles, k, "a", c["rab"]))
+        patterns.power_faults(with_read(cycles, k, "a", c["rab"]), memory=preset)
     assert "cycle %d: port B reads word %d as it is written" % (k, c["wa"]) in \
-        patterns.power_faults(with_read(cycles, k, "b", c["wa"]))
+        patterns.power_faults(with_read(cycles, k, "b", c["wa"]), memory=preset)
+    del preset[7]
     blank = [dict(c, we=0) if c["wa"] == 7 else c for c in cycles]
-    faults = patterns.power_faults(with_read(blank, k, "a", 7))
+    faults = patterns.power_faults(with_read(blank, k, "a", 7), memory=preset)
     assert "cycle %d: port A reads word 7, never written" % k in faults

@@ -263,12 +263,12 @@ figures further on.
 
 | stage | tt | ss_cold | ss_hot | ff_hot | fs_cold |
 |---|---|---|---|---|---|
-| line | 0.0797 / 1.018 / 1.15 | 0.0859 / 1.116 / 1.20 | 0.1001 / 0.953 / 1.28 | 0.0828 / 0.920 / 1.07 | 0.0719 / 1.018 / 1.16 |
-| dec | 0.1205 / 0.914 / 1.56 | 0.1173 / 1.041 / 1.51 | 0.1643 / 0.869 / 1.62 | 0.1187 / 0.834 / 1.52 | 0.1078 / 0.947 / 1.54 |
-| rise | 0.2068 / 0.857 / 1.60 | 0.2289 / 1.076 / 1.40 | 0.2919 / 0.813 / 1.71 | 0.2290 / 0.585 / 1.73 | 0.1714 / 0.992 / 1.35 |
-| rx_rise | 0.0489 / 0.812 / 3.27 | 0.0332 / 1.124 / 2.58 | 0.0415 / 0.976 / 2.51 | 0.0719 / 0.533 / 3.73 | 0.0153 / 1.239 / 2.24 |
-| fall | 0.1506 / 1.038 / 0.91 | 0.1606 / 1.063 / 1.02 | 0.2173 / 1.026 / 0.94 | 0.1442 / 1.000 / 0.85 | 0.1435 / 1.072 / 0.97 |
-| rx_fall | 0.1956 / 0.638 / 2.79 | 0.1405 / 0.905 / 2.25 | 0.3508 / 0.507 / 3.05 | 0.1748 / 0.531 / 2.83 | 0.1871 / 0.683 / 2.76 |
+| line | 0.0766 / 1.064 / 1.04 | 0.0839 / 1.138 / 1.14 | 0.0946 / 0.993 / 1.20 | 0.0815 / 0.939 / 1.02 | 0.0669 / 1.091 / 1.00 |
+| dec | 0.1151 / 0.953 / 1.46 | 0.1172 / 1.050 / 1.48 | 0.1626 / 0.880 / 1.58 | 0.1150 / 0.867 / 1.43 | 0.1116 / 0.934 / 1.56 |
+| rise | 0.2038 / 0.859 / 1.61 | 0.2253 / 1.088 / 1.36 | 0.2889 / 0.817 / 1.71 | 0.3326 / 0.386 / 2.08 | 0.1768 / 0.964 / 1.42 |
+| rx_rise | 0.0529 / 0.785 / 3.41 | 0.0334 / 1.115 / 2.64 | 0.0418 / 0.968 / 2.55 | 0.0662 / 0.552 / 3.73 | 0.0150 / 1.233 / 2.30 |
+| fall | 0.1507 / 1.043 / 0.90 | 0.1608 / 1.067 / 1.01 | 0.2175 / 1.029 / 0.93 | 0.1457 / 0.993 / 0.85 | 0.1435 / 1.082 / 0.95 |
+| rx_fall | 0.2080 / 0.615 / 2.88 | 0.1433 / 0.891 / 2.31 | 0.3435 / 0.513 / 3.04 | 0.1771 / 0.524 / 2.86 | 0.1910 / 0.673 / 2.80 |
 
 The slice holds rows 5 and 10 extracted. The other 14 rows are their decoders and
 cells from the schematic, with their wiring as estimated capacitors taken from the
@@ -365,11 +365,11 @@ The model at each corner's supply, with the whole macro's read access beside it
 
 | corner | VDD (V) | read access, transistors (ns) | read access, model (ns) | error (%) | read margin (mV) | read beta | read failure | write settle (ps) | write beta | write failure | hold margin (mV) | hold sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 1.038 | 1.031 | 0.7 | 644.4 | > 25 | < 1e-12 | 280 | 19.84 | < 2e-12 | 585.9 | 6.24 |
-| ss_cold | 1.50 | 2.488 | 2.736 | 10.0 | 335.0 | 22.46 | < 1e-12 | 1047 | 7.30 | < 2e-12 | 518.3 | 8.99 |
-| ss_hot | 1.50 | 1.930 | 2.038 | 5.6 | 410.0 | > 25 | < 1e-12 | 634 | 14.06 | < 2e-12 | 514.3 | 7.58 |
-| ff_hot | 1.95 | 0.827 | 0.773 | 6.6 | 926.2 | > 25 | < 1e-12 | 202 | > 25 | < 2e-12 | 543.7 | 6.36 |
-| fs_cold | 1.50 | 1.826 | 1.764 | 3.4 | 272.1 | 17.83 | < 1e-12 | 1014 | 6.17 | 3.3e-10 | 589.1 | 10.49 |
+| tt | 1.80 | 1.038 | 1.032 | 0.6 | 644.4 | > 25 | < 1e-12 | 280 | 19.84 | < 2e-12 | 585.9 | 6.24 |
+| ss_cold | 1.50 | 2.488 | 2.728 | 9.6 | 335.0 | 22.46 | < 1e-12 | 1047 | 7.30 | < 2e-12 | 518.3 | 8.99 |
+| ss_hot | 1.50 | 1.930 | 2.034 | 5.4 | 410.0 | > 25 | < 1e-12 | 634 | 14.06 | < 2e-12 | 514.3 | 7.58 |
+| ff_hot | 1.95 | 0.827 | 0.777 | 6.0 | 926.2 | > 25 | < 1e-12 | 202 | > 25 | < 2e-12 | 543.7 | 6.36 |
+| fs_cold | 1.50 | 1.826 | 1.762 | 3.5 | 272.1 | 17.83 | < 1e-12 | 1014 | 6.17 | 3.3e-10 | 589.1 | 10.49 |
 
 The nearest boundary of any corner is the write of 1 at fs_cold, 6.17 sigma, 3.3e-10
 a cell (sampled 2.1e-10 +- 7.4e-11): the slow nMOS pass meets a fast pMOS in I1. It
@@ -381,8 +381,6 @@ length, the old linear tail; refined at the failure rows' corners and, character
 wherever the search along the sensitivity direction ends within 9 sigma; where the
 refined direction finds no nearer point, beta keeps the first):
 
-| corner | boundary | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) | importance sampling |
-|---|---|---|---|---|---|---|
 | corner | boundary | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) | importance sampling |
 |---|---|---|---|---|---|---|
 | tt | read | 44.36 | > 25 | - | - | - |
