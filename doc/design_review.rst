@@ -229,8 +229,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
        ngspice at a time; CI prints each bench's core-seconds and the measured CPU.
      - .ci/run prints each bench's and fault's core-seconds and the whole run's CPU in
        core-minutes: 189.1 core-minutes and 1735 s on 8 cores on a clean clone, over
-       the budget (design notes, note 20); 122.7 core-minutes and 1159 s after R27, and
-       the run now fails over 170. Closed for the 170; R27's 120 stays open.
+       the budget (design notes, note 20); 115.6 core-minutes and 1114 s after R27, and
+       the run now fails over 170. Closed.
    * - R22
      - The boundary method did not fit its budget or its space: only the cell's seven
        devices, one write direction, a write that never flips clamped to the pulse.
@@ -291,9 +291,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - In CI the model computes only what its rows read, the rest under `make
        characterise`; a search's points and a sampling's samples share one ngspice
        process; each fault aims at the shortest row that catches it; the read slice
-       steps at most 50 ps; .ci/run fails over 170 core-minutes.
-     - .ci/run on a clean clone: 125.5, then 122.7 core-minutes (1159 s on 8 cores),
-       both configurations SIGNOFF PASS; bench model 2021 core-seconds and its fault
-       474 (design notes, note 24). Open: the aim of 120 is missed by 2.7
-       core-minutes, the pending row ci_cpu.
-
+       steps at most 50 ps; the power and standby benches start from their stored
+       words by .ic; .ci/run fails over 170 core-minutes.
+     - .ci/run on a clean clone: 125.5, 122.7, then 115.6 core-minutes (1114 s on 8
+       cores), both configurations SIGNOFF PASS; bench model 1888 core-seconds and its
+       fault 499 (design notes, note 24, with what each saving cost). Closed.

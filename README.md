@@ -103,13 +103,10 @@ for it (design notes, note 14), and once more when the drawn row's wiring put th
 write of 1 at 5.84 sigma (note 23). The three planted faults are caught: a
 feedback nMOS gated by WWL (row r5_stored_0: a stored 0 no longer held at ground in hold at ss_cold), a write pass at
 minimum width (the model's write boundary at ss_cold falls to 1.15 sigma, 125,600 ppm)
-and a via2 left out of the row (LVS fails). `signoff/pending` holds two rows. One is a tool row: signoff
+and a via2 left out of the row (LVS fails). `signoff/pending` holds one row, a tool row: signoff
 extracts the drawn row at one wiring capacitance whatever the corner's cap, so the
 estimated wires, which follow the kit's capacitance corner, stand in (crossings,
-"tool:"). The other is the design review's aim for CI, 120 core-minutes of CPU, which
-the whole run misses at 122.7 core-minutes (1159 s on 8 cores, clean clone; ci_cpu;
-design notes, note 24); it stays inside the plan's budget of 170, over which .ci/run
-fails.
+"tool:").
 
 ## Commands
 
@@ -135,8 +132,8 @@ the tests. It works with an empty HOME, and it fails when no test runs. `.ci/run
 prints each bench's and fault's core-seconds (the wall time of each run, at least its
 core time, since every run is one thread), the CPU of each `signoff run`, and the
 whole run's CPU in core-minutes, measured over every child process; the run fails
-over the budget of 170 core-minutes. On a clean clone it took 122.7 core-minutes and
-1159 s on 8 cores (both configurations SIGNOFF PASS).
+over the budget of 170 core-minutes. On a clean clone it took 115.6 core-minutes and
+1114 s on 8 cores (both configurations SIGNOFF PASS; design notes, note 24).
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then

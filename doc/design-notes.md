@@ -24,7 +24,8 @@ name the run that made them (bench, corner, schematic or extracted).
   written sits at VDD - Vt through the nMOS write pass until the wordline has fallen
   and the feedback pass has closed. The guard was right to refuse.
 - Fix: the run stops a quarter cycle after the 32nd rise, and the current is averaged
-  between the 16th and 32nd rises, found on CLK itself.
+  between the 16th and 32nd rises, found on CLK itself. (Since note 24 the bench
+  starts from the checkerboard, and these are the 18th, 2nd and 18th rises.)
 
 ## 3. A stored 0 sits above ground in hold
 
@@ -402,7 +403,7 @@ name the run that made them (bench, corner, schematic or extracted).
   4.10 um height. Should the drawn macro's wiring move
   this boundary under 6.0 sigma, the 1.68 um cell is the answer.
 
-## 24. CI over the project's 120 core-minutes
+## 24. CI over the design review's 120 core-minutes
 
 - Symptom: three clean-clone runs of .ci/run took 164, 189 and 199 core-minutes
   against the plan's 170, and the design review asked for 120 or less before the
@@ -419,19 +420,18 @@ name the run that made them (bench, corner, schematic or extracted).
   | before (note 20) | | 189.1 | 1735 |
   | the model computes in CI only what its rows read, each search's and sampling's points share one ngspice process, and each fault aims at the shortest row that catches it | the curves, every corner's boundaries, the hold sigma and the comparison with samples leave CI for `make characterise`; the feedback-gate fault is caught by a stored 0's level in hold (row r5_stored_0) rather than by write_flip | 125.5 | 1188 |
   | the read slice takes steps of at most 50 ps rather than 10 ps | each stage within 3 ps; the model's read access error moves by at most 0.6 points (9.95 to 9.63 % at ss_cold) | 122.7 | 1159 |
+  | the power and standby benches start from their stored words by .ic (patterns.py writes the .ic with the stimulus) rather than spending 14 and 16 cycles writing them; power keeps the fill's last two cycles before its unchanged 16-cycle window, standby one cycle that raises the write lines before its quiet microsecond | supply current 137.55 to 137.49 uA (power, tt), standby 0.1405 to 0.1396 uA (standby, ff_hot); the power run 396 to 301 core-seconds in CI, standby 304 to 154 | 115.6 | 1114 |
 
-  Bench model now prints 2021 core-seconds (81 runs, five corners) and its fault 474,
+  Bench model now prints 1888 core-seconds (81 runs, five corners) and its fault 499,
   against about 4,600 (the design review's count) and 930 before; every row keeps
-  its figure.
+  its figure, within the changes the table states.
 - Tried and not taken (each a nominal run on this machine, one thread): steps of at
   most 1 ns rather than 0.5 ns in the pattern bench saved 7 % of its CPU (320 s against
   343 s at tt), too little for a coarser simulation of the main function; a quiet
   window in standby shorter than 1 us raises the figure, since the current still falls
   (0.1463 uA 100 to 200 ns after the clock stops, 0.1435 at 200 to 300 ns, 0.1404 at
   900 to 1000 ns, bench standby at ff_hot, extracted).
-- Still missed: 122.7 core-minutes against 120. .ci/run now fails over the plan's 170
-  (R21); at 122.7 core-minutes a 2-core machine takes about an hour of CI's 120. The
-  pattern runs take 41 % of the CPU (nine runs, about 340 s each), the write and read-line samples
-  19 %. The next saving to try: the power and standby benches start from the written
-  state by .ic instead of 16 write cycles (about 5 core-minutes). The row stays in
-  signoff/pending (ci_cpu).
+- Met: 115.6 core-minutes and 1114 s on 8 cores, both configurations SIGNOFF PASS;
+  .ci/run now fails over the plan's 170 (R21). Of the 7,870 core-seconds that CI
+  prints, the pattern runs take 36 % (nine runs, about 320 s each), the model and its
+  fault 30 %, the write and read-line samples 17 %.
