@@ -435,3 +435,14 @@ name the run that made them (bench, corner, schematic or extracted).
   .ci/run now fails over the plan's 170 (R21). Of the 7,870 core-seconds that CI
   prints, the pattern runs take 36 % (nine runs, about 320 s each), the model and its
   fault 30 %, the write and read-line samples 17 %.
+
+## 25. A write failure probability over 1 stopped the plots
+
+- Symptom: `doc/plots.py --model` refused the characterisation of fs_cold: "write_fail
+  must be probabilities (0 to 1)", at 1.95 for 1.4 V.
+- Cause: at 1.4 V, fs_cold, the nominal cell does not settle within a 2 ns pulse, so
+  both write directions have a negative beta (-1.65 and -25 sigma), and the model
+  added their probabilities, 0.95 and 1.
+- Fix: the sum of the directions' probabilities, a bound on either failing, is capped
+  at 1 (model/run_model.py, failure; tests/test_model.py covers two failing
+  directions).
