@@ -7,7 +7,7 @@ PYTHON_EXE ?= $(error PYTHON_EXE, a Python with the klayout module, is not set)
 SAMPLES ?=
 TESTS   ?= tests
 
-.PHONY: all pattern test sim stim netlists layout pictures signoff crossings characterise
+.PHONY: all pattern test sim stim netlists layout lef pictures signoff crossings characterise
 all: pattern
 
 pattern: layout
@@ -32,9 +32,17 @@ netlists:
 
 layout:
 	$(PYTHON_EXE) layout/tl_row.py build/layout/tl_row.gds build/layout/tl_row_stack.gds
+	$(PYTHON_EXE) layout/tonlatch.py build/layout/tonlatch.gds
+	$(PYTHON_EXE) layout/lef.py build/layout/tonlatch.gds build/layout/tonlatch.lef
+
+# Renew the committed LEF abstract from the drawn macro
+lef: layout
+	mkdir -p lef
+	cp build/layout/tonlatch.lef lef/tonlatch.lef
 
 pictures: layout
 	$(PYTHON_EXE) layout/plot_row.py build/layout/tl_row.gds doc/tl_row.png
+	$(PYTHON_EXE) layout/plot_macro.py build/layout/tonlatch.gds doc
 
 signoff: layout
 	signoff run $(CONFIG)

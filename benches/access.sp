@@ -79,8 +79,10 @@ XRXT TRIPN VDDT 0 TRIPN VDDT 0 tl_rx
 + v(xdut.rbla4) v(xdut.rbla5) v(xdut.rbla6) v(xdut.rbla7)
 + v(xdut.rblb0) v(xdut.rblb1) v(xdut.rblb2) v(xdut.rblb3)
 + v(xdut.rblb4) v(xdut.rblb5) v(xdut.rblb6) v(xdut.rblb7)
-+ v(xdut.oa0) v(xdut.oa1) v(xdut.oa2) v(xdut.oa3) v(xdut.oa4) v(xdut.oa5) v(xdut.oa6) v(xdut.oa7)
-+ v(xdut.ob0) v(xdut.ob1) v(xdut.ob2) v(xdut.ob3) v(xdut.ob4) v(xdut.ob5) v(xdut.ob6) v(xdut.ob7)
++ v(xdut.xc0.oa) v(xdut.xc1.oa) v(xdut.xc2.oa) v(xdut.xc3.oa)
++ v(xdut.xc4.oa) v(xdut.xc5.oa) v(xdut.xc6.oa) v(xdut.xc7.oa)
++ v(xdut.xc0.ob) v(xdut.xc1.ob) v(xdut.xc2.ob) v(xdut.xc3.ob)
++ v(xdut.xc4.ob) v(xdut.xc5.ob) v(xdut.xc6.ob) v(xdut.xc7.ob)
 + v(xdut.xarr.xr5.rwla) v(xdut.xarr.xr10.rwla) v(xdut.xarr.xr4.rwla) v(xdut.xarr.xr13.rwla)
 + v(xdut.xarr.xr5.rwlb) v(xdut.xarr.xr10.rwlb) v(xdut.xarr.xr4.rwlb) v(xdut.xarr.xr13.rwlb)
 + v(xdut.xarr.xr5.xda_n) v(xdut.xarr.xr10.xda_n) v(xdut.xarr.xr4.xda_n) v(xdut.xarr.xr13.xda_n)
@@ -109,15 +111,14 @@ let quarter = vsup / 4
 let nbad = 0
 let nedge = 0
 
-* Find every storage node by its flat-row name
+* Find every storage node
+.include benches/storage_nodes.spice
 let found = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach b 0 1 2 3 4 5 6 7
-    let s = -1e9
-    let s = v(xdut.xarr.xr{$r}.xb{$b}_s)[last]
-    if s gt -1e8
-      let found = found + 1
-    end
+foreach node $storage_nodes
+  let s = -1e9
+  let s = v($node)[last]
+  if s gt -1e8
+    let found = found + 1
   end
 end
 echo "storage nodes found: $&found of 128"
@@ -136,6 +137,9 @@ if (trip lt 0.1 * vsup) or (trip gt 0.9 * vsup) or (abs(trip - trip0) gt 1e-3)
 end
 let trip_mv = 1000 * trip
 echo "trip_mv = $&trip_mv"
+
+* Copy the probed nodes to names that the loops can build
+.include benches/access_probes.spice
 
 * Measure every bit of every address change
 let worst = 0
@@ -174,12 +178,12 @@ foreach p a b
         let tpin = min(tpin, tp)
         * Time the rise of the bit's new line
         if bn
-          set ln = xdut.{$p}t{$i}
+          set ln = address_{$p}t{$i}
         else
-          set ln = xdut.{$p}c{$i}
+          set ln = address_{$p}c{$i}
         end
         let tl = -1
-        meas tran tl when v($ln)=$&half rise=last from=$&tb to=$&ta > /dev/null
+        meas tran tl when $ln=$&half rise=last from=$&tb to=$&ta > /dev/null
         if tl le 0
           echo "error: port $p cycle $k line $ln did not rise"
           let nbad = nbad + 1
@@ -195,9 +199,9 @@ foreach p a b
     end
     * Time the new word's NAND4 and wordline
     let tnand = -1
-    meas tran tnand when v(xdut.xarr.xr{$wn}.xd{$p}_n)=$&half fall=last from=$&tb to=$&ta > /dev/null
+    meas tran tnand when nand_{$p}{$wn}=$&half fall=last from=$&tb to=$&ta > /dev/null
     let trwl = -1
-    meas tran trwl when v(xdut.xarr.xr{$wn}.rwl{$p})=$&half rise=last from=$&tb to=$&ta > /dev/null
+    meas tran trwl when wordline_{$p}{$wn}=$&half rise=last from=$&tb to=$&ta > /dev/null
     if (tnand le 0) or (trwl le 0)
       echo "error: port $p cycle $k word $wn: the wordline did not rise"
       let nbad = nbad + 1
@@ -206,8 +210,8 @@ foreach p a b
       * Check the old and new stored bits
       let so = half
       let sn = half
-      meas tran so find v(xdut.xarr.xr{$wo}.xb{$j}_s) at=$&tb > /dev/null
-      meas tran sn find v(xdut.xarr.xr{$wn}.xb{$j}_s) at=$&ta > /dev/null
+      meas tran so find stored_{$wo}_{$j} at=$&tb > /dev/null
+      meas tran sn find stored_{$wn}_{$j} at=$&ta > /dev/null
       if (abs(so - half) lt quarter) or (abs(sn - half) lt quarter)
         echo "error: port $p cycle $k bit $j: a storage node is within VDD/4 of mid-rail"
         let nbad = nbad + 1
@@ -229,8 +233,8 @@ foreach p a b
       * Check OUT holds the old, then the new value
       let ob = -1
       let oa = -1
-      meas tran ob find v(xdut.o{$p}{$j}) at=$&tb > /dev/null
-      meas tran oa find v(xdut.o{$p}{$j}) at=$&ta > /dev/null
+      meas tran ob find out_{$p}{$j} at=$&tb > /dev/null
+      meas tran oa find out_{$p}{$j} at=$&ta > /dev/null
       if (ob lt -0.5) or (oa lt -0.5)
         echo "error: port $p cycle $k bit $j: OUT not sampled"
         let nbad = nbad + 1
@@ -243,9 +247,9 @@ foreach p a b
       let tout = -1
       let tout1 = -1
       let trbl = -1
-      meas tran tout when v(xdut.o{$p}{$j})=$&half $odir=last from=$&tb to=$&ta > /dev/null
-      meas tran tout1 when v(xdut.o{$p}{$j})=$&half $odir=1 from=$&tb to=$&ta > /dev/null
-      meas tran trbl when v(xdut.rbl{$p}{$j})=$&trip $rdir=last from=$&tb to=$&ta > /dev/null
+      meas tran tout when out_{$p}{$j}=$&half $odir=last from=$&tb to=$&ta > /dev/null
+      meas tran tout1 when out_{$p}{$j}=$&half $odir=1 from=$&tb to=$&ta > /dev/null
+      meas tran trbl when readline_{$p}{$j}=$&trip $rdir=last from=$&tb to=$&ta > /dev/null
       if (tout le 0) or (tout1 le 0) or (trbl le 0)
         echo "error: port $p cycle $k bit $j: OUT or the read line did not cross"
         let nbad = nbad + 1

@@ -1,6 +1,8 @@
 * Whole-macro testbench
 .include cells/tonlatch.spice
 .include cells/tl_array.spice
+.include cells/tl_addr.spice
+.include cells/tl_col.spice
 .include cells/tl_row.spice
 .include benches/loads.spice
 

@@ -23,18 +23,17 @@ wrdata pattern_q.txt v(CLK) v(QA0) v(QA1) v(QA2) v(QA3) v(QA4) v(QA5) v(QA6) v(Q
 
 * Find each storage node's distance from mid-rail
 * A node missing from the netlist keeps the sentinel and is not counted.
+.include benches/storage_nodes.spice
 let last = length(time) - 1
 let vdd_end = v(VDD)[last]
 let split_min = vdd_end
 let found = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach b 0 1 2 3 4 5 6 7
-    let s = -1e9
-    let s = v(xdut.xarr.xr{$r}.xb{$b}_s)[last]
-    if s gt -1e8
-      let found = found + 1
-      let split_min = min(split_min, abs(s - vdd_end/2))
-    end
+foreach node $storage_nodes
+  let s = -1e9
+  let s = v($node)[last]
+  if s gt -1e8
+    let found = found + 1
+    let split_min = min(split_min, abs(s - vdd_end/2))
   end
 end
 let split_min_mv = split_min * 1000

@@ -43,7 +43,8 @@ def bit_errors(table, vdd, expected):
 SCHEDULES = {"pattern": patterns.schedule,
              "writehold": patterns.writehold_schedule,
              "disabled": patterns.disabled_schedule,
-             "row": patterns.row_schedule}
+             "row": patterns.row_schedule,
+             "macro": patterns.macro_schedule}
 
 # Benches with fewer rows than words
 ROW_WORDS = {"row": [patterns.ROW_WORD]}

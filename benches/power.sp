@@ -28,16 +28,15 @@ meas tran t18 when v(CLK)=$&half rise=18 > /dev/null
 meas tran iavg avg i(VDD) from=$&t2 to=$&t18 > /dev/null
 
 * Find every storage node's distance from mid-rail
+.include benches/storage_nodes.spice
 let split_min = vdd_end
 let found = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach b 0 1 2 3 4 5 6 7
-    let s = -1e9
-    let s = v(xdut.xarr.xr{$r}.xb{$b}_s)[last]
-    if s gt -1e8
-      let found = found + 1
-      let split_min = min(split_min, abs(s - vdd_end/2))
-    end
+foreach node $storage_nodes
+  let s = -1e9
+  let s = v($node)[last]
+  if s gt -1e8
+    let found = found + 1
+    let split_min = min(split_min, abs(s - vdd_end/2))
   end
 end
 

@@ -29,17 +29,16 @@ meas tran iearly avg i(VDD) from=$&t_early to=$&t_late > /dev/null
 meas tran ilate avg i(VDD) from=$&t_late to=$&tend > /dev/null
 
 * Find the highest stored 0
+.include benches/storage_nodes.spice
 let vdd_end = v(VDD)[last]
 let s0_max = 0
 let found = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach b 0 1 2 3 4 5 6 7
-    let s = -1e9
-    let s = v(xdut.xarr.xr{$r}.xb{$b}_s)[last]
-    if s gt -1e8
-      let found = found + 1
-      let s0_max = max(s0_max, s)
-    end
+foreach node $storage_nodes
+  let s = -1e9
+  let s = v($node)[last]
+  if s gt -1e8
+    let found = found + 1
+    let s0_max = max(s0_max, s)
   end
 end
 

@@ -36,20 +36,21 @@ if t_wbl1 lt t_move
   let t_move = t_wbl1
 end
 
-* Find the split of words 0 and 1
+* Find the split of words 0 and 1, the list's first 16 nodes
+.include benches/storage_nodes.spice
 let split_min = vdd_end
 let found = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach b 0 1 2 3 4 5 6 7
-    let s = -1e9
-    let s = v(xdut.xarr.xr{$r}.xb{$b}_s)[last]
-    if s gt -1e8
-      let found = found + 1
-      if $r lt 2
-        let split_min = min(split_min, abs(s - half))
-      end
+let index = 0
+foreach node $storage_nodes
+  let s = -1e9
+  let s = v($node)[last]
+  if s gt -1e8
+    let found = found + 1
+    if index lt 16
+      let split_min = min(split_min, abs(s - half))
     end
   end
+  let index = index + 1
 end
 let split_min_mv = split_min*1000
 

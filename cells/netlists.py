@@ -251,73 +251,69 @@ def array_netlist():
         lines += ["", "* Word %d (%s)" % (r, format(r, "04b"))]
         lines += wrap(address + COLUMNS + ["tl_row"], "XR%d %s" % (r, " ".join(taps(r))))
 
-    # Estimate the column-line wire
-    lines += ["", "* Column-line wire",
-              "* Every estimated wire scales with the kit's capacitance corner (sw_fox_cap:",
-              "* 0.81 low, 1 typical, 1.19 high), as the extraction can't.",
-              "* Only the run from the last row to the periphery, about 10 um, is estimated",
-              "* here. The run through the rows is part of tl_row's extraction."]
-    for net in COLUMNS[:-2]:
-        lines.append("C%s %s VSS {2f*sw_fox_cap}" % (net, net))
-
-    # Estimate the address-line wire
-    lines += ["", "* Address-line wire",
-              "* Only the run from the last row to its driver, about 10 um, is estimated here.",
-              "* The run through the rows and every decoder's input track are part of",
-              "* tl_row's extraction."]
-    for net in address:
-        lines.append("C%s %s VSS {2f*sw_fox_cap}" % (net, net))
     lines.append(".ends tl_array")
     return "\n".join(lines) + "\n"
 
 
-def macro_netlist():
-    """tonlatch text."""
-    pins = (["CLK", "WE", "WA0", "WA1", "WA2", "WA3"] + ["D%d" % b for b in range(BITS)]
-            + ["REA", "REB", "RAA0", "RAA1", "RAA2", "RAA3", "RAB0", "RAB1", "RAB2", "RAB3"]
-            + ["QA%d" % b for b in range(BITS)] + ["QB%d" % b for b in range(BITS)]
-            + ["VDD", "VSS"])
-    lines = ["* tonlatch register file", GENERATED]
-    lines += wrap(pins[6:], ".subckt tonlatch " + " ".join(pins[:6]))
+COLUMN_PORTS = "D CKL CKLB ENBA ENBB WBL RBLA RBLB QA QB VDD VSS".split()
+ADDRESS_PINS = (["CLK", "WE", "REA", "REB"] + ["WA%d" % i for i in range(4)]
+                + ["RAA%d" % i for i in range(4)] + ["RAB%d" % i for i in range(4)])
+ADDRESS_PORTS = ADDRESS_PINS + address_lines() + ["CKL", "CKLB", "ENBA", "ENBB", "VDD", "VSS"]
 
-    # Place the control and address drivers
-    lines += ["", "* Control and address drivers"]
-    lines.append("XCTRL CLK WE REA REB WEN CKL CKLB ENBA ENBB VDD VSS tl_ctrl")
+
+def column_netlist():
+    """tl_col text: one bit column's periphery, as layout/tl_col.py draws it."""
+    lines = ["* tl_col bit column periphery", GENERATED]
+    lines += wrap(COLUMN_PORTS[6:], ".subckt tl_col " + " ".join(COLUMN_PORTS[:6]))
+    lines += ["", "* Write-data driver", "XWD D CKL CKLB WBL VDD VSS tl_wdrv",
+              "", "* Receivers, keeper on (KEEPB = VSS)",
+              "XRA RBLA VSS ENBA OA VDD VSS tl_rx", "XRB RBLB VSS ENBB OB VDD VSS tl_rx",
+              "", "* Output latches",
+              "XLA OA CKL CKLB QA VDD VSS tl_olat", "XLB OB CKL CKLB QB VDD VSS tl_olat",
+              ".ends tl_col"]
+    return "\n".join(lines) + "\n"
+
+
+def address_netlist():
+    """tl_addr text: the control buffers and the three address drivers."""
+    lines = ["* tl_addr control and address drivers", GENERATED]
+    lines += wrap(ADDRESS_PORTS[16:], ".subckt tl_addr " + " ".join(ADDRESS_PORTS[:16]))
+    lines += ["", "* Clock and enables", "XCTRL CLK WE REA REB WEN CKL CKLB ENBA ENBB VDD VSS tl_ctrl",
+              "", "* Address lines, one driver a port"]
     for instance, port, pin, enable in (("XAW", "W", "WA", "WEN"), ("XAA", "A", "RAA", "REA"),
                                         ("XAB", "B", "RAB", "REB")):
         lines.append("%s %s %s %s %s VDD VSS tl_adrv" % (
             instance, " ".join("%s%d" % (pin, i) for i in range(4)), enable,
             " ".join("%sT%d" % (port, i) for i in range(4)),
             " ".join("%sC%d" % (port, i) for i in range(4))))
+    lines.append(".ends tl_addr")
+    return "\n".join(lines) + "\n"
 
-    # Place the write-data drivers
-    lines += ["", "* Write-data drivers"]
-    for b in range(BITS):
-        lines.append("XWD%d D%d CKL CKLB WBL%d VDD VSS tl_wdrv" % (b, b, b))
+
+def macro_netlist():
+    """tonlatch text: the address block, the array and eight column slices."""
+    pins = (["CLK", "WE", "WA0", "WA1", "WA2", "WA3"] + ["D%d" % b for b in range(BITS)]
+            + ["REA", "REB", "RAA0", "RAA1", "RAA2", "RAA3", "RAB0", "RAB1", "RAB2", "RAB3"]
+            + ["QA%d" % b for b in range(BITS)] + ["QB%d" % b for b in range(BITS)]
+            + ["VDD", "VSS"])
+    lines = ["* tonlatch register file", GENERATED]
+    lines += wrap(pins[6:], ".subckt tonlatch " + " ".join(pins[:6]))
+    lines += ["* Every wire is drawn (layout/tonlatch.py), so no wire is estimated here."]
+
+    # Place the address block
+    lines += ["", "* Control and address drivers"]
+    lines += wrap(ADDRESS_PORTS[1:] + ["tl_addr"], "XADDR " + ADDRESS_PORTS[0])
 
     # Place the array
     lines += ["", "* Array"]
     address = address_lines()
     lines += wrap(address[8:] + COLUMNS + ["tl_array"], "XARR " + " ".join(address[:8]))
 
-    # Place the receivers and output latches
-    lines += ["", "* Receivers, keeper on (KEEPB = VSS)"]
-    for port in "AB":
-        for b in range(BITS):
-            lines.append("XR%s%d RBL%s%d VSS ENB%s O%s%d VDD VSS tl_rx"
-                         % (port, b, port, b, port, port, b))
-    lines += ["", "* Output latches"]
-    for port in "AB":
-        for b in range(BITS):
-            lines.append("XL%s%d O%s%d CKL CKLB Q%s%d VDD VSS tl_olat"
-                         % (port, b, port, b, port, b))
-
-    # Estimate the clock and enable wire
-    lines += ["", "* Clock and enable wire",
-              "* About 150 um each across the periphery. The receiver outputs are short and",
-              "* left out."]
-    lines += ["CCKL CKL VSS {30f*sw_fox_cap}", "CCKLB CKLB VSS {30f*sw_fox_cap}",
-              "CENBA ENBA VSS {20f*sw_fox_cap}", "CENBB ENBB VSS {20f*sw_fox_cap}"]
+    # Place the column slices
+    lines += ["", "* Column periphery, one slice a bit"]
+    for b in range(BITS):
+        lines.append("XC%d D%d CKL CKLB ENBA ENBB WBL%d RBLA%d RBLB%d QA%d QB%d VDD VSS tl_col"
+                     % (b, b, b, b, b, b, b))
     lines.append(".ends tonlatch")
     return "\n".join(lines) + "\n"
 
@@ -339,9 +335,10 @@ def main(source, target=None):
     row, devices = row_netlist(source)
     stack, stack_devices = stack_netlist(source)
     outputs = (("tl_row.spice", row), ("tl_row_stack.spice", stack),
-               ("tl_array.spice", array_netlist()), ("tonlatch.spice", macro_netlist()))
+               ("tl_array.spice", array_netlist()), ("tl_col.spice", column_netlist()),
+               ("tl_addr.spice", address_netlist()), ("tonlatch.spice", macro_netlist()))
 
-    # Write the four netlists
+    # Write the netlists
     for name, text in outputs:
         path = os.path.join(target, name)
         with open(path, "w") as f:

@@ -25,20 +25,20 @@ LAYERS = [
 ]
 
 
-def view(gds):
+def view(gds, layers=LAYERS):
     v = lay.LayoutView()
     v.set_config("background-color", "#ffffff")
     v.set_config("grid-visible", "false")
     v.set_config("text-visible", "false")
     v.load_layout(gds, False)
     v.clear_layers()
-    for (layer, datatype), colour, name in LAYERS:
+    for (layer, datatype), colour, name in layers:
         node = lay.LayerPropertiesNode()
         node.source = "%d/%d@1" % (layer, datatype)
         node.name = name
         node.fill_color = colour
         node.frame_color = colour
-        node.dither_pattern = 1 if name == "nwell" else 5
+        node.dither_pattern = 1 if name in ("nwell", "met4") else 5
         node.transparent = True
         v.insert_layer(v.end_layers(), node)
     v.max_hier()

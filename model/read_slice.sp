@@ -5,6 +5,12 @@ tonlatch model read slice: both ports from word 5 to word 10
 * the old word's 0 to the new word's 1, RBLA0 falls from 1 to 0. Rows 5 and 10 are
 * drawn rows; the other 14 words are their decoders on the same address lines.
 .param tstep=2n
+* Wire that the slice leaves out: estimates, which the model replaces by the drawn
+* macro's extraction less its two rows when the macro is extracted
+.param c_line={19f*sw_fox_cap}
+.param c_pair={6.2f*sw_fox_cap}
+.param c_rbl={16f*sw_fox_cap}
+.param c_face={3.1f*sw_fox_cap}
 VDD VDD 0 {vdd}
 
 * Control: decode phase, both ports enabled
@@ -30,36 +36,36 @@ XBDR RAA0 RAA1 RAA2 RAA3 REB BT0 BT1 BT2 BT3 BC0 BC1 BC2 BC3 VDD 0 tl_adrv
 * to ground 2 fF past the last row and 0.4 fF a row, and 1.5 fF for the decoder-input
 * track of each of the 7 rows that tap the line; 0.44 fF a row to each neighbour line,
 * which in the order T0 C0 T1 C1 ... moves the opposite way.
-CAT0 AT0 0 {19f*sw_fox_cap}
-CAT1 AT1 0 {19f*sw_fox_cap}
-CAT2 AT2 0 {19f*sw_fox_cap}
-CAT3 AT3 0 {19f*sw_fox_cap}
-CAC0 AC0 0 {19f*sw_fox_cap}
-CAC1 AC1 0 {19f*sw_fox_cap}
-CAC2 AC2 0 {19f*sw_fox_cap}
-CAC3 AC3 0 {19f*sw_fox_cap}
-CBT0 BT0 0 {19f*sw_fox_cap}
-CBT1 BT1 0 {19f*sw_fox_cap}
-CBT2 BT2 0 {19f*sw_fox_cap}
-CBT3 BT3 0 {19f*sw_fox_cap}
-CBC0 BC0 0 {19f*sw_fox_cap}
-CBC1 BC1 0 {19f*sw_fox_cap}
-CBC2 BC2 0 {19f*sw_fox_cap}
-CBC3 BC3 0 {19f*sw_fox_cap}
-CAT0AC0 AT0 AC0 {6.2f*sw_fox_cap}
-CAC0AT1 AC0 AT1 {6.2f*sw_fox_cap}
-CAT1AC1 AT1 AC1 {6.2f*sw_fox_cap}
-CAC1AT2 AC1 AT2 {6.2f*sw_fox_cap}
-CAT2AC2 AT2 AC2 {6.2f*sw_fox_cap}
-CAC2AT3 AC2 AT3 {6.2f*sw_fox_cap}
-CAT3AC3 AT3 AC3 {6.2f*sw_fox_cap}
-CBT0BC0 BT0 BC0 {6.2f*sw_fox_cap}
-CBC0BT1 BC0 BT1 {6.2f*sw_fox_cap}
-CBT1BC1 BT1 BC1 {6.2f*sw_fox_cap}
-CBC1BT2 BC1 BT2 {6.2f*sw_fox_cap}
-CBT2BC2 BT2 BC2 {6.2f*sw_fox_cap}
-CBC2BT3 BC2 BT3 {6.2f*sw_fox_cap}
-CBT3BC3 BT3 BC3 {6.2f*sw_fox_cap}
+CAT0 AT0 0 {c_line}
+CAT1 AT1 0 {c_line}
+CAT2 AT2 0 {c_line}
+CAT3 AT3 0 {c_line}
+CAC0 AC0 0 {c_line}
+CAC1 AC1 0 {c_line}
+CAC2 AC2 0 {c_line}
+CAC3 AC3 0 {c_line}
+CBT0 BT0 0 {c_line}
+CBT1 BT1 0 {c_line}
+CBT2 BT2 0 {c_line}
+CBT3 BT3 0 {c_line}
+CBC0 BC0 0 {c_line}
+CBC1 BC1 0 {c_line}
+CBC2 BC2 0 {c_line}
+CBC3 BC3 0 {c_line}
+CAT0AC0 AT0 AC0 {c_pair}
+CAC0AT1 AC0 AT1 {c_pair}
+CAT1AC1 AT1 AC1 {c_pair}
+CAC1AT2 AC1 AT2 {c_pair}
+CAT2AC2 AT2 AC2 {c_pair}
+CAC2AT3 AC2 AT3 {c_pair}
+CAT3AC3 AT3 AC3 {c_pair}
+CBT0BC0 BT0 BC0 {c_pair}
+CBC0BT1 BC0 BT1 {c_pair}
+CBT1BC1 BT1 BC1 {c_pair}
+CBC1BT2 BC1 BT2 {c_pair}
+CBT2BC2 BT2 BC2 {c_pair}
+CBC2BT3 BC2 BT3 {c_pair}
+CBT3BC3 BT3 BC3 {c_pair}
 
 * Rows 5 and 10
 XR5 0 0 0 0 AT0 AC1 AT2 AC3 BT0 BC1 BT2 BC3
@@ -134,43 +140,43 @@ CWLB15 WLB15 0 {25f*sw_fox_cap}
 
 * Read lines: receivers, keeper on; wire of 16 rows
 XRX0 RBLA0 0 ENBA OUT0 VDD 0 tl_rx
-CRBLA0 RBLA0 0 {16f*sw_fox_cap}
+CRBLA0 RBLA0 0 {c_rbl}
 XRX1 RBLA1 0 ENBA OUT1 VDD 0 tl_rx
-CRBLA1 RBLA1 0 {16f*sw_fox_cap}
+CRBLA1 RBLA1 0 {c_rbl}
 XRX2 RBLA2 0 ENBA OUT2 VDD 0 tl_rx
-CRBLA2 RBLA2 0 {16f*sw_fox_cap}
+CRBLA2 RBLA2 0 {c_rbl}
 XRX3 RBLA3 0 ENBA OUT3 VDD 0 tl_rx
-CRBLA3 RBLA3 0 {16f*sw_fox_cap}
+CRBLA3 RBLA3 0 {c_rbl}
 XRX4 RBLA4 0 ENBA OUT4 VDD 0 tl_rx
-CRBLA4 RBLA4 0 {16f*sw_fox_cap}
+CRBLA4 RBLA4 0 {c_rbl}
 XRX5 RBLA5 0 ENBA OUT5 VDD 0 tl_rx
-CRBLA5 RBLA5 0 {16f*sw_fox_cap}
+CRBLA5 RBLA5 0 {c_rbl}
 XRX6 RBLA6 0 ENBA OUT6 VDD 0 tl_rx
-CRBLA6 RBLA6 0 {16f*sw_fox_cap}
+CRBLA6 RBLA6 0 {c_rbl}
 XRX7 RBLA7 0 ENBA OUT7 VDD 0 tl_rx
-CRBLA7 RBLA7 0 {16f*sw_fox_cap}
+CRBLA7 RBLA7 0 {c_rbl}
 XRY0 RBLB0 0 ENBB OUTB0 VDD 0 tl_rx
-CRBLB0 RBLB0 0 {16f*sw_fox_cap}
+CRBLB0 RBLB0 0 {c_rbl}
 XRY1 RBLB1 0 ENBB OUTB1 VDD 0 tl_rx
-CRBLB1 RBLB1 0 {16f*sw_fox_cap}
+CRBLB1 RBLB1 0 {c_rbl}
 XRY2 RBLB2 0 ENBB OUTB2 VDD 0 tl_rx
-CRBLB2 RBLB2 0 {16f*sw_fox_cap}
+CRBLB2 RBLB2 0 {c_rbl}
 XRY3 RBLB3 0 ENBB OUTB3 VDD 0 tl_rx
-CRBLB3 RBLB3 0 {16f*sw_fox_cap}
+CRBLB3 RBLB3 0 {c_rbl}
 XRY4 RBLB4 0 ENBB OUTB4 VDD 0 tl_rx
-CRBLB4 RBLB4 0 {16f*sw_fox_cap}
+CRBLB4 RBLB4 0 {c_rbl}
 XRY5 RBLB5 0 ENBB OUTB5 VDD 0 tl_rx
-CRBLB5 RBLB5 0 {16f*sw_fox_cap}
+CRBLB5 RBLB5 0 {c_rbl}
 XRY6 RBLB6 0 ENBB OUTB6 VDD 0 tl_rx
-CRBLB6 RBLB6 0 {16f*sw_fox_cap}
+CRBLB6 RBLB6 0 {c_rbl}
 XRY7 RBLB7 0 ENBB OUTB7 VDD 0 tl_rx
-CRBLB7 RBLB7 0 {16f*sw_fox_cap}
+CRBLB7 RBLB7 0 {c_rbl}
 
 * Facing read lines of mirrored columns, 0.22 fF a row in the 14 rows left out
-CRBLB01 RBLB0 RBLB1 {3.1f*sw_fox_cap}
-CRBLB23 RBLB2 RBLB3 {3.1f*sw_fox_cap}
-CRBLB45 RBLB4 RBLB5 {3.1f*sw_fox_cap}
-CRBLB67 RBLB6 RBLB7 {3.1f*sw_fox_cap}
+CRBLB01 RBLB0 RBLB1 {c_face}
+CRBLB23 RBLB2 RBLB3 {c_face}
+CRBLB45 RBLB4 RBLB5 {c_face}
+CRBLB67 RBLB6 RBLB7 {c_face}
 
 * Other 14 cells of bits 0 and 1, idle
 XWBI 0 WWLBI VDD 0 tl_wwlb

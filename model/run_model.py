@@ -46,7 +46,8 @@ WRITE_DIRECTIONS = ("1", "0")
 
 # The read's space and the hold's cell: (deck instance, cell, device)
 READ_DEVICES = [("xb0", "tl_bit", "XMRA"), ("xb0", "tl_bit", "XMP3"),
-                ("xrx", "tl_rx", "XMN1"), ("xrx", "tl_rx", "XMP1")]
+                ("xrx", "tl_rx", "XMN1A"), ("xrx", "tl_rx", "XMN1B"), ("xrx", "tl_rx", "XMN1C"),
+                ("xrx", "tl_rx", "XMN1D"), ("xrx", "tl_rx", "XMP1")]
 HOLD_CELL = ("xc", "tl_bit")
 
 BENCHES = {"write": "benches/write.sp", "readline": "benches/readline.sp",
@@ -129,6 +130,72 @@ def read_cells(netlist):
                 words[0], drain, gate, source, body, kind.lower(),
                 spice_number(sizes["w"]), spice_number(sizes["l"]))
     return cells
+
+
+def read_capacitors(netlist, cell):
+    """[(net, net, F)] of the capacitors of one subcircuit, nets in lower case."""
+    found, inside = [], False
+    for number, line in logical_lines(netlist):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head.startswith("c"):
+            if len(words) < 4:
+                raise model.ModelError("%s line %d: a capacitor needs two nets and a value" % (netlist, number))
+            found.append((words[1].lower(), words[2].lower(), spice_number(words[3].lower())))
+    return found
+
+
+# The read slice's lines and the rows it places, as model/read_slice.sp wires them
+SLICE_ROWS = (5, 10)
+SLICE_PORTS = "AB"
+
+
+def slice_lines():
+    """The read ports' address lines, in their order over each decoder."""
+    return ["%s%s%d" % (port, kind, i) for port in SLICE_PORTS for i in range(4) for kind in "TC"]
+
+
+def wire_between(caps, group, other):
+    """Capacitance from the nets of GROUP to the nets of OTHER (None: to any net
+    outside GROUP)."""
+    total = 0.0
+    for a, b, c in caps:
+        for x, y in ((a, b), (b, a)):
+            if x in group and (y not in group if other is None else y in other):
+                total += c
+    return total
+
+
+def slice_wire(macro, row):
+    """The read slice's wire from the macro's extraction, less what its two extracted
+    rows already hold: {parameter: F}. A row's decoder input joins the line it taps."""
+    lines = slice_lines()
+    own = lambda net, r: {net} | ({"%s%d" % (net[0], int(net[2]))} if (r >> int(net[2])) & 1 == (net[1] == "t") else set())
+    ground, pair = [], []
+    for k, name in enumerate(lines):
+        net = name.lower()
+        rows = sum(wire_between(row, own(net, r), None) for r in SLICE_ROWS)
+        ground.append(wire_between(macro, {net}, None) - rows)
+        if k % 8 != 7:
+            nxt = lines[k + 1].lower()
+            pair.append(wire_between(macro, {net}, {nxt})
+                        - sum(wire_between(row, own(net, r), own(nxt, r)) for r in SLICE_ROWS))
+    read = ["rbl%s%d" % (port.lower(), b) for port in SLICE_PORTS for b in range(8)]
+    rbl = [wire_between(macro, {n}, None) - 2 * wire_between(row, {n}, None) for n in read]
+    face = [wire_between(macro, {"rblb%d" % b}, {"rblb%d" % (b + 1)})
+            - 2 * wire_between(row, {"rblb%d" % b}, {"rblb%d" % (b + 1)}) for b in (0, 2, 4, 6)]
+    mean = lambda values: sum(values) / len(values)
+    # Each coupling also sits in its nets' totals: take it out of the part to ground
+    wire = {"c_pair": mean(pair), "c_face": mean(face)}
+    wire["c_line"] = mean(ground) - 2 * wire["c_pair"] * 14 / 16
+    wire["c_rbl"] = mean(rbl) - wire["c_face"] / 2
+    if min(wire.values()) <= 0:
+        raise model.ModelError("slice wire from the macro's extraction is not positive: %s" % wire)
+    return wire
 
 
 # Spaces
@@ -234,10 +301,19 @@ def expand(path, listed, seen=()):
     return out
 
 
-def bench_parts(path, vdd, env, listed):
+def flat_names(lines, instance):
+    """Probe names on an extracted, flat instance: xdut.xarr.xr5.xb0_s becomes
+    xdut.xarr_xr5_xb0_s, as signoff rewrites a deck bench (a command bench is not)."""
+    pattern = re.compile(r"(?i)(?<![\w.])(%s\.)((?:x[\w\[\]]*\.)+)" % re.escape(instance))
+    return [pattern.sub(lambda m: m.group(1) + m.group(2).replace(".", "_"), line) for line in lines]
+
+
+def bench_parts(path, vdd, env, listed, flat=()):
     """A bench's circuit (title, corner header at vdd, the netlist, its elements) and
-    the body of its .control section."""
+    the body of its .control section; FLAT names the instances of extracted cells."""
     body = expand(path, listed)
+    for instance in flat:
+        body = flat_names(body, instance)
     control = [i for i, l in enumerate(body) if l.strip().lower() == ".control"]
     ends = [i for i, l in enumerate(body) if l.strip().lower() == ".endc"]
     if not body or len(control) != 1 or len(ends) != 1 or ends[0] < control[0]:
@@ -246,6 +322,17 @@ def bench_parts(path, vdd, env, listed):
     circuit.append(".include %s" % env["SIGNOFF_NETLIST"])
     circuit += body[1:control[0]]
     return circuit, body[control[0] + 1:ends[0]]
+
+
+def with_wire(circuit, wire):
+    """The slice's circuit with its .param defaults of the wire replaced by WIRE's."""
+    out = []
+    for line in circuit:
+        match = re.match(r"^\.param\s+(c_\w+)\s*=", line.strip(), re.IGNORECASE)
+        if match and match.group(1).lower() in wire:
+            line = ".param %s=%.6g" % (match.group(1), wire[match.group(1).lower()])
+        out.append(line)
+    return out
 
 
 def batch_text(circuit, control, space, shifts):
@@ -340,6 +427,14 @@ class Runner:
     def __init__(self, env, cells):
         self.env = env
         self.listed = set(cells)
+        # The macro's extraction is flat: it holds transistors of its own
+        self.flat = ("xdut",) if cells.get("tonlatch") else ()
+        self.wire = {}
+        if self.flat:
+            self.wire = slice_wire(read_capacitors(env["SIGNOFF_NETLIST"], "tonlatch"),
+                                   read_capacitors(env["SIGNOFF_NETLIST"], "tl_row"))
+            say("read slice wire from the macro's extraction: %s"
+                % ", ".join("%s %.2f fF" % (k, v * 1e15) for k, v in sorted(self.wire.items())))
         self.count = 0
         self.processes = 0
         self.lock = threading.Lock()
@@ -369,7 +464,9 @@ class Runner:
         """Figures of each point (shifts in V, one a device of space) in one process;
         the points after one that quit rerun in a fresh process. Results are figure
         dicts, or a ModelError for a point that quit."""
-        circuit, control = bench_parts(BENCHES[bench], vdd, self.env, self.listed)
+        circuit, control = bench_parts(BENCHES[bench], vdd, self.env, self.listed, self.flat)
+        if bench == "slice":
+            circuit = with_wire(circuit, self.wire)
         results = []
         while len(results) < len(shifts):
             rest = shifts[len(results):]

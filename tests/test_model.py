@@ -465,3 +465,43 @@ def test_ci_computes_each_failure_row_at_its_own_corner():
 ])
 def test_active_devices_carry_the_gradient_in_either_order(gradient, chosen):
     assert run_model.active_devices(gradient, share=0.99) == chosen
+
+
+# The flat macro
+def test_flat_names_follow_the_extraction():
+    lines = ["let s = v(xdut.xarr.xr5.xb0_s)[last]", ".save v(xdut.xc0.oa) v(xdut.at0)",
+             "meas tran t when v(XDUT.XARR.XR10.RWLA)=0.9"]
+    assert run_model.flat_names(lines, "xdut") == [
+        "let s = v(xdut.xarr_xr5_xb0_s)[last]", ".save v(xdut.xc0_oa) v(xdut.at0)",
+        "meas tran t when v(XDUT.XARR_XR10_RWLA)=0.9"]
+
+
+def uniform_wire(line, pair, track, rbl, face):
+    """Capacitors of a row or a macro: every line LINE to VSS and PAIR to its
+    neighbour, every decoder input TRACK, every read line RBL, facing RBLB pairs FACE."""
+    caps = []
+    for port in "ab":
+        names = ["%s%s%d" % (port, kind, i) for i in range(4) for kind in "tc"]
+        caps += [(n, "vss", line) for n in names]
+        caps += [(a, b, pair) for a, b in zip(names, names[1:])]
+        caps += [("%s%d" % (port, i), "vss", track) for i in range(4)]
+        caps += [("rbl%s%d" % (port, b), "vss", rbl) for b in range(8)]
+    caps += [("rblb%d" % b, "rblb%d" % (b + 1), face) for b in (0, 2, 4, 6)]
+    return caps
+
+
+def test_slice_wire_is_the_macro_less_its_two_rows():
+    row = uniform_wire(line=0.4e-15, pair=0.44e-15, track=1.5e-15, rbl=1.0e-15, face=0.2e-15)
+    macro = uniform_wire(line=30e-15, pair=8e-15, track=0, rbl=20e-15, face=4e-15)
+    wire = run_model.slice_wire(macro, row)
+    assert wire["c_pair"] == pytest.approx(8e-15 - 2 * 0.44e-15)
+    assert wire["c_face"] == pytest.approx(4e-15 - 2 * 0.2e-15)
+    # each line is tapped by one of the two rows, whose input track joins it
+    assert wire["c_line"] == pytest.approx(30e-15 - 2 * 0.4e-15 - 1.5e-15)
+    assert wire["c_rbl"] == pytest.approx(20e-15 - 2 * 1.0e-15)
+
+
+def test_slice_wire_refuses_a_macro_smaller_than_its_rows():
+    row = uniform_wire(line=5e-15, pair=1e-15, track=1e-15, rbl=5e-15, face=1e-15)
+    with pytest.raises(model.ModelError):
+        run_model.slice_wire(row, row)

@@ -154,11 +154,27 @@ def test_array_taps_each_row_by_its_address():
     assert len(rows) == 16 and len(set(tuple(r.split()[1:13]) for r in rows)) == 16
 
 
-def test_array_estimates_only_the_address_wire_outside_the_rows():
-    caps = [line.split() for line in netlists.array_netlist().splitlines() if line.startswith("C")]
-    address = {c[1]: c[3] for c in caps if c[1] in netlists.address_lines()}
-    assert sorted(address) == sorted(netlists.address_lines())
-    assert set(address.values()) == {"{2f*sw_fox_cap}"}
+def test_drawn_levels_estimate_no_wire():
+    for text in (netlists.array_netlist(), netlists.macro_netlist(),
+                 netlists.column_netlist(), netlists.address_netlist()):
+        assert not [line for line in text.splitlines() if line[:1] and line[0] in "CcRr"]
+
+
+def test_macro_places_the_address_block_array_and_eight_slices():
+    statements = netlists.macro_netlist().replace("\n+", "").splitlines()
+    instances = [line.split() for line in statements if line.startswith("X")]
+    assert [i[0] for i in instances] == ["XADDR", "XARR"] + ["XC%d" % b for b in range(8)]
+    assert instances[0][1:-1] == netlists.ADDRESS_PORTS and instances[0][-1] == "tl_addr"
+    assert instances[4][1:] == ["D2", "CKL", "CKLB", "ENBA", "ENBB", "WBL2", "RBLA2", "RBLB2",
+                                "QA2", "QB2", "VDD", "VSS", "tl_col"]
+
+
+def test_column_slice_ports_and_blocks():
+    statements = netlists.column_netlist().replace("\n+", "").splitlines()
+    subckt = [line for line in statements if line.startswith(".subckt")][0].split()
+    assert subckt[2:] == netlists.COLUMN_PORTS
+    cells = [line.split()[-1] for line in statements if line.startswith("X")]
+    assert cells == ["tl_wdrv", "tl_rx", "tl_rx", "tl_olat", "tl_olat"]
 
 
 def test_stack_is_four_rows_on_their_address_lines():
@@ -199,6 +215,7 @@ def test_a_changed_leaf_port_order_fails(tmp_path):
 
 def test_generated_netlists_equal_the_committed_ones(tmp_path):
     assert netlists.main(CELLS, str(tmp_path)) == 128
-    for name in ("tl_row.spice", "tl_row_stack.spice", "tl_array.spice", "tonlatch.spice"):
+    for name in ("tl_row.spice", "tl_row_stack.spice", "tl_array.spice", "tl_col.spice",
+                 "tl_addr.spice", "tonlatch.spice"):
         with open(os.path.join(CELLS, name)) as committed:
             assert (tmp_path / name).read_text() == committed.read()

@@ -236,3 +236,77 @@ def test_power_faults_name_a_shared_word_a_read_of_the_written_word_and_a_blank_
     blank = [dict(c, we=0) if c["wa"] == 7 else c for c in cycles]
     faults = patterns.power_faults(with_read(blank, k, "a", 7), memory=preset)
     assert "cycle %d: port A reads word 7, never written" % k in faults
+
+
+MACRO_BENCHES = ["pattern", "power", "standby", "disabled", "writehold", "access"]
+
+
+def bench_text(name):
+    """A bench with its project includes read in, as signoff reads it."""
+    here = os.path.dirname(os.path.abspath(patterns.__file__))
+    root = os.path.dirname(here)
+    with open(os.path.join(here, name)) as f:
+        text = f.read()
+    return re.sub(r"(?m)^\.include (benches/\S+)",
+                  lambda match: bench_text(os.path.relpath(os.path.join(root, match[1]), here)),
+                  text)
+
+
+def macro_names(text):
+    return re.findall(r"(?i)(?<![\w.])xdut\.[^\s()=,]*", text)
+
+
+def saved(text):
+    names = set()
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if line.lower().startswith(".save"):
+            names.update(n.lower() for n in re.findall(r"v\(([^)]+)\)", line))
+    return names
+
+
+def test_storage_list_runs_word_by_word():
+    here = os.path.dirname(os.path.abspath(patterns.__file__))
+    with open(os.path.join(here, "storage_nodes.spice")) as f:
+        text = f.read()
+    assert text == patterns.storage_list()
+    nodes = macro_names(text)
+    assert nodes == patterns.storage_nodes() and len(nodes) == 128
+    # words 0 and 1, which disabled and writehold judge, are the first 16
+    assert all(re.match(r"xdut\.xarr\.xr[01]\.", node) for node in nodes[:16])
+    assert not any(re.match(r"xdut\.xarr\.xr[01]\.", node) for node in nodes[16:])
+
+
+@pytest.mark.parametrize("bench", MACRO_BENCHES)
+def test_macro_bench_names_every_node_literally(bench):
+    deck = bench_text(bench + ".sp")
+    names = macro_names(deck)
+    assert names
+    assert [name for name in names if "$" in name] == []
+    assert ".include benches/storage_nodes.spice" in open(
+        os.path.join(os.path.dirname(os.path.abspath(patterns.__file__)), bench + ".sp")).read()
+    assert "foreach node $storage_nodes" in deck
+    assert 'echo "storage nodes found: $&found of 128"' in deck
+    # a probe through a variable takes it only from a list of literal names
+    for variable in re.findall(r"v\(\$(\w+)\)", deck):
+        assert re.search(r"(?m)^\s*foreach %s (\$storage_nodes|(xdut\.\S+ ?)+)$" % variable, deck)
+
+
+def test_access_probes_copy_saved_nodes():
+    here = os.path.dirname(os.path.abspath(patterns.__file__))
+    with open(os.path.join(here, "access_probes.spice")) as f:
+        text = f.read()
+    assert text == patterns.access_probes()
+    deck = bench_text("access.sp")
+    copies = re.findall(r"(?m)^let (\w+) = v\(([^)]+)\)$", text)
+    assert len(copies) == 16 + 16 + 32 + 32
+    for _, node in copies:
+        assert node.lower() in saved(deck), node
+    assert ("out_a3", "xdut.xc3.oa") in copies and ("out_b7", "xdut.xc7.ob") in copies
+    assert ("stored_13_2", "xdut.xarr.xr13.xb2_s") in copies
+
+
+def test_access_probe_words_are_the_saved_words():
+    deck = bench_text("access.sp")
+    for p in patterns.PORTS:
+        words = {int(w) for w in re.findall(r"xdut\.xarr\.xr(\d+)\.xd%s_n" % p, " ".join(saved(deck)))}
+        assert words == set(patterns.ACCESS_WORDS)
