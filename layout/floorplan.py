@@ -9,7 +9,7 @@ RAILS = [(0.0, "VSS"), (-4.5, "VDD"), (-9.0, "VSS"), (-13.5, "VDD"), (-18.0, "VS
 BOTTOM = -18.44       # the macro's bottom edge, where the signal pins end
 
 # Latch clocks and clamp enables, metal 3 along the whole periphery
-BUS = {"CKL": -0.85, "CKLB": -1.55, "ENBA": -2.25, "ENBB": -2.95}
+BUS = {"CKL": -0.85, "ENBA": -1.55, "CKLB": -2.25, "ENBB": -2.95}
 BUS_WIDTH = 0.40
 
 # Edge profile of a periphery row, in its distance d from its VSS rail (VDD at

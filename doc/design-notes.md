@@ -446,3 +446,81 @@ name the run that made them (bench, corner, schematic or extracted).
 - Fix: the sum of the directions' probabilities, a bound on either failing, is capped
   at 1 (model/run_model.py, failure; tests/test_model.py covers two failing
   directions).
+
+## 26. The drawn receiver trips 20 mV higher, and read access missed its budget
+
+- Symptom: read access at ss_cold on the whole extraction was 2.93 ns (bench access,
+  ss_cold, extracted macro), against 2.49 ns with the row extracted and the periphery
+  on estimated wires, and against the plan's budget of 2.6 ns; the limit is 5 ns. The
+  worst edge is a read of 1 after 0: the read line reaches the receiver's trip 2.00 ns
+  after the address, and the receiver output falls 0.93 ns later (0.61 ns before).
+  Standby at ff_hot rose from 0.140 to 0.183 uA.
+- Cause: the receiver's 5.04 um low-Vt pull-down cannot stand in a 4.5 um periphery
+  row, so tl_col draws it as four 1.26 um fingers. The kit models low-Vt nMOS at L 0.15
+  um in width bins (0.42 to 1, 1 to 3, 3 to 5, 5 to 7 um); a 1.26 um finger falls in
+  the 1 to 3 um bin, which is weaker near its threshold and leaks twice as much as the
+  5 to 7 um bin. Trip point with the 0.84/0.3 um pMOS, ss, -20 C, 1.5 V (one operating
+  point, input tied to output): 488.7 mV for one 5.04 um device, 508.0 mV for four
+  1.26 um fingers, 513.7 mV for six of 0.84 um, 511.9 mV for five of 1.0 um. The read
+  line rises slowly near its high, so 19 mV more trip costs most of the delay. The
+  drawn periphery's own wiring (the receiver outputs 3.8 fF, the read lines 19.7 fF
+  in all) costs the rest.
+- Fix: tl_rx's schematic is typed as drawn, four 1.26 um fingers, so every bench sees
+  the drawn receiver (readline, access, the model's read slice). Attempts at the 2.6
+  ns budget, each bench access at ss_cold on the whole extraction with the receivers
+  changed in the extracted netlist:
+
+  | attempt | read access, ss_cold |
+  |---|---|
+  | as drawn: four 1.26 um fingers, pMOS 0.84/0.3 um | 2.93 ns |
+  | six 1.26 um fingers (trip 499 mV, 50 % more gate on the read line) | 2.98 ns |
+  | pMOS L 0.5 um, which brings the trip back to 486.8 mV (more gate on the read line, a weaker output rise) | 2.98 ns |
+  | one 5.04 um device, as the schematic had it (not drawable in the 4.5 um row) | 2.71 ns |
+
+  None reaches 2.6 ns, so the figure stands at 2.93 ns, 41 % under the 5 ns limit,
+  and the budget's miss is a row of signoff/pending. What would reach it is a taller
+  periphery row for the receiver, so that its pull-down can be one device in the 5 to
+  7 um bin; that moves every slice's bands and is left for a later drawing.
+
+## 27. Drawing the periphery: what the checks caught
+
+- Symptom and fix, each found by `signoff run` with `--only drc,lvs` on the block alone
+  (tl_col or tl_addr) or on the whole macro:
+
+  | block | symptom | cause | fix |
+  |---|---|---|---|
+  | tl_addr | nsdm.2 and psdm.2 width errors at its ends | the inner n/p split, which gives the address drivers more pMOS, stepped only 0.2 um from the edge profile, leaving implant slivers under 0.38 um | the step sits 0.40 um inside each end |
+  | tl_addr | licon.11 and off-grid poly in the bit drivers | gates placed at midpoints across a column that carries a gate contact | each gate 0.215 um past its left contact |
+  | tl_addr | via.5a at WT0 | metal 1 cut at the line's edge left less than 0.085 um on two adjacent sides | a pad 0.32 um tall there |
+  | tl_col | licon.14 and a stray pMOS that broke LVS | the keeper's gate contact sat on the corner of the receiver pMOS's wider diffusion | that pMOS moved out 0.03 um and the contact to 2.61 um from the rail |
+  | tl_col | LVS: tl_wdrv's X and Y exchanged | tl_wdrv drives WBL from X while tl_olat drives Q from Y; the first drawing wired both as tl_olat | tl_wdrv has its own wiring, X in li to the driver gates |
+  | tl_col | D shorted to Y | D's via pad touched the Y track in metal 1 | the Y track raised 0.18 um |
+  | both, alone | diff/tap.10 at the ends of the VDD taps | a block alone stops its well flush with its edge | the well closes 0.18 um past the periphery's two outer ends in the macro (layout/tonlatch.py), and only in each block's own check |
+
+- The whole macro then passed DRC (the kit's KLayout deck and Magic's full rules) and
+  LVS at its first run; each block was also checked as it tiles (four slices, mirrored
+  and across a read gap).
+
+## 28. The LEF left li1 uncovered
+
+- Symptom: signoff's lef check failed on the first abstract: "2876 pieces of metal
+  under no PIN or OBS: li1 ...".
+- Cause: layout/lef.py obstructed metal 1 to 3, as the plan says, but the kit's LEF
+  counts li1 as a routing layer.
+- Fix: li1 is obstructed over the whole block too; the check passes with 42 pins.
+
+## 29. Supply current over its budget once the periphery was drawn
+
+- Symptom: bench power at tt on the whole extraction printed 158.3 uA, against 137.5
+  uA with the row extracted and the periphery on estimated wires, and against the
+  plan's budget of 150 uA; the limit is 200 uA.
+- Cause: the drawn periphery's wiring, about 260 fF more switched each cycle (20 uA at
+  1.8 V and 50 MHz). The latch clocks are the largest part: CKL and CKLB carry 56 fF
+  each (the estimate was 30 fF), and 20 fF of it between them, which the two
+  complementary clocks charge twice over; the receiver outputs, the latches' own
+  wiring and the write-data inputs of eight slices add about 120 fF.
+- Fix tried: the bus order CKL, ENBA, CKLB, ENBB (the static clamp enable between the
+  two clocks) cut their mutual capacitance to 14.8 fF and the current to 157.3 uA
+  (bench power, tt, extracted macro). What is left of it lies inside the blocks,
+  where the two clocks' metal-2 drops run side by side down each slice (0.48 um
+  apart); the budget's miss is a row of signoff/pending.
