@@ -5,12 +5,14 @@ The plan was reviewed twice before design work: once before any circuit was draw
 (R1 to R8), and once before the row was drawn and the model fitted (R9 to R13). The
 review of the first landing found one more fault, the cell's device count. The landed
 macro was reviewed (R14 to R18), and so was the plan of the drawn macro and its views
-(R19 to R23). The landing of the boundary method, the stronger write and the redrawn
-row was reviewed (R24 to R27). Each row
+(R19 to R23), whose last open rows close with the drawn macro. The landing of the
+boundary method, the stronger write and the redrawn row was reviewed (R24 to R27).
+Each row
 gives the failing case, its severity, the fix, and the test or run that covers it.
 "Schematic" means the hand-written leaf netlists with estimated wire loads;
 "extracted" means the drawn word row (layout/tl_row.py) extracted by signoff, in all
-16 rows of the array.
+16 rows of the array, and, from the drawn macro on, the whole macro
+(layout/tonlatch.py) extracted by signoff.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +192,10 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - The extracted row (signoff extract, tl_row): no read line couples to another
        column's write line; the largest read-to-write coupling left is RBLA(n) to its
        own WBL(n), 0.037 fF a row. The facing read lines that mirroring made couple
-       0.23 fF a row across a 0.44 um gap (design notes, note 19). Closed in the row; the drawn macro's figure comes
-       with the macro.
+       0.23 fF a row across a 0.44 um gap (design notes, note 19). The whole macro
+       (signoff extract of tonlatch, layout/couplings.py): the worst read-to-write
+       coupling is RBLA(n) to its own WBL(n), 0.657 fF in all; a read line to another
+       column's write line at most 0.005 fF. Closed.
    * - R18
      - Three claims outran their runs: the power window had cycles without a read-line
        toggle, the stretch rows claimed corners that no run made, and the crossings
@@ -218,9 +222,15 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - Probes and the model break on the flat macro: names built in .control loops are
        not renamed, and the model's cell list leaves tonlatch out.
      - high
-     - Literal probe names written by the generator, tonlatch in the model's cell
-       list, the read slice's wires from the macro's extraction.
-     - Open: comes with the drawn macro (the plan's section 6).
+     - Literal probe names written by the generator (benches/storage_nodes.spice, a
+       list that the checks loop over, and benches/access_probes.spice), which signoff
+       renames on the flat extraction; tonlatch in the model's cell list, its access
+       run renamed as signoff renames a deck; the read slice's wire taken from the
+       macro's extraction less its two rows.
+     - Every macro bench prints 128 of 128 storage nodes on the whole extraction at
+       each of its corners (.ci/run); tests/test_patterns.py fails a macro name built
+       at run time in any macro deck; tests/test_model.py covers the renaming and the
+       slice's wire. Closed.
    * - R21
      - CI on a 2-core machine has no margin: about 9,400 core-seconds, 78 minutes on 2
        cores against CI's 120.
@@ -248,8 +258,10 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - The row redrawn once (R14, R15, R17, R19) and the macro's budgets set from it.
      - The redrawn row is 58.77 um x 3.90 um between rail centres (229.2 um2, 28.7 um2
        a bit), its address bus inside it; 16 rows are 3,667 um2. Since widened for the
-       write (R25): 59.01 um x 4.11 um, 242.5 um2, 30.3 um2 a bit; 16 rows are 3,880 um2. Open: the macro's
-       area comes with the drawn macro.
+       write (R25): 59.01 um x 4.11 um, 242.5 um2, 30.3 um2 a bit; 16 rows are 3,880 um2. The
+       drawn macro: 64.81 um x 84.47 um, 5,474.5 um2, 42.8 um2 a bit, with the address
+       block (15.73 um) under the decoders and the column slices 18.44 um tall
+       (signoff run signoff/tonlatch_macro.toml, tonlatch.area_um2). Closed.
    * - R24
      - The model took the standard nMOS's threshold mismatch four times too small:
        the kit spreads nfet_01v8 at 0.42/0.15 um by 54.8 mV, the model took 13.4 mV.

@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import floorplan as fp  # noqa: E402
-from tl_row import BIT_PITCH, COLUMN_X, Drawing, bit_x, write  # noqa: E402
+from tl_row import BIT_PITCH, COLUMN_X, Drawing, bit_x, licon_column, write  # noqa: E402
 
 GATE = 0.15
 OVERHANG = 0.25       # diffusion past a wider gate before it steps down
@@ -80,10 +80,7 @@ class Row:
 
     def licons(self, u, d0, d1):
         """A licon column on diffusion [d0, d1] under li; returns (li bottom, li top)."""
-        count = max(1, int((d1 - d0 - 0.12 - 0.17) / 0.34) + 1)
-        span = 0.17 + 0.34 * (count - 1)
-        first = (d0 + d1 - span) / 2 + 0.085
-        depths = [first + 0.34 * i for i in range(count)]
+        depths = licon_column(d0, d1)
         for depth in depths:
             self.square("licon", u, depth, 0.17)
         self.box("li", u - 0.085, depths[0] - 0.165, u + 0.085, depths[-1] + 0.165)

@@ -99,6 +99,14 @@ def address_lines(port):
     return names
 
 
+def licon_column(y0, y1):
+    """Centres of the licons that a diffusion band [y0, y1] takes, 0.34 um apart."""
+    count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34) + 1)
+    span = 0.17 + 0.34 * (count - 1)
+    first = (y0 + y1 - span) / 2 + 0.085
+    return [first + 0.34 * i for i in range(count)]
+
+
 class Drawing:
     def __init__(self, layout, name):
         self.layout = layout
@@ -132,11 +140,7 @@ class Drawing:
 
     # Contact a diffusion band with a column of licons under li
     def diff_contact(self, x, band):
-        y0, y1 = band
-        count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.34) + 1)
-        span = 0.17 + 0.34 * (count - 1)
-        first = (y0 + y1 - span) / 2 + 0.085
-        ys = [first + 0.34 * i for i in range(count)]
+        ys = licon_column(*band)
         for y in ys:
             self.square("licon", x, y, 0.17)
         self.box("li", x - 0.085, ys[0] - 0.165, x + 0.085, ys[-1] + 0.165)

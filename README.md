@@ -18,41 +18,47 @@ held at ground; 12 devices a cell, the pull-down in two fingers, with WWLB made 
 a row), high-Vt pull-ups for standby leakage, and a receiver skewed well below the
 read line's high.
 
-## Block diagram
+## Floorplan
+
+The whole macro is drawn: 64.81 um x 84.47 um, 5,474.5 um2, 42.8 um2 a bit (x to the
+right, y up, in the LEF's coordinates; the array's lower-left corner at 2.90, 18.44).
 
 ```
-              WA[3:0]      RAA[3:0]     RAB[3:0]
-                 |            |            |
-CLK,WE,    +----------+ +----------+ +----------+
-REA,REB -->| tl_adrv  | | tl_adrv  | | tl_adrv  |   true/complement address lines,
-   |       | (write)  | | (port A) | | (port B) |   bit 0 gated by WEN / REA / REB
-   v       +----------+ +----------+ +----------+
-+-------+     |            |            |
-|tl_ctrl|     v            v            v
-+-------+  +---------------------------------------------------------+
- WEN,CKL,  | 16 x tl_row: 3 x tl_dec (NAND4 + driver: WWL, RWLA, RWLB)|
- CKLB,     |              8 x tl_bit (10T latch cell)                 |
- ENBA,ENBB |              1 x tl_wwlb (WWLB for the row)              |
-           +---------------------------------------------------------+
-   |          ^ WBL[7:0]          | RBLA[7:0]           | RBLB[7:0]
-   |    +-----------+       +-----------+         +-----------+
-D[7:0]->| 8 tl_wdrv |       | 8 tl_rx   |         | 8 tl_rx   |  skewed receiver,
-        | latch+drv |       | + keeper, |         | + keeper, |  keeper, clamp
-        +-----------+       |   clamp   |         |   clamp   |
-                            +-----------+         +-----------+
-                                  |                     |
-                            +-----------+         +-----------+
-                            | 8 tl_olat |--QA     | 8 tl_olat |--QB
-                            +-----------+ [7:0]   +-----------+ [7:0]
+x:  0    2.90      18.63                                          61.91     64.81
+    +----+---------+-------------------------------------------------+----+  84.47
+    |    | 3 x tl_dec, tl_wwlb | 8 x tl_bit                  word 15 |    |
+    | VDD| each port's 8 address lines (metal 2) over its decoder    |VSS |
+    | VSS|   16 x tl_row, 59.01 x 4.11 um, mirrored in pairs,        |VDD |
+    |    |   a row's address its via pattern                   word 0|    |
+    |    +---------+-------------------------------------------------+    |  18.44
+    |    | tl_addr | 8 x tl_col, 5.19 x 18.44 um each: tl_wdrv,      |    |
+    |    | 15.73 x | tl_rx (A), tl_rx (B), tl_olat (A), tl_olat (B), |    |
+    |    | 18.44   | WBL, RBLA, RBLB straight down in metal 2        |    |
+    +----+---------+-------------------------------------------------+----+  0
+           pins: CLK WE REA REB   D[i] QA[i] QB[i] under slice i, metal 2
+                 WA RAA RAB, metal 2
 ```
+
+Power: metal-4 stripes 1.0 um wide over the whole height, VDD at x 0 to 1.00 and
+63.81 to 64.81, VSS at 1.40 to 2.40 and 62.41 to 63.41; every metal-1 rail of the rows
+and the periphery reaches both ends and climbs to its own stripes.
+
+- tl_addr: tl_ctrl (clock buffers, WEN, the clamp enables) and three tl_adrv (true and
+  complement lines of each port; bit 0 gated by WEN, REA or REB), under the decoders.
+  Its outputs go up as the rows' address lines and along the periphery as the latch
+  clocks and clamp enables, four metal-3 tracks in the order CKL, ENBA, CKLB, ENBB.
+- tl_col: one bit column's periphery at the bit pitch, mirrored as the bits are: the
+  write-data latch and driver (tl_wdrv), a skewed receiver with keeper and clamp for
+  each read port (tl_rx, KEEPB = VSS) and an output latch for each (tl_olat).
+- tl_row: eight tl_bit, three tl_dec (NAND4 and wordline driver: WWL, RWLA, RWLB) and
+  one tl_wwlb, which makes WWLB for the row's eight feedback gates.
 
 Leaf blocks, one a file in `cells/`: tl_bit, tl_wwlb, tl_dec, tl_adrv, tl_ctrl, tl_wdrv,
-tl_rx, tl_olat. A word row (tl_row) holds eight tl_bit, three tl_dec and one tl_wwlb,
-which makes WWLB for the row's eight feedback gates. tl_row, tl_array and tonlatch are
-regular netlists typed by `cells/netlists.py` from the leaf cells (their first lines
-say so); tl_row is flat, so a storage node has one name (xb0_s) in the schematic and
-in the extraction. The word row is drawn (`layout/tl_row.py`), and every macro bench
-simulates its extraction in all 16 rows.
+tl_rx, tl_olat. tl_row, tl_array, tl_col, tl_addr and tonlatch are regular netlists
+typed by `cells/netlists.py` from the leaf cells (their first lines say so); tl_row is
+flat, so a storage node has one name (xb0_s) in the schematic and in the row's
+extraction. Every block is drawn (`layout/`), and every macro bench simulates the
+whole macro's flat extraction, where that node is xarr_xr5_xb0_s.
 
 ## Results
 
@@ -112,18 +118,19 @@ estimated wires, which follow the kit's capacitance corner, stand in (crossings,
 
 Needs the tools of this machine's image: ngspice, the sky130A kit under `PDK_ROOT`,
 Python 3 with pytest, a Python with the klayout module in `PYTHON_EXE` (it draws the
-row), and `signoff`, the project's sign-off command, which runs KLayout, Magic and
-netgen on the drawn row. signoff judges every row of the specification; its last line
+row and the macro and writes the LEF), and `signoff`, the project's sign-off command,
+which runs KLayout, Magic and netgen on the drawn row and the drawn macro. signoff judges every row of the specification; its last line
 is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every
 failure is on the list in `signoff/pending`).
 
-Main job, the drawn row and the whole-macro pattern at the typical corner on its
-extraction (about 4 minutes):
+Main job: draw the row and the macro, then the pattern bench at the typical corner on
+the whole macro's extraction (about 4 minutes):
 
     make
 
-Tests (the project's own measurement code; `.ci/run` calls this, draws the row, then
-runs `signoff run` whole on both configurations and prints `signoff/pending`):
+Tests (the project's own measurement code; `.ci/run` calls this, draws the row and
+the macro, then runs `signoff run` whole on the three configurations and prints
+`signoff/pending`):
 
     make test
 
@@ -137,8 +144,11 @@ over the budget of 170 core-minutes. On a clean clone it took 115.6 core-minutes
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then
-`signoff run signoff/tonlatch_row.toml`. The whole sign-off: `make signoff`. The
-crossing corners, outside CI: `make crossings` (table in `doc/crossings.md`).
+`signoff run signoff/tonlatch_row.toml`; the drawn macro with its LEF and bench macro:
+`signoff run signoff/tonlatch_macro.toml` (DRC and LVS of the whole macro take
+seconds: `--only drc,lvs,lef`). The whole sign-off: `make signoff`. The pictures:
+`make pictures`. The crossing corners, outside CI: `make crossings` (table in
+`doc/crossings.md`, last made before the macro was drawn; see `signoff/pending`).
 
 The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold`. In CI it
 computes only what its rows read (216 runs at ss_cold, 86 at fs_cold, up to three
@@ -186,6 +196,28 @@ and closes the output latches; read data are taken at the next rising edge (one 
 of latency). A read of the word being written in the same cycle is undefined.
 Standby: clock stopped high, WE = REA = REB = 0.
 
+## Drawn macro
+
+![tonlatch, the whole macro](doc/tonlatch.png)
+
+![bits 0 and 1: their column slices with the read gap, under the first row](doc/tl_col.png)
+
+`layout/tonlatch.py` places the drawn blocks and draws only straight wires at fixed
+tracks: the rows, the address block and the slices, the periphery's bands and buses
+across the read gaps, the rails' ends and via stacks, the power stripes and the pin
+labels. The periphery is four rows of 4.5 um under the array, their rails centred on
+their edges (the top one shared with word 0); `layout/floorplan.py` holds the rails,
+the edge profile of wells and implants that every periphery block draws across its
+width, and the bus tracks. Each column line runs unbroken in metal 2 from the top row
+into its slice, and each address line from its driver up through all 16 rows. The
+whole macro passes DRC (the kit's KLayout deck and Magic's full rules) and LVS (2,888
+devices extracted), and its LEF abstract is true of it (`signoff run
+signoff/tonlatch_macro.toml`). The datasheet ([doc/datasheet.md](doc/datasheet.md),
+"Drawn macro") gives the pin table with x and y, the LEF and how you connect power.
+The worst read-to-write coupling of the whole extraction is RBLA(n) to its own WBL(n),
+0.657 fF; no read line couples more than 0.005 fF to another column's write line
+(`layout/couplings.py` on `signoff extract signoff/tonlatch_macro.toml tonlatch`).
+
 ## Drawn row
 
 ![tl_row, WWLB driver and the first bit cells](doc/tl_row.png)
@@ -218,19 +250,30 @@ judged by DRC and LVS with the row. In the extracted row no read line couples to
 another column's write line (the landed row had 0.403 fF a row from RBLB(n) to
 WBL(n+1)); the largest read-to-write coupling left is RBLA(n) to its own WBL(n),
 0.037 fF a row, and the facing read lines RBLB(n) and RBLB(n+1) couple 0.23 fF a row
-across their gap (design notes, note 19). The pictures are made by `make pictures` (`layout/plot_row.py`).
+across their gap (design notes, note 19). The pictures are made by `make pictures` (`layout/plot_row.py`,
+`layout/plot_macro.py`).
 
 ## Layout of the repository
 
 - `cells/`: one block a file, hand-written SPICE, the reason for each size beside the
   device; `netlists.py` types the levels above (`tl_row`, `tl_array`, `tonlatch`).
-- `layout/`: `tl_row.py`, the drawn word row and the four-row stack (klayout.db);
-  `plot_row.py`, its pictures.
+- `layout/`: one klayout.db script a drawn block, `tl_row.py` (the word row and the
+  four-row stack), `tl_col.py`, `tl_addr.py` and `tonlatch.py` (the macro, which
+  places them), with `floorplan.py`, the periphery's rails, bands and buses they
+  share; `lef.py`, the LEF abstract; `pin_table.py`, the datasheet's pin table;
+  `couplings.py`, the read-to-write coupling of an extraction; `plot_row.py` and
+  `plot_macro.py`, the pictures.
+- `lef/`: `tonlatch.lef`, the committed abstract (signoff checks it equals the one
+  `make layout` writes; `make lef` renews it).
 - `benches/`: plain ngspice decks, one a bench; `patterns.py` generates the stimuli
-  (`*_stim.spice`) and the storage-node save list; `pattern_check.py` counts bit errors.
+  (`*_stim.spice`), the stored words (`*_ic.spice`) and the macro's literal probe names
+  (`storage_saves.spice`, `storage_nodes.spice`, `access_probes.spice`), which signoff
+  renames on the flat extraction; `pattern_check.py` counts bit errors.
 - `signoff/`: `tonlatch.toml` (cells, benches, faults, the project's own rows)
   including the locked `tonlatch.limits.toml`; `tonlatch_row.toml` (the drawn row, its
-  bench and fault) including the locked `tonlatch_row.limits.toml`; `pending`, what is
+  bench and fault) including the locked `tonlatch_row.limits.toml`;
+  `tonlatch_macro.toml` (the drawn macro with its LEF, the macro bench at the five
+  corners and the layout fault; no locked file of its own); `pending`, what is
   not met or not built yet, a row each: a `tonlatch:CHECK:ITEM` key for an item that
   signoff runs and that fails, a key without a colon for a part not built yet; a
   reason that starts with "tool:" marks what signoff itself cannot judge, with the

@@ -3,8 +3,9 @@
 tonlatch is a 16-word by 8-bit register file with one write port and two independent
 read ports, delivered as hard IP on SKY130 (sky130A, 1.8 V devices). It is made for a
 pixel-statistics block in which two readers fetch a stored gain or threshold word in
-the same cycle. Every block is a hand-written transistor netlist, and the word row is
-drawn, so what you place is one row tiled 16 times with its periphery around it.
+the same cycle. Every block is a hand-written transistor netlist, and the whole macro
+is drawn: what you place is one block, sixteen word rows over their periphery, with
+its LEF abstract (section "Drawn macro").
 
 The bit cell is the ten-transistor latch of "4-Bit SRAM Memory Cell" with one nMOS
 added. Two cross-coupled inverters hold the bit. A feedback gate opens the loop while
@@ -96,11 +97,11 @@ in the receiver.
 
 ## Results
 
-Each figure names the run that made it and its source. "Extracted" means the drawn word
-row, extracted by Magic with its wiring capacitance, in all 16 rows of the array, with
-the periphery (tl_ctrl, tl_adrv, tl_wdrv, tl_rx, tl_olat) from its hand-written netlists
-and estimated wires. "Schematic" means a block testbench on the hand-written leaf
-netlists with junction areas and estimated wire loads. "Model" means the Python
+Each figure names the run that made it and its source. "Extracted macro" means the
+whole drawn macro, extracted flat by Magic with its wiring capacitance (every row,
+the address block and the column slices). "Extracted row" means the drawn word row
+alone, extracted the same way. "Schematic" means a block testbench on the hand-written
+leaf netlists with junction areas and estimated wire loads. "Model" means the Python
 behavioural model. Mismatch rows use 200 fixed-seed samples, and a run named
 `signoff sim BENCH` is `signoff sim signoff/tonlatch.toml BENCH` on this tree. The
 plots and the model's tables are remade from these runs by `doc/plots.py`, as the
@@ -505,6 +506,100 @@ nfet_01v8_lvt has no model under W = 0.42 um in the kit, so no low-Vt device is
 narrower than that. Note that the kit's ss section makes a 0.42 um pfet_01v8_hvt with L
 from 0.4 to 0.5 um abnormally strong (76.6 uA against 19.2 uA at L = 0.15 um, at 1.5 V,
 -20 C), so tonlatch uses no device of that size (design notes, note 8).
+
+## Drawn macro
+
+![tonlatch, the whole macro](tonlatch.png)
+
+![bits 0 and 1: their column slices with the read gap, under the first row](tl_col.png)
+
+You place one block, 64.81 um wide and 84.47 um tall (5,474.5 um2, 42.8 um2 a bit),
+drawn by klayout.db scripts and checked whole: the sixteen word rows mirrored in
+pairs, each with its own address via pattern, over eight column slices (tl_col) and
+the address block (tl_addr). Every bit cell and every column slice is drawn alike;
+odd columns are their even neighbours mirrored. The layout's origin is its lower-left
+corner, as in the LEF.
+
+| figure | value | source |
+|---|---|---|
+| macro | 64.81 um x 84.47 um, 5,474.5 um2, 42.8 um2 a bit | `signoff run signoff/tonlatch_macro.toml` (tonlatch.area_um2) |
+| array of 16 rows | 59.01 um x 65.76 um between rail centres, 3,880 um2 | the drawing (layout/tl_row.py) |
+| column slice (tl_col) | 5.19 um x 18.44 um, 95.7 um2 | the drawing (layout/tl_col.py) |
+| address block (tl_addr) | 15.73 um x 18.44 um, 290.1 um2, under the three decoders | the drawing (layout/tl_addr.py) |
+| the same register file from standard cells | 7,634 um2 die, 6,907 um2 core, read access 4.27 ns at ss, -40 C, 1.6 V, unsized: sky130_fd_sc_hd latches and muxes placed and routed by the OpenROAD flow | figures given with the issue of the drawn macro, not run here |
+| worst read-to-write coupling | RBLA(n) to its own WBL(n), 0.657 fF; a read line to another column's write line at most 0.005 fF | `signoff extract signoff/tonlatch_macro.toml tonlatch`, then `python3 layout/couplings.py build/extracted/tonlatch.spice` |
+| extracted wiring | 2,498 fF in 13,140 capacitors | the same run (tonlatch.wiring_fF) |
+
+### Pins
+
+Every signal pin is a metal-2 shape on the bottom edge, from y = 0 to 0.70 um (the
+router's access strip, which the LEF leaves open), at the x below; VDD and VSS are
+metal-4 stripes at both ends over the whole height. Each input carries the gate area
+it drives (ANTENNAGATEAREA) and each output its drain area (ANTENNADIFFAREA), from the
+schematic's sizes, so that your router can repair antennas on the nets into the
+macro. The table is printed from the LEF by `python3 layout/pin_table.py
+lef/tonlatch.lef`.
+
+| pin | direction | metal | x (um) | y (um) | width (um) | antenna area (um2) |
+|---|---|---|---|---|---|---|
+| CLK | input | met2 | 14.060 | 0.00 to 0.70 | 0.30 | gate 0.4500 |
+| WE | input | met2 | 8.400 | 0.00 to 0.70 | 0.30 | gate 0.2760 |
+| WA0 | input | met2 | 16.460 | 0.00 to 0.70 | 0.30 | gate 2.3250 |
+| WA1 | input | met2 | 4.400 | 0.00 to 0.70 | 0.30 | gate 1.3500 |
+| WA2 | input | met2 | 6.800 | 0.00 to 0.70 | 0.30 | gate 1.3500 |
+| WA3 | input | met2 | 7.600 | 0.00 to 0.70 | 0.30 | gate 1.3500 |
+| D0 | input | met2 | 19.920 | 0.00 to 0.70 | 0.32 | gate 0.1890 |
+| D1 | input | met2 | 28.160 | 0.00 to 0.70 | 0.32 | gate 0.1890 |
+| D2 | input | met2 | 30.740 | 0.00 to 0.70 | 0.32 | gate 0.1890 |
+| D3 | input | met2 | 38.980 | 0.00 to 0.70 | 0.32 | gate 0.1890 |
+| D4 | input | met2 | 41.560 | 0.00 to 0.70 | 0.32 | gate 0.1890 |
+| D5 | input | met2 | 49.800 | 0.00 to 0.70 | 0.32 | gate 0.1890 |
+| D6 | input | met2 | 52.380 | 0.00 to 0.70 | 0.32 | gate 0.1890 |
+| D7 | input | met2 | 60.620 | 0.00 to 0.70 | 0.32 | gate 0.1890 |
+| REA | input | met2 | 9.200 | 0.00 to 0.70 | 0.30 | gate 0.8280 |
+| REB | input | met2 | 5.200 | 0.00 to 0.70 | 0.30 | gate 0.8280 |
+| RAA0 | input | met2 | 6.000 | 0.00 to 0.70 | 0.30 | gate 2.3250 |
+| RAA1 | input | met2 | 10.830 | 0.00 to 0.70 | 0.30 | gate 1.3500 |
+| RAA2 | input | met2 | 12.430 | 0.00 to 0.70 | 0.30 | gate 1.3500 |
+| RAA3 | input | met2 | 10.030 | 0.00 to 0.70 | 0.30 | gate 1.3500 |
+| RAB0 | input | met2 | 3.600 | 0.00 to 0.70 | 0.30 | gate 2.3250 |
+| RAB1 | input | met2 | 11.630 | 0.00 to 0.70 | 0.30 | gate 1.3500 |
+| RAB2 | input | met2 | 13.260 | 0.00 to 0.70 | 0.30 | gate 1.3500 |
+| RAB3 | input | met2 | 15.660 | 0.00 to 0.70 | 0.30 | gate 1.3500 |
+| QA0 | output | met2 | 21.955 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QA1 | output | met2 | 26.125 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QA2 | output | met2 | 32.775 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QA3 | output | met2 | 36.945 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QA4 | output | met2 | 43.595 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QA5 | output | met2 | 47.765 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QA6 | output | met2 | 54.415 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QA7 | output | met2 | 58.585 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QB0 | output | met2 | 23.230 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QB1 | output | met2 | 24.850 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QB2 | output | met2 | 34.050 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QB3 | output | met2 | 35.670 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QB4 | output | met2 | 44.870 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QB5 | output | met2 | 46.490 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QB6 | output | met2 | 55.690 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| QB7 | output | met2 | 57.310 | 0.00 to 0.70 | 0.32 | diffusion 0.7308 |
+| VDD | power | met4 | 0.00 to 1.00, 63.81 to 64.81 | 0 to 84.47 | 1.00 |  |
+| VSS | ground | met4 | 1.40 to 2.40, 62.41 to 63.41 | 0 to 84.47 | 1.00 |  |
+
+### LEF and power
+
+`lef/tonlatch.lef` is the abstract your place-and-route flow reads: CLASS BLOCK, SIZE
+64.810 BY 84.470, ORIGIN 0 0, the pins above, and obstructions over the whole block on
+li1 and metal 1, and on metal 2 and 3 above the 0.70 um pin strip (and over what else
+the strip holds on those layers). `make layout` writes it from the drawn GDS
+(layout/lef.py), and signoff checks that the committed copy equals it and that it is
+true of the layout (lef check: size, every pin on its own net's metal, all metal under
+a PIN or an obstruction).
+
+Connect power by dropping vias from your grid onto the metal-4 stripes, at both ends:
+each stripe is joined to every metal-1 rail of the rows and of the periphery by a
+stack of vias at the rail. Metal 4 holds only the stripes, so your grid's metal-5
+straps can cross the macro and drop vias onto them; keep your own metal 4 and every
+other signal off the macro (the LEF obstructs li1 to metal 3 and pins the stripes).
 
 ## Drawn row
 
