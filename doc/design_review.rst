@@ -293,6 +293,7 @@ gives the failing case, its severity, the fix, and the test or run that covers i
        turn): the kit's low-Vt nMOS leaks 1 to 3.5 nA/um in its 1 to 3 um bins at
        L 0.15 um. I1's fingers and the write pass take L 0.18 um, 0.11 to 0.17 nA/um.
      - Bench standby, ff_hot, extracted: 0.140 uA; row r26_standby (at most 0.3 uA).
+       On the whole macro extracted, with the receivers drawn as fingers: 0.183 uA.
        The datasheet's table of each low-Vt device's leakage (design notes, note 21).
        Closed.
    * - R27

@@ -62,57 +62,60 @@ whole macro's flat extraction, where that node is xarr_xr5_xb0_s.
 
 ## Results
 
-From the runs named in each row, on this tree; the datasheet ([doc/datasheet.md](doc/datasheet.md))
-gives every row with its run and the model in full. "extracted" means the drawn word
-row extracted by signoff (Magic, wiring capacitance) in all 16 rows, with the
-periphery (tl_ctrl, tl_adrv, tl_wdrv, tl_rx, tl_olat) from its hand-written netlists
-and estimated wires. "schematic" means a block bench on the hand-written leaf cells
-with junction areas and estimated wire loads. "model" means the Python behavioural
-model fitted by bench model at that corner. Mismatch rows use 200 fixed-seed samples.
+From the runs named in each row, on this tree (`.ci/run` on a clean clone of commit
+8fe84e7 unless the row says otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
+gives every row with its run and the model in full. "extracted macro" means the whole
+drawn macro extracted flat by signoff (Magic, wiring capacitance: rows, address block
+and column slices). "extracted row" means the drawn word row alone. "schematic" means a
+block bench on the hand-written leaf cells with junction areas and estimated wire
+loads. "model" means the Python behavioural model fitted by bench model at that
+corner. Mismatch rows use 200 fixed-seed samples.
 
 | row (specification) | limit | figure | run |
 |---|---|---|---|
-| pattern_tt | 0 bit errors | 0 of 1088 bits | pattern, tt, extracted |
-| pattern | 0 bit errors at every corner, extracted row | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | pattern, each corner, extracted |
-| read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C, extracted | 2.49 ns (ss_cold), 1.93 ns (ss_hot) | access, extracted |
+| pattern_tt | 0 bit errors | 0 of 1088 bits | pattern, tt, extracted macro |
+| pattern | 0 bit errors at every corner | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | pattern, each corner, extracted macro |
+| read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C | 2.94 ns (ss_cold), 2.13 ns (ss_hot); the plan's budget of 2.6 ns at ss_cold is missed (signoff/pending) | access, extracted macro |
 | write_flip | 2 ns pulse flips all 200 samples | 200 of 200 at ss_cold and at ss_hot | write, 200 samples a corner, extracted row (bit 0 of the drawn row under test) |
 | hold margin, mean - 5 sigma | >= 250 mV | 472 mV (ss_cold: 517.3 mean, 9.05 sigma); 476 mV (ss_hot: 512.9, 7.36) | hold, 200 samples a corner, schematic |
-| read-line margin, mean - 5 sigma | >= 120 mV | 262 mV (335.1 mean, 14.64 sigma) | readline, ss_cold, 200 samples, schematic |
-| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.140 uA | standby, ff_hot, extracted |
-| supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 137.5 uA | power, tt, extracted |
-| row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted |
-| model_read_access | <= 15 % at each corner | 0.6 % (tt), 9.6 % (ss_cold), 5.4 % (ss_hot), 6.0 % (ff_hot), 3.5 % (fs_cold) | model, each corner, model against extracted |
-| stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted |
-| stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, extracted |
+| read-line margin, mean - 5 sigma | >= 120 mV | 241 mV (316.2 mean, 14.99 sigma) | readline, ss_cold, 200 samples, schematic (the receiver as drawn, four fingers) |
+| standby | <= 5 uA at 1.95 V, ff, 85 C | 0.183 uA | standby, ff_hot, extracted macro |
+| supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 157.3 uA; the plan's budget of 150 uA is missed (signoff/pending) | power, tt, extracted macro |
+| row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted row |
+| macro_function | 0 bit errors at every corner, the drawn macro alone | 0 of 224 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold (128 of 128 storage nodes found) | macro, each corner, extracted macro |
+| model_read_access | <= 15 % at each corner | 10.0 % (tt), 7.6 % (ss_cold), 9.5 % (ss_hot), 8.8 % (ff_hot), 10.3 % (fs_cold) | model, each corner, model against extracted macro |
+| stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted macro |
+| stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, extracted macro |
 
-The drawn row and a stack of four rows mirrored in pairs have zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, and their extractions match their
-schematics in netgen (tonlatch_row, drc and lvs). The project's own rows: write-hold
-case (R1) 0 bit errors, WBL held 9.7 ns after the write wordline falls (writehold, tt,
-extracted); disabled port (R3) 0 bit errors, its read lines at most 15.7 mV above
-ground while port B toggles (disabled, tt, extracted; the rest above the schematic's
-0.07 mV is coupling from port B's read line beside it and its wordline above); a
-stored 0 under a high WBL (R5) under 0.001 mV (hold, nominal, ss_cold and ss_hot,
-schematic); the model's threshold sigma against the kit's own spread (R24), 0 of 14
-device sizes outside 3 standard errors (sigmas, tt, 200 instances a size); standby
-within the whole macro's share (R26), 0.140 uA against 0.3 uA (standby, ff_hot,
-extracted); the model's failure probability of a cell at 1.5 V, -20 C, at most 0.001 ppm, each taken
-at its boundary with the kit's own mismatch (design notes, note 22): write beta 7.30
-sigma (write of 1) and 11.57 sigma (write of 0) on the drawn row's bit, so the row
-prints the floor of 1e-12 a boundary, 2e-06 ppm, and importance sampling there gives
-8.0e-08 +- 2.9e-08 ppm (model, ss_cold); read beta 17.83 sigma, 1e-06 ppm, the floor
-(model, fs_cold). Of all five corners the write's nearest boundary is the write of 1
-at fs_cold, 6.17 sigma, 3.3e-10 a cell, inside the project's 1e-9 (make characterise,
-drawn row; design notes, note 23). A linear tail put the landed cell's write at 5.2e-14 ppm, while its
-boundary lay at 5.16 sigma, 0.12 ppm; the write pass and I1's pull-down were widened
-for it (design notes, note 14), and once more when the drawn row's wiring put the
-write of 1 at 5.84 sigma (note 23). The three planted faults are caught: a
-feedback nMOS gated by WWL (row r5_stored_0: a stored 0 no longer held at ground in hold at ss_cold), a write pass at
-minimum width (the model's write boundary at ss_cold falls to 1.15 sigma, 125,600 ppm)
-and a via2 left out of the row (LVS fails). `signoff/pending` holds one row, a tool row: signoff
-extracts the drawn row at one wiring capacitance whatever the corner's cap, so the
-estimated wires, which follow the kit's capacitance corner, stand in (crossings,
-"tool:").
+The drawn macro has zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, its extraction matches its schematic in netgen (2,569 devices and 42 ports), and
+its LEF passes signoff's lef check (tonlatch_macro: drc, lvs, lef). So do the drawn
+row and a stack of four rows mirrored in pairs (tonlatch_row: 128 and 512 devices).
+The project's own rows: write-hold case (R1) 0 bit errors, WBL held 9.7 ns after the
+write wordline falls (writehold, tt, extracted macro); disabled port (R3) 0 bit errors,
+its read lines at most 17.5 mV above ground while port B toggles (disabled, tt,
+extracted macro); a stored 0 under a high WBL (R5) under 0.001 mV (hold, nominal,
+ss_cold and ss_hot, schematic); the model's threshold sigma against the kit's own
+spread (R24), 0 of 14 device sizes outside 3 standard errors (sigmas, tt, 200
+instances a size); standby within the whole macro's share (R26), 0.183 uA against 0.3
+uA (standby, ff_hot, extracted macro); the model's failure probability of a cell at
+1.5 V, -20 C, at most 0.001 ppm, each taken at its boundary with the kit's own
+mismatch (design notes, note 22): write beta 7.30 sigma (write of 1) and 11.57 sigma
+(write of 0) on the drawn row's bit, so the row prints the floor of 1e-12 a boundary,
+2e-06 ppm, and importance sampling there gives 8.0e-08 +- 2.9e-08 ppm (model,
+ss_cold); read beta 16.44 sigma, 1e-06 ppm, the floor (model, fs_cold). A linear tail
+put the landed cell's write at 5.2e-14 ppm, while its boundary lay at 5.16 sigma, 0.12
+ppm; the write pass and I1's pull-down were widened for it (design notes, note 14),
+and once more when the drawn row's wiring put the write of 1 at 5.84 sigma (note 23).
+The four planted faults are caught: a feedback nMOS gated by WWL (row r5_stored_0: a
+stored 0 no longer held at ground in hold at ss_cold), a write pass at minimum width
+(the model's write boundary at ss_cold falls to 1.15 sigma, 125,600 ppm), a via2 left
+out of the row and one row of the macro tapping a wrong address line (LVS fails in
+both). `signoff/pending` holds three rows: a tool row (signoff extracts at one wiring
+capacitance whatever the corner's cap, and the old stand-in has no estimated wire left
+to scale: crossings, "tool:") and two of the plan's budgets that the drawn macro
+misses, read access at ss_cold (2.94 ns against 2.6 ns) and supply current (157.3 uA
+against 150 uA), each with the attempts made (design notes, notes 26 and 29).
 
 ## Commands
 
@@ -139,8 +142,12 @@ the tests. It works with an empty HOME, and it fails when no test runs. `.ci/run
 prints each bench's and fault's core-seconds (the wall time of each run, at least its
 core time, since every run is one thread), the CPU of each `signoff run`, and the
 whole run's CPU in core-minutes, measured over every child process; the run fails
-over the budget of 170 core-minutes. On a clean clone it took 115.6 core-minutes and
-1114 s on 8 cores (both configurations SIGNOFF PASS; design notes, note 24).
+over the budget of 170 core-minutes. On a clean clone of commit 8fe84e7 it took 123.3
+core-minutes and 1234 s on 8 cores, the three configurations SIGNOFF PASS: tonlatch
+111.6, tonlatch_macro 7.0 and tonlatch_row 4.5 core-minutes. By bench, in
+core-seconds: pattern 2759 (its longest run 393 s), model 2054, write 979, the fault
+write_pass_minimum 480, macro 396, readline 386, hold 304, power 272, row 256, standby
+179, access 177.
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then
@@ -151,7 +158,7 @@ seconds: `--only drc,lvs,lef`). The whole sign-off: `make signoff`. The pictures
 `doc/crossings.md`, last made before the macro was drawn; see `signoff/pending`).
 
 The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold`. In CI it
-computes only what its rows read (216 runs at ss_cold, 86 at fs_cold, up to three
+computes only what its rows read (216 runs at ss_cold, 91 at fs_cold, up to three
 ngspice processes at once). It prints its figures, each failure probability at its
 boundary, and writes model.json in its run folder. The model's characterisation, the
 curves against supply, every corner's boundaries, the hold margin and sigma, runs
@@ -187,6 +194,10 @@ input.
 | RAA[3:0], RAB[3:0] | in | read addresses, static (no clock) to the output latch input |
 | QA[7:0], QB[7:0] | out | output latches: the stored bit, true polarity |
 | VDD, VSS | | one 1.5 to 1.95 V supply |
+
+Every signal pin is a metal-2 shape on the bottom edge, and VDD and VSS are metal-4
+stripes at both ends; the datasheet's section "Drawn macro" gives each pin's x and y,
+its metal and its antenna area, and the LEF is `lef/tonlatch.lef`.
 
 Inputs change after CLK rises and are stable for the rest of the cycle. While CLK is
 high the wordlines decode, the read lines develop and both latch sets hold; while CLK

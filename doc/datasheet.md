@@ -31,7 +31,9 @@ transparent while the clock is low.
 | VDD, VSS | supply | one supply, 1.5 to 1.95 V |
 
 Each output pin can drive one sky130_fd_sc_hd__inv_1 and its wire, which is the load
-every result below was taken with.
+every result below was taken with. Every signal pin is on metal 2 at the macro's
+bottom edge and VDD and VSS are metal-4 stripes; their positions are in [Drawn
+macro](#drawn-macro).
 
 ## Cycle
 
@@ -109,37 +111,45 @@ README's section "Commands" shows.
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
-| pattern at tt | 0 bit errors | 0 of 1088 bits | `signoff sim pattern`, tt | extracted |
-| pattern at every corner | 0 bit errors at every corner | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | `signoff sim pattern`, five corners | extracted |
-| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.49 ns (ss_cold), 1.93 ns (ss_hot) | `signoff sim access`, five corners | extracted |
+| pattern at tt | 0 bit errors | 0 of 1088 bits | `signoff sim pattern`, tt | extracted macro |
+| pattern at every corner | 0 bit errors at every corner | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | `signoff sim pattern`, five corners | extracted macro |
+| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.94 ns (ss_cold), 2.13 ns (ss_hot); 1.14 ns (tt), 0.90 ns (ff_hot), 2.19 ns (fs_cold) from the model's access runs | `signoff sim access`, ss_cold and ss_hot; `signoff sim model`, each corner | extracted macro |
 | write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.85 to 1.32 ns after WWL rises (ss_cold) and 0.59 to 0.76 ns (ss_hot) | `signoff sim write`, 200 samples a corner | extracted row's bit 0 |
 | hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 472.1 mV (517.33 mV mean, 9.05 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 476.1 mV (512.87 mV mean, 7.36 mV sigma) | `signoff sim hold`, 200 samples | schematic |
-| read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 261.9 mV (335.14 mV mean, 14.64 mV sigma) | `signoff sim readline`, 200 samples | schematic |
-| standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.140 uA | `signoff sim standby`, ff_hot | extracted |
-| supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 137.5 uA | `signoff sim power`, tt | extracted |
-| model read access | within 15 % of the transistors at each corner | 0.6 % (tt), 9.6 % (ss_cold), 5.4 % (ss_hot), 6.0 % (ff_hot), 3.5 % (fs_cold) | `signoff sim model`, each corner | model against extracted |
-| stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted |
-| stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted |
-| own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted |
-| own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted |
-| own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 15.7 mV | `signoff sim disabled`, tt | extracted |
+| read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 241.3 mV (316.22 mV mean, 14.99 mV sigma) | `signoff sim readline`, 200 samples | schematic, the receiver as drawn (four fingers) |
+| standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.183 uA | `signoff sim standby`, ff_hot | extracted macro |
+| supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 157.3 uA | `signoff sim power`, tt | extracted macro |
+| model read access | within 15 % of the transistors at each corner | 10.0 % (tt), 7.6 % (ss_cold), 9.5 % (ss_hot), 8.8 % (ff_hot), 10.3 % (fs_cold) | `signoff sim model`, each corner | model against extracted macro |
+| stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted macro |
+| stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted macro |
+| own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted row |
+| own: macro alone | 0 bit errors at every corner | 0 of 224 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold, 128 of 128 storage nodes found | `signoff sim signoff/tonlatch_macro.toml macro`, five corners | extracted macro |
+| own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted macro |
+| own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 17.5 mV | `signoff sim disabled`, tt | extracted macro |
 | own: a stored 0 held at ground (R5) | -1 to 50 mV under a high WBL, nominal cell, ss_cold and ss_hot | 0.00002 mV (ss_cold), 0.00014 mV (ss_hot) | `signoff sim hold`, nominal | schematic |
 | own: model sigma (R24) | the model's threshold sigma of each device kind and size within 3 standard errors of the kit's spread | 0 of 14 sizes outside, largest ratio 1.10 | `signoff sim sigmas`, tt | the kit's mismatch, 200 instances a size |
-| own: standby for the macro (R26) | at most 0.3 uA at 1.95 V, ff, 85 C | 0.140 uA | `signoff sim standby`, ff_hot | extracted |
+| own: standby for the macro (R26) | at most 0.3 uA at 1.95 V, ff, 85 C | 0.183 uA | `signoff sim standby`, ff_hot | extracted macro |
 | own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 2e-06 ppm, the floor (beta 7.30 and 11.57 sigma; sampled 8.0e-08 +- 2.9e-08 ppm) | `signoff sim model`, ss_cold | model, at its boundary, the extracted row's bit 0 |
-| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1e-06 ppm, the floor (beta 17.83 sigma; sampled 7.9e-66 +- 6.2e-66 ppm) | `signoff sim model`, fs_cold | model, at its boundary |
+| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1e-06 ppm, the floor (beta 16.44 sigma; sampled 2.8e-56 +- 1.3e-56 ppm) | `signoff sim model`, fs_cold | model, at its boundary |
 
 The rows marked "own" are the project's checks of its design review findings, of the
-drawn row alone and of the model, and the two stretch rows gate nothing. In the
-extracted runs signoff's table labels the netlist "schematic", because the periphery
-is, while the row netlist it simulated (netlists/tl_row.spice in each run folder) is
-Magic's extraction. DRC and LVS of the drawn row are in [Drawn row](#drawn-row).
+drawn row and the drawn macro alone and of the model, and the two stretch rows gate
+nothing. Every figure above is from `.ci/run` on a clean clone of commit 8fe84e7. In
+the macro's runs signoff's table labels the netlist "schematic", because the output
+loads (sky130_fd_sc_hd__inv_1) are, while the macro it simulated (cells.spice in each
+run folder) is Magic's flat extraction. DRC, LVS and the LEF of the drawn macro are in
+[Drawn macro](#drawn-macro), those of the drawn row in [Drawn row](#drawn-row).
+Against the plan's budgets for the drawn macro, read access at ss_cold (2.94 ns
+against 2.6 ns) and supply current (157.3 uA against 150 uA) miss, while standby
+(0.183 uA against 0.5 uA) and a pattern run (393 s at its slowest against 8 minutes)
+meet them; the two misses are rows of signoff/pending (design notes, notes 26 and
+29).
 
 Each model row sits at its worst corner: the write row at ss_cold, where the write is
 slowest on the ss section (nominal settle 1.05 ns on the drawn row), and the read row at fs_cold, where the slow nMOS read
 pass gives the lowest read-line high and the fast pMOS raises the receiver's trip
-(nominal margin 272 mV against 335 mV at ss_cold). The write's nearest boundary of all
+(nominal margin 250.8 mV against 315.7 mV at ss_cold, make characterise). The write's nearest boundary of all
 five corners lies at fs_cold, 6.17 sigma, inside the bound; see "Failure probability". A bound of 0.001 ppm a cell keeps a
 part of 128 cells at about 0.13 ppm. Both are taken at their boundary (section
 "Failure probability" below). The write row is the one that moves: a write pass at
@@ -152,24 +162,28 @@ on a patched copy).
 ![Read access against supply](read_access_supply.png)
 
 The points are the whole macro's worst read at each corner, from `signoff sim access
---corner tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted row): 1.04 ns (tt), 2.49 ns
-(ss_cold), 1.93 ns (ss_hot), 0.83 ns (ff_hot) and 1.83 ns (fs_cold). The lines are the
+--corner tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted macro): 1.14 ns (tt), 2.94 ns
+(ss_cold), 2.13 ns (ss_hot), 0.90 ns (ff_hot) and 2.19 ns (fs_cold). The lines are the
 model at each corner from 1.4 to 1.95 V, from `make characterise`.
 
-At ss_cold the access bench splits the worst read (2.49 ns) into its stages, each a
-time from the same address pin crossing.
+At ss_cold the access bench splits the worst read (2.94 ns, a read of 1 after 0) into
+its stages, each a time from the same address pin crossing.
 
 | stage | block | reached at (ns) | stage (ns) | budget (ns) |
 |---|---|---|---|---|
-| pin to the last address line at VDD/2 | tl_adrv | 0.38 | 0.38 | 0.6 |
-| to the NAND4 output falling through VDD/2 | tl_dec | 0.66 | 0.28 | 0.9 (NAND4 and wordline) |
-| to the read wordline rising through VDD/2 | tl_dec | 0.93 | 0.27 | |
-| to the read line crossing the receiver trip (489 mV) | tl_bit | 1.88 | 0.95 | 1.8 |
-| to the receiver output crossing VDD/2 | tl_rx | 2.49 | 0.61 | 0.4 |
+| pin to the last address line at VDD/2 | tl_adrv | 0.41 | 0.41 | 0.6 |
+| to the NAND4 output falling through VDD/2 | tl_dec | 0.69 | 0.29 | 0.9 (NAND4 and wordline) |
+| to the read wordline rising through VDD/2 | tl_dec | 0.96 | 0.27 | |
+| to the read line crossing the receiver trip (508 mV) | tl_bit | 2.01 | 1.05 | 1.8 |
+| to the receiver output crossing VDD/2 | tl_rx | 2.94 | 0.93 | 0.4 |
 
-The receiver takes 0.61 ns against its 0.4 ns budget because near its trip the skewed
-inverter is driven by two nearly balanced weak currents. The cell's share is well under
-its own budget, so the pair stays inside the 2.2 ns they were given together.
+The receiver takes 0.93 ns against its 0.4 ns budget because near its trip the skewed
+inverter is driven by two nearly balanced weak currents, while the read line still
+rises slowly under it; its four 1.26 um fingers trip 19 mV higher than the single
+5.04 um device of the schematic before the macro was drawn (design notes, note 26).
+The cell and the receiver together take 1.98 ns against the 2.2 ns they were given.
+The whole read meets the 5 ns limit with 2.06 ns to spare, and misses the plan's
+2.6 ns budget for the drawn macro, a row of signoff/pending.
 
 ### Read and write failure probability
 
@@ -208,8 +222,10 @@ The read line's high minus the receiver trip over 200 mismatch samples of 16 cel
 a receiver, keeper off, from `signoff sim readline --corner ss_cold` (schematic). Each
 sample's high is the line where the output latch closes in a 50 MHz read that starts
 from a low line, and its trip is the same sample's receiver swept at DC. The margin
-runs from 285.6 to 377.8 mV, with a mean of 335.14 mV and a sigma of 14.64 mV, so mean
-minus 5 sigma is 261.9 mV against the 120 mV limit.
+runs from 268.7 to 359.9 mV, with a mean of 316.22 mV and a sigma of 14.99 mV, so mean
+minus 5 sigma is 241.3 mV against the 120 mV limit. The receiver is drawn as four
+1.26 um fingers, which trip 19 mV higher than the 5.04 um device it replaced (335.14
+mV mean before; design notes, note 26).
 
 ## Behavioural model
 
@@ -223,7 +239,7 @@ search or a sampling share one process. It runs in two ways:
 
 - `signoff sim signoff/tonlatch.toml model --corner CORNER`, in CI, computes only what
   its rows read: the read slice and the whole macro's access at every corner, the
-  write's boundaries and sampling at ss_cold (216 runs), the read's at fs_cold (86
+  write's boundaries and sampling at ss_cold (216 runs), the read's at fs_cold (91
   runs).
 - `make characterise` runs `signoff sim model/characterise.toml characterise` at the
   five corners into build/characterise: the curves against supply, every corner's
@@ -233,16 +249,21 @@ search or a sampling share one process. It runs in two ways:
 - the read slice (model/read_slice.sp) at 1.4, 1.5, 1.65, 1.8 and 1.95 V: one
   address driver, the extracted rows 5 and 10 with their decoders, one read line
   rising and one falling, each with the other 14 cells of its column, and their
-  receivers. It times each stage of the read, in steps of at most 50 ps (each stage
-  within 3 ps of 10 ps steps).
+  receivers. The wire the slice leaves out (the other 14 rows' share of each address
+  and read line, the periphery's, and the couplings between neighbour lines) is the
+  whole macro's extraction less its two rows, computed by the bench from the netlist
+  it simulates: 14.85 fF to ground and 8.66 fF to each neighbour on an address line,
+  15.13 fF on a read line and 3.69 fF between facing read lines. It times each stage
+  of the read, in steps of at most 50 ps (each stage within 3 ps of 10 ps steps).
 - the write bench and the read-line bench: the nominal point and one shifted run a
   device at the corner's supply, the boundary searches, and at a failure row's corner
   (and, when characterised, wherever a boundary lies within 9 sigma) the refinement
   and 64 importance samples; when characterised, a line search at each other supply.
 - when characterised, the hold bench at the corner's supply, nominal and once more
   with the threshold of each device that moves it raised by 10 mV.
-- the whole macro's read access (the access bench, extracted row) at the corner's
-  supply, the figure the model is compared with.
+- the whole macro's read access (the access bench, extracted macro, its probes renamed
+  to the flat extraction's names as signoff renames a deck's) at the corner's supply,
+  the figure the model is compared with.
 
 ### Read access
 
@@ -264,17 +285,18 @@ figures further on.
 
 | stage | tt | ss_cold | ss_hot | ff_hot | fs_cold |
 |---|---|---|---|---|---|
-| line | 0.0766 / 1.064 / 1.04 | 0.0839 / 1.138 / 1.14 | 0.0946 / 0.993 / 1.20 | 0.0815 / 0.939 / 1.02 | 0.0669 / 1.091 / 1.00 |
-| dec | 0.1151 / 0.953 / 1.46 | 0.1172 / 1.050 / 1.48 | 0.1626 / 0.880 / 1.58 | 0.1150 / 0.867 / 1.43 | 0.1116 / 0.934 / 1.56 |
-| rise | 0.2038 / 0.859 / 1.61 | 0.2253 / 1.088 / 1.36 | 0.2889 / 0.817 / 1.71 | 0.3326 / 0.386 / 2.08 | 0.1768 / 0.964 / 1.42 |
-| rx_rise | 0.0529 / 0.785 / 3.41 | 0.0334 / 1.115 / 2.64 | 0.0418 / 0.968 / 2.55 | 0.0662 / 0.552 / 3.73 | 0.0150 / 1.233 / 2.30 |
-| fall | 0.1507 / 1.043 / 0.90 | 0.1608 / 1.067 / 1.01 | 0.2175 / 1.029 / 0.93 | 0.1457 / 0.993 / 0.85 | 0.1435 / 1.082 / 0.95 |
-| rx_fall | 0.2080 / 0.615 / 2.88 | 0.1433 / 0.891 / 2.31 | 0.3435 / 0.513 / 3.04 | 0.1771 / 0.524 / 2.86 | 0.1910 / 0.673 / 2.80 |
+| line | 0.0791 / 1.063 / 1.04 | 0.0797 / 1.137 / 1.14 | 0.0897 / 0.995 / 1.19 | 0.0913 / 0.953 / 1.00 | 0.0693 / 1.085 / 1.02 |
+| dec | 0.1160 / 0.940 / 1.49 | 0.1155 / 1.032 / 1.52 | 0.1587 / 0.876 / 1.58 | 0.1122 / 0.895 / 1.39 | 0.1079 / 0.952 / 1.51 |
+| rise | 0.2107 / 0.852 / 1.63 | 0.2143 / 1.063 / 1.45 | 0.2703 / 0.817 / 1.72 | 0.1926 / 0.751 / 1.45 | 0.1685 / 1.022 / 1.33 |
+| rx_rise | 0.0501 / 0.818 / 3.29 | 0.0298 / 1.206 / 2.27 | 0.0368 / 1.058 / 2.23 | 0.0902 / 0.464 / 4.30 | 0.0149 / 1.234 / 2.52 |
+| fall | 0.1455 / 1.035 / 0.92 | 0.1418 / 1.065 / 1.03 | 0.1924 / 1.020 / 0.96 | 0.1545 / 1.011 / 0.82 | 0.1369 / 1.068 / 0.98 |
+| rx_fall | 0.2004 / 0.633 / 2.80 | 0.1298 / 0.935 / 2.14 | 0.3034 / 0.553 / 2.88 | 0.1674 / 0.550 / 2.82 | 0.2025 / 0.664 / 2.80 |
 
 The slice holds rows 5 and 10 extracted. The other 14 rows are their decoders and
-cells from the schematic, with their wiring as estimated capacitors taken from the
-extracted row, including the couplings between neighbouring address lines and between
-the facing read lines of mirrored columns, which move oppositely in this read.
+cells from the schematic, and the wiring the slice leaves out is the whole macro's
+extraction less its two rows, including the couplings between neighbouring address
+lines and between the facing read lines of mirrored columns, which move oppositely in
+this read.
 
 At each corner's own supply a read of 0 after a 1 (a falling read line) is the slower
 direction at tt, ss_hot and ff_hot, and a read of 1 (rising) at ss_cold and fs_cold.
@@ -338,7 +360,7 @@ corner's final direction at each supply, to 0.1 sigma.
 | figure | space | runs |
 |---|---|---|
 | write, 1 over 0 and 0 over 1 | bit 0 of the extracted row (12), its write decoder and driver (14), the row's WWLB driver (2) and the write-data driver (12), 40 in all | 216 in CI at ss_cold, the whole bench |
-| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's pull-down and pull-up | 86 in CI at fs_cold, the whole bench |
+| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's four pull-down fingers and its pull-up | 91 in CI at fs_cold, the whole bench |
 | hold margin (characterised, not a failure row) | the cell's 12 devices, linear: sigma = sqrt(sum (S_n sigma_Vt,n)^2) | 13 at the corner's supply |
 
 The failure figures at the rows' corners, from `signoff sim model --corner
@@ -348,7 +370,7 @@ ss_cold,fs_cold` (the write's space on the extracted row's bit 0):
 |---|---|---|---|---|---|---|
 | write 1 over 0 | ss_cold | 12.33 | 7.31 | 7.30 | 1.4e-13 | 8.0e-14 +- 2.9e-14 |
 | write 0 over 1 | ss_cold | 21.82 | 12.47 | 11.57 | 3.1e-31 | 8.1e-30 +- 6.1e-30 |
-| read | fs_cold | 18.47 | 17.83 | 17.84 | 2.0e-71 | 7.9e-72 +- 6.2e-72 |
+| read | fs_cold | 16.96 | 16.47 | 16.44 | 5.2e-61 | 2.8e-62 +- 1.3e-62 |
 
 Both rows print the floor: model_write_fail 2e-06 ppm (two boundaries at 1e-12) and
 model_read_fail 1e-06 ppm, against 0.001 ppm. The linear tail of the write overstates
@@ -366,11 +388,11 @@ The model at each corner's supply, with the whole macro's read access beside it
 
 | corner | VDD (V) | read access, transistors (ns) | read access, model (ns) | error (%) | read margin (mV) | read beta | read failure | write settle (ps) | write beta | write failure | hold margin (mV) | hold sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 1.038 | 1.032 | 0.6 | 644.4 | > 25 | < 1e-12 | 280 | 19.84 | < 2e-12 | 585.9 | 6.24 |
-| ss_cold | 1.50 | 2.488 | 2.728 | 9.6 | 335.0 | 22.46 | < 1e-12 | 1047 | 7.30 | < 2e-12 | 518.3 | 8.99 |
-| ss_hot | 1.50 | 1.930 | 2.034 | 5.4 | 410.0 | > 25 | < 1e-12 | 634 | 14.06 | < 2e-12 | 514.3 | 7.58 |
-| ff_hot | 1.95 | 0.827 | 0.777 | 6.0 | 926.2 | > 25 | < 1e-12 | 202 | > 25 | < 2e-12 | 543.7 | 6.36 |
-| fs_cold | 1.50 | 1.826 | 1.762 | 3.5 | 272.1 | 17.83 | < 1e-12 | 1014 | 6.17 | 3.3e-10 | 589.1 | 10.49 |
+| tt | 1.80 | 1.141 | 1.026 | 10.0 | 629.6 | > 25 | < 1e-12 | 280 | 19.84 | < 2e-12 | 585.9 | 6.24 |
+| ss_cold | 1.50 | 2.936 | 2.714 | 7.6 | 315.7 | 21.33 | < 1e-12 | 1047 | 7.30 | < 2e-12 | 518.3 | 8.99 |
+| ss_hot | 1.50 | 2.133 | 1.930 | 9.5 | 391.8 | > 25 | < 1e-12 | 634 | 14.06 | < 2e-12 | 514.3 | 7.58 |
+| ff_hot | 1.95 | 0.905 | 0.825 | 8.8 | 929.8 | > 25 | < 1e-12 | 202 | > 25 | < 2e-12 | 543.7 | 6.36 |
+| fs_cold | 1.50 | 2.189 | 1.965 | 10.3 | 250.8 | 16.44 | < 1e-12 | 1014 | 6.17 | 3.3e-10 | 589.1 | 10.49 |
 
 The nearest boundary of any corner is the write of 1 at fs_cold, 6.17 sigma, 3.3e-10
 a cell (sampled 2.1e-10 +- 7.4e-11): the slow nMOS pass meets a fast pMOS in I1. It
@@ -384,19 +406,19 @@ refined direction finds no nearer point, beta keeps the first):
 
 | corner | boundary | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) | importance sampling |
 |---|---|---|---|---|---|---|
-| tt | read | 44.36 | > 25 | - | - | - |
+| tt | read | 43.59 | > 25 | - | - | - |
 | tt | write 0 | 104.04 | 19.84 | - | 6.4e-88 | - |
 | tt | write 1 | 204.49 | > 25 | - | - | - |
-| ss_cold | read | 22.86 | 22.46 | - | 4.8e-112 | - |
+| ss_cold | read | 21.51 | 21.33 | - | 3.1e-101 | - |
 | ss_cold | write 0 | 21.82 | 12.47 | 11.57 | 3.1e-31 | 8.1e-30 +- 6.1e-30 (64 samples) |
 | ss_cold | write 1 | 12.33 | 7.31 | 7.30 | 1.4e-13 | 8.0e-14 +- 2.9e-14 (64 samples) |
-| ss_hot | read | 28.53 | > 25 | - | - | - |
+| ss_hot | read | 27.26 | > 25 | - | - | - |
 | ss_hot | write 0 | 45.00 | 14.06 | - | 3.5e-45 | - |
 | ss_hot | write 1 | 51.88 | 19.42 | - | 2.5e-84 | - |
-| ff_hot | read | 64.05 | > 25 | - | - | - |
+| ff_hot | read | 64.57 | > 25 | - | - | - |
 | ff_hot | write 0 | 178.20 | > 25 | - | - | - |
 | ff_hot | write 1 | 1217.40 | > 25 | - | - | - |
-| fs_cold | read | 18.47 | 17.83 | 17.84 | 2.0e-71 | 7.9e-72 +- 6.2e-72 (64 samples) |
+| fs_cold | read | 16.96 | 16.47 | 16.44 | 5.2e-61 | 2.8e-62 +- 1.3e-62 (64 samples) |
 | fs_cold | write 0 | 70.86 | 13.21 | - | 3.9e-40 | - |
 | fs_cold | write 1 | 10.22 | 6.17 | 6.20 | 3.3e-10 | 2.1e-10 +- 7.4e-11 (64 samples) |
 
@@ -415,8 +437,8 @@ of a 200-instance spread is 5 % of it):
 | nfet_01v8 | 1.00 / 0.15 | 18.67 | 20.41 | 0.914 |
 | nfet_01v8 | 1.50 / 0.15 | 14.80 | 14.13 | 1.047 |
 | nfet_01v8_lvt | 0.84 / 0.15 | 15.89 | 15.37 | 1.034 |
-| nfet_01v8_lvt | 1.47 / 0.18 | 11.60 | 10.61 | 1.094 |
-| nfet_01v8_lvt | 5.04 / 0.15 | 5.95 | 6.27 | 0.948 |
+| nfet_01v8_lvt | 1.26 / 0.15 | 13.73 | 12.55 | 1.094 |
+| nfet_01v8_lvt | 1.47 / 0.18 | 10.06 | 10.61 | 0.948 |
 | pfet_01v8_hvt | 0.42 / 0.15 | 23.84 | 21.91 | 1.088 |
 | pfet_01v8_hvt | 0.75 / 0.15 | 18.04 | 16.40 | 1.100 |
 | pfet_01v8_hvt | 0.84 / 0.15 | 14.67 | 15.49 | 0.947 |
@@ -433,7 +455,7 @@ Before this check the model took A_Vt / sqrt(W L) for every kind, 13.4 mV for a
 |---|---|---|---|---|---|---|
 | hold margin (mV) | ss_cold | 517.33 | 9.05 | 518.30 | 8.99 | -1 % |
 | hold margin (mV) | ss_hot | 512.87 | 7.36 | 514.32 | 7.58 | +3 % |
-| read-line margin (mV) | ss_cold | 335.14 | 14.64 | 335.01 | 14.66 | +0 % |
+| read-line margin (mV) | ss_cold | 316.22 | 14.99 | 315.66 | 14.67 | -2 % |
 | write settle (ps) | ss_cold | 1054.85 | 81.50 | 1047.30 | 77.25 | -5 % |
 | write settle (ps) | ss_hot | 647.79 | 26.95 | 634.04 | 26.33 | -2 % |
 
@@ -497,10 +519,13 @@ take L = 0.18 um (design notes, note 21). Each figure is one cell's device at ff
 | read pass B | 0.84 / 0.15 | as read pass A | 0.321 | |
 
 A cell storing 0 under a high WBL leaks 0.65 nA, and one storing 1 under a low WBL
-0.91 nA. Standby at ff_hot, every cell storing 0 under a high WBL, is 0.140 uA on the
-extracted row, against 0.552 uA with 1.26 um devices at L = 0.15 um (bench standby,
-ff_hot, extracted). The column "at L = 0.15 um" was run at the widths the cell had
-then (design notes, note 21).
+0.91 nA. Standby at ff_hot, every cell storing 0 under a high WBL, was 0.140 uA with
+the row extracted and the periphery from its schematic, against 0.552 uA with 1.26 um
+devices at L = 0.15 um (bench standby, ff_hot; design notes, note 21). The column "at
+L = 0.15 um" was run at the widths the cell had then. On the whole macro extracted it
+is 0.183 uA: the receivers' pull-downs, drawn as four 1.26 um low-Vt fingers, leak
+about 5.0 nA each against 2.5 nA for the 5.04 um device they replaced (ff_hot, one
+operating point; design notes, note 26).
 
 nfet_01v8_lvt has no model under W = 0.42 um in the kit, so no low-Vt device is
 narrower than that. Note that the kit's ss section makes a 0.42 um pfet_01v8_hvt with L
@@ -627,8 +652,8 @@ true or the complement line of each bit. The wordlines run in metal 3 over the c
 | row per bit, decoders included | 30.3 um2 | the drawing |
 | row bounding box, with well and implant overhang | 279.34 um2, 34.9 um2 a bit | `signoff run signoff/tonlatch_row.toml` (tl_row.area_um2) |
 | DRC, row and four-row stack | no violation in the kit's KLayout deck or Magic's full rules | the same run |
-| LVS, row | 120 devices (netgen joins I1's two fingers) and 62 ports match | the same run |
-| LVS, four-row stack (words 15, 0, 15, 0) | 480 devices match | the same run |
+| LVS, row | 128 devices and 62 ports match | the same run |
+| LVS, four-row stack (words 15, 0, 15, 0) | 512 devices and 50 ports match | the same run |
 | worst read-to-write line coupling | 0.037 fF a row, RBLA(n) to its own WBL(n); none to another column's WBL | `signoff extract signoff/tonlatch_row.toml tl_row` |
 | facing read lines, RBLB(n) to RBLB(n+1) | 0.23 fF a row, across the 0.44 um gap | the same extraction |
 | 16-word array of rows | 16 x 242.5 um2 = 3,880 um2, periphery not included | the drawing |

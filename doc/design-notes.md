@@ -464,7 +464,9 @@ name the run that made them (bench, corner, schematic or extracted).
   1.26 um fingers, 513.7 mV for six of 0.84 um, 511.9 mV for five of 1.0 um. The read
   line rises slowly near its high, so 19 mV more trip costs most of the delay. The
   drawn periphery's own wiring (the receiver outputs 3.8 fF, the read lines 19.7 fF
-  in all) costs the rest.
+  in all) costs the rest. The same bin leaks 5.02 nA a receiver at ff, 85 C, 1.95 V
+  against 2.47 nA (one operating point), which with 16 receivers is the 43 nA more of
+  standby.
 - Fix: tl_rx's schematic is typed as drawn, four 1.26 um fingers, so every bench sees
   the drawn receiver (readline, access, the model's read slice). Attempts at the 2.6
   ns budget, each bench access at ss_cold on the whole extraction with the receivers
