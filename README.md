@@ -62,8 +62,8 @@ whole macro's flat extraction, where that node is xarr_xr5_xb0_s.
 
 ## Results
 
-From the runs named in each row, on this tree (`.ci/run` on a clean clone of commit
-8fe84e7 unless the row says otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
+From the runs named in each row, on this tree (`.ci/run` on clean clones of commits
+8fe84e7 and 444efa6, which printed the same figures, unless the row says otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
 gives every row with its run and the model in full. "extracted macro" means the whole
 drawn macro extracted flat by signoff (Magic, wiring capacitance: rows, address block
 and column slices). "extracted row" means the drawn word row alone. "schematic" means a
@@ -142,12 +142,13 @@ the tests. It works with an empty HOME, and it fails when no test runs. `.ci/run
 prints each bench's and fault's core-seconds (the wall time of each run, at least its
 core time, since every run is one thread), the CPU of each `signoff run`, and the
 whole run's CPU in core-minutes, measured over every child process; the run fails
-over the budget of 170 core-minutes. On a clean clone of commit 8fe84e7 it took 123.3
-core-minutes and 1234 s on 8 cores, the three configurations SIGNOFF PASS: tonlatch
-111.6, tonlatch_macro 7.0 and tonlatch_row 4.5 core-minutes. By bench, in
-core-seconds: pattern 2759 (its longest run 393 s), model 2054, write 979, the fault
-write_pass_minimum 480, macro 396, readline 386, hold 304, power 272, row 256, standby
-179, access 177.
+over the budget of 170 core-minutes. On a clean clone of commit 444efa6 it took 114.1
+core-minutes and 1160 s on 8 cores, the three configurations SIGNOFF PASS: tonlatch
+102.1, tonlatch_macro 7.1 and tonlatch_row 4.7 core-minutes. By bench, in
+core-seconds: pattern 2551 (its longest run 334 s), model 1743, write 945, the fault
+write_pass_minimum 472, macro 402, readline 337, row 271, hold 253, power 243, access
+163, standby 152. An earlier clean-clone run of commit 8fe84e7 took 123.3
+core-minutes and 1234 s with the same figures; the spread is the shared machine's.
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then
@@ -165,6 +166,11 @@ curves against supply, every corner's boundaries, the hold margin and sigma, run
 outside CI:
 
     make characterise
+
+One ngspice run of the whole extracted macro holds about 1.8 GB (an access run).
+Running `make characterise` and the access runs below at the same time ran this 23 GB
+machine out of memory once (one ngspice run killed), so run them one after another, as
+listed.
 
 The datasheet's plots and model tables are made from named runs, outside CI, by
 
