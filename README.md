@@ -112,9 +112,10 @@ stored 0 no longer held at ground in hold at ss_cold), a write pass at minimum w
 (the model's write boundary at ss_cold falls to 1.15 sigma, 125,600 ppm), a via2 left
 out of the row and one row of the macro tapping a wrong address line (LVS fails in
 both). `signoff/pending` holds three rows: a tool row (signoff extracts at one wiring
-capacitance whatever the corner's cap, and the old stand-in has no estimated wire left
-to scale: crossings, "tool:") and two of the plan's budgets that the drawn macro
-misses, read access at ss_cold (2.94 ns against 2.6 ns) and supply current (157.3 uA
+capacitance whatever the corner's cap: crossings, "tool:"; its stand-in, bench wirecap,
+scales the extracted macro's capacitors by the kit's sw_fox_cap of the corner's cap
+section and reads 3.23 ns at ss_cold with the wiring x1.19, row wirecap_access, against
+5 ns) and two of the plan's budgets that the drawn macro misses, read access at ss_cold (2.94 ns against 2.6 ns) and supply current (157.3 uA
 against 150 uA), each with the attempts made (design notes, notes 26 and 29).
 
 ## Commands

@@ -124,6 +124,7 @@ README's section "Commands" shows.
 | stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted macro |
 | stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted macro |
 | own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted row |
+| own: wiring at cap high (stand-in for the crossings tool row) | at most 5 ns read access at 1.5 V, ss, -20 C | 3.23 ns with every extracted capacitor x1.19 (the kit's sw_fox_cap at cap high) | `signoff sim wirecap`, ss_cold | extracted macro, scaled |
 | own: macro alone | 0 bit errors at every corner | 0 of 224 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold, 128 of 128 storage nodes found | `signoff sim signoff/tonlatch_macro.toml macro`, five corners | extracted macro |
 | own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted macro |
 | own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 17.5 mV | `signoff sim disabled`, tt | extracted macro |
