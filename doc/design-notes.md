@@ -479,10 +479,11 @@ name the run that made them (bench, corner, schematic or extracted).
   | pMOS L 0.5 um, which brings the trip back to 486.8 mV (more gate on the read line, a weaker output rise) | 2.98 ns |
   | one 5.04 um device, as the schematic had it (not drawable in the 4.5 um row) | 2.71 ns |
 
-  None reaches 2.6 ns, so the figure stands at 2.93 ns, 41 % under the 5 ns limit,
-  and the budget's miss is a row of signoff/pending. What would reach it is a taller
-  periphery row for the receiver, so that its pull-down can be one device in the 5 to
-  7 um bin; that moves every slice's bands and is left for a later drawing.
+  None reaches 2.6 ns, so the figure stands at 2.94 ns (bench access in CI, after the
+  bus order of note 29), 41 % under the 5 ns limit,
+  and the budget's miss is a row of signoff/pending. Even one 5.04 um device, which
+  would need a periphery row over 6 um tall, reads 2.71 ns; the rest of the gap is the
+  drawn periphery's wiring on the read lines and the receiver outputs.
 
 ## 27. Drawing the periphery: what the checks caught
 
