@@ -136,8 +136,9 @@ README's section "Commands" shows.
 
 The rows marked "own" are the project's checks of its design review findings, of the
 drawn row and the drawn macro alone and of the model, and the two stretch rows gate
-nothing. Every figure above is from `.ci/run` on clean clones of commits 8fe84e7 and
-444efa6, which printed the same figures. In
+nothing. Every figure above is from `.ci/run` on clean clones of commits 8fe84e7,
+444efa6 and cc3f49c, which printed the same figures (wirecap from cc3f49c, which added
+it). In
 the macro's runs signoff's table labels the netlist "schematic", because the output
 loads (sky130_fd_sc_hd__inv_1) are, while the macro it simulated (cells.spice in each
 run folder) is Magic's flat extraction. DRC, LVS and the LEF of the drawn macro are in
