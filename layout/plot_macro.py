@@ -35,7 +35,7 @@ def main():
     box = cellview.cell.dbbox()
     whole = os.path.join(out, "tonlatch.png")
     v.zoom_box(box)
-    v.save_image(whole, 640, int(640 * box.height() / box.width()) + 20)
+    v.save_image(whole, 480, int(480 * box.height() / box.width()) + 20)
 
     # Draw bits 0 and 1's slices with the read gap between them and the array's first row
     at = slice_origin(cellview.layout(), cellview.cell)
