@@ -87,12 +87,7 @@ class Row:
         return depths[0] - 0.165, depths[-1] + 0.165
 
     def poly_contact(self, u, depth, along="y"):
-        self.square("licon", u, depth, 0.17)
-        self.box("poly", u - 0.135, depth - 0.165, u + 0.135, depth + 0.165)
-        if along == "y":
-            self.box("li", u - 0.085, depth - 0.165, u + 0.085, depth + 0.165)
-        else:
-            self.box("li", u - 0.165, depth - 0.085, u + 0.165, depth + 0.085)
+        self.d.poly_contact(u, self.y(depth), li_along=along)
         self.col.npc.append((u, self.y(depth)))
 
     def mcon(self, u, depth, along="x"):

@@ -527,3 +527,17 @@ name the run that made them (bench, corner, schematic or extracted).
   (bench power, tt, extracted macro). What is left of it lies inside the blocks,
   where the two clocks' metal-2 drops run side by side down each slice (0.48 um
   apart); the budget's miss is a row of signoff/pending.
+
+## 30. Two slips in the characterisation runs
+
+- Symptom: the first `make characterise` on the drawn macro started with tonlatch left
+  out of its bench's cell list, and one access run beside it ended with ngspice exit
+  -9 (ss_hot, build/d/all).
+- Cause: model/characterise.toml keeps its own cell list, which still had the schematic
+  macro's; its access runs would have simulated the hierarchical schematic, which no
+  longer carries any wire. The exit was the kernel's out-of-memory kill: each
+  whole-macro run holds about 1.8 GB, and five model corners with three processes each
+  ran beside five access runs on a 23 GB machine.
+- Fix: tonlatch joins that cell list, as it joined the CI model's, and the run was
+  started again from nothing; the datasheet's runs go one after another (README,
+  "Commands"). No figure of the first, stopped run is used.
