@@ -63,8 +63,8 @@ whole macro's flat extraction, where that node is xarr_xr5_xb0_s.
 ## Results
 
 From the runs named in each row, on this tree (`.ci/run` on clean clones of commits
-8fe84e7, 444efa6 and cc3f49c, which printed the same figures, unless the row says
-otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
+8fe84e7, 444efa6, cc3f49c and af14656, which printed the same figures, unless the row
+says otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
 gives every row with its run and the model in full. "extracted macro" means the whole
 drawn macro extracted flat by signoff (Magic, wiring capacitance: rows, address block
 and column slices). "extracted row" means the drawn word row alone. "schematic" means a
@@ -144,14 +144,14 @@ the tests. It works with an empty HOME, and it fails when no test runs. `.ci/run
 prints each bench's and fault's core-seconds (the wall time of each run, at least its
 core time, since every run is one thread), the CPU of each `signoff run`, and the
 whole run's CPU in core-minutes, measured over every child process; the run fails
-over the budget of 170 core-minutes. On a clean clone of commit cc3f49c it took 116.3
-core-minutes and 1172 s on 8 cores, the three configurations SIGNOFF PASS: tonlatch
-105.1, tonlatch_macro 6.8 and tonlatch_row 4.2 core-minutes. By bench, in
-core-seconds: pattern 2545 (its longest run 362 s), model 1965, write 907, the fault
-write_pass_minimum 479, macro 382, readline 368, power 270, hold 257, row 240, standby
-175, access 163, wirecap 94. Earlier clean-clone runs of commits 8fe84e7 and 444efa6
-(before bench wirecap) took 123.3 and 114.1 core-minutes and printed the same figures;
-the spread is the shared machine's.
+over the budget of 170 core-minutes. On a clean clone of commit af14656 it took 123.5
+core-minutes and 1260 s on 8 cores, the three configurations SIGNOFF PASS: tonlatch
+110.9, tonlatch_macro 7.5 and tonlatch_row 4.9 core-minutes. By bench, in
+core-seconds: pattern 2695 (its longest run 366 s), model 1989, write 1000, the fault
+write_pass_minimum 523, macro 424, readline 353, hold 302, row 281, power 275, standby
+173, access 165, wirecap 110. Earlier clean-clone runs of commits 8fe84e7, 444efa6 and
+cc3f49c took 123.3, 114.1 and 116.3 core-minutes and printed the same figures; the
+spread is the shared machine's.
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then
