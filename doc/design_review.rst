@@ -28,8 +28,8 @@ gives the failing case, its severity, the fix, and the test or run that covers i
        the checkerboard, WWL falling 1.1 to 1.7 ns after the CLK rise while new D
        reaches WBL in about 1.3 ns.
      - high
-     - tl_wdrv latches D while CLK is high, so WBL cannot move from the CLK rise to the
-       CLK fall.
+     - tl_wdrv latches D while CLK is high, once the clock buffers have switched after
+       the CLK rise (R16).
      - Bench writehold (D inverted 1 ns after the CLK rise that ends a write), row
        r1_writehold_reads and r1_wbl_hold at tt in CI: 0 bit errors, WBL held 9.7 ns
        after WWL falls (extracted). Outside CI, ss_cold and fs_cold: 0 bit errors
@@ -176,13 +176,15 @@ gives the failing case, its severity, the fix, and the test or run that covers i
        6.7e-3 a cell (sampled 9.1e-3 +- 1.6e-3), and the row fails; on the drawn row
        with the kit's mismatch (R24, R25) it moves it to 1.15 sigma, 0.126 a cell. Closed.
    * - R16
-     - No input hold time was ever run: inputs change 1.0 ns after CLK rises in every
-       bench, and the write wordline is above 0.3 V until 1.23 ns at ss_cold.
+     - Inputs changing with the CLK rise at ff_hot: WBL takes the next word's data at
+       0.247 ns, before the write wordline falls through VDD/2 at 0.255 ns; a
+       checkerboard run outside CI read 66 of 464 bits wrong.
      - medium
      - Setup and hold of each input group characterised by a search at the slow and
        fast corners; until then the datasheet states 1.0 ns as the only tested hold.
-     - The datasheet's section "Cycle" states 1.0 ns as the only tested input timing.
-       Open: the search belongs to the views and modes (the plan's section 7).
+     - The datasheet's section "Cycle" asks for inputs 1.0 ns or more after CLK rises,
+       the only timing characterised. Open: the search belongs to the views and modes
+       (the plan's section 7).
    * - R17
      - RBLB of one column couples 0.403 fF a row to WBL of the next, across a minimum
        metal-2 gap.

@@ -208,13 +208,14 @@ Every signal pin is a metal-2 shape on the bottom edge, and VDD and VSS are meta
 stripes at both ends; the datasheet's section "Drawn macro" gives each pin's x and y,
 its metal and its antenna area, and the LEF is `lef/tonlatch.lef`.
 
-Inputs change after CLK rises and are stable for the rest of the cycle. While CLK is
-high the wordlines decode, the read lines develop and both latch sets hold; while CLK
-is low the write-data latches pass D to the write lines, the write wordline of WA is
-high (WE = 1), and the output latches pass this cycle's read. CLK rise ends the write
-and closes the output latches; read data are taken at the next rising edge (one cycle
-of latency). A read of the word being written in the same cycle is undefined.
-Standby: clock stopped high, WE = REA = REB = 0.
+Inputs change 1.0 ns or more after CLK rises (the only timing characterised; inputs that
+change with the CLK rise write wrong data at ff_hot) and are stable for the rest of the
+cycle. While CLK is high the wordlines decode, the read lines develop and both latch
+sets hold; while CLK is low the write-data latches pass D to the write lines, the write
+wordline of WA is high (WE = 1), and the output latches pass this cycle's read. CLK rise
+ends the write and closes the output latches; read data are taken at the next rising
+edge (one cycle of latency). A read of the word being written in the same cycle is
+undefined. Standby: clock stopped high, WE = REA = REB = 0.
 
 ## Drawn macro
 

@@ -37,15 +37,15 @@ macro](#drawn-macro).
 
 ## Cycle
 
-You change every input in the high phase of CLK, after its rising edge, and hold it for
-the rest of the cycle. The testbenches change them 1.0 ns after CLK rises, and no
-other input timing has been characterised. While CLK is
-high, the three decoders settle, the read lines develop and the receivers resolve the
-addressed word, while both latch sets hold. When CLK falls, the write-data latches pass
-D to the write lines (WBL) and, with WE = 1, the write wordline of WA rises. At the same
-time the output latches open and pass this cycle's read. The CLK rise ends the write and
-closes the output latches, so you take QA and QB at the rising edge that ends the cycle
-(one cycle of latency).
+You change every input 1.0 ns or more after CLK rises and hold it for the rest of the
+cycle. 1.0 ns is the only input timing that has been characterised, and inputs that
+change with the CLK rise write wrong data at ff_hot. While CLK is high, the three
+decoders settle, the read lines develop and the receivers resolve the addressed word,
+while both latch sets hold. When CLK falls, the write-data latches pass D to the write
+lines (WBL) and, with WE = 1, the write wordline of WA rises. At the same time the
+output latches open and pass this cycle's read. The CLK rise ends the write and closes
+the output latches, so you take QA and QB at the rising edge that ends the cycle (one
+cycle of latency).
 
 ```
 t (ns)         0    1                        10                       20   21
@@ -63,9 +63,9 @@ QA QB       ==== last cycle's word =============X== this cycle's word ==========
 
 Read access is measured from the read-address pin crossing VDD/2 to the receiver output
 (the output latch input) crossing VDD/2. It must end before CLK falls, which the 5 ns
-limit leaves with 4 ns to spare at 50 MHz. The write data latch holds WBL from the CLK
-rise to the next CLK fall, so new data cannot reach a cell whose write wordline is
-still falling.
+limit leaves with 4 ns to spare at 50 MHz. The write-data latch closes only after the
+clock buffers have switched, while the write wordline is still falling, so D and WA
+must be held after the CLK rise.
 
 Note the following special cases:
 - A read of the word being written in the same cycle is undefined.
