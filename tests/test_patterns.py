@@ -238,7 +238,7 @@ def test_power_faults_name_a_shared_word_a_read_of_the_written_word_and_a_blank_
     assert "cycle %d: port A reads word 7, never written" % k in faults
 
 
-MACRO_BENCHES = ["pattern", "power", "standby", "disabled", "writehold", "access"]
+MACRO_BENCHES = ["pattern", "power", "standby", "disabled", "writehold", "access", "slowest"]
 
 
 def bench_text(name):
@@ -298,15 +298,69 @@ def test_access_probes_copy_saved_nodes():
     assert text == patterns.access_probes()
     deck = bench_text("access.sp")
     copies = re.findall(r"(?m)^let (\w+) = v\(([^)]+)\)$", text)
-    assert len(copies) == 16 + 16 + 32 + 32
+    words = len(patterns.ACCESS_WORDS)
+    assert len(copies) == 16 + 2 * 2 * words + 8 * words + 32
     for _, node in copies:
         assert node.lower() in saved(deck), node
     assert ("out_a3", "xdut.xc3.oa") in copies and ("out_b7", "xdut.xc7.ob") in copies
     assert ("stored_13_2", "xdut.xarr.xr13.xb2_s") in copies
 
 
-def test_access_probe_words_are_the_saved_words():
-    deck = bench_text("access.sp")
+@pytest.mark.parametrize("bench", ["access", "slowest"])
+def test_access_probe_words_are_the_saved_words(bench):
+    deck = bench_text(bench + ".sp")
     for p in patterns.PORTS:
         words = {int(w) for w in re.findall(r"xdut\.xarr\.xr(\d+)\.xd%s_n" % p, " ".join(saved(deck)))}
         assert words == set(patterns.ACCESS_WORDS)
+
+
+# ---- access benches
+def test_address_unique_data():
+    assert patterns.address_unique(7) == 0x78 and patterns.address_unique(8) == 0x87
+    assert len({patterns.address_unique(w) for w in range(patterns.NWORDS)}) == patterns.NWORDS
+
+
+@pytest.mark.parametrize("reads", [patterns.ACCESS_READS, patterns.SLOWEST_READS])
+def test_timed_reads_flip_every_bit_of_both_ports(reads):
+    memory = patterns.access_memory()
+    timed = patterns.timed_cycles(reads, memory)
+    assert timed
+    for k in timed:
+        for p in (0, 1):
+            assert memory[reads[k][p]] ^ memory[reads[k - 1][p]] == 0xFF
+    assert all(w in patterns.ACCESS_WORDS for pair in reads for w in pair)
+
+
+def test_access_bench_times_the_slowest_pair_both_ways():
+    reads = patterns.ACCESS_READS
+    timed = [reads[k - 1:k + 1] for k in patterns.timed_cycles(reads, patterns.access_memory())]
+    assert [(7, 7), (8, 8)] in timed and [(8, 8), (7, 7)] in timed
+    # and the earlier pairs, both ports together and apart
+    assert [(5, 5), (10, 10)] in timed and [(5, 5), (4, 13)] in timed
+    assert len(timed) == 8
+
+
+def test_a_read_that_keeps_a_bit_is_not_timed():
+    # word 5 to 7 keeps most bits
+    reads = [(5, 5), (7, 7), (8, 8)]
+    assert patterns.timed_cycles(reads, patterns.access_memory()) == [2]
+
+
+@pytest.mark.parametrize("bench, reads", [("access", patterns.ACCESS_READS),
+                                          ("slowest", patterns.SLOWEST_READS)])
+def test_access_bench_runs_its_cycles_from_stored_words(bench, reads):
+    deck = bench_text(bench + ".sp")
+    assert ".param ncycles=%d" % len(reads) in deck
+    assert re.search(r"(?m)^\.tran \S+ \{ncycles\*tc\} 0 \{tstep\}$", deck)
+    assert re.search(r"(?m)^\.param tstep=0\.1n$", deck)
+    # no write: WE held low
+    assert "VSWE SWE 0 PWL(0 0)" in deck
+    timed = patterns.timed_cycles(reads, patterns.access_memory())
+    assert "set access_cycles = ( %s )" % " ".join(map(str, timed)) in deck
+    assert "let access_edges = %d" % (16 * len(timed)) in deck
+    # every word's storage node starts as access_memory holds it
+    memory = patterns.access_memory()
+    for word in (7, 8, 5):
+        for bit in range(patterns.NBITS):
+            level = "{vdd}" if (memory[word] >> bit) & 1 else "0"
+            assert ".ic v(xdut.xarr.xr%d.xb%d_s)=%s " % (word, bit, level) in deck
