@@ -6,7 +6,8 @@ The plan was reviewed twice before design work: once before any circuit was draw
 review of the first landing found one more fault, the cell's device count. The landed
 macro was reviewed (R14 to R18), and so was the plan of the drawn macro and its views
 (R19 to R23), whose last open rows close with the drawn macro. The landing of the
-boundary method, the stronger write and the redrawn row was reviewed (R24 to R27).
+boundary method, the stronger write and the redrawn row was reviewed (R24 to R27), and
+the access bench after the macro was drawn (R28).
 Each row
 gives the failing case, its severity, the fix, and the test or run that covers it.
 "Schematic" means the hand-written leaf netlists with estimated wire loads;
@@ -311,3 +312,9 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - .ci/run on a clean clone: 125.5, 122.7, then 115.6 core-minutes (1114 s on 8
        cores), both configurations SIGNOFF PASS; bench model 1888 core-seconds and its
        fault 499 (design notes, note 24, with what each saving cost). Closed.
+   * - R28
+     - Access bench's 0.5 ns steps and four words missed the slowest read: model 18.3 %
+       under (fs_cold).
+     - high
+     - 0.1 ns steps, ports 7 to 8; slice into output latches.
+     - access, slowest, model: within 5.0 % (note 31). Closed.

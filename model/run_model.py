@@ -150,7 +150,7 @@ def read_capacitors(netlist, cell):
 
 
 # The read slice's lines and the rows it places, as model/read_slice.sp wires them
-SLICE_ROWS = (5, 10)
+SLICE_ROWS = (7, 8)
 SLICE_PORTS = "AB"
 
 
@@ -188,9 +188,12 @@ def slice_wire(macro, row):
     rbl = [wire_between(macro, {n}, None) - 2 * wire_between(row, {n}, None) for n in read]
     face = [wire_between(macro, {"rblb%d" % b}, {"rblb%d" % (b + 1)})
             - 2 * wire_between(row, {"rblb%d" % b}, {"rblb%d" % (b + 1)}) for b in (0, 2, 4, 6)]
+    # A receiver's output runs to its output latch inside the column
+    out = [wire_between(macro, {"xc%d_o%s" % (b, port.lower())}, None)
+           for port in SLICE_PORTS for b in range(8)]
     mean = lambda values: sum(values) / len(values)
     # Each coupling also sits in its nets' totals: take it out of the part to ground
-    wire = {"c_pair": mean(pair), "c_face": mean(face)}
+    wire = {"c_pair": mean(pair), "c_face": mean(face), "c_out": mean(out)}
     wire["c_line"] = mean(ground) - 2 * wire["c_pair"] * 14 / 16
     wire["c_rbl"] = mean(rbl) - wire["c_face"] / 2
     if min(wire.values()) <= 0:

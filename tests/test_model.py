@@ -476,10 +476,11 @@ def test_flat_names_follow_the_extraction():
         "meas tran t when v(XDUT.XARR_XR10_RWLA)=0.9"]
 
 
-def uniform_wire(line, pair, track, rbl, face):
+def uniform_wire(line, pair, track, rbl, face, out=0.0):
     """Capacitors of a row or a macro: every line LINE to VSS and PAIR to its
-    neighbour, every decoder input TRACK, every read line RBL, facing RBLB pairs FACE."""
-    caps = []
+    neighbour, every decoder input TRACK, every read line RBL, facing RBLB pairs FACE,
+    every receiver output OUT (a macro's column)."""
+    caps = [("xc%d_o%s" % (b, port), "vss", out) for port in "ab" for b in range(8) if out]
     for port in "ab":
         names = ["%s%s%d" % (port, kind, i) for i in range(4) for kind in "tc"]
         caps += [(n, "vss", line) for n in names]
@@ -492,8 +493,9 @@ def uniform_wire(line, pair, track, rbl, face):
 
 def test_slice_wire_is_the_macro_less_its_two_rows():
     row = uniform_wire(line=0.4e-15, pair=0.44e-15, track=1.5e-15, rbl=1.0e-15, face=0.2e-15)
-    macro = uniform_wire(line=30e-15, pair=8e-15, track=0, rbl=20e-15, face=4e-15)
+    macro = uniform_wire(line=30e-15, pair=8e-15, track=0, rbl=20e-15, face=4e-15, out=4e-15)
     wire = run_model.slice_wire(macro, row)
+    assert wire["c_out"] == pytest.approx(4e-15)
     assert wire["c_pair"] == pytest.approx(8e-15 - 2 * 0.44e-15)
     assert wire["c_face"] == pytest.approx(4e-15 - 2 * 0.2e-15)
     # each line is tapped by one of the two rows, whose input track joins it
@@ -505,3 +507,10 @@ def test_slice_wire_refuses_a_macro_smaller_than_its_rows():
     row = uniform_wire(line=5e-15, pair=1e-15, track=1e-15, rbl=5e-15, face=1e-15)
     with pytest.raises(model.ModelError):
         run_model.slice_wire(row, row)
+
+
+def test_slice_wire_refuses_a_macro_without_receiver_outputs():
+    row = uniform_wire(line=0.4e-15, pair=0.44e-15, track=1.5e-15, rbl=1.0e-15, face=0.2e-15)
+    macro = uniform_wire(line=30e-15, pair=8e-15, track=0, rbl=20e-15, face=4e-15)
+    with pytest.raises(model.ModelError, match="c_out"):
+        run_model.slice_wire(macro, row)

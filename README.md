@@ -76,7 +76,7 @@ corner. Mismatch rows use 200 fixed-seed samples.
 |---|---|---|---|
 | pattern_tt | 0 bit errors | 0 of 1088 bits | pattern, tt, extracted macro |
 | pattern | 0 bit errors at every corner | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | pattern, each corner, extracted macro |
-| read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C | 2.94 ns (ss_cold), 2.13 ns (ss_hot); the plan's budget of 2.6 ns at ss_cold is missed (signoff/pending) | access, extracted macro |
+| read_access | <= 5 ns at 1.5 V, ss, -20 and 85 C | 3.02 ns (ss_cold), 2.22 ns (ss_hot), both ports from word 8 to 7; the plan's budget of 2.6 ns at ss_cold is missed (signoff/pending) | access, extracted macro |
 | write_flip | 2 ns pulse flips all 200 samples | 200 of 200 at ss_cold and at ss_hot | write, 200 samples a corner, extracted row (bit 0 of the drawn row under test) |
 | hold margin, mean - 5 sigma | >= 250 mV | 472 mV (ss_cold: 517.3 mean, 9.05 sigma); 476 mV (ss_hot: 512.9, 7.36) | hold, 200 samples a corner, schematic |
 | read-line margin, mean - 5 sigma | >= 120 mV | 241 mV (316.2 mean, 14.99 sigma) | readline, ss_cold, 200 samples, schematic (the receiver as drawn, four fingers) |
@@ -84,7 +84,7 @@ corner. Mismatch rows use 200 fixed-seed samples.
 | supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 157.3 uA; the plan's budget of 150 uA is missed (signoff/pending) | power, tt, extracted macro |
 | row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted row |
 | macro_function | 0 bit errors at every corner, the drawn macro alone | 0 of 224 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold (128 of 128 storage nodes found) | macro, each corner, extracted macro |
-| model_read_access | <= 15 % at each corner | 10.0 % (tt), 7.6 % (ss_cold), 9.5 % (ss_hot), 8.8 % (ff_hot), 10.3 % (fs_cold) | model, each corner, model against extracted macro |
+| model_read_access | <= 15 % at each corner | 3.8 % (tt), 3.3 % (ss_cold), 3.5 % (ss_hot), 5.0 % (ff_hot), 2.0 % (fs_cold), the model over the transistors at each | model, each corner, model against extracted macro |
 | stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted macro |
 | stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, extracted macro |
 
@@ -99,7 +99,9 @@ extracted macro); a stored 0 under a high WBL (R5) under 0.001 mV (hold, nominal
 ss_cold and ss_hot, schematic); the model's threshold sigma against the kit's own
 spread (R24), 0 of 14 device sizes outside 3 standard errors (sigmas, tt, 200
 instances a size); standby within the whole macro's share (R26), 0.183 uA against 0.3
-uA (standby, ff_hot, extracted macro); the model's failure probability of a cell at
+uA (standby, ff_hot, extracted macro); the model's read access against the slowest
+read, both ports from word 8 to 7 (R28, goal model_slowest_error_pct), 2.0 % over,
+2.452 against 2.405 ns (slowest and model, fs_cold, extracted macro); the model's failure probability of a cell at
 1.5 V, -20 C, at most 0.001 ppm, each taken at its boundary with the kit's own
 mismatch (design notes, note 22): write beta 7.30 sigma (write of 1) and 11.57 sigma
 (write of 0) on the drawn row's bit, so the row prints the floor of 1e-12 a boundary,
@@ -115,8 +117,8 @@ out of the row and one row of the macro tapping a wrong address line (LVS fails 
 both). `signoff/pending` holds three rows: a tool row (signoff extracts at one wiring
 capacitance whatever the corner's cap: crossings, "tool:"; its stand-in, bench wirecap,
 scales the extracted macro's capacitors by the kit's sw_fox_cap of the corner's cap
-section and reads 3.23 ns at ss_cold with the wiring x1.19, row wirecap_access, against
-5 ns) and two of the plan's budgets that the drawn macro misses, read access at ss_cold (2.94 ns against 2.6 ns) and supply current (157.3 uA
+section and reads 3.31 ns at ss_cold with the wiring x1.19, row wirecap_access, against
+5 ns) and two of the plan's budgets that the drawn macro misses, read access at ss_cold (3.02 ns against 2.6 ns) and supply current (157.3 uA
 against 150 uA), each with the attempts made (design notes, notes 26 and 29).
 
 ## Commands
@@ -287,9 +289,12 @@ across their gap (design notes, note 19). The pictures are made by `make picture
 - `lef/`: `tonlatch.lef`, the committed abstract (signoff checks it equals the one
   `make layout` writes; `make lef` renews it).
 - `benches/`: plain ngspice decks, one a bench; `patterns.py` generates the stimuli
-  (`*_stim.spice`), the stored words (`*_ic.spice`) and the macro's literal probe names
-  (`storage_saves.spice`, `storage_nodes.spice`, `access_probes.spice`), which signoff
-  renames on the flat extraction; `pattern_check.py` counts bit errors.
+  (`*_stim.spice`), the stored words (`*_ic.spice`), the access benches' timed cycles
+  (`*_timing.spice`) and the macro's literal probe names (`storage_saves.spice`,
+  `storage_nodes.spice`, `access_probes.spice`, `access_saves.spice`), which signoff
+  renames on the flat extraction; the two access benches (`access.sp`, `slowest.sp`)
+  share their testbench (`access_tb.spice`) and their measurement
+  (`access_measure.spice`); `pattern_check.py` counts bit errors.
 - `signoff/`: `tonlatch.toml` (cells, benches, faults, the project's own rows)
   including the locked `tonlatch.limits.toml`; `tonlatch_row.toml` (the drawn row, its
   bench and fault) including the locked `tonlatch_row.limits.toml`;

@@ -113,18 +113,19 @@ README's section "Commands" shows.
 |---|---|---|---|---|
 | pattern at tt | 0 bit errors | 0 of 1088 bits | `signoff sim pattern`, tt | extracted macro |
 | pattern at every corner | 0 bit errors at every corner | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | `signoff sim pattern`, five corners | extracted macro |
-| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 2.94 ns (ss_cold), 2.13 ns (ss_hot); 1.14 ns (tt), 0.90 ns (ff_hot), 2.19 ns (fs_cold) from the model's access runs | `signoff sim access`, ss_cold and ss_hot; `signoff sim model`, each corner | extracted macro |
+| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 3.02 ns (ss_cold), 2.22 ns (ss_hot); 1.20 ns (tt), 0.95 ns (ff_hot), 2.40 ns (fs_cold) from the model's access runs; the worst read at each corner is both ports from word 8 to 7 | `signoff sim access`, ss_cold and ss_hot; `signoff sim model`, each corner | extracted macro |
 | write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.85 to 1.32 ns after WWL rises (ss_cold) and 0.59 to 0.76 ns (ss_hot) | `signoff sim write`, 200 samples a corner | extracted row's bit 0 |
 | hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 472.1 mV (517.33 mV mean, 9.05 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 476.1 mV (512.87 mV mean, 7.36 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 241.3 mV (316.22 mV mean, 14.99 mV sigma) | `signoff sim readline`, 200 samples | schematic, the receiver as drawn (four fingers) |
 | standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.183 uA | `signoff sim standby`, ff_hot | extracted macro |
 | supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 157.3 uA | `signoff sim power`, tt | extracted macro |
-| model read access | within 15 % of the transistors at each corner | 10.0 % (tt), 7.6 % (ss_cold), 9.5 % (ss_hot), 8.8 % (ff_hot), 10.3 % (fs_cold) | `signoff sim model`, each corner | model against extracted macro |
+| model read access | within 15 % of the transistors at each corner | 3.8 % (tt), 3.3 % (ss_cold), 3.5 % (ss_hot), 5.0 % (ff_hot), 2.0 % (fs_cold), the model over the transistors at each | `signoff sim model`, each corner | model against extracted macro |
 | stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted macro |
 | stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted macro |
 | own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted row |
-| own: wiring at cap high (stand-in for the crossings tool row) | at most 5 ns read access at 1.5 V, ss, -20 C | 3.23 ns with every extracted capacitor x1.19 (the kit's sw_fox_cap at cap high) | `signoff sim wirecap`, ss_cold | extracted macro, scaled |
+| own: model against the slowest read | the model's read access within 15 % of both ports' read from word 8 to 7 at 1.5 V, fs, -20 C | 2.405 ns from the transistors, 2.452 ns from the model: 2.0 % over | `signoff sim slowest` and `signoff sim model`, fs_cold (goal model_slowest_error_pct) | extracted macro; model |
+| own: wiring at cap high (stand-in for the crossings tool row) | at most 5 ns read access at 1.5 V, ss, -20 C | 3.31 ns with every extracted capacitor x1.19 (the kit's sw_fox_cap at cap high) | `signoff sim wirecap`, ss_cold | extracted macro, scaled |
 | own: macro alone | 0 bit errors at every corner | 0 of 224 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold, 128 of 128 storage nodes found | `signoff sim signoff/tonlatch_macro.toml macro`, five corners | extracted macro |
 | own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted macro |
 | own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 17.5 mV | `signoff sim disabled`, tt | extracted macro |
@@ -143,7 +144,7 @@ the macro's runs signoff's table labels the netlist "schematic", because the out
 loads (sky130_fd_sc_hd__inv_1) are, while the macro it simulated (cells.spice in each
 run folder) is Magic's flat extraction. DRC, LVS and the LEF of the drawn macro are in
 [Drawn macro](#drawn-macro), those of the drawn row in [Drawn row](#drawn-row).
-Against the plan's budgets for the drawn macro, read access at ss_cold (2.94 ns
+Against the plan's budgets for the drawn macro, read access at ss_cold (3.02 ns
 against 2.6 ns) and supply current (157.3 uA against 150 uA) miss, while standby
 (0.183 uA against 0.5 uA) and a pattern run (393 s at its slowest against 8 minutes)
 meet them; the two misses are rows of signoff/pending (design notes, notes 26 and
@@ -165,27 +166,28 @@ on a patched copy).
 ![Read access against supply](read_access_supply.png)
 
 The points are the whole macro's worst read at each corner, from `signoff sim access
---corner tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted macro): 1.14 ns (tt), 2.94 ns
-(ss_cold), 2.13 ns (ss_hot), 0.90 ns (ff_hot) and 2.19 ns (fs_cold). The lines are the
+--corner tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted macro): 1.20 ns (tt), 3.02 ns
+(ss_cold), 2.22 ns (ss_hot), 0.95 ns (ff_hot) and 2.40 ns (fs_cold). The lines are the
 model at each corner from 1.4 to 1.95 V, from `make characterise`.
 
-At ss_cold the access bench splits the worst read (2.94 ns, a read of 1 after 0) into
-its stages, each a time from the same address pin crossing.
+At ss_cold the access bench splits the worst read (3.02 ns, both ports from word 8 to
+7, a read of 1 after 0) into its stages, each a time from the same address pin
+crossing.
 
 | stage | block | reached at (ns) | stage (ns) | budget (ns) |
 |---|---|---|---|---|
-| pin to the last address line at VDD/2 | tl_adrv | 0.41 | 0.41 | 0.6 |
-| to the NAND4 output falling through VDD/2 | tl_dec | 0.69 | 0.29 | 0.9 (NAND4 and wordline) |
-| to the read wordline rising through VDD/2 | tl_dec | 0.96 | 0.27 | |
-| to the read line crossing the receiver trip (508 mV) | tl_bit | 2.01 | 1.05 | 1.8 |
-| to the receiver output crossing VDD/2 | tl_rx | 2.94 | 0.93 | 0.4 |
+| pin to the last address line at VDD/2 | tl_adrv | 0.52 | 0.52 | 0.6 |
+| to the NAND4 output falling through VDD/2 | tl_dec | 0.80 | 0.28 | 0.9 (NAND4 and wordline) |
+| to the read wordline rising through VDD/2 | tl_dec | 1.07 | 0.27 | |
+| to the read line crossing the receiver trip (508 mV) | tl_bit | 2.09 | 1.02 | 1.8 |
+| to the receiver output crossing VDD/2 | tl_rx | 3.02 | 0.93 | 0.4 |
 
 The receiver takes 0.93 ns against its 0.4 ns budget because near its trip the skewed
 inverter is driven by two nearly balanced weak currents, while the read line still
 rises slowly under it; its four 1.26 um fingers trip 19 mV higher than the single
 5.04 um device of the schematic before the macro was drawn (design notes, note 26).
-The cell and the receiver together take 1.98 ns against the 2.2 ns they were given.
-The whole read meets the 5 ns limit with 2.06 ns to spare, and misses the plan's
+The cell and the receiver together take 1.95 ns against the 2.2 ns they were given.
+The whole read meets the 5 ns limit with 1.98 ns to spare, and misses the plan's
 2.6 ns budget for the drawn macro, a row of signoff/pending.
 
 ### Read and write failure probability
@@ -249,15 +251,18 @@ search or a sampling share one process. It runs in two ways:
   boundaries, the hold margin and sigma, and the comparison with 200 samples (115 to
   288 runs a corner). The tables and plots of this section come from that run.
 
-- the read slice (model/read_slice.sp) at 1.4, 1.5, 1.65, 1.8 and 1.95 V: one
-  address driver, the extracted rows 5 and 10 with their decoders, one read line
-  rising and one falling, each with the other 14 cells of its column, and their
-  receivers. The wire the slice leaves out (the other 14 rows' share of each address
-  and read line, the periphery's, and the couplings between neighbour lines) is the
-  whole macro's extraction less its two rows, computed by the bench from the netlist
-  it simulates: 14.85 fF to ground and 8.66 fF to each neighbour on an address line,
-  15.13 fF on a read line and 3.69 fF between facing read lines. It times each stage
-  of the read, in steps of at most 50 ps (each stage within 3 ps of 10 ps steps).
+- the read slice (model/read_slice.sp) at 1.4, 1.5, 1.65, 1.8 and 1.95 V: the
+  access bench's slowest read, both ports from word 8 to 7 with words 8 and 7 holding
+  0x87 and 0x78. It holds one address driver a port, the extracted rows 7 and 8 with
+  the other words' decoders, and two facing read lines of port B, one rising and one
+  falling, each with the other 14 cells of its column, its receiver and the receiver's
+  output latch. The wire the slice leaves out (the other 14 rows' share of each
+  address and read line, the periphery's, the couplings between neighbour lines and
+  the receiver outputs' column wire) is the whole macro's extraction less its two
+  rows, computed by the bench from the netlist it simulates: 14.60 fF to ground and
+  8.81 fF to each neighbour on an address line, 15.13 fF on a read line, 3.69 fF
+  between facing read lines and 4.05 fF on a receiver output. It times each stage of
+  the read, in steps of at most 50 ps (each stage within 5 ps of 10 ps steps).
 - the write bench and the read-line bench: the nominal point and one shifted run a
   device at the corner's supply, the boundary searches, and at a failure row's corner
   (and, when characterised, wherever a boundary lies within 9 sigma) the refinement
@@ -288,23 +293,25 @@ figures further on.
 
 | stage | tt | ss_cold | ss_hot | ff_hot | fs_cold |
 |---|---|---|---|---|---|
-| line | 0.0791 / 1.063 / 1.04 | 0.0797 / 1.137 / 1.14 | 0.0897 / 0.995 / 1.19 | 0.0913 / 0.953 / 1.00 | 0.0693 / 1.085 / 1.02 |
-| dec | 0.1160 / 0.940 / 1.49 | 0.1155 / 1.032 / 1.52 | 0.1587 / 0.876 / 1.58 | 0.1122 / 0.895 / 1.39 | 0.1079 / 0.952 / 1.51 |
-| rise | 0.2107 / 0.852 / 1.63 | 0.2143 / 1.063 / 1.45 | 0.2703 / 0.817 / 1.72 | 0.1926 / 0.751 / 1.45 | 0.1685 / 1.022 / 1.33 |
-| rx_rise | 0.0501 / 0.818 / 3.29 | 0.0298 / 1.206 / 2.27 | 0.0368 / 1.058 / 2.23 | 0.0902 / 0.464 / 4.30 | 0.0149 / 1.234 / 2.52 |
-| fall | 0.1455 / 1.035 / 0.92 | 0.1418 / 1.065 / 1.03 | 0.1924 / 1.020 / 0.96 | 0.1545 / 1.011 / 0.82 | 0.1369 / 1.068 / 0.98 |
-| rx_fall | 0.2004 / 0.633 / 2.80 | 0.1298 / 0.935 / 2.14 | 0.3034 / 0.553 / 2.88 | 0.1674 / 0.550 / 2.82 | 0.2025 / 0.664 / 2.80 |
+| line | 0.1039 / 1.065 / 1.07 | 0.1058 / 1.125 / 1.21 | 0.1216 / 0.983 / 1.23 | 0.1196 / 0.966 / 1.00 | 0.0927 / 1.072 / 1.06 |
+| dec | 0.1177 / 0.932 / 1.52 | 0.1152 / 1.038 / 1.51 | 0.1538 / 0.895 / 1.56 | 0.1126 / 0.893 / 1.40 | 0.1047 / 0.970 / 1.50 |
+| rise | 0.2504 / 0.782 / 1.76 | 0.2201 / 1.075 / 1.40 | 0.2955 / 0.801 / 1.75 | 0.2091 / 0.735 / 1.47 | 0.1624 / 1.108 / 1.17 |
+| rx_rise | 0.0387 / 1.086 / 2.00 | 0.0372 / 1.245 / 2.08 | 0.0450 / 1.178 / 1.72 | 0.0502 / 0.783 / 2.52 | 0.0217 / 1.237 / 2.54 |
+| fall | 0.1569 / 1.018 / 0.94 | 0.1537 / 1.048 / 1.04 | 0.2077 / 1.005 / 0.97 | 0.1642 / 0.998 / 0.85 | 0.1475 / 1.072 / 0.97 |
+| rx_fall | 0.1965 / 0.812 / 2.15 | 0.1617 / 1.033 / 1.80 | 0.2912 / 0.718 / 2.26 | 0.2012 / 0.672 / 2.26 | 0.1849 / 0.847 / 2.11 |
 
-The slice holds rows 5 and 10 extracted. The other 14 rows are their decoders and
+The slice holds rows 7 and 8 extracted. The other 14 rows are their decoders and
 cells from the schematic, and the wiring the slice leaves out is the whole macro's
 extraction less its two rows, including the couplings between neighbouring address
 lines and between the facing read lines of mirrored columns, which move oppositely in
-this read.
+this read. The model reads 2.0 to 5.0 % over the whole macro: the slice's receivers
+are schematic cells, whose unshared drains load each output with about twice the
+junction that the drawn fingers do (design notes, note 31).
 
 At each corner's own supply a read of 0 after a 1 (a falling read line) is the slower
 direction at tt, ss_hot and ff_hot, and a read of 1 (rising) at ss_cold and fs_cold.
 Since the model takes the slower one at each supply, its line changes slope where the
-two cross: above 1.8 V at ss_cold and above 1.5 V at fs_cold.
+two cross: at 1.45 V at ss_hot, 1.64 V at fs_cold and 1.82 V at ss_cold.
 
 ### Failure probability
 
@@ -391,11 +398,11 @@ The model at each corner's supply, with the whole macro's read access beside it
 
 | corner | VDD (V) | read access, transistors (ns) | read access, model (ns) | error (%) | read margin (mV) | read beta | read failure | write settle (ps) | write beta | write failure | hold margin (mV) | hold sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 1.141 | 1.026 | 10.0 | 629.6 | > 25 | < 1e-12 | 280 | 19.84 | < 2e-12 | 585.9 | 6.24 |
-| ss_cold | 1.50 | 2.936 | 2.714 | 7.6 | 315.7 | 21.33 | < 1e-12 | 1047 | 7.30 | < 2e-12 | 518.3 | 8.99 |
-| ss_hot | 1.50 | 2.133 | 1.930 | 9.5 | 391.8 | > 25 | < 1e-12 | 634 | 14.06 | < 2e-12 | 514.3 | 7.58 |
-| ff_hot | 1.95 | 0.905 | 0.825 | 8.8 | 929.8 | > 25 | < 1e-12 | 202 | > 25 | < 2e-12 | 543.7 | 6.36 |
-| fs_cold | 1.50 | 2.189 | 1.965 | 10.3 | 250.8 | 16.44 | < 1e-12 | 1014 | 6.17 | 3.3e-10 | 589.1 | 10.49 |
+| tt | 1.80 | 1.196 | 1.242 | 3.8 | 629.6 | > 25 | < 1e-12 | 280 | 19.84 | < 2e-12 | 585.9 | 6.24 |
+| ss_cold | 1.50 | 3.023 | 3.122 | 3.3 | 315.7 | 21.33 | < 1e-12 | 1047 | 7.30 | < 2e-12 | 518.3 | 8.99 |
+| ss_hot | 1.50 | 2.219 | 2.297 | 3.5 | 391.8 | > 25 | < 1e-12 | 634 | 14.06 | < 2e-12 | 514.3 | 7.58 |
+| ff_hot | 1.95 | 0.952 | 1.000 | 5.0 | 929.8 | > 25 | < 1e-12 | 202 | > 25 | < 2e-12 | 543.7 | 6.36 |
+| fs_cold | 1.50 | 2.404 | 2.452 | 2.0 | 250.8 | 16.44 | < 1e-12 | 1014 | 6.17 | 3.3e-10 | 589.1 | 10.49 |
 
 The nearest boundary of any corner is the write of 1 at fs_cold, 6.17 sigma, 3.3e-10
 a cell (sampled 2.1e-10 +- 7.4e-11): the slow nMOS pass meets a fast pMOS in I1. It

@@ -541,3 +541,35 @@ name the run that made them (bench, corner, schematic or extracted).
 - Fix: tonlatch joins that cell list, as it joined the CI model's, and the run was
   started again from nothing; the datasheet's runs go one after another (README,
   "Commands"). No figure of the first, stopped run is used.
+
+## 31. The access bench understated read access, and the model read under it
+
+- Symptom: the datasheet gave the model's read access within 10.3 % of the whole macro's
+  at every corner, but bench slowest (both ports between words 7 and 8, address-unique
+  data 0x78 and 0x87, steps of at most 0.1 ns) read 2.405 ns at fs_cold against the
+  model's 1.965 ns, 18.3 % under (benches slowest and model at fs_cold, extracted
+  macro, which the goal model_slowest_error_pct joins). Bench access printed 2.189 ns
+  there.
+- Cause, the bench: its 0.5 ns step cap, set for the pattern bench (note 1), let
+  truncation-error control take the receiver output's slow crossing coarsely: the bench
+  of the fix below read 2.366 ns at fs_cold (extracted macro) with a 0.2 ns cap, 2.404
+  ns with 0.1 ns and 2.403 ns with 0.05 ns. And it read only words 4, 5, 10 and 13,
+  while the slowest read steps both ports between words 7 and 8: 0.34 ns from pin to
+  address line against 0.26 ns for words 5 and 10 (fs_cold).
+- Cause, the model: its read slice timed words 5 to 10, and the receiver outputs drove
+  nothing, where in the macro each drives its output latch and 3.8 to 4.3 fF of column
+  wire. At fs_cold, 1.5 V, the slice read 2.002 ns; stepping 8 to 7 made it 2.231 ns,
+  the output latch's gates 2.308 ns, and the column wire 2.535 ns.
+- Fix: the access benches start from stored words by .ic, with no write cycles, and step
+  at most 0.1 ns; halving the cap moved no corner's figure by more than 0.52 % (ss_hot;
+  extracted macro, all five corners). Bench access adds both ports 7 to 8 and 8 to 7 to
+  its reads, and its worst edge is now 8 to 7 at every corner: 1.197 ns (tt), 3.023 ns
+  (ss_cold), 2.219 ns (ss_hot), 0.952 ns (ff_hot), 2.404 ns (fs_cold). The slice steps 8
+  to 7 and times port B's bits 2 and 3, whose facing read lines move oppositely, each
+  receiver into an output latch and the column wire of the macro's extraction (4.05 fF).
+  Model against the macro: 3.8 % (tt), 3.3 % (ss_cold), 3.5 % (ss_hot), 5.0 % (ff_hot),
+  2.0 % (fs_cold), now over the transistors at every corner (bench model). The slice
+  itself reads 5.4 % over at fs_cold, 1.5 V: its receivers are schematic cells whose
+  unshared drains put 1.46 um2 of junction on the output against 0.71 um2 drawn; with
+  the drawn areas it read 2.484 ns. Its 50 ps steps keep each stage within 5 ps of 10
+  ps steps (fs_cold at 1.4 and 1.5 V, ss_cold at 1.5 V, tt at 1.8 V).
