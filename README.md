@@ -63,8 +63,10 @@ whole macro's flat extraction, where that node is xarr_xr5_xb0_s.
 ## Results
 
 From the runs named in each row, on this tree (`.ci/run` on clean clones of commits
-8fe84e7, 444efa6, cc3f49c and af14656, which printed the same figures, unless the row
-says otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
+8fe84e7, 444efa6, cc3f49c and af14656, which printed the same figures, and of 11c906e,
+which printed them too but for the rows of the access benches and the model that it
+changed, read_access, model_read_access, the slowest read and wirecap, which are its
+own; unless the row says otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
 gives every row with its run and the model in full. "extracted macro" means the whole
 drawn macro extracted flat by signoff (Magic, wiring capacitance: rows, address block
 and column slices). "extracted row" means the drawn word row alone. "schematic" means a
@@ -146,14 +148,17 @@ the tests. It works with an empty HOME, and it fails when no test runs. `.ci/run
 prints each bench's and fault's core-seconds (the wall time of each run, at least its
 core time, since every run is one thread), the CPU of each `signoff run`, and the
 whole run's CPU in core-minutes, measured over every child process; the run fails
-over the budget of 170 core-minutes. On a clean clone of commit af14656 it took 123.5
-core-minutes and 1260 s on 8 cores, the three configurations SIGNOFF PASS: tonlatch
-110.9, tonlatch_macro 7.5 and tonlatch_row 4.9 core-minutes. By bench, in
-core-seconds: pattern 2695 (its longest run 366 s), model 1989, write 1000, the fault
-write_pass_minimum 523, macro 424, readline 353, hold 302, row 281, power 275, standby
-173, access 165, wirecap 110. Earlier clean-clone runs of commits 8fe84e7, 444efa6 and
-cc3f49c took 123.3, 114.1 and 116.3 core-minutes and printed the same figures; the
-spread is the shared machine's.
+over the budget of 170 core-minutes. On a clean clone of commit 11c906e it took 161.9
+core-minutes and 1589 s on 8 cores, the three configurations SIGNOFF PASS: tonlatch
+149.1, tonlatch_macro 7.7 and tonlatch_row 4.9 core-minutes. By bench, in
+core-seconds: pattern 3326 (its longest run 466 s), model 3219, write 1190, the fault
+write_pass_minimum 723, macro 435, readline 389, access 374, power 347, hold 305, row
+280, standby 228, wirecap 203, slowest 76. Another clean-clone run of the same commit
+took 194.4 core-minutes, over the budget, with the same figures; in it the unchanged
+macro bench took 597 core-seconds. Commit af14656, before the access benches took
+steps of at most 0.1 ns, took 123.5 core-minutes (macro 424, pattern 2695, model 1989,
+access 165, wirecap 110), and earlier commits 114.1 to 123.3; the spread is the shared
+machine's (design notes, note 31).
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then

@@ -139,7 +139,9 @@ The rows marked "own" are the project's checks of its design review findings, of
 drawn row and the drawn macro alone and of the model, and the two stretch rows gate
 nothing. Every figure above is from `.ci/run` on clean clones of commits 8fe84e7,
 444efa6 and cc3f49c, which printed the same figures (wirecap from cc3f49c, which added
-it). In
+it), but read access, model read access, the slowest read and wirecap, which are from
+the clean-clone run of 11c906e, where the access benches took steps of at most 0.1 ns
+and timed the slowest read. In
 the macro's runs signoff's table labels the netlist "schematic", because the output
 loads (sky130_fd_sc_hd__inv_1) are, while the macro it simulated (cells.spice in each
 run folder) is Magic's flat extraction. DRC, LVS and the LEF of the drawn macro are in
@@ -167,8 +169,12 @@ on a patched copy).
 
 The points are the whole macro's worst read at each corner, from `signoff sim access
 --corner tt,ss_cold,ss_hot,ff_hot,fs_cold` (extracted macro): 1.20 ns (tt), 3.02 ns
-(ss_cold), 2.22 ns (ss_hot), 0.95 ns (ff_hot) and 2.40 ns (fs_cold). The lines are the
-model at each corner from 1.4 to 1.95 V, from `make characterise`.
+(ss_cold), 2.22 ns (ss_hot), 0.95 ns (ff_hot) and 2.40 ns (fs_cold). The bench starts
+from stored words and times, in steps of at most 0.1 ns, every read that flips every
+bit of both ports: words 5 and 10 with both ports together, words 4, 5 and 13 with the
+ports apart, and words 7 and 8 (0x78 and 0x87) together, where every address bit
+changes. The lines are the model at each corner from 1.4 to 1.95 V, from `make
+characterise`.
 
 At ss_cold the access bench splits the worst read (3.02 ns, both ports from word 8 to
 7, a read of 1 after 0) into its stages, each a time from the same address pin
