@@ -64,9 +64,8 @@ whole macro's flat extraction, where that node is xarr_xr5_xb0_s.
 
 From the runs named in each row, on this tree (`.ci/run` on clean clones of commits
 8fe84e7, 444efa6, cc3f49c and af14656, which printed the same figures, and of 11c906e,
-which printed them too but for the rows of the access benches and the model that it
-changed, read_access, model_read_access, the slowest read and wirecap, which are its
-own; unless the row says otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
+which printed the same but for the rows it changed: read_access, model_read_access,
+the slowest read and wirecap; unless the row says otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
 gives every row with its run and the model in full. "extracted macro" means the whole
 drawn macro extracted flat by signoff (Magic, wiring capacitance: rows, address block
 and column slices). "extracted row" means the drawn word row alone. "schematic" means a
@@ -158,7 +157,7 @@ took 194.4 core-minutes, over the budget, with the same figures; in it the uncha
 macro bench took 597 core-seconds. Commit af14656, before the access benches took
 steps of at most 0.1 ns, took 123.5 core-minutes (macro 424, pattern 2695, model 1989,
 access 165, wirecap 110), and earlier commits 114.1 to 123.3; the spread is the shared
-machine's (design notes, note 31).
+machine's (design notes, note 32).
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then

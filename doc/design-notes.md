@@ -573,11 +573,20 @@ name the run that made them (bench, corner, schematic or extracted).
   unshared drains put 1.46 um2 of junction on the output against 0.71 um2 drawn; with
   the drawn areas it read 2.484 ns. Its 50 ps steps keep each stage within 5 ps of 10
   ps steps (fs_cold at 1.4 and 1.5 V, ss_cold at 1.5 V, tt at 1.8 V).
-- Cost: an access run of the whole extraction takes about 220 s against 123 s before
-  (fs_cold, one thread), and CI runs eight of them (access twice, the model's five,
-  wirecap) and bench slowest. Two clean-clone runs of .ci/run took 194.4 core-minutes,
-  over the plan's 170, and 161.9, within it, with the same figures: in the first the
-  unchanged macro bench took 597 core-seconds, in the second 435, against 424 in the
-  last run before (123.5 core-minutes). Against that run, bench model rose from 1989
-  to 3219 core-seconds, access from 165 to 374, wirecap from 110 to 203, and the
-  pattern runs, which share the machine with them, from 2695 to 3326.
+
+## 32. CI over its CPU budget in one run after the finer access steps
+
+- Symptom: a clean-clone run of .ci/run on 11c906e took 194.4 core-minutes against the
+  plan's 170 and failed on the budget alone; every configuration was SIGNOFF PASS.
+- Cause: an access run of the whole extraction takes about 220 s against 123 s before
+  the 0.1 ns steps of note 31 (fs_cold, one thread), and CI runs eight of them (access
+  twice, the model's five, wirecap) and bench slowest; in the second run below, against
+  af14656's run (123.5 core-minutes), bench model rose from 1989 to 3219 core-seconds,
+  access from 165 to 374, wirecap from 110 to 203. The rest was the shared machine: in that run the
+  unchanged macro bench took 597 core-seconds, against 424 in af14656's.
+- Fix: none in the benches. A second clean-clone run of the same commit took 161.9
+  core-minutes, within the budget, with the same figures and the macro bench at 435
+  core-seconds; the pattern runs, which share the machine with the access runs, took
+  3326 against 2695. The budget's margin is about 8 core-minutes. Savings that would
+  change the access figures (no lead cycle, the slowest deck for wirecap) would save
+  about 5 core-minutes and were not taken.
