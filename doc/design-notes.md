@@ -587,6 +587,7 @@ name the run that made them (bench, corner, schematic or extracted).
 - Fix: none in the benches. A second clean-clone run of the same commit took 161.9
   core-minutes, within the budget, with the same figures and the macro bench at 435
   core-seconds; the pattern runs, which share the machine with the access runs, took
-  3326 against 2695. The budget's margin is about 8 core-minutes. Savings that would
+  3326 against 2695, and a clean-clone run of 78208bd (documents and comments only)
+  took 145.6 core-minutes. The budget's margin is 8 to 24 core-minutes in these runs. Savings that would
   change the access figures (no lead cycle, the slowest deck for wirecap) would save
   about 5 core-minutes and were not taken.
