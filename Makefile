@@ -7,7 +7,7 @@ PYTHON_EXE ?= $(error PYTHON_EXE, a Python with the klayout module, is not set)
 SAMPLES ?=
 TESTS   ?= tests
 
-.PHONY: all pattern test sim stim netlists layout lef pictures signoff crossings characterise
+.PHONY: all pattern test sim stim netlists layout rules lef pictures signoff crossings characterise
 all: pattern
 
 pattern: layout
@@ -34,6 +34,10 @@ layout:
 	$(PYTHON_EXE) layout/tl_row.py build/layout/tl_row.gds build/layout/tl_row_stack.gds
 	$(PYTHON_EXE) layout/tonlatch.py build/layout/tonlatch.gds
 	$(PYTHON_EXE) layout/lef.py build/layout/tonlatch.gds build/layout/tonlatch.lef
+
+# The kit's front-end rules on gates and their Vt implants, on every drawn cell
+rules: layout
+	$(PYTHON_EXE) layout/front_end.py build/layout/tl_row.gds build/layout/tl_row_stack.gds build/layout/tonlatch.gds
 
 # Renew the committed LEF abstract from the drawn macro
 lef: layout

@@ -7,7 +7,8 @@ review of the first landing found one more fault, the cell's device count. The l
 macro was reviewed (R14 to R18), and so was the plan of the drawn macro and its views
 (R19 to R23), whose last open rows close with the drawn macro. The landing of the
 boundary method, the stronger write and the redrawn row was reviewed (R24 to R27), and
-the access bench after the macro was drawn (R28).
+the access bench after the macro was drawn (R28), and the drawn cells' front-end rules
+(R29).
 Each row
 gives the failing case, its severity, the fix, and the test or run that covers it.
 "Schematic" means the hand-written leaf netlists with estimated wire loads;
@@ -318,3 +319,9 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - high
      - 0.1 ns steps, ports 7 to 8; slice into output latches.
      - access, slowest, model: within 5.0 % (note 31). Closed.
+   * - R29
+     - signoff's DRC passed poly.7, hvtp.3, lvtn.4b and lvtn.9 breaks.
+     - high
+     - Diffusion step, lvtn and hvtp redrawn to the kit's values.
+     - make rules in CI: 0 breaks over 2,888 gates; planted tight lvtn fails (note 33).
+       Closed.

@@ -20,7 +20,8 @@ LI_HALF = 0.085
 M1_HALF = 0.165
 SDM_RAIL = 0.44       # psdm around VSS, nsdm around VDD
 SDM_MID = 2.10        # nsdm below, psdm above
-WELL_EDGE = 2.18      # nwell and hvtp from here to the VDD rail and past it
+WELL_EDGE = 2.18      # nwell from here to the VDD rail and past it, hvtp from here
+HVTP_RAIL = 0.28      # hvtp stops this short of the VDD rail: 0.18 past p diffusion (hvtp.3)
 N_BAND = (0.74, 1.80)  # n diffusion allowed
 P_BAND = (2.40, 3.76)  # p diffusion allowed
 EDGE_KEEP = 0.20      # other shapes stay this far inside a block's left and right edges
@@ -51,6 +52,6 @@ def bands():
                    ("psdm", d(SDM_MID), d(PERIPHERY_ROW - SDM_RAIL)),
                    ("nsdm", d(PERIPHERY_ROW - SDM_RAIL), d(PERIPHERY_ROW + SDM_RAIL)),
                    ("nwell", d(WELL_EDGE), d(2 * PERIPHERY_ROW - WELL_EDGE)),
-                   ("hvtp", d(WELL_EDGE), d(PERIPHERY_ROW - SDM_RAIL))]
+                   ("hvtp", d(WELL_EDGE), d(PERIPHERY_ROW - HVTP_RAIL))]
     # The top row's psdm meets the array's; the bottom rail's ends at the macro's edge
     return [(layer, round(min(a, b), 3), round(max(a, b), 3)) for layer, a, b in shapes]

@@ -33,6 +33,7 @@ P_FULL = (2.04, 4.04)
 P_MID = (2.36, 4.04)
 P_SHORT = (2.435, 3.935)  # fits the edge profile too, so it may end a row
 P_NAND = (3.20, 4.04)
+assert max(P_FULL[1], P_MID[1], P_SHORT[1], P_NAND[1]) + 0.18 <= fp.PERIPHERY_ROW - fp.HVTP_RAIL
 LI_LOW, LI_HIGH = 0.40, 4.10  # drain straps reach every metal-1 track
 TRACK = {0: 0.515, 1: 0.915, 2: 1.315, "G": G, 4: 2.115, 5: 2.515, 6: 2.915, 7: 3.315, 8: 3.715}
 
@@ -298,7 +299,7 @@ def profile(d):
         r = Row(d, vss, sign)
         for x0, x1, split in well_zones:
             r.box("nwell", x0, split["well"], x1, 2 * H - split["well"])
-            r.box("hvtp", x0, split["well"], x1, split["nsdm_rail"])
+            r.box("hvtp", x0, split["well"], x1, fp.PERIPHERY_ROW - fp.HVTP_RAIL)
         r.box("npc", LEFT + fp.EDGE_KEEP, G - 0.185, RIGHT - fp.EDGE_KEEP, G + 0.185)
 
 

@@ -33,6 +33,8 @@ FINGER_BASE = 0.565
 FINGER_START = 1.19   # first VSS contact
 FINGER_PITCH = 0.43
 RECEIVER_BAR = (1.915, 2.235)
+LVT_OVER = 0.18       # lvtn past the fingers (lvtn.4b)
+RECEIVER_HVT = FINGER_BASE + FINGER + LVT_OVER + 0.38   # hvtp 0.38 clear of their lvtn (lvtn.9)
 KEEPER_PAD = 2.61
 RBLA_VIA = (0.80, 4.05)
 MP1_STEP = 0.585      # keeps the keeper's gate contact off MP1's wider diffusion
@@ -169,7 +171,8 @@ def receivers(col):
     top = FINGER_BASE + FINGER
     for u, w, length in gates:
         row.gate(u, FINGER_BASE - 0.13, RECEIVER_BAR[0] + 0.05)
-    row.box("lvtn", gates[0][0] - 0.255, FINGER_BASE - 0.18, gates[-1][0] + 0.255, top + 0.18)
+    row.box("lvtn", gates[0][0] - GATE / 2 - LVT_OVER, FINGER_BASE - LVT_OVER,
+            gates[-1][0] + GATE / 2 + LVT_OVER, top + LVT_OVER)
     for first in (0, 4):
         row.box("poly", gates[first][0] - 0.075, RECEIVER_BAR[0],
                 gates[first + 3][0] + 0.075, RECEIVER_BAR[1])
@@ -376,6 +379,10 @@ def profile(col):
     """The edge bands, the rails' contacts and the buses."""
     d = col.d
     for layer, y0, y1 in fp.bands():
+        if layer == "hvtp" and round(y1, 3) == round(col.rows[0].y(fp.WELL_EDGE), 3):
+            # The receivers' row: hvtp starts 0.38 clear of their lvtn
+            col.rows[0].box("hvtp", 0, RECEIVER_HVT, WIDTH, fp.PERIPHERY_ROW - fp.HVTP_RAIL)
+            continue
         d.box(layer, 0, y0, WIDTH, y1)
     for y, net in fp.RAILS[1:]:
         for k in range(10):

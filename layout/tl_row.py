@@ -40,6 +40,9 @@ MARGIN = 0.74         # rail centre to the nearest diffusion
 LOW_CON = 0.465       # poly contacts over the VSS tap, 0.235 from it as from p diffusion
 TOP_CON_DROP = 0.42   # poly contacts under the VDD tap, 0.19 from it
 LVT_TO_HVT = 0.74     # lvt nMOS to hvt pMOS (lvtn.9)
+LVT_OVER = 0.18       # lvtn past its gates (lvtn.4b)
+HVT_OVER = 0.18       # hvtp past its gates (hvtp.3)
+LVT_HVT_SPACE = 0.38  # lvtn to hvtp (lvtn.9)
 DEC_GAP = 0.595       # poly contact 0.19 from n and 0.235 from p diffusion
 N_TO_WELL = 0.34
 WELL_OVER_P = 0.18
@@ -73,6 +76,10 @@ SDM_LOW, SDM_HIGH = 0.44, H - 0.44
 SDM_MID = snap((N_BOTTOM + max(TALL, SHORT) + 0.125
                 + P_TOP - max(W_MP3, W_PULL_UP, W_WWLB) - 0.125) / 2)
 assert WELL_HIGH <= P_TOP - max(W_MPF, W_MP2, W_MP1) - WELL_OVER_P
+# hvtp over the tall lvt fingers starts 0.38 above their lvtn
+HVT_TALL = round(P_TOP - max(W_MPF, W_MP2, W_MP1) - HVT_OVER, 3)
+assert N_BOTTOM + TALL + LVT_OVER + LVT_HVT_SPACE <= HVT_TALL + 1e-9
+assert N_BOTTOM + SHORT + LVT_OVER + LVT_HVT_SPACE <= WELL_LOW <= P_TOP - W_MP3 - HVT_OVER
 assert N_BOTTOM + max(TALL, SHORT) + 0.125 <= SDM_MID
 assert SDM_MID <= P_TOP - max(W_MP3, W_PULL_UP, W_WWLB) - 0.125
 
@@ -194,10 +201,11 @@ def narrower(a, b):
     return a if a[1] - a[0] <= b[1] - b[0] else b
 
 
-def well(d, x0, x1, bottom):
-    """N-well over [x0, x1] from BOTTOM to past the VDD tap, with its hvt implant."""
+def well(d, x0, x1, bottom, hvt=None):
+    """N-well over [x0, x1] from BOTTOM to past the VDD tap, with its hvt implant from
+    HVT (the well's bottom if None)."""
     d.box("nwell", x0, bottom, x1, H + TAP + 0.18)
-    d.box("hvtp", x0, bottom, x1, SDM_HIGH)
+    d.box("hvtp", x0, bottom if hvt is None else hvt, x1, SDM_HIGH)
 
 
 def rails(d, x0, x1):
@@ -250,10 +258,13 @@ def draw_bit(layout):
     d.box("diff", X(3.55), p3[0], X(4.34), p3[1])
 
     # Mark lvt over the write pass, I1's pull-down and the read passes
-    for (a, b), top in (((0.175, 0.575), W_MNW), ((1.765, 2.625), W_MN1 / 2), ((3.38, 4.75), max(W_MRA, W_MRB))):
-        d.box("lvtn", X(a), N_BOTTOM - 0.14, X(b), N_BOTTOM + top + 0.14)
-    # Raise the well over the tall fingers, so it clears them by 0.34
-    well(d, 0, X(WELL_STEP), WELL_HIGH)
+    for first, last, length, top in ((c1, c1, LONG_GATE, W_MNW), (c7, c8, LONG_GATE, W_MN1 / 2),
+                                     (c5, c6, GATE, max(W_MRA, W_MRB))):
+        d.box("lvtn", first - length / 2 - LVT_OVER, N_BOTTOM - LVT_OVER,
+              last + length / 2 + LVT_OVER, N_BOTTOM + top + LVT_OVER)
+    # Raise the well over the tall fingers, so it clears them by 0.34, and its hvtp
+    # further, clear of their lvtn
+    well(d, 0, X(WELL_STEP), WELL_HIGH, hvt=HVT_TALL)
     well(d, X(WELL_STEP), BIT_PITCH, WELL_LOW)
 
     for y in (LOW_CON, TOP_CON):
@@ -359,12 +370,13 @@ def decoder(d, x0, track):
     stack, finger_n = n_band(W_STACK, DEC_BOTTOM), n_band(W_FINGER, DEC_BOTTOM)
     pull_up, finger_p = p_band(W_PULL_UP), p_band(W_FINGER)
 
-    # Draw the n diffusion: N | A | B | C | D | VSS | driver | WL | driver | VSS
+    # Draw the n diffusion: N | A | B | C | D | VSS | driver | WL | driver | VSS; both
+    # bands narrow 0.25 past D (poly.7)
     d.box("diff", X(0.135), stack[0], X(2.49), stack[1])
     d.box("diff", X(2.49), finger_n[0], X(3.695), finger_n[1])
     # Draw the p diffusion: VDD | A | N | B | VDD | C | N | D | VDD | 4 driver fingers
-    d.box("diff", X(0.135), pull_up[0], X(2.40), pull_up[1])
-    d.box("diff", X(2.40), finger_p[0], X(4.695), finger_p[1])
+    d.box("diff", X(0.135), pull_up[0], X(2.49), pull_up[1])
+    d.box("diff", X(2.49), finger_p[0], X(4.695), finger_p[1])
     well(d, X(0), X(DEC_PITCH), WELL_LOW)
     d.box("npc", X(0), DEC_CON - 0.185, X(DEC_PITCH), DEC_CON + 0.185)
 
@@ -424,10 +436,10 @@ def wwlb_driver(d, x0):
     # Draw the inverter
     d.box("diff", X(0), n[0], X(0.72), n[1])
     d.box("diff", X(0), p[0], X(0.72), p[1])
-    # Step the well up 0.34 before the first bit's tall fingers
+    # Step the well up 0.34 before the first bit's tall fingers, its hvtp clear of their lvtn
     step = X(0.72) + WELL_OVER_P
     well(d, x0, step, WELL_LOW)
-    well(d, step, x0 + WWLB_WIDTH, WELL_HIGH)
+    well(d, step, x0 + WWLB_WIDTH, WELL_HIGH, hvt=HVT_TALL)
     d.gate(gx, N_BOTTOM - 0.13, TOP_CON + 0.165)
     d.box("poly", gx - GATE / 2, TOP_CON - 0.165, X(0.71), TOP_CON + 0.165)
     d.box("npc", x0, TOP_CON - 0.185, x0 + WWLB_WIDTH, TOP_CON + 0.185)

@@ -93,6 +93,12 @@ The drawn macro has zero DRC errors in the kit's KLayout deck and in Magic's ful
 rules, its extraction matches its schematic in netgen (2,569 devices and 42 ports), and
 its LEF passes signoff's lef check (tonlatch_macro: drc, lvs, lef). So do the drawn
 row and a stack of four rows mirrored in pairs (tonlatch_row: 128 and 512 devices).
+signoff's DRC passed a drawing that broke the kit's front-end rules on gates and their
+Vt implants (design notes, note 33), so `make rules` (`layout/front_end.py`, in CI)
+checks them flat on the row, the stack and the macro: diffusion 0.25 um past a gate (poly.7), hvtp and lvtn 0.18 um
+around the gates they mark and 0.18 um clear of the others (hvtp.3, hvtp.4, lvtn.3a,
+lvtn.4b), and lvtn 0.38 um from hvtp (lvtn.9). It finds 0 breaks over the macro's
+2,888 gates.
 The project's own rows: write-hold case (R1) 0 bit errors, WBL held 9.7 ns after the
 write wordline falls (writehold, tt, extracted macro); disabled port (R3) 0 bit errors,
 its read lines at most 17.5 mV above ground while port B toggles (disabled, tt,
@@ -115,7 +121,9 @@ The four planted faults are caught: a feedback nMOS gated by WWL (row r5_stored_
 stored 0 no longer held at ground in hold at ss_cold), a write pass at minimum width
 (the model's write boundary at ss_cold falls to 1.15 sigma, 125,600 ppm), a via2 left
 out of the row and one row of the macro tapping a wrong address line (LVS fails in
-both). `signoff/pending` holds three rows: a tool row (signoff extracts at one wiring
+both). A planted bit cell whose lvtn reaches only 0.14 um past its gates makes the
+front-end check fail on the drawn row (128 lvtn.4b breaks; `tests/test_front_end.py`
+applies the patch to a copy). `signoff/pending` holds three rows: a tool row (signoff extracts at one wiring
 capacitance whatever the corner's cap: crossings, "tool:"; its stand-in, bench wirecap,
 scales the extracted macro's capacitors by the kit's sw_fox_cap of the corner's cap
 section and reads 3.31 ns at ss_cold with the wiring x1.19, row wirecap_access, against
@@ -137,8 +145,8 @@ the whole macro's extraction (about 4 minutes):
     make
 
 Tests (the project's own measurement code; `.ci/run` calls this, draws the row and
-the macro, then runs `signoff run` whole on the three configurations and prints
-`signoff/pending`):
+the macro, checks their front-end rules (`make rules`), then runs `signoff run` whole
+on the three configurations and prints `signoff/pending`):
 
     make test
 
@@ -164,7 +172,9 @@ One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then
 `signoff run signoff/tonlatch_row.toml`; the drawn macro with its LEF and bench macro:
 `signoff run signoff/tonlatch_macro.toml` (DRC and LVS of the whole macro take
-seconds: `--only drc,lvs,lef`). The whole sign-off: `make signoff`. The pictures:
+seconds: `--only drc,lvs,lef`). The kit's front-end rules on gates and their Vt implants,
+on the row, the stack and the macro: `make rules` (its last line is
+`FRONT-END PASS` or `FRONT-END FAIL`). The whole sign-off: `make signoff`. The pictures:
 `make pictures`. The crossing corners, outside CI: `make crossings` (table in
 `doc/crossings.md`, last made before the macro was drawn; see `signoff/pending`).
 
@@ -288,7 +298,8 @@ across their gap (design notes, note 19). The pictures are made by `make picture
 - `layout/`: one klayout.db script a drawn block, `tl_row.py` (the word row and the
   four-row stack), `tl_col.py`, `tl_addr.py` and `tonlatch.py` (the macro, which
   places them), with `floorplan.py`, the periphery's rails, bands and buses they
-  share; `lef.py`, the LEF abstract; `pin_table.py`, the datasheet's pin table;
+  share; `front_end.py`, the check of the kit's front-end rules on gates and their
+  Vt implants; `lef.py`, the LEF abstract; `pin_table.py`, the datasheet's pin table;
   `couplings.py`, the read-to-write coupling of an extraction; `plot_row.py` and
   `plot_macro.py`, the pictures.
 - `lef/`: `tonlatch.lef`, the committed abstract (signoff checks it equals the one

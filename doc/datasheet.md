@@ -570,6 +570,7 @@ corner, as in the LEF.
 | the same register file from standard cells | 7,634 um2 die, 6,907 um2 core, read access 4.27 ns at ss, -40 C, 1.6 V, unsized: sky130_fd_sc_hd latches and muxes placed and routed by the OpenROAD flow | figures given with the issue of the drawn macro, not run here |
 | worst read-to-write coupling | RBLA(n) to its own WBL(n), 0.657 fF; a read line to another column's write line at most 0.005 fF | `signoff extract signoff/tonlatch_macro.toml tonlatch`, then `python3 layout/couplings.py build/extracted/tonlatch.spice` |
 | extracted wiring | 2,498 fF in 13,140 capacitors | the same run (tonlatch.wiring_fF) |
+| the kit's front-end rules on gates and their Vt implants, which signoff's DRC passed broken (design notes, note 33): diffusion 0.25 um past a gate (poly.7), hvtp and lvtn 0.18 um around the gates they mark and clear of the others (hvtp.3, hvtp.4, lvtn.3a, lvtn.4b), lvtn 0.38 um from hvtp (lvtn.9) | 0 breaks over 2,888 gates | `make rules` (layout/front_end.py, flat on the drawn macro; in CI) |
 
 ### Pins
 
@@ -668,6 +669,7 @@ true or the complement line of each bit. The wordlines run in metal 3 over the c
 | row per bit, decoders included | 30.3 um2 | the drawing |
 | row bounding box, with well and implant overhang | 279.34 um2, 34.9 um2 a bit | `signoff run signoff/tonlatch_row.toml` (tl_row.area_um2) |
 | DRC, row and four-row stack | no violation in the kit's KLayout deck or Magic's full rules | the same run |
+| front-end rules, row and four-row stack (poly.7, hvtp.3, hvtp.4, lvtn.3a, lvtn.4b, lvtn.9) | 0 breaks over 140 and 560 gates | `make rules` |
 | LVS, row | 128 devices and 62 ports match | the same run |
 | LVS, four-row stack (words 15, 0, 15, 0) | 512 devices and 50 ports match | the same run |
 | worst read-to-write line coupling | 0.037 fF a row, RBLA(n) to its own WBL(n); none to another column's WBL | `signoff extract signoff/tonlatch_row.toml tl_row` |

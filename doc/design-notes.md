@@ -591,3 +591,30 @@ name the run that made them (bench, corner, schematic or extracted).
   took 145.6 core-minutes. The budget's margin is 8 to 24 core-minutes in these runs. Savings that would
   change the access figures (no lead cycle, the slowest deck for wirecap) would save
   about 5 core-minutes and were not taken.
+
+## 33. Front-end rules that signoff's DRC passed
+
+- Symptom: a run of the kit's front-end rules on 9260bdd found, where signoff's DRC
+  passed: poly.7 three times in each row, lvtn.4b 16 times in each bit cell, hvtp.3
+  61 times in the address block. The kit's own KLayout deck (sky130A.lydrc, its
+  front-end section switched on, run here on a copy outside the repository) found
+  these and lvtn.9 too: flat, 16 times in each row and once in each column slice.
+- Cause: each decoder's p diffusion narrowed from the pull-ups' 0.84 um to the
+  driver's 0.75 um only 0.16 um past the last pull-up gate (note 16 moved only the n
+  step). The bit cell's lvtn reached 0.14 um past its gates in y and 0.11 um in x;
+  Magic's rules check only the gate-to-gate sums (0.36 um, 0.74 um), not the
+  enclosure. The address block's hvtp stopped at the nsdm edge, 0.15 um past its p
+  diffusion (0.125 um at the block's ends). The hvtp that each well carried came
+  0.20 um from the tall fingers' lvtn and 0.175 um from the receivers'.
+- Fix: the p step sits 0.25 um past the gate, as the n step. lvtn reaches 0.18 um past
+  every gate it marks and stays 0.235 um from the standard-Vt gates beside them. Over
+  the tall fingers, and over the WWLB driver's side next to bit 0, hvtp starts at
+  2.77 um, 0.38 um above their lvtn and 0.18 um under the pMOS; in the receivers'
+  row of each slice it starts 2.385 um from the rail. Periphery hvtp reaches 0.28 um
+  from the VDD rail, 0.18 um past the p diffusion. No device changed: LVS matches as
+  before, and the extraction differs only in the decoders' VDD source areas (0.189
+  to 0.193 um2) and in 105 of its 13,140 capacitors, each from VDD to a decoder's
+  nodes, its wordlines or address lines, by at most 0.025 %.
+  `make rules` (layout/front_end.py) checks poly.7, hvtp.3, hvtp.4, lvtn.3a, lvtn.4b
+  and lvtn.9 flat on the row, the stack and the macro in CI: 0 breaks. The kit's
+  deck, run as above on the three cells, reports nothing.
