@@ -591,6 +591,13 @@ name the run that made them (bench, corner, schematic or extracted).
   took 145.6 core-minutes. The budget's margin is 8 to 24 core-minutes in these runs. Savings that would
   change the access figures (no lead cycle, the slowest deck for wirecap) would save
   about 5 core-minutes and were not taken.
+- Since: two clean-clone runs of dbbca59, which changed only implants and one
+  diffusion step (note 33) and printed the same figures, took 204.8 and 233.5
+  core-minutes and failed on the budget alone; every bench took longer in step, model
+  4603 and 5465 core-seconds, pattern 4013 and 4481. On the idle machine bench slowest
+  took 99 s on dbbca59 and 92 s on 9260bdd, against 76 s under CI's load in 11c906e's
+  run: the machine ran slower, and at its pace CI needs cuts of about 30 % to stay
+  within 170.
 
 ## 33. Front-end rules that signoff's DRC passed
 
