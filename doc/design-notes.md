@@ -596,7 +596,7 @@ name the run that made them (bench, corner, schematic or extracted).
   core-minutes and failed on the budget alone; every bench took longer in step, model
   4603 and 5465 core-seconds, pattern 4013 and 4481. On the idle machine bench slowest
   took 99 s on dbbca59 and 92 s on 9260bdd, against 76 s under CI's load in 11c906e's
-  run: the machine ran slower, and at its pace CI needs cuts of about 30 % to stay
+  run: the machine ran slower, and at its pace CI needs cuts of 17 to 27 % to stay
   within 170.
 
 ## 33. Front-end rules that signoff's DRC passed
