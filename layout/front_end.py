@@ -57,7 +57,7 @@ def rules(layer):
                                  gate.interacting(lvtn) - gate.inside(lvtn))
     found["lvtn.9"] = ("lvtn to hvtp, 0.38 um",
                        lvtn.separation_check(hvtp, um(0.38), False, db.Metrics.Euclidian))
-    return found, gate
+    return found, gate, pgate
 
 
 def locations(shapes, dbu):
@@ -84,7 +84,7 @@ def check(path):
         index = layout.find_layer(number, datatype)
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         layer[name] = region.merged()
-    found, gate = rules(layer)
+    found, gate, pgate = rules(layer)
     if gate.is_empty():
         raise ValueError("%s: no gate in cell %s" % (path, top.name))
 
@@ -96,7 +96,8 @@ def check(path):
         shown = " at " + ", ".join(where[:SHOWN]) if where else ""
         more = " and %d more" % (count - SHOWN) if count > SHOWN else ""
         lines.append("%s %s: %d of '%s'%s%s" % (top.name, name, count, about, shown, more))
-    lines.append("%s: %d gates, %d rule breaks" % (top.name, gate.count(), breaks))
+    lines.append("%s: %d gates, %d of them pMOS, %d rule breaks" % (
+        top.name, gate.count(), pgate.count(), breaks))
     return lines, breaks
 
 

@@ -39,11 +39,11 @@ def counts(stdout):
 
 
 def test_clean_case_passes(tmp_path):
-    run = check(case(tmp_path, "clean"))
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert run.stdout.splitlines()[-1] == "FRONT-END PASS"
-    assert set(counts(run.stdout).values()) == {0}
-    assert len(counts(run.stdout)) == 8
+    result = check(case(tmp_path, "clean"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1] == "FRONT-END PASS"
+    assert set(counts(result.stdout).values()) == {0}
+    assert len(counts(result.stdout)) == 8
 
 
 @pytest.mark.parametrize("name, rule, count", [
@@ -56,12 +56,12 @@ def test_clean_case_passes(tmp_path):
     ("notch", "poly.7", 1),
 ])
 def test_each_rule_break_is_found_alone(tmp_path, name, rule, count):
-    run = check(case(tmp_path, name))
-    assert run.returncode == 1, run.stdout + run.stderr
-    found = counts(run.stdout)
+    result = check(case(tmp_path, name))
+    assert result.returncode == 1, result.stdout + result.stderr
+    found = counts(result.stdout)
     assert found.pop(rule) == count
     assert set(found.values()) == {0}
-    assert run.stdout.splitlines()[-1] == "FRONT-END FAIL: %d rule breaks" % count
+    assert result.stdout.splitlines()[-1] == "FRONT-END FAIL: %d rule breaks" % count
 
 
 def test_a_gate_side_on_the_diffusion_edge_is_no_break(tmp_path):
@@ -70,16 +70,16 @@ def test_a_gate_side_on_the_diffusion_edge_is_no_break(tmp_path):
 
 
 def test_cell_without_gates_is_not_checked(tmp_path):
-    run = check(case(tmp_path, "no_gate"))
-    assert run.returncode == 2
-    assert "no gate in cell fe_no_gate" in run.stdout
-    assert run.stdout.splitlines()[-1] == "FRONT-END FAIL: not checked"
+    result = check(case(tmp_path, "no_gate"))
+    assert result.returncode == 2
+    assert "no gate in cell fe_no_gate" in result.stdout
+    assert result.stdout.splitlines()[-1] == "FRONT-END FAIL: not checked"
 
 
 def test_missing_file_is_not_checked(tmp_path):
-    run = check(case(tmp_path, "clean"), str(tmp_path / "absent.gds"))
-    assert run.returncode == 2
-    assert "FRONT-END PASS" not in run.stdout
+    result = check(case(tmp_path, "clean"), str(tmp_path / "absent.gds"))
+    assert result.returncode == 2
+    assert "FRONT-END PASS" not in result.stdout
 
 
 def test_no_argument_is_an_error():
@@ -96,5 +96,6 @@ def test_planted_tight_lvtn_fails_the_drawn_row(tmp_path):
     result = check(row)
     assert result.returncode == 1
     found = counts(result.stdout)
-    assert found["lvtn.4b"] == 128        # four sides of five lvt gates short in y, two in x, 8 bits
+    # 16 a bit: both ends of each of the five lvt gates, and the outer sides of the three lvtn boxes
+    assert found["lvtn.4b"] == 128
     assert found["lvtn.9"] == 0 and found["lvtn.3a"] == 0

@@ -33,7 +33,7 @@ def draw(case, path):
         box("lvtn", 0.12, -0.18, 0.375, 0.60)
     elif case == "lvtn_near_gate":
         box("lvtn", -0.80, -0.18, 0.20, 0.60)           # 0.10 short of the gate, which it does not mark
-    elif case != "no_lvtn":
+    else:
         width = 0.50 if case == "notch" else 0.42
         box("lvtn", 0.30 - lvtn, -lvtn, 0.45 + lvtn, width + lvtn)
     hvtp_right = {"hvtp_short": 0.15}.get(case, 0.18)
