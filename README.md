@@ -165,8 +165,9 @@ took 194.4 core-minutes, over the budget, with the same figures; in it the uncha
 macro bench took 597 core-seconds. A clean-clone run of 78208bd, which changed only
 documents and comments, took 145.6 core-minutes and 1433 s with the same figures. Two clean-clone runs of
 dbbca59, whose layout changes left every figure as it was, took 204.8 and 233.5
-core-minutes (2040 and 2396 s) and failed on the budget alone, every configuration
-SIGNOFF PASS; bench slowest alone on the idle machine took 99 s there and 92 s on
+core-minutes (2040 and 2396 s), and one of 1b92e5c, which changed only the front-end
+check and its tests, 198.4 core-minutes (1989 s); each failed on the budget alone,
+every configuration SIGNOFF PASS; bench slowest alone on the idle machine took 99 s there and 92 s on
 9260bdd, against 76 s under CI's load in 11c906e's run (design notes, note 32). Commit af14656, before the access benches took
 steps of at most 0.1 ns, took 123.5 core-minutes (macro 424, pattern 2695, model 1989,
 access 165, wirecap 110), and earlier commits 114.1 to 123.3; the spread is the shared

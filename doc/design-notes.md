@@ -594,9 +594,10 @@ name the run that made them (bench, corner, schematic or extracted).
 - Since: two clean-clone runs of dbbca59, which changed only implants and one
   diffusion step (note 33) and printed the same figures, took 204.8 and 233.5
   core-minutes and failed on the budget alone; every bench took longer in step, model
-  4603 and 5465 core-seconds, pattern 4013 and 4481. On the idle machine bench slowest
+  4603 and 5465 core-seconds, pattern 4013 and 4481. A clean-clone run of 1b92e5c
+  took 198.4 core-minutes, again over with the same figures. On the idle machine bench slowest
   took 99 s on dbbca59 and 92 s on 9260bdd, against 76 s under CI's load in 11c906e's
-  run: the machine ran slower, and at its pace CI needs cuts of 17 to 27 % to stay
+  run: the machine ran slower, and at its pace CI needs cuts of 14 to 27 % to stay
   within 170.
 
 ## 33. Front-end rules that signoff's DRC passed
