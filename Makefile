@@ -7,6 +7,10 @@ PYTHON_EXE ?= $(error PYTHON_EXE, a Python with the klayout module, is not set)
 SAMPLES ?=
 TESTS   ?= tests
 
+# ngspice's heap on transparent huge pages: a whole-macro deck holds 1.7 GB, and its
+# page walks cost about 6 % of its CPU
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+
 .PHONY: all pattern test sim stim netlists layout rules lef pictures signoff crossings characterise
 all: pattern
 

@@ -50,9 +50,11 @@ READ_DEVICES = [("xb0", "tl_bit", "XMRA"), ("xb0", "tl_bit", "XMP3"),
                 ("xrx", "tl_rx", "XMN1D"), ("xrx", "tl_rx", "XMP1")]
 HOLD_CELL = ("xc", "tl_bit")
 
+# The macro's slowest read, both ports between words 7 and 8, is the edge the slice
+# models and the access bench's worst at every corner
 BENCHES = {"write": "benches/write.sp", "readline": "benches/readline.sp",
            "hold": "benches/hold.sp", "slice": "model/read_slice.sp",
-           "access": "benches/access.sp"}
+           "slowest": "benches/slowest.sp"}
 
 # ngspice as signoff starts it for every deck
 # The kit's netlists expand in seconds under ngbehavior=hsa, in minutes without it.
@@ -705,10 +707,10 @@ def slice_access(figures):
 
 
 def read_access(runner, vdd):
-    """The whole macro's read access beside the stage laws fitted to the read slice."""
-    runs = at_once([lambda: runner.one("access", vdd, what="whole macro")]
+    """The whole macro's slowest read beside the stage laws fitted to the read slice."""
+    runs = at_once([lambda: runner.one("slowest", vdd, what="whole macro")]
                    + [lambda v=v: runner.one("slice", v, what="read slice") for v in SUPPLIES])
-    access = need(runs[0], ["read_access_ns"], "access")[0]
+    access = need(runs[0], ["read_access_ns"], "slowest")[0]
     slices = dict(zip(SUPPLIES, runs[1:]))
     stages = {}
     for stage in model.STAGES:
@@ -830,7 +832,7 @@ def main(argv=None):
             for k in keys]))) if keys else {}
         return nominal, gradient, found, done[-1] if hold_devices else None
 
-    # Time the whole macro's read access beside the read slice, while the rest runs
+    # Time the whole macro's slowest read beside the read slice, while the rest runs
     (access, slices, stages), (nominal, gradient, found, hold) = at_once(
         [lambda: read_access(runner, vdd), failures])
     access_model = model.read_access(vdd, stages)

@@ -55,16 +55,16 @@ def test_standby_raises_write_lines_over_preset_zeros():
     with open(os.path.join(here, "standby_ic.spice")) as f:
         text = f.read()
     assert text == patterns.preset_ic({w: 0 for w in range(16)}, "standby bench")
-    assert text.count("_s)=0 ") == 128
+    assert text.count("_s)=0\n") == 128
 
 
 def test_preset_sets_each_cell_as_its_word_holds_it():
     lines = patterns.preset_ic(patterns.checkerboard(), "x").splitlines()[2:]
     assert len(lines) == 128
     # word 0 holds 0x55: bit 0 is 1, bit 1 is 0
-    assert lines[0] == ".ic v(xdut.xarr.xr0.xb0_s)={vdd} v(xdut.xarr.xr0.xb0_sb)=0 v(xdut.xarr.xr0.xb0_f)={vdd}"
-    assert lines[1] == ".ic v(xdut.xarr.xr0.xb1_s)=0 v(xdut.xarr.xr0.xb1_sb)={vdd} v(xdut.xarr.xr0.xb1_f)=0"
-    assert lines[8].startswith(".ic v(xdut.xarr.xr1.xb0_s)=0 ")
+    assert lines[0] == ".ic v(xdut.xarr.xr0.xb0_s)={vdd}"
+    assert lines[1] == ".ic v(xdut.xarr.xr0.xb1_s)=0"
+    assert lines[8] == ".ic v(xdut.xarr.xr1.xb0_s)=0"
 
 
 def test_clock_stops_high():
@@ -363,4 +363,4 @@ def test_access_bench_runs_its_cycles_from_stored_words(bench, reads):
     for word in (7, 8, 5):
         for bit in range(patterns.NBITS):
             level = "{vdd}" if (memory[word] >> bit) & 1 else "0"
-            assert ".ic v(xdut.xarr.xr%d.xb%d_s)=%s " % (word, bit, level) in deck
+            assert ".ic v(xdut.xarr.xr%d.xb%d_s)=%s\n" % (word, bit, level) in deck
