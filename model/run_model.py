@@ -676,8 +676,9 @@ def sample(figure, vdd, shift, seed, count=SAMPLES):
 
 
 def boundary(figure, vdd, nominal, gradient, refined, near=False):
-    """A figure's boundary on its sensitivity direction; refined and sampled where
-    asked, or, with near, where it lies within 2 sigma past the floor."""
+    """A figure's boundary on its sensitivity direction; refined where asked, or, with
+    near, where it lies within 2 sigma past the floor; sampled once refined, unless it
+    then lies over 2 sigma past the floor, where its row prints the floor."""
     linear = linear_guess(nominal, gradient)
     result = line_search(figure, vdd, model.unit(gradient), nominal, linear, TOLERANCE)
     say("%s: linear %.2f sigma, on the sensitivity direction %.2f sigma (%d runs)"
@@ -687,7 +688,10 @@ def boundary(figure, vdd, nominal, gradient, refined, near=False):
     if refined:
         result = refine(figure, vdd, nominal, gradient, result)
         say("%s: refined %s sigma" % (figure.name, " -> ".join("%.3f" % b for b in result["history"])))
-        if not result["beyond_cap"]:
+        if not result["beyond_cap"] and result["beta"] > model.FLOOR_SIGMA + 2:
+            say("%s: %.2f sigma, over 2 sigma past the floor: not sampled"
+                % (figure.name, result["beta"]))
+        elif not result["beyond_cap"]:
             result["sampled"] = sample(figure, vdd, result["shift"], SEEDS[figure.key])
             say("%s: importance sampling %.3g, standard error %.2g (%d of %d failed), Q(beta) %.3g"
                 % (figure.name, result["sampled"]["estimate"], result["sampled"]["error"],
@@ -910,20 +914,21 @@ def main(argv=None):
             say("%s failure beyond %.0f sigma: printed as the floor, < %.0e a cell a boundary"
                 % (kind, model.FLOOR_SIGMA, model.FLOOR))
     if corner == ROW_CORNER["write"] and "write_1" in found:
-        # A direction with nothing failing within the cap has no boundary to sample
-        sampled = [found["write_%s" % k].get("sampled") for k in WRITE_DIRECTIONS
-                   if not found["write_%s" % k]["beyond_cap"]]
-        if not sampled:
-            raise model.ModelError("no write boundary at the row's corner was sampled")
-        print("write_is_ppm = %.4g" % ppm(sum(s["estimate"] for s in sampled)))
-        print("write_is_se_ppm = %.4g" % ppm(math.sqrt(sum(s["error"] ** 2 for s in sampled))))
+        # Boundaries past the cap, or over 2 sigma past the floor, are not sampled
+        sampled = [found["write_%s" % k]["sampled"] for k in WRITE_DIRECTIONS
+                   if "sampled" in found["write_%s" % k]]
+        if sampled:
+            print("write_is_ppm = %.4g" % ppm(sum(s["estimate"] for s in sampled)))
+            print("write_is_se_ppm = %.4g" % ppm(math.sqrt(sum(s["error"] ** 2 for s in sampled))))
+        else:
+            say("no write boundary lies within 2 sigma past the floor: none sampled")
     if corner == ROW_CORNER["read"] and "read" in found:
         sampled = found["read"].get("sampled")
-        if sampled is None:
-            raise model.ModelError("the read boundary at the row's corner was not sampled: "
-                                   "nothing fails within %.0f sigma" % CAP)
-        print("read_is_ppm = %.4g" % ppm(sampled["estimate"]))
-        print("read_is_se_ppm = %.4g" % ppm(sampled["error"]))
+        if sampled:
+            print("read_is_ppm = %.4g" % ppm(sampled["estimate"]))
+            print("read_is_se_ppm = %.4g" % ppm(sampled["error"]))
+        else:
+            say("the read boundary lies over 2 sigma past the floor: not sampled")
     if args.characterise:
         print("hold_margin_mv = %.5g" % record["hold_margin_mv"])
         print("hold_sigma_mv = %.4g" % record["hold_sigma_mv"])

@@ -145,6 +145,14 @@ def test_characterisation_refines_a_boundary_near_the_floor(monkeypatch, beta, n
     assert ("sampled" in result) == refined
 
 
+@pytest.mark.parametrize("beta, sampled", [(9.0, True), (9.2, False), (7.4, True)])
+def test_a_refined_boundary_over_2_sigma_past_the_floor_is_not_sampled(monkeypatch, beta, sampled):
+    stand_in = Boundary(monkeypatch, beta)
+    result = stand_in.find(True, False)
+    assert stand_in.refined == [beta]
+    assert ("sampled" in result) == sampled
+
+
 def test_two_failing_directions_add_to_at_most_one():
     assert run_model.failure([-1.65, -25.0]) == (1.0, False)
     assert run_model.failure([8.0, 9.0])[1]

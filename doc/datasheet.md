@@ -249,7 +249,7 @@ ngspice processes at once where they do not depend on each other, and the points
 search or a sampling share one process. It runs in two ways:
 
 - `signoff sim signoff/tonlatch.toml model --corner CORNER`, in CI, computes only what
-  its rows read: the read slice and the whole macro's access at every corner, the
+  its rows read: the read slice and the whole macro's slowest read at every corner, the
   write's boundaries and sampling at ss_cold (216 runs), the read's at fs_cold (91
   runs).
 - `make characterise` runs `signoff sim model/characterise.toml characterise` at the
@@ -275,9 +275,12 @@ search or a sampling share one process. It runs in two ways:
   and 64 importance samples; when characterised, a line search at each other supply.
 - when characterised, the hold bench at the corner's supply, nominal and once more
   with the threshold of each device that moves it raised by 10 mV.
-- the whole macro's read access (the access bench, extracted macro, its probes renamed
-  to the flat extraction's names as signoff renames a deck's) at the corner's supply,
-  the figure the model is compared with.
+- the whole macro's slowest read at the corner's supply, the figure the model is
+  compared with: bench slowest's deck, both ports from word 7 to 8 and back, the
+  access bench's worst edge at every corner and the read the slice models (extracted
+  macro, its probes renamed to the flat extraction's names as signoff renames a
+  deck's). Before commit 3014631 the model timed the access bench's deck, whose worst
+  edge is the same read: 3.0227 ns at ss_cold against 3.0230 ns on the slowest deck.
 
 ### Read access
 

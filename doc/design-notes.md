@@ -626,3 +626,42 @@ name the run that made them (bench, corner, schematic or extracted).
   `make rules` (layout/front_end.py) checks poly.7, hvtp.3, hvtp.4, lvtn.3a, lvtn.4b
   and lvtn.9 flat on the row, the stack and the macro in CI: 0 breaks. The kit's
   deck, run as above on the three cells, reports nothing.
+
+## 34. CI over its CPU budget at the machine's slower pace
+
+- Symptom: a clean-clone run of .ci/run on 7c976ff took 223.7 core-minutes against the
+  plan's 170 and failed on the budget alone, every configuration SIGNOFF PASS. A
+  signoff run of tonlatch alone on the same tree took 234 core-minutes (14,048 CPU-s,
+  37 minutes on 8 cores).
+- Cause: mostly the machine. The pattern deck at tt took 532 CPU-s alone, against
+  about 320 s in 11c906e's run, and an 8-cycle cut of it took 118 to 150 s within one
+  hour with the same figures. Two costs of the benches added to it. The model timed
+  the whole macro on the access deck, 10 cycles, at each of its five corners and again
+  in the write-pass fault, though its slice models only the slowest read. And each
+  whole-macro deck's .ic held 384 nodes: in every Newton iteration of the operating
+  point ngspice zeroes each held node's matrix row against every node of the circuit,
+  so the slowest deck's operating point took 134 of its 205 CPU-s at ss_cold, where
+  plain Newton fails from the held state and gmin stepping follows.
+- Fix:
+  - The model's transistor reference is bench slowest's deck (3 cycles, both ports
+    from word 7 to 8 and back): the access bench's worst edge at every corner, and the
+    read that the slice models. It reads 3.0230 ns at ss_cold against the access
+    bench's 3.0227 ns, and the model at ss_cold took 1,000 CPU-s. Bench wirecap scales
+    the same deck: 3.3218 ns against 3.3149 ns on the access deck (ss_cold).
+  - .ic holds each cell's S alone, and the operating point sets SB and F: the
+    operating point took 18.4 s against 26.5 s at ss_hot and 54 s against 77 s at
+    ss_cold (0.3 ns runs of the access deck). Access at ss_cold (3.0227 ns), power at
+    tt (157.32 uA) and standby at ff_hot (0.18265 uA) read as before.
+  - ngspice's heap on transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1,
+    set by the Makefile and .ci/run): an 8-cycle pattern deck took 128.6 CPU-s against
+    137.3 s beside it, with the same figures.
+- Tried and not taken, each on a copy of a run's deck on this machine:
+
+  | change | result |
+  |---|---|
+  | noopiter: gmin stepping at once | the slowest deck at ss_cold took 97 CPU-s against 205 s, same figures; but plain Newton converges at the other corners, and there the operating point took 56 s against 26 s (access, ss_hot), power 326 s against 309 s, standby 185 s against 140 s |
+  | bypass=1 | the 8-cycle pattern deck took 129.8 s against 127.8 s; the slowest deck 7 % less, with read access moved from 3.02304 to 3.02315 ns |
+  | the write bench's trim on its first pulse alone | the second pulse came out 11.4 ps wider, outside 1950 to 2010 ps |
+  | the model's block decks without the macro's extraction | 21.7 s against 21.2 s a slice: ngspice expands only the subcircuits a deck places |
+  | itl4 of 25 or 50; the Sparse solver | the same iterations; Sparse slower than KLU |
+  | four runs at once against eight | no less CPU a run (145 to 152 s against 143 to 148 s) |
