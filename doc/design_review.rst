@@ -244,7 +244,9 @@ gives the failing case, its severity, the fix, and the test or run that covers i
      - .ci/run prints each bench's and fault's core-seconds and the whole run's CPU in
        core-minutes: 189.1 core-minutes and 1735 s on 8 cores on a clean clone, over
        the budget (design notes, note 20); 115.6 core-minutes and 1114 s after R27, and
-       the run now fails over 170. Closed.
+       the run now fails over 170. With the whole macro drawn, the same work took 145.6
+       to 233.5 core-minutes by the machine's pace; after note 34's savings 178.3 and
+       189.4, over the budget. Open.
    * - R22
      - The boundary method did not fit its budget or its space: only the cell's seven
        devices, one write direction, a write that never flips clamped to the pulse.

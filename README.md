@@ -63,9 +63,11 @@ whole macro's flat extraction, where that node is xarr_xr5_xb0_s.
 ## Results
 
 From the runs named in each row, on this tree (`.ci/run` on clean clones of commits
-8fe84e7, 444efa6, cc3f49c and af14656, which printed the same figures, and of 11c906e,
+8fe84e7, 444efa6, cc3f49c and af14656, which printed the same figures, of 11c906e,
 which printed the same but for the rows it changed: read_access, model_read_access,
-the slowest read and wirecap; unless the row says otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
+the slowest read and wirecap, and of 3014631, which printed 11c906e's but for
+model_read_access and wirecap, both now timing the slowest read; unless the row says
+otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
 gives every row with its run and the model in full. "extracted macro" means the whole
 drawn macro extracted flat by signoff (Magic, wiring capacitance: rows, address block
 and column slices). "extracted row" means the drawn word row alone. "schematic" means a
@@ -85,7 +87,7 @@ corner. Mismatch rows use 200 fixed-seed samples.
 | supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 157.3 uA; the plan's budget of 150 uA is missed (signoff/pending) | power, tt, extracted macro |
 | row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted row |
 | macro_function | 0 bit errors at every corner, the drawn macro alone | 0 of 224 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold (128 of 128 storage nodes found) | macro, each corner, extracted macro |
-| model_read_access | <= 15 % at each corner | 3.8 % (tt), 3.3 % (ss_cold), 3.5 % (ss_hot), 5.0 % (ff_hot), 2.0 % (fs_cold), the model over the transistors at each | model, each corner, model against extracted macro |
+| model_read_access | <= 15 % at each corner | 3.7 % (tt), 3.3 % (ss_cold), 3.5 % (ss_hot), 4.7 % (ff_hot), 2.0 % (fs_cold), the model over the transistors at each | model, each corner, model against the extracted macro's slowest read (both ports from word 8 to 7) |
 | stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted macro |
 | stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, extracted macro |
 
@@ -112,8 +114,9 @@ read, both ports from word 8 to 7 (R28, goal model_slowest_error_pct), 2.0 % ove
 1.5 V, -20 C, at most 0.001 ppm, each taken at its boundary with the kit's own
 mismatch (design notes, note 22): write beta 7.30 sigma (write of 1) and 11.57 sigma
 (write of 0) on the drawn row's bit, so the row prints the floor of 1e-12 a boundary,
-2e-06 ppm, and importance sampling there gives 8.0e-08 +- 2.9e-08 ppm (model,
-ss_cold); read beta 16.44 sigma, 1e-06 ppm, the floor (model, fs_cold). A linear tail
+2e-06 ppm, and importance sampling at the write of 1's boundary gives 8.0e-08 +-
+2.9e-08 ppm (model, ss_cold; a boundary over 9 sigma is not sampled); read beta 16.44
+sigma, 1e-06 ppm, the floor (model, fs_cold). A linear tail
 put the landed cell's write at 5.2e-14 ppm, while its boundary lay at 5.16 sigma, 0.12
 ppm; the write pass and I1's pull-down were widened for it (design notes, note 14),
 and once more when the drawn row's wiring put the write of 1 at 5.84 sigma (note 23).
@@ -123,12 +126,13 @@ stored 0 no longer held at ground in hold at ss_cold), a write pass at minimum w
 out of the row and one row of the macro tapping a wrong address line (LVS fails in
 both). A planted bit cell whose lvtn reaches only 0.14 um past its gates makes the
 front-end check fail on the drawn row (128 lvtn.4b breaks; `tests/test_front_end.py`
-applies the patch to a copy). `signoff/pending` holds three rows: a tool row (signoff extracts at one wiring
+applies the patch to a copy). `signoff/pending` holds four rows: a tool row (signoff extracts at one wiring
 capacitance whatever the corner's cap: crossings, "tool:"; its stand-in, bench wirecap,
 scales the extracted macro's capacitors by the kit's sw_fox_cap of the corner's cap
-section and reads 3.31 ns at ss_cold with the wiring x1.19, row wirecap_access, against
-5 ns) and two of the plan's budgets that the drawn macro misses, read access at ss_cold (3.02 ns against 2.6 ns) and supply current (157.3 uA
-against 150 uA), each with the attempts made (design notes, notes 26 and 29).
+section and reads 3.32 ns on the slowest read at ss_cold with the wiring x1.19, row
+wirecap_access, against 5 ns) and two of the plan's budgets that the drawn macro misses, read access at ss_cold (3.02 ns against 2.6 ns) and supply current (157.3 uA
+against 150 uA), each with the attempts made (design notes, notes 26 and 29), and
+the CI's CPU budget (budget:ci_cpu, below).
 
 ## Commands
 
@@ -155,23 +159,19 @@ the tests. It works with an empty HOME, and it fails when no test runs. `.ci/run
 prints each bench's and fault's core-seconds (the wall time of each run, at least its
 core time, since every run is one thread), the CPU of each `signoff run`, and the
 whole run's CPU in core-minutes, measured over every child process; the run fails
-over the budget of 170 core-minutes. On a clean clone of commit 11c906e it took 161.9
-core-minutes and 1589 s on 8 cores, the three configurations SIGNOFF PASS: tonlatch
-149.1, tonlatch_macro 7.7 and tonlatch_row 4.9 core-minutes. By bench, in
-core-seconds: pattern 3326 (its longest run 466 s), model 3219, write 1190, the fault
-write_pass_minimum 723, macro 435, readline 389, access 374, power 347, hold 305, row
-280, standby 228, wirecap 203, slowest 76. Another clean-clone run of the same commit
-took 194.4 core-minutes, over the budget, with the same figures; in it the unchanged
-macro bench took 597 core-seconds. A clean-clone run of 78208bd, which changed only
-documents and comments, took 145.6 core-minutes and 1433 s with the same figures. Two clean-clone runs of
-dbbca59, whose layout changes left every figure as it was, took 204.8 and 233.5
-core-minutes (2040 and 2396 s), and one of 1b92e5c, which changed only the front-end
-check and its tests, 198.4 core-minutes (1989 s); each failed on the budget alone,
-every configuration SIGNOFF PASS; bench slowest alone on the idle machine took 99 s there and 92 s on
-9260bdd, against 76 s under CI's load in 11c906e's run (design notes, note 32). Commit af14656, before the access benches took
-steps of at most 0.1 ns, took 123.5 core-minutes (macro 424, pattern 2695, model 1989,
-access 165, wirecap 110), and earlier commits 114.1 to 123.3; the spread is the shared
-machine's (design notes, note 32).
+over the budget of 170 core-minutes. Like the Makefile, it puts ngspice's heap on
+transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1), which saves about 6 %
+of a whole-macro deck's CPU. On a clean clone of 06f793e it took 189.4 core-minutes and
+1813 s on 8 cores, over the budget, the three configurations SIGNOFF PASS (tonlatch
+172.0, tonlatch_macro 10.0, tonlatch_row 7.0). By bench, in core-seconds: pattern 4388
+(its longest run 612 s), model 3512, write 1724, macro 566, readline 518, the fault
+write_pass_minimum 496, access 447, power 442, hold 416, row 400, standby 225, wirecap
+120, slowest 91. A clean-clone run of e72f10e, the same but for the standby bench's 2
+ns steps, took 178.3 core-minutes (1709 s), also over, with write at 1321 core-seconds
+against 1724 for the same runs: the machine's pace moves these figures by a quarter
+from one run to the next. Commit 3014631, which did less to save, took 204.8; the CI
+run on record of 7c976ff, before any of these savings, 223.7, where 78208bd had taken
+145.6 with the same figures (design notes, notes 32 and 34).
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then
@@ -184,7 +184,7 @@ on the row, the stack and the macro: `make rules` (its last line is
 `doc/crossings.md`, last made before the macro was drawn; see `signoff/pending`).
 
 The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold`. In CI it
-computes only what its rows read (216 runs at ss_cold, 91 at fs_cold, up to three
+computes only what its rows read (152 runs at ss_cold, 27 at fs_cold, up to three
 ngspice processes at once). It prints its figures, each failure probability at its
 boundary, and writes model.json in its run folder. The model's characterisation, the
 curves against supply, every corner's boundaries, the hold margin and sigma, runs

@@ -120,28 +120,29 @@ README's section "Commands" shows.
 | read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 241.3 mV (316.22 mV mean, 14.99 mV sigma) | `signoff sim readline`, 200 samples | schematic, the receiver as drawn (four fingers) |
 | standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.183 uA | `signoff sim standby`, ff_hot | extracted macro |
 | supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 157.3 uA | `signoff sim power`, tt | extracted macro |
-| model read access | within 15 % of the transistors at each corner | 3.8 % (tt), 3.3 % (ss_cold), 3.5 % (ss_hot), 5.0 % (ff_hot), 2.0 % (fs_cold), the model over the transistors at each | `signoff sim model`, each corner | model against extracted macro |
+| model read access | within 15 % of the transistors at each corner | 3.7 % (tt), 3.3 % (ss_cold), 3.5 % (ss_hot), 4.7 % (ff_hot), 2.0 % (fs_cold), the model over the transistors' slowest read at each | `signoff sim model`, each corner | model against extracted macro |
 | stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted macro |
 | stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted macro |
 | own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted row |
 | own: model against the slowest read | the model's read access within 15 % of both ports' read from word 8 to 7 at 1.5 V, fs, -20 C | 2.405 ns from the transistors, 2.452 ns from the model: 2.0 % over | `signoff sim slowest` and `signoff sim model`, fs_cold (goal model_slowest_error_pct) | extracted macro; model |
-| own: wiring at cap high (stand-in for the crossings tool row) | at most 5 ns read access at 1.5 V, ss, -20 C | 3.31 ns with every extracted capacitor x1.19 (the kit's sw_fox_cap at cap high) | `signoff sim wirecap`, ss_cold | extracted macro, scaled |
+| own: wiring at cap high (stand-in for the crossings tool row) | at most 5 ns read access at 1.5 V, ss, -20 C | 3.32 ns on the slowest read, both ports from word 8 to 7, with every extracted capacitor x1.19 (the kit's sw_fox_cap at cap high) | `signoff sim wirecap`, ss_cold | extracted macro, scaled |
 | own: macro alone | 0 bit errors at every corner | 0 of 224 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold, 128 of 128 storage nodes found | `signoff sim signoff/tonlatch_macro.toml macro`, five corners | extracted macro |
 | own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted macro |
 | own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 17.5 mV | `signoff sim disabled`, tt | extracted macro |
 | own: a stored 0 held at ground (R5) | -1 to 50 mV under a high WBL, nominal cell, ss_cold and ss_hot | 0.00002 mV (ss_cold), 0.00014 mV (ss_hot) | `signoff sim hold`, nominal | schematic |
 | own: model sigma (R24) | the model's threshold sigma of each device kind and size within 3 standard errors of the kit's spread | 0 of 14 sizes outside, largest ratio 1.10 | `signoff sim sigmas`, tt | the kit's mismatch, 200 instances a size |
 | own: standby for the macro (R26) | at most 0.3 uA at 1.95 V, ff, 85 C | 0.183 uA | `signoff sim standby`, ff_hot | extracted macro |
-| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 2e-06 ppm, the floor (beta 7.30 and 11.57 sigma; sampled 8.0e-08 +- 2.9e-08 ppm) | `signoff sim model`, ss_cold | model, at its boundary, the extracted row's bit 0 |
-| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1e-06 ppm, the floor (beta 16.44 sigma; sampled 2.8e-56 +- 1.3e-56 ppm) | `signoff sim model`, fs_cold | model, at its boundary |
+| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 2e-06 ppm, the floor (beta 7.30 and 11.57 sigma; the write of 1 sampled 8.0e-08 +- 2.9e-08 ppm, the write of 0 over 9 sigma, not sampled) | `signoff sim model`, ss_cold | model, at its boundary, the extracted row's bit 0 |
+| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1e-06 ppm, the floor (beta 16.44 sigma, over 9 sigma, not sampled) | `signoff sim model`, fs_cold | model, at its boundary |
 
 The rows marked "own" are the project's checks of its design review findings, of the
 drawn row and the drawn macro alone and of the model, and the two stretch rows gate
 nothing. Every figure above is from `.ci/run` on clean clones of commits 8fe84e7,
 444efa6 and cc3f49c, which printed the same figures (wirecap from cc3f49c, which added
-it), but read access, model read access, the slowest read and wirecap, which are from
-the clean-clone run of 11c906e, where the access benches took steps of at most 0.1 ns
-and timed the slowest read. In
+it), but read access and the slowest read, which are from the clean-clone run of
+11c906e, where the access benches took steps of at most 0.1 ns and timed the slowest
+read, and model read access and wirecap, which are from the clean-clone run of
+3014631, where both time the slowest read (its other figures as 11c906e's). In
 the macro's runs signoff's table labels the netlist "schematic", because the output
 loads (sky130_fd_sc_hd__inv_1) are, while the macro it simulated (cells.spice in each
 run folder) is Magic's flat extraction. DRC, LVS and the LEF of the drawn macro are in
@@ -250,7 +251,7 @@ search or a sampling share one process. It runs in two ways:
 
 - `signoff sim signoff/tonlatch.toml model --corner CORNER`, in CI, computes only what
   its rows read: the read slice and the whole macro's slowest read at every corner, the
-  write's boundaries and sampling at ss_cold (216 runs), the read's at fs_cold (91
+  write's boundaries and sampling at ss_cold (152 runs), the read's at fs_cold (27
   runs).
 - `make characterise` runs `signoff sim model/characterise.toml characterise` at the
   five corners into build/characterise: the curves against supply, every corner's
@@ -271,8 +272,9 @@ search or a sampling share one process. It runs in two ways:
   the read, in steps of at most 50 ps (each stage within 5 ps of 10 ps steps).
 - the write bench and the read-line bench: the nominal point and one shifted run a
   device at the corner's supply, the boundary searches, and at a failure row's corner
-  (and, when characterised, wherever a boundary lies within 9 sigma) the refinement
-  and 64 importance samples; when characterised, a line search at each other supply.
+  (and, when characterised, wherever a boundary lies within 9 sigma) the refinement,
+  then 64 importance samples where the refined boundary lies within 9 sigma; when
+  characterised, a line search at each other supply.
 - when characterised, the hold bench at the corner's supply, nominal and once more
   with the threshold of each device that moves it raised by 10 mV.
 - the whole macro's slowest read at the corner's supply, the figure the model is
@@ -364,11 +366,15 @@ which e(u) reaches 0:
    The search is repeated along u' until beta moves by less than 0.05 sigma, or, after
    one update, lies 2 sigma past the floor of 7 sigma, where the row prints the floor
    however far the boundary is.
-4. There, 64 mean-shifted samples x_i = u* + z_i (z_i standard normal in every
-   coordinate, fixed seeds in model/run_model.py) confirm the probability:
+4. There, where beta lies within 2 sigma past the floor (9 sigma), 64 mean-shifted
+   samples x_i = u* + z_i (z_i standard normal in every coordinate, fixed seeds in
+   model/run_model.py) confirm the probability:
 
        P_is = (1/N) sum_i I(x_i) w_i,   w_i = exp(-u* . x_i + |u*|^2 / 2)
        SE   = std(I w) / sqrt(N)
+
+   A boundary past 9 sigma is not sampled: its row prints the floor whatever the
+   samples say.
 
 Then P = Q(beta), Q(z) = erfc(z / sqrt 2) / 2, a beta for each write direction, the two
 added. Beyond 7 sigma a probability prints as the floor 1e-12, an upper bound, and is
@@ -378,8 +384,8 @@ corner's final direction at each supply, to 0.1 sigma.
 
 | figure | space | runs |
 |---|---|---|
-| write, 1 over 0 and 0 over 1 | bit 0 of the extracted row (12), its write decoder and driver (14), the row's WWLB driver (2) and the write-data driver (12), 40 in all | 216 in CI at ss_cold, the whole bench |
-| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's four pull-down fingers and its pull-up | 91 in CI at fs_cold, the whole bench |
+| write, 1 over 0 and 0 over 1 | bit 0 of the extracted row (12), its write decoder and driver (14), the row's WWLB driver (2) and the write-data driver (12), 40 in all | 152 in CI at ss_cold, the whole bench |
+| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's four pull-down fingers and its pull-up | 27 in CI at fs_cold, the whole bench |
 | hold margin (characterised, not a failure row) | the cell's 12 devices, linear: sigma = sqrt(sum (S_n sigma_Vt,n)^2) | 13 at the corner's supply |
 
 The failure figures at the rows' corners, from `signoff sim model --corner
@@ -388,8 +394,8 @@ ss_cold,fs_cold` (the write's space on the extracted row's bit 0):
 | boundary | corner | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) a cell | importance sampling, 64 samples |
 |---|---|---|---|---|---|---|
 | write 1 over 0 | ss_cold | 12.33 | 7.31 | 7.30 | 1.4e-13 | 8.0e-14 +- 2.9e-14 |
-| write 0 over 1 | ss_cold | 21.82 | 12.47 | 11.57 | 3.1e-31 | 8.1e-30 +- 6.1e-30 |
-| read | fs_cold | 16.96 | 16.47 | 16.44 | 5.2e-61 | 2.8e-62 +- 1.3e-62 |
+| write 0 over 1 | ss_cold | 21.82 | 12.47 | 11.57 | 3.1e-31 | not sampled, over 9 sigma (8.1e-30 +- 6.1e-30 before commit e72f10e) |
+| read | fs_cold | 16.96 | 16.47 | 16.44 | 5.2e-61 | not sampled, over 9 sigma (2.8e-62 +- 1.3e-62 before commit e72f10e) |
 
 Both rows print the floor: model_write_fail 2e-06 ppm (two boundaries at 1e-12) and
 model_read_fail 1e-06 ppm, against 0.001 ppm. The linear tail of the write overstates
@@ -403,7 +409,8 @@ bends toward the nominal point, which the 64 samples around the design point see
 the plane through it does not.
 
 The model at each corner's supply, with the whole macro's read access beside it
-(`make characterise`):
+(`make characterise`, run before commit 3014631, when the model timed the access
+bench's deck, whose worst edge at each corner is the slowest read):
 
 | corner | VDD (V) | read access, transistors (ns) | read access, model (ns) | error (%) | read margin (mV) | read beta | read failure | write settle (ps) | write beta | write failure | hold margin (mV) | hold sigma (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -655,6 +655,13 @@ name the run that made them (bench, corner, schematic or extracted).
   - ngspice's heap on transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1,
     set by the Makefile and .ci/run): an 8-cycle pattern deck took 128.6 CPU-s against
     137.3 s beside it, with the same figures.
+  - A refined boundary over 2 sigma past the floor is not sampled, the rule that
+    already stops the refinement and the characterisation's sampling: its row prints
+    the floor whatever the samples say (the write of 0 at 11.57 sigma sampled 8e-30 a
+    cell, the read at 16.44 sigma 2.8e-62). CI drops 64 write runs at ss_cold, 64 in
+    the write-pass fault and 64 read-line runs at fs_cold.
+  - The standby bench takes steps of at most 2 ns: at ff_hot it took 47.7 CPU-s
+    against 114.8 s beside it, and read 0.182651 uA against 0.182654 uA.
 - Tried and not taken, each on a copy of a run's deck on this machine:
 
   | change | result |
@@ -664,4 +671,13 @@ name the run that made them (bench, corner, schematic or extracted).
   | the write bench's trim on its first pulse alone | the second pulse came out 11.4 ps wider, outside 1950 to 2010 ps |
   | the model's block decks without the macro's extraction | 21.7 s against 21.2 s a slice: ngspice expands only the subcircuits a deck places |
   | itl4 of 25 or 50; the Sparse solver | the same iterations; Sparse slower than KLU |
-  | four runs at once against eight | no less CPU a run (145 to 152 s against 143 to 148 s) |
+  | four runs at once against eight, or ten on eight cores | no less CPU a run (145 to 152 s, 143 to 148 s, 137 to 146 s) |
+  | the pattern deck with steps of at most 1 or 2 ns | no saving on an 8-cycle cut (107.4 and 102.7 s against 102.0 s), and the storage split moved (350.3 and 353.2 mV against 348.7 mV) |
+  | the read slice's .ic on S alone | 13.5 s against 14.1 s |
+- Result: three clean-clone runs of .ci/run, every configuration SIGNOFF PASS with the
+  same figures but model_read_access (3.7 % tt, 3.3 % ss_cold, 3.5 % ss_hot, 4.7 %
+  ff_hot, 2.0 % fs_cold) and wirecap (3.3218 ns): 3014631 took 204.8 core-minutes,
+  e72f10e 178.3 and 06f793e 189.4, each over the budget of 170. The benches' work fell
+  by about a fifth, but the machine's pace moves a run by a quarter: the write bench's
+  400 unchanged samples took 1321 core-seconds in e72f10e's run and 1724 in
+  06f793e's. The budget line still fails CI at this pace.
