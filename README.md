@@ -166,7 +166,8 @@ of a whole-macro deck's CPU. On a clean clone of 06f793e it took 189.4 core-minu
 172.0, tonlatch_macro 10.0, tonlatch_row 7.0). By bench, in core-seconds: pattern 4388
 (its longest run 612 s), model 3512, write 1724, macro 566, readline 518, the fault
 write_pass_minimum 496, access 447, power 442, hold 416, row 400, standby 225, wirecap
-120, slowest 91. A clean-clone run of e72f10e, the same but for the standby bench's 2
+120, slowest 91. A clean-clone run of e638b47, which changed only documents, took
+192.9 core-minutes (1863 s). A clean-clone run of e72f10e, the same but for the standby bench's 2
 ns steps, took 178.3 core-minutes (1709 s), also over, with write at 1321 core-seconds
 against 1724 for the same runs: the machine's pace moves these figures by a quarter
 from one run to the next. Commit 3014631, which did less to save, took 204.8; the CI

@@ -677,7 +677,8 @@ name the run that made them (bench, corner, schematic or extracted).
 - Result: three clean-clone runs of .ci/run, every configuration SIGNOFF PASS with the
   same figures but model_read_access (3.7 % tt, 3.3 % ss_cold, 3.5 % ss_hot, 4.7 %
   ff_hot, 2.0 % fs_cold) and wirecap (3.3218 ns): 3014631 took 204.8 core-minutes,
-  e72f10e 178.3 and 06f793e 189.4, each over the budget of 170. The benches' work fell
+  e72f10e 178.3, 06f793e 189.4 and e638b47 (documents only) 192.9, each over the
+  budget of 170. The benches' work fell
   by about a fifth, but the machine's pace moves a run by a quarter: the write bench's
   400 unchanged samples took 1321 core-seconds in e72f10e's run and 1724 in
   06f793e's. The budget line still fails CI at this pace.
