@@ -10,9 +10,9 @@ tonlatch macro bench
 .include benches/storage_saves.spice
 
 * Simulate 8 cycles
-* Use Gear, as the pattern bench.
+* Use Gear and steps of at most 2 ns, as the pattern bench.
 .options method=gear klu
-.tran 0.1n {8*tclk_ns*1n} 0 0.5n
+.tran 0.1n {8*tclk_ns*1n} 0 2n
 
 .control
 set wr_singlescale

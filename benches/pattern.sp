@@ -9,9 +9,11 @@ tonlatch pattern bench
 .include benches/storage_saves.spice
 
 * Simulate 35 cycles
-* Use Gear, because trapezoidal integration rang and stopped at a clock edge.
+* Use Gear, because trapezoidal integration rang and stopped at a clock edge. Steps of
+* at most 2 ns: the edges set the steps, the truncation error the rest; Q at every
+* sampling moved under 1 uV against 0.5 ns steps.
 .options method=gear klu
-.tran 0.1n {35*tclk_ns*1n} 0 0.5n
+.tran 0.1n {35*tclk_ns*1n} 0 2n
 
 .control
 set wr_singlescale

@@ -174,8 +174,9 @@ CENBB ENBB 0 {20f*sw_fox_cap}
 + v(RBLB0) v(RBLB1) v(RBLB2) v(RBLB3) v(RBLB4) v(RBLB5) v(RBLB6) v(RBLB7)
 
 * Simulate seven cycles and the eighth clock's high half
+* Use Gear and steps of at most 2 ns, as the pattern bench.
 .options method=gear klu
-.tran 0.1n {7.6*tclk_ns*1n} 0 0.5n
+.tran 0.1n {7.6*tclk_ns*1n} 0 2n
 
 .control
 set wr_singlescale

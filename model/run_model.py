@@ -16,6 +16,8 @@ import tonlatch_model as model  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SUPPLIES = (1.4, 1.5, 1.65, 1.8, 1.95)
+# The read slice's supplies in CI: three, for a law of three constants
+FIT_SUPPLIES = (1.4, 1.65, 1.95)
 PULSE_PS = 2000.0
 STEP_V = 0.01
 
@@ -675,27 +677,29 @@ def sample(figure, vdd, shift, seed, count=SAMPLES):
             "failed": sum(1 for failed, _ in outcomes if failed)}
 
 
-def boundary(figure, vdd, nominal, gradient, refined, near=False):
-    """A figure's boundary on its sensitivity direction; refined where asked, or, with
-    near, where it lies within 2 sigma past the floor; sampled once refined, unless it
-    then lies over 2 sigma past the floor, where its row prints the floor."""
+def boundary(figure, vdd, nominal, gradient, refined, characterise=False):
+    """A figure's boundary on its sensitivity direction, refined where asked. A
+    characterisation also refines it where it lies within 2 sigma past the floor, and
+    samples it once refined, unless it then lies over 2 sigma past the floor, where its
+    row prints the floor."""
     linear = linear_guess(nominal, gradient)
     result = line_search(figure, vdd, model.unit(gradient), nominal, linear, TOLERANCE)
     say("%s: linear %.2f sigma, on the sensitivity direction %.2f sigma (%d runs)"
         % (figure.name, linear, result["beta"], result["runs"]))
-    if near and not result["beyond_cap"] and result["beta"] < model.FLOOR_SIGMA + 2:
+    if characterise and not result["beyond_cap"] and result["beta"] < model.FLOOR_SIGMA + 2:
         refined = True
     if refined:
         result = refine(figure, vdd, nominal, gradient, result)
         say("%s: refined %s sigma" % (figure.name, " -> ".join("%.3f" % b for b in result["history"])))
-        if not result["beyond_cap"] and result["beta"] > model.FLOOR_SIGMA + 2:
-            say("%s: %.2f sigma, over 2 sigma past the floor: not sampled"
-                % (figure.name, result["beta"]))
-        elif not result["beyond_cap"]:
-            result["sampled"] = sample(figure, vdd, result["shift"], SEEDS[figure.key])
-            say("%s: importance sampling %.3g, standard error %.2g (%d of %d failed), Q(beta) %.3g"
-                % (figure.name, result["sampled"]["estimate"], result["sampled"]["error"],
-                   result["sampled"]["failed"], SAMPLES, model.tail(result["beta"])))
+        if characterise and not result["beyond_cap"]:
+            if result["beta"] > model.FLOOR_SIGMA + 2:
+                say("%s: %.2f sigma, over 2 sigma past the floor: not sampled"
+                    % (figure.name, result["beta"]))
+            else:
+                result["sampled"] = sample(figure, vdd, result["shift"], SEEDS[figure.key])
+                say("%s: importance sampling %.3g, standard error %.2g (%d of %d failed), Q(beta) %.3g"
+                    % (figure.name, result["sampled"]["estimate"], result["sampled"]["error"],
+                       result["sampled"]["failed"], SAMPLES, model.tail(result["beta"])))
     if result["beyond_cap"]:
         say("%s: nothing fails within %.0f sigma; its beta prints as that bound" % (figure.name, CAP))
     result["linear_beta"] = linear
@@ -710,16 +714,17 @@ def slice_access(figures):
     return line + dec + max(rise + rx_rise, fall + rx_fall)
 
 
-def read_access(runner, vdd):
-    """The whole macro's slowest read beside the stage laws fitted to the read slice."""
+def read_access(runner, vdd, supplies):
+    """The whole macro's slowest read beside the stage laws fitted to the read slice at
+    each supply."""
     runs = at_once([lambda: runner.one("slowest", vdd, what="whole macro")]
-                   + [lambda v=v: runner.one("slice", v, what="read slice") for v in SUPPLIES])
+                   + [lambda v=v: runner.one("slice", v, what="read slice") for v in supplies])
     access = need(runs[0], ["read_access_ns"], "slowest")[0]
-    slices = dict(zip(SUPPLIES, runs[1:]))
+    slices = dict(zip(supplies, runs[1:]))
     stages = {}
     for stage in model.STAGES:
-        delays = [need(slices[v], ["slice_%s_ns" % stage], "slice")[0] for v in SUPPLIES]
-        stages[stage] = model.fit_alpha_power(SUPPLIES, delays)
+        delays = [need(slices[v], ["slice_%s_ns" % stage], "slice")[0] for v in supplies]
+        stages[stage] = model.fit_alpha_power(supplies, delays)
         say("stage %s: k %.4g, Vt %.3f V, alpha %.3f" % ((stage,) + stages[stage]))
     return access, slices, stages
 
@@ -781,8 +786,12 @@ def wanted(corner, characterise):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tonlatch model bench")
-    parser.add_argument("--characterise", action="store_true",
-                        help="also the curves against supply, every boundary, the hold margin and the sigmas")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--failure", action="store_true",
+                      help="the failure figures of the corner's rows, each at its boundary, in place of read access")
+    mode.add_argument("--characterise", action="store_true",
+                      help="read access fitted at every supply, the curves against supply, every boundary, "
+                           "sampled, the hold margin and the sigmas")
     args = parser.parse_args(argv)
     env = os.environ
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
@@ -792,15 +801,23 @@ def main(argv=None):
     corner, vdd = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
     if vdd not in SUPPLIES:
         raise model.ModelError("the corner's supply %.3f V is not a model supply" % vdd)
+    timed = not args.failure
+    supplies = SUPPLIES if args.characterise else FIT_SUPPLIES
+    keys = wanted(corner, args.characterise) if not timed or args.characterise else []
+    if args.failure and not keys:
+        raise model.ModelError("no failure row lies at corner %s" % corner)
     cells = read_cells(env["SIGNOFF_NETLIST"])
     for cell in ("tl_bit", "tl_rx", "tl_row"):
         if cell not in cells:
             raise model.ModelError("the netlist holds no %s" % cell)
     runner = Runner(env, cells)
-    keys = wanted(corner, args.characterise)
-    say("corner %s at %.2f V, %s; up to %d processes at once"
-        % (corner, vdd, "characterisation" if args.characterise else
-           "figures of its rows: read access%s" % "".join(", " + k.replace("_", " ") for k in keys), WORKERS))
+    if args.characterise:
+        doing = "characterisation"
+    elif args.failure:
+        doing = "failure figures of its rows: %s" % ", ".join(k.replace("_", " ") for k in keys)
+    else:
+        doing = "read access fitted at %s V" % ", ".join("%g" % v for v in supplies)
+    say("corner %s at %.2f V, %s; up to %d processes at once" % (corner, vdd, doing, WORKERS))
 
     # Set up each failure figure on its space
     spaces, figures = {}, {}
@@ -816,8 +833,8 @@ def main(argv=None):
     hold_devices = hold_space(cells) if args.characterise else None
 
     def failures():
-        """Sensitivities at the nominal point, then each boundary, refined and sampled
-        at its failure row's corner; the hold margin where characterised."""
+        """Sensitivities at the nominal point, then each boundary, refined at its failure
+        row's corner; the hold margin where characterised."""
         sweeps = []
         if "write" in spaces:
             sweeps.append(lambda: sensitivities(runner, "write", spaces["write"], vdd, write_excesses))
@@ -837,18 +854,22 @@ def main(argv=None):
         return nominal, gradient, found, done[-1] if hold_devices else None
 
     # Time the whole macro's slowest read beside the read slice, while the rest runs
-    (access, slices, stages), (nominal, gradient, found, hold) = at_once(
-        [lambda: read_access(runner, vdd), failures])
-    access_model = model.read_access(vdd, stages)
-    error_pct = abs(access_model - access) / access * 100
-
-    record = {"corner": corner, "vdd": vdd, "supplies": list(SUPPLIES), "pulse_ps": PULSE_PS,
-              "cap_sigma": CAP, "floor": model.FLOOR, "characterised": args.characterise,
-              "stages": {s: dict(zip(("k", "vt", "alpha"), stages[s])) for s in stages},
-              "read_access_transistor_ns": access, "read_access_error_pct": error_pct,
-              "read_access_model_ns": [model.read_access(v, stages) for v in SUPPLIES],
-              "read_access_slice_ns": [slice_access(slices[v]) for v in SUPPLIES],
-              "boundaries": {k: direction_record(figures[k].space, found[k]) for k in keys}}
+    calls = ([lambda: read_access(runner, vdd, supplies)] if timed else []) + ([failures] if keys else [])
+    results = at_once(calls)
+    record = {"corner": corner, "vdd": vdd, "pulse_ps": PULSE_PS, "characterised": args.characterise}
+    if timed:
+        access, slices, stages = results.pop(0)
+        access_model = model.read_access(vdd, stages)
+        error_pct = abs(access_model - access) / access * 100
+        record.update(supplies=list(supplies),
+                      stages={s: dict(zip(("k", "vt", "alpha"), stages[s])) for s in stages},
+                      read_access_transistor_ns=access, read_access_error_pct=error_pct,
+                      read_access_model_ns=[model.read_access(v, stages) for v in supplies],
+                      read_access_slice_ns=[slice_access(slices[v]) for v in supplies])
+    nominal, gradient, found, hold = results.pop(0) if keys else ({}, {}, {}, None)
+    if keys:
+        record.update(cap_sigma=CAP, floor=model.FLOOR,
+                      boundaries={k: direction_record(figures[k].space, found[k]) for k in keys})
     for kind, space in spaces.items():
         record["%s_devices" % kind] = space.names()
     if "read" in gradient:
@@ -889,9 +910,10 @@ def main(argv=None):
         json.dump(record, f, indent=1)
 
     # Print the figures at the corner's supply
-    print("read_access_model_ns = %.5g" % access_model)
-    print("read_access_transistor_ns = %.5g" % access)
-    print("read_access_error_pct = %.4g" % error_pct)
+    if timed:
+        print("read_access_model_ns = %.5g" % access_model)
+        print("read_access_transistor_ns = %.5g" % access)
+        print("read_access_error_pct = %.4g" % error_pct)
     floors = []
     if "read" in found:
         read_fail, read_floor = failure([found["read"]["beta"]])
@@ -913,7 +935,7 @@ def main(argv=None):
         if floor:
             say("%s failure beyond %.0f sigma: printed as the floor, < %.0e a cell a boundary"
                 % (kind, model.FLOOR_SIGMA, model.FLOOR))
-    if corner == ROW_CORNER["write"] and "write_1" in found:
+    if args.characterise and corner == ROW_CORNER["write"]:
         # Boundaries past the cap, or over 2 sigma past the floor, are not sampled
         sampled = [found["write_%s" % k]["sampled"] for k in WRITE_DIRECTIONS
                    if "sampled" in found["write_%s" % k]]
@@ -922,7 +944,7 @@ def main(argv=None):
             print("write_is_se_ppm = %.4g" % ppm(math.sqrt(sum(s["error"] ** 2 for s in sampled))))
         else:
             say("no write boundary lies within 2 sigma past the floor: none sampled")
-    if corner == ROW_CORNER["read"] and "read" in found:
+    if args.characterise and corner == ROW_CORNER["read"]:
         sampled = found["read"].get("sampled")
         if sampled:
             print("read_is_ppm = %.4g" % ppm(sampled["estimate"]))

@@ -132,15 +132,15 @@ class Boundary:
         monkeypatch.setattr(run_model, "sample", lambda *args: {"estimate": 1e-9, "error": 1e-10,
                                                                 "samples": 64, "failed": 30})
 
-    def find(self, refined, near):
-        return run_model.boundary(self, 1.5, -100.0, [10.0, 0.0], refined, near)
+    def find(self, refined, characterise):
+        return run_model.boundary(self, 1.5, -100.0, [10.0, 0.0], refined, characterise)
 
 
-@pytest.mark.parametrize("beta, near, refined", [
+@pytest.mark.parametrize("beta, characterise, refined", [
     (6.2, True, True), (8.9, True, True), (9.1, True, False), (6.2, False, False)])
-def test_characterisation_refines_a_boundary_near_the_floor(monkeypatch, beta, near, refined):
+def test_characterisation_refines_a_boundary_near_the_floor(monkeypatch, beta, characterise, refined):
     stand_in = Boundary(monkeypatch, beta)
-    result = stand_in.find(False, near)
+    result = stand_in.find(False, characterise)
     assert bool(stand_in.refined) == refined
     assert ("sampled" in result) == refined
 
@@ -148,9 +148,25 @@ def test_characterisation_refines_a_boundary_near_the_floor(monkeypatch, beta, n
 @pytest.mark.parametrize("beta, sampled", [(9.0, True), (9.2, False), (7.4, True)])
 def test_a_refined_boundary_over_2_sigma_past_the_floor_is_not_sampled(monkeypatch, beta, sampled):
     stand_in = Boundary(monkeypatch, beta)
-    result = stand_in.find(True, False)
+    result = stand_in.find(True, True)
     assert stand_in.refined == [beta]
     assert ("sampled" in result) == sampled
+
+
+@pytest.mark.parametrize("beta", [7.4, 12.0])
+def test_a_row_corner_in_ci_refines_and_samples_nothing(monkeypatch, beta):
+    stand_in = Boundary(monkeypatch, beta)
+    result = stand_in.find(True, False)
+    assert stand_in.refined == [beta]
+    assert "sampled" not in result
+
+
+def test_failure_figures_at_a_corner_without_their_rows_fail(tmp_path, monkeypatch):
+    for key, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(tmp_path / "none.spice")),
+                       ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(key, value)
+    with pytest.raises(model.ModelError, match="no failure row"):
+        run_model.main(["--failure"])
 
 
 def test_two_failing_directions_add_to_at_most_one():
