@@ -380,8 +380,9 @@ def access_memory():
 # Words of ports A and B, a cycle each; the first cycle holds the stored reads
 ACCESS_READS = [(5, 5), (10, 10), (5, 5), (4, 13), (5, 5), (13, 4), (5, 5),
                 (7, 7), (8, 8), (7, 7)]
-# Both ports between words 7 and 8, where every address bit changes: the slowest read
-SLOWEST_READS = [(7, 7), (8, 8), (7, 7)]
+# Both ports from word 8 to 7, where every address bit changes: the access bench's
+# slowest edge, and the read the model's slice times
+SLOWEST_READS = [(8, 8), (7, 7)]
 
 
 def access_schedule(reads):

@@ -1,6 +1,6 @@
 tonlatch slowest read bench
-* Both ports between words 7 and 8, where every address bit changes, with
-* address-unique data (0x78 and 0x87): the macro's slowest read
+* Both ports from word 8 to 7, where every address bit changes, with address-unique
+* data (0x87 and 0x78): the macro's slowest read
 .param tclk_ns=20
 .param tc={tclk_ns*1n}
 .include benches/slowest_stim.spice

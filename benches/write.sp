@@ -54,31 +54,13 @@ RCKLB kb0 CKLB 50
 VSTB s0 0 PWL(0 0 1n 0 1.1n {vdd} 3.1n {vdd} 3.2n 0 7n 0 7.1n {vdd} 9.1n {vdd} 9.2n 0)
 RSTB s0 STB 50
 
-* Preset every cell
+* Preset every cell on S; the operating point sets SB and F
 * The rest of the row stores the opposite of its column's rail, so it is written too.
-.ic v(xrow.xb0_s)=0 v(xrow.xb0_sb)={vdd} v(xrow.xb0_f)=0
-+ v(xc1.s)=0 v(xc1.sb)={vdd} v(xc1.f)=0
-+ v(xc2.s)={vdd} v(xc2.sb)=0 v(xc2.f)={vdd}
-+ v(xc3.s)=0 v(xc3.sb)={vdd} v(xc3.f)=0
-+ v(xc4.s)={vdd} v(xc4.sb)=0 v(xc4.f)={vdd}
-+ v(xc5.s)=0 v(xc5.sb)={vdd} v(xc5.f)=0
-+ v(xc6.s)={vdd} v(xc6.sb)=0 v(xc6.f)={vdd}
-+ v(xc7.s)=0 v(xc7.sb)={vdd} v(xc7.f)=0
-+ v(xc8.s)={vdd} v(xc8.sb)=0 v(xc8.f)={vdd}
-+ v(xc9.s)=0 v(xc9.sb)={vdd} v(xc9.f)=0
-+ v(xc10.s)={vdd} v(xc10.sb)=0 v(xc10.f)={vdd}
-+ v(xc11.s)=0 v(xc11.sb)={vdd} v(xc11.f)=0
-+ v(xc12.s)={vdd} v(xc12.sb)=0 v(xc12.f)={vdd}
-+ v(xc13.s)=0 v(xc13.sb)={vdd} v(xc13.f)=0
-+ v(xc14.s)={vdd} v(xc14.sb)=0 v(xc14.f)={vdd}
-+ v(xc15.s)=0 v(xc15.sb)={vdd} v(xc15.f)=0
-+ v(xrow.xb1_s)=0 v(xrow.xb1_sb)={vdd} v(xrow.xb1_f)=0
-+ v(xrow.xb2_s)=0 v(xrow.xb2_sb)={vdd} v(xrow.xb2_f)=0
-+ v(xrow.xb3_s)=0 v(xrow.xb3_sb)={vdd} v(xrow.xb3_f)=0
-+ v(xrow.xb4_s)=0 v(xrow.xb4_sb)={vdd} v(xrow.xb4_f)=0
-+ v(xrow.xb5_s)={vdd} v(xrow.xb5_sb)=0 v(xrow.xb5_f)={vdd}
-+ v(xrow.xb6_s)={vdd} v(xrow.xb6_sb)=0 v(xrow.xb6_f)={vdd}
-+ v(xrow.xb7_s)={vdd} v(xrow.xb7_sb)=0 v(xrow.xb7_f)={vdd}
+.ic v(xrow.xb0_s)=0 v(xc1.s)=0 v(xc2.s)={vdd} v(xc3.s)=0 v(xc4.s)={vdd} v(xc5.s)=0
++ v(xc6.s)={vdd} v(xc7.s)=0 v(xc8.s)={vdd} v(xc9.s)=0 v(xc10.s)={vdd} v(xc11.s)=0
++ v(xc12.s)={vdd} v(xc13.s)=0 v(xc14.s)={vdd} v(xc15.s)=0 v(xrow.xb1_s)=0
++ v(xrow.xb2_s)=0 v(xrow.xb3_s)=0 v(xrow.xb4_s)=0 v(xrow.xb5_s)={vdd}
++ v(xrow.xb6_s)={vdd} v(xrow.xb7_s)={vdd}
 .control
 * Save the judged nodes
 save v(xrow.wwl) v(xrow.wwlb) v(wbl) v(xrow.xb0_s) v(xrow.xb0_sb) v(xrow.xb0_f) v(xc1.s) v(xc1.sb) v(xc2.s)

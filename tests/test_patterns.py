@@ -340,6 +340,12 @@ def test_access_bench_times_the_slowest_pair_both_ways():
     assert len(timed) == 8
 
 
+def test_slowest_bench_times_the_slices_read_alone():
+    reads = patterns.SLOWEST_READS
+    assert patterns.timed_cycles(reads, patterns.access_memory()) == [1]
+    assert reads == [(8, 8), (7, 7)]
+
+
 def test_a_read_that_keeps_a_bit_is_not_timed():
     # word 5 to 7 keeps most bits
     reads = [(5, 5), (7, 7), (8, 8)]

@@ -1,0 +1,2 @@
+Command exited with non-zero status 1
+0.00 user 0.00 wall
