@@ -52,8 +52,8 @@ READ_DEVICES = [("xb0", "tl_bit", "XMRA"), ("xb0", "tl_bit", "XMP3"),
                 ("xrx", "tl_rx", "XMN1D"), ("xrx", "tl_rx", "XMP1")]
 HOLD_CELL = ("xc", "tl_bit")
 
-# The macro's slowest read, both ports between words 7 and 8, is the edge the slice
-# models and the access bench's worst at every corner
+# The macro's slowest read, both ports from word 8 to 7, is the edge the slice models
+# and the access bench's worst at every corner
 BENCHES = {"write": "benches/write.sp", "readline": "benches/readline.sp",
            "hold": "benches/hold.sp", "slice": "model/read_slice.sp",
            "slowest": "benches/slowest.sp"}
@@ -68,6 +68,8 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 POINT = re.compile(r"^model point (\d+)\s*$")
 BATCH_END = "model batch end"
+SESSION_READY = "model session ready"
+POINT_END = "model point end"
 QUIT_REASON = re.compile(r"^\s*(model:|write:|hold:|error|Error)")
 
 
@@ -328,7 +330,19 @@ def bench_parts(path, vdd, env, listed, flat=()):
     circuit = body[:1] + header_at(env["SIGNOFF_HEADER"], vdd).splitlines()
     circuit.append(".include %s" % env["SIGNOFF_NETLIST"])
     circuit += body[1:control[0]]
-    return circuit, body[control[0] + 1:ends[0]]
+    return circuit, joined(body[control[0] + 1:ends[0]])
+
+
+def joined(lines):
+    """Control lines with each continuation (+) joined to the line before, as a deck
+    joins them and the input of a session does not."""
+    out = []
+    for line in lines:
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
 
 
 def with_wire(circuit, wire):
@@ -342,10 +356,8 @@ def with_wire(circuit, wire):
     return out
 
 
-def batch_text(circuit, control, space, shifts):
-    """One deck for many points: each base threshold read once, then for each point
-    every device of the space altered to its base plus the point's shift (V), read
-    back, and the bench's control body run under the point's marker."""
+def prelude_lines(circuit, space):
+    """The circuit and the start of its control section: each base threshold read once."""
     lines = list(circuit) + [".control", "set num_threads=1", "option noinit"]
     vectors = space.vectors() if space else []
     if vectors:
@@ -354,23 +366,42 @@ def batch_text(circuit, control, space, shifts):
         lines += ["let base%d = 1e9" % n, "let base%d = %s" % (n, vector),
                   "if base%d gt 1e8" % n, '  echo "model: no threshold %s"' % vector,
                   "  quit 1", "end"]
-    # Clear the last point's plots, and its saves where the body makes its own
+    return lines
+
+
+def point_lines(control, space, number, volts):
+    """One point: the last point's plots cleared (and its saves, where the body makes
+    its own), its marker, every device of the space altered to its base plus the
+    point's shift (V) and read back, then the bench's control body."""
+    vectors = space.vectors() if space else []
+    if len(volts) != len(vectors):
+        raise model.ModelError("a point of %d shifts in a space of %d devices" % (len(volts), len(vectors)))
     resets = ["destroy all"]
     if any(l.split()[:1] == ["save"] for l in control):
         resets.append("delete all")
+    lines = ["* Point %d" % number] + (resets if number > 1 else []) + ['echo "model point %d"' % number]
+    for n, (vector, shift) in enumerate(zip(vectors, volts)):
+        lines.append("alter %s = base%d + %.10g" % (vector, n, shift))
+        if shift != 0:
+            # A silent no-op alter would leave the device at its base
+            lines += ["let moved = -1e9", "let moved = %s - base%d" % (vector, n),
+                      "if abs(moved - %.10g) gt 1e-7" % shift,
+                      '  echo "model: %s did not move"' % vector, "  quit 1", "end"]
+    return lines + list(control)
+
+
+def batch_text(circuit, control, space, shifts):
+    """One deck for many points, run in turn."""
+    lines = prelude_lines(circuit, space)
     for number, volts in enumerate(shifts, 1):
-        if len(volts) != len(vectors):
-            raise model.ModelError("a point of %d shifts in a space of %d devices" % (len(volts), len(vectors)))
-        lines += ["* Point %d" % number] + (resets if number > 1 else []) + ['echo "model point %d"' % number]
-        for n, (vector, shift) in enumerate(zip(vectors, volts)):
-            lines.append("alter %s = base%d + %.10g" % (vector, n, shift))
-            if shift != 0:
-                # A silent no-op alter would leave the device at its base
-                lines += ["let moved = -1e9", "let moved = %s - base%d" % (vector, n),
-                          "if abs(moved - %.10g) gt 1e-7" % shift,
-                          '  echo "model: %s did not move"' % vector, "  quit 1", "end"]
-        lines += control
+        lines += point_lines(control, space, number, volts)
     lines += ['echo "%s"' % BATCH_END, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def session_text(circuit, space):
+    """The deck of a session: the prelude, then commands from its input."""
+    lines = prelude_lines(circuit, space) + ["set nomoremode", 'echo "%s"' % SESSION_READY, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -455,10 +486,7 @@ class Runner:
     def ngspice(self, bench, text):
         """Run one deck in a folder of its own; its exit code, log text and folder."""
         with self.slots:
-            with self.lock:
-                self.processes += 1
-                folder = os.path.join(self.env["SIGNOFF_DIR"], bench, "%04d" % self.processes)
-            os.makedirs(folder, exist_ok=True)
+            folder = self.folder(bench)
             with open(os.path.join(folder, "run.sp"), "w") as f:
                 f.write(text)
             with open(os.path.join(folder, "run.log"), "w") as log:
@@ -516,6 +544,121 @@ class Runner:
     def one(self, bench, vdd, space=None, shift=None, what=""):
         return self.many(bench, vdd, space, [shift or ([0.0] * len(space) if space else [])], what)[0]
 
+    def folder(self, bench):
+        """A numbered run folder of its own."""
+        with self.lock:
+            self.processes += 1
+            folder = os.path.join(self.env["SIGNOFF_DIR"], bench, "%04d" % self.processes)
+        os.makedirs(folder, exist_ok=True)
+        return folder
+
+    def session(self, bench, vdd, space, what):
+        return Session(self, bench, vdd, space, what)
+
+
+class Session:
+    """One ngspice process that runs points one after another, each sent on its input
+    when the last has ended, for a search whose next point depends on the last: the
+    kit and the netlist are read once. A point that quits ends the process, and the
+    next point starts another. It holds one of the Runner's slots while it lives."""
+
+    def __init__(self, runner, bench, vdd, space, what):
+        self.runner, self.bench, self.vdd, self.space, self.what = runner, bench, vdd, space, what
+        circuit, self.control = bench_parts(BENCHES[bench], vdd, runner.env, runner.listed, runner.flat)
+        self.circuit = with_wire(circuit, runner.wire) if bench == "slice" else circuit
+        self.process = self.log = None
+        self.number = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def start(self):
+        self.runner.slots.acquire()
+        try:
+            self.folder = self.runner.folder(self.bench)
+            with open(os.path.join(self.folder, "run.sp"), "w") as f:
+                f.write(session_text(self.circuit, self.space))
+            self.log = open(os.path.join(self.folder, "run.log"), "w")
+            self.process = subprocess.Popen(
+                ["stdbuf", "-oL", "ngspice", "-p", "run.sp"], cwd=self.folder, env=self.runner.spice_env,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except BaseException:
+            self.runner.slots.release()
+            raise
+        self.number = 0
+        lines, ended = self.read_to(SESSION_READY)
+        if not ended:
+            raise model.ModelError("%s: ngspice exited %d before its first point: %s"
+                                   % (self.folder, self.end(), quit_reason(lines)))
+
+    def read_to(self, marker):
+        """Output lines up to a line that is marker, and whether it came."""
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                self.log.flush()
+                return lines, True
+            lines.append(line.rstrip("\n"))
+        self.log.flush()
+        return lines, False
+
+    def end(self):
+        """Wait for the process and free its slot: its exit code."""
+        process, self.process = self.process, None
+        try:
+            process.stdin.close()
+        except OSError:
+            pass
+        code = process.wait()
+        self.log.close()
+        self.runner.slots.release()
+        return code
+
+    def close(self):
+        if self.process is not None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except OSError:
+                pass
+            self.end()
+
+    def run(self, volts, what):
+        """The figures of one point (shifts in V, one a device of space)."""
+        if self.process is None:
+            self.start()
+        self.number += 1
+        lines = point_lines(self.control, self.space, self.number, volts) + ['echo "%s"' % POINT_END]
+        try:
+            self.process.stdin.write("\n".join(lines) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            pass
+        out, ended = self.read_to(POINT_END)
+        with self.runner.lock:
+            self.runner.count += 1
+        marker = "model point %d" % self.number
+        starts = [n for n, line in enumerate(out) if line.strip() == marker]
+        if len(starts) != 1:
+            code = None if ended else self.end()
+            raise model.ModelError("%s: point %d (%s) printed no marker of its own%s"
+                                   % (self.folder, self.number, what,
+                                      "" if code is None else ", ngspice exited %d" % code))
+        body = out[starts[0] + 1:]
+        say("%s at %.2f V: point %d in %s (%s)"
+            % (self.bench, self.vdd, self.number, os.path.relpath(self.folder, self.runner.env["SIGNOFF_DIR"]), what))
+        if ended:
+            return figures_of(body)
+        code = self.end()
+        if code == 0:
+            # the bench quit by itself after its figures
+            return figures_of(body)
+        raise model.ModelError("%s: point %d (%s) quit: %s" % (self.folder, self.number, what, quit_reason(body)))
+
 
 def at_once(calls):
     """Results of independent calls, in the calls' order; the Runner's slots bound the
@@ -564,11 +707,6 @@ class Figure:
         self.excess = excess
         self.runner = runner
 
-    def at(self, vdd, point, what):
-        """The excess at one point, a process of its own: a search's next step
-        depends on this one."""
-        return self.excess(self.runner.one(self.bench, vdd, self.space, self.space.volts(point), what))
-
     def at_many(self, vdd, points, what):
         runs = self.runner.many(self.bench, vdd, self.space, [self.space.volts(p) for p in points], what)
         return [self.excess(figures) for figures in runs]
@@ -599,12 +737,15 @@ def sensitivities(runner, bench, space, vdd, excesses):
 
 def line_search(figure, vdd, direction, nominal, guess, tolerance):
     """beta along a unit direction from a first guess, the passing end of the final
-    bracket as the boundary point, and the bracket's middle as the sampling shift."""
-    def excess(t):
-        return figure.at(vdd, [t * d for d in direction], "%s at %.3f sigma" % (figure.name, t))
+    bracket as the boundary point, and the bracket's middle as the sampling shift. The
+    search's points run in one session, each after the last."""
+    with figure.runner.session(figure.bench, vdd, figure.space, figure.name) as session:
+        def excess(t):
+            point = [t * d for d in direction]
+            return figure.excess(session.run(figure.space.volts(point), "%s at %.3f sigma" % (figure.name, t)))
 
-    search = model.Search(excess, tolerance, CAP)
-    beta, e_pass, failed = search.find(guess, nominal)
+        search = model.Search(excess, tolerance, CAP)
+        beta, e_pass, failed = search.find(guess, nominal)
     middle = beta if failed is None else (beta + failed) / 2
     return {"beta": beta, "excess": e_pass, "failed": failed, "runs": len(search.runs),
             "point": [beta * d for d in direction], "shift": [middle * d for d in direction],

@@ -361,6 +361,76 @@ def test_points_after_one_that_quit_rerun_in_a_fresh_process(tmp_path, monkeypat
     assert runner.count == 4 and runner.processes == 2
 
 
+# A stand-in for ngspice in pipe mode: it runs the echoes and quits of its deck's
+# control section, then those of its input.
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys
+def do(line):
+    words = line.split()
+    if words[:1] == ["echo"]:
+        print(line.split(None, 1)[1].strip('"'), flush=True)
+    elif words[:1] == ["quit"]:
+        sys.exit(int(words[1]) if len(words) > 1 else 0)
+deck = open(sys.argv[-1]).read().split(".control", 1)[1].split(".endc", 1)[0]
+for line in deck.splitlines():
+    do(line.strip())
+for line in sys.stdin:
+    do(line.strip())
+"""
+
+
+def session_runner(tmp_path, monkeypatch, control):
+    monkeypatch.setattr(run_model, "bench_parts", lambda *args: (["title"], list(control)))
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(FAKE_NGSPICE)
+    (fake / "ngspice").chmod(0o755)
+    runner = run_model.Runner({"SIGNOFF_DIR": str(tmp_path / "runs"), "SIGNOFF_HEADER": "",
+                               "SIGNOFF_NETLIST": ""}, {})
+    runner.spice_env["PATH"] = str(fake) + os.pathsep + os.environ["PATH"]
+    return runner
+
+
+def test_a_session_runs_its_points_in_one_process(tmp_path, monkeypatch):
+    runner = session_runner(tmp_path, monkeypatch, ['echo "settle_1_ps = 1000"'])
+    with runner.session("write", 1.5, None, "test") as session:
+        assert session.run([], "a") == {"settle_1_ps": 1000.0}
+        assert session.run([], "b") == {"settle_1_ps": 1000.0}
+    assert runner.processes == 1 and runner.count == 2
+    log = (tmp_path / "runs" / "write" / "0001" / "run.log").read_text()
+    assert "model point 2" in log and log.count("model point end") == 2
+    assert runner.slots.acquire(blocking=False) and runner.slots.acquire(blocking=False)
+
+
+def test_a_session_point_that_quits_fails_and_the_next_starts_afresh(tmp_path, monkeypatch):
+    runner = session_runner(tmp_path, monkeypatch, ['echo "write: WWL made no two pulses"', "quit 1"])
+    with runner.session("write", 1.5, None, "test") as session:
+        for what in ("a", "b"):
+            with pytest.raises(model.ModelError, match="quit: write: WWL made no two pulses"):
+                session.run([], what)
+    assert runner.processes == 2 and runner.count == 2
+
+
+def test_a_session_point_that_ends_its_process_cleanly_keeps_its_figures(tmp_path, monkeypatch):
+    runner = session_runner(tmp_path, monkeypatch, ['echo "flipped = 0"', "quit"])
+    with runner.session("write", 1.5, None, "test") as session:
+        assert session.run([], "a") == {"flipped": 0.0}
+        assert session.run([], "b") == {"flipped": 0.0}
+    assert runner.processes == 2
+
+
+def test_a_session_that_dies_before_its_first_point_fails(tmp_path, monkeypatch):
+    runner = session_runner(tmp_path, monkeypatch, [])
+    monkeypatch.setattr(run_model, "session_text", lambda *args: ".control\necho \"Error: no such device\"\nquit 1\n.endc\n")
+    with pytest.raises(model.ModelError, match="before its first point: Error: no such device"):
+        with runner.session("write", 1.5, None, "test") as session:
+            session.run([], "a")
+
+
+def test_a_sessions_control_lines_join_their_continuations():
+    assert run_model.joined(["save a", "+ b c", "tran 1n 2n", "+ 0 1p"]) == ["save a b c", "tran 1n 2n 0 1p"]
+
+
 def test_many_fails_on_a_point_that_quit(tmp_path, monkeypatch):
     runner = canned(tmp_path, monkeypatch, [(1, batch_log("model_batch_cut.log"))])
     with pytest.raises(model.ModelError, match="point 3"):

@@ -65,15 +65,16 @@ whole macro's flat extraction, where that node is xarr_xr5_xb0_s.
 From the runs named in each row, on this tree (`.ci/run` on clean clones of commits
 8fe84e7, 444efa6, cc3f49c and af14656, which printed the same figures, of 11c906e,
 which printed the same but for the rows it changed: read_access, model_read_access,
-the slowest read and wirecap, and of 3014631, which printed 11c906e's but for
-model_read_access and wirecap, both now timing the slowest read; unless the row says
-otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
+the slowest read and wirecap, and of 85746b2, which printed 11c906e's but for
+model_read_access, the slowest read and wirecap, which now time the slowest read from
+word 8 held since the start against a slice fitted at three supplies; unless the row
+says otherwise); the datasheet ([doc/datasheet.md](doc/datasheet.md))
 gives every row with its run and the model in full. "extracted macro" means the whole
 drawn macro extracted flat by signoff (Magic, wiring capacitance: rows, address block
 and column slices). "extracted row" means the drawn word row alone. "schematic" means a
 block bench on the hand-written leaf cells with junction areas and estimated wire
-loads. "model" means the Python behavioural model fitted by bench model at that
-corner. Mismatch rows use 200 fixed-seed samples.
+loads. "model" means the Python behavioural model fitted by bench model (read access)
+or bench failure (failure probability) at that corner. Mismatch rows use 200 fixed-seed samples.
 
 | row (specification) | limit | figure | run |
 |---|---|---|---|
@@ -87,7 +88,7 @@ corner. Mismatch rows use 200 fixed-seed samples.
 | supply current | <= 200 uA at 1.8 V, tt, 50 MHz | 157.3 uA; the plan's budget of 150 uA is missed (signoff/pending) | power, tt, extracted macro |
 | row_function | 0 bit errors at every corner, drawn row extracted | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | row, each corner, extracted row |
 | macro_function | 0 bit errors at every corner, the drawn macro alone | 0 of 224 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold (128 of 128 storage nodes found) | macro, each corner, extracted macro |
-| model_read_access | <= 15 % at each corner | 3.7 % (tt), 3.3 % (ss_cold), 3.5 % (ss_hot), 4.7 % (ff_hot), 2.0 % (fs_cold), the model over the transistors at each | model, each corner, model against the extracted macro's slowest read (both ports from word 8 to 7) |
+| model_read_access | <= 15 % at each corner | 3.3 % (tt), 1.7 % (ss_cold), 2.9 % (ss_hot), 4.5 % (ff_hot) over the transistors, 2.0 % under (fs_cold) | model, each corner, model against the extracted macro's slowest read (both ports from word 8 to 7) |
 | stretch: pattern at 1.4 V | 0 bit errors | 0 at ss_cold and ss_hot | pattern, vdd = 1.4, extracted macro |
 | stretch: pattern at 100 MHz | 0 bit errors | 0 at ss_cold and ss_hot | pattern, tclk_ns = 10, extracted macro |
 
@@ -109,30 +110,31 @@ ss_cold and ss_hot, schematic); the model's threshold sigma against the kit's ow
 spread (R24), 0 of 14 device sizes outside 3 standard errors (sigmas, tt, 200
 instances a size); standby within the whole macro's share (R26), 0.183 uA against 0.3
 uA (standby, ff_hot, extracted macro); the model's read access against the slowest
-read, both ports from word 8 to 7 (R28, goal model_slowest_error_pct), 2.0 % over,
-2.452 against 2.405 ns (slowest and model, fs_cold, extracted macro); the model's failure probability of a cell at
+read, both ports from word 8 to 7 (R28, goal model_slowest_error_pct), 2.0 % under,
+2.368 against 2.416 ns (slowest and model, fs_cold, extracted macro); the model's failure probability of a cell at
 1.5 V, -20 C, at most 0.001 ppm, each taken at its boundary with the kit's own
 mismatch (design notes, note 22): write beta 7.30 sigma (write of 1) and 11.57 sigma
 (write of 0) on the drawn row's bit, so the row prints the floor of 1e-12 a boundary,
-2e-06 ppm, and importance sampling at the write of 1's boundary gives 8.0e-08 +-
-2.9e-08 ppm (model, ss_cold; a boundary over 9 sigma is not sampled); read beta 16.44
-sigma, 1e-06 ppm, the floor (model, fs_cold). A linear tail
+2e-06 ppm (failure, ss_cold), and importance sampling at the write of 1's boundary
+gives 8.0e-08 +- 2.9e-08 ppm (`make characterise`, ss_cold; a boundary over 9 sigma is
+not sampled); read beta 16.44 sigma, 1e-06 ppm, the floor (failure, fs_cold). A linear tail
 put the landed cell's write at 5.2e-14 ppm, while its boundary lay at 5.16 sigma, 0.12
 ppm; the write pass and I1's pull-down were widened for it (design notes, note 14),
 and once more when the drawn row's wiring put the write of 1 at 5.84 sigma (note 23).
 The four planted faults are caught: a feedback nMOS gated by WWL (row r5_stored_0: a
 stored 0 no longer held at ground in hold at ss_cold), a write pass at minimum width
-(the model's write boundary at ss_cold falls to 1.15 sigma, 125,600 ppm), a via2 left
+(bench failure's write boundary at ss_cold falls to 1.15 sigma, 125,600 ppm), a via2 left
 out of the row and one row of the macro tapping a wrong address line (LVS fails in
 both). A planted bit cell whose lvtn reaches only 0.14 um past its gates makes the
 front-end check fail on the drawn row (128 lvtn.4b breaks; `tests/test_front_end.py`
 applies the patch to a copy). `signoff/pending` holds four rows: a tool row (signoff extracts at one wiring
 capacitance whatever the corner's cap: crossings, "tool:"; its stand-in, bench wirecap,
 scales the extracted macro's capacitors by the kit's sw_fox_cap of the corner's cap
-section and reads 3.32 ns on the slowest read at ss_cold with the wiring x1.19, row
-wirecap_access, against 5 ns) and two of the plan's budgets that the drawn macro misses, read access at ss_cold (3.02 ns against 2.6 ns) and supply current (157.3 uA
-against 150 uA), each with the attempts made (design notes, notes 26 and 29), and
-the CI's CPU budget (budget:ci_cpu, below).
+section and reads 3.33 ns on the slowest read at ss_cold with the wiring x1.19, row
+wirecap_access, against 5 ns) and three of the plan's budgets that the drawn macro
+misses, read access at ss_cold (3.02 ns against 2.6 ns), supply current (157.3 uA
+against 150 uA) and the nominal write's settle at ss_cold (1.05 ns against 1.0 ns),
+each with the attempts made (design notes, notes 26, 29 and 23).
 
 ## Commands
 
@@ -161,18 +163,15 @@ core time, since every run is one thread), the CPU of each `signoff run`, and th
 whole run's CPU in core-minutes, measured over every child process; the run fails
 over the budget of 170 core-minutes. Like the Makefile, it puts ngspice's heap on
 transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1), which saves about 6 %
-of a whole-macro deck's CPU. On a clean clone of 06f793e it took 189.4 core-minutes and
-1813 s on 8 cores, over the budget, the three configurations SIGNOFF PASS (tonlatch
-172.0, tonlatch_macro 10.0, tonlatch_row 7.0). By bench, in core-seconds: pattern 4388
-(its longest run 612 s), model 3512, write 1724, macro 566, readline 518, the fault
-write_pass_minimum 496, access 447, power 442, hold 416, row 400, standby 225, wirecap
-120, slowest 91. A clean-clone run of e638b47, which changed only documents, took
-192.9 core-minutes (1863 s). A clean-clone run of e72f10e, the same but for the standby bench's 2
-ns steps, took 178.3 core-minutes (1709 s), also over, with write at 1321 core-seconds
-against 1724 for the same runs: the machine's pace moves these figures by a quarter
-from one run to the next. Commit 3014631, which did less to save, took 204.8; the CI
-run on record of 7c976ff, before any of these savings, 223.7, where 78208bd had taken
-145.6 with the same figures (design notes, notes 32 and 34).
+of a whole-macro deck's CPU. On a clean clone of 85746b2 it took 151.4 core-minutes and
+1483 s on 8 cores, within the budget, the three configurations SIGNOFF PASS (tonlatch
+136.8, tonlatch_macro 8.4, tonlatch_row 5.9). By bench, in core-seconds: pattern 3878
+(its longest run 470 s), write 1346, model 1227, readline 475, access 457, macro 454,
+hold 374, power 333, failure 323, row 288, the fault write_pass_minimum 210, standby
+127, wirecap 69, slowest 52. The run of 21c3278, before the slowest read lost its
+first edge, took 158.3; the CI run on record of 83f08fa 196.9, over the budget, and
+the machine's pace moves such a figure by up to a quarter from one run to the next
+(design notes, notes 34 and 35).
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then
@@ -184,12 +183,14 @@ on the row, the stack and the macro: `make rules` (its last line is
 `make pictures`. The crossing corners, outside CI: `make crossings` (table in
 `doc/crossings.md`, last made before the macro was drawn; see `signoff/pending`).
 
-The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold`. In CI it
-computes only what its rows read (152 runs at ss_cold, 27 at fs_cold, up to three
-ngspice processes at once). It prints its figures, each failure probability at its
-boundary, and writes model.json in its run folder. The model's characterisation, the
-curves against supply, every corner's boundaries, the hold margin and sigma, runs
-outside CI:
+The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold` (read access,
+the read slice fitted at three supplies against the whole macro's slowest read) and
+`make sim BENCH=failure CORNER=ss_cold` (each failure probability at its boundary, at
+its row's corner: 82 runs at ss_cold, 21 at fs_cold). In CI each computes only what its
+rows read, up to three ngspice processes at once. Each prints its figures and writes
+model.json in its run folder. The model's characterisation, the
+curves against supply, every corner's boundaries with importance sampling, the read
+slice at five supplies, the hold margin and sigma, runs outside CI:
 
     make characterise
 
@@ -327,8 +328,9 @@ across their gap (design notes, note 19). The pictures are made by `make picture
   reason that starts with "tool:" marks what signoff itself cannot judge, with the
   project's stand-in.
 - `model/`: `tonlatch_model.py`, the behavioural model (its equations in the
-  docstring); `run_model.py`, bench model, which fits it from nominal block runs at a
-  corner; `read_slice.sp`, the read path it times.
+  docstring); `run_model.py`, benches model and failure, which fit it from nominal
+  block runs at a corner and find each failure at its boundary; `read_slice.sp`, the
+  read path it times.
 - `crossings/`: the crossing-corner runs, outside CI, and their configuration.
 - `tests/`: pytest for the project's own code (`cases/`, its inputs); `faults/`, the
   planted faults, each a patch that signoff applies to a copy.

@@ -113,27 +113,27 @@ README's section "Commands" shows.
 |---|---|---|---|---|
 | pattern at tt | 0 bit errors | 0 of 1088 bits | `signoff sim pattern`, tt | extracted macro |
 | pattern at every corner | 0 bit errors at every corner | 0 at tt, ss_cold, ss_hot, ff_hot and fs_cold (1088 bits each, 128 of 128 storage nodes found) | `signoff sim pattern`, five corners | extracted macro |
-| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 3.02 ns (ss_cold), 2.22 ns (ss_hot); 1.20 ns (tt), 0.95 ns (ff_hot), 2.40 ns (fs_cold) from the model's access runs; the worst read at each corner is both ports from word 8 to 7 | `signoff sim access`, ss_cold and ss_hot; `signoff sim model`, each corner | extracted macro |
+| read access | at most 5 ns at 1.5 V, ss, -20 and 85 C | 3.02 ns (ss_cold), 2.22 ns (ss_hot); 1.20 ns (tt), 0.96 ns (ff_hot), 2.42 ns (fs_cold) from the model's runs of the slowest read, from word 8 held since the start; the worst read at each corner is both ports from word 8 to 7 | `signoff sim access`, ss_cold and ss_hot; `signoff sim model`, each corner | extracted macro |
 | write flip | a 2 ns pulse flips all 200 samples at 1.5 V, ss, -20 and 85 C | 200 of 200 at ss_cold and 200 of 200 at ss_hot, both directions. F settles 0.85 to 1.32 ns after WWL rises (ss_cold) and 0.59 to 0.76 ns (ss_hot) | `signoff sim write`, 200 samples a corner | extracted row's bit 0 |
 | hold noise margin, ss_cold | at least 250 mV at mean minus 5 sigma | 472.1 mV (517.33 mV mean, 9.05 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | hold noise margin, ss_hot | at least 250 mV at mean minus 5 sigma | 476.1 mV (512.87 mV mean, 7.36 mV sigma) | `signoff sim hold`, 200 samples | schematic |
 | read-line margin, ss_cold | at least 120 mV at mean minus 5 sigma | 241.3 mV (316.22 mV mean, 14.99 mV sigma) | `signoff sim readline`, 200 samples | schematic, the receiver as drawn (four fingers) |
 | standby current | at most 5 uA at 1.95 V, ff, 85 C | 0.183 uA | `signoff sim standby`, ff_hot | extracted macro |
 | supply current | at most 200 uA at 1.8 V, tt, 27 C, 50 MHz | 157.3 uA | `signoff sim power`, tt | extracted macro |
-| model read access | within 15 % of the transistors at each corner | 3.7 % (tt), 3.3 % (ss_cold), 3.5 % (ss_hot), 4.7 % (ff_hot), 2.0 % (fs_cold), the model over the transistors' slowest read at each | `signoff sim model`, each corner | model against extracted macro |
+| model read access | within 15 % of the transistors at each corner | 3.3 % (tt), 1.7 % (ss_cold), 2.9 % (ss_hot), 4.5 % (ff_hot) over the transistors' slowest read, 2.0 % under (fs_cold); the slice fitted at 1.4, 1.65 and 1.95 V | `signoff sim model`, each corner | model against extracted macro |
 | stretch: pattern at 1.4 V | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, vdd = 1.4 | extracted macro |
 | stretch: pattern at 100 MHz | 0 bit errors at ss_cold and ss_hot | 0 at ss_cold and ss_hot | `signoff sim pattern`, tclk_ns = 10 | extracted macro |
 | own: word row alone | 0 bit errors at every corner | 0 of 192 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold | `signoff sim signoff/tonlatch_row.toml row`, five corners | extracted row |
-| own: model against the slowest read | the model's read access within 15 % of both ports' read from word 8 to 7 at 1.5 V, fs, -20 C | 2.405 ns from the transistors, 2.452 ns from the model: 2.0 % over | `signoff sim slowest` and `signoff sim model`, fs_cold (goal model_slowest_error_pct) | extracted macro; model |
-| own: wiring at cap high (stand-in for the crossings tool row) | at most 5 ns read access at 1.5 V, ss, -20 C | 3.32 ns on the slowest read, both ports from word 8 to 7, with every extracted capacitor x1.19 (the kit's sw_fox_cap at cap high) | `signoff sim wirecap`, ss_cold | extracted macro, scaled |
+| own: model against the slowest read | the model's read access within 15 % of both ports' read from word 8 to 7 at 1.5 V, fs, -20 C | 2.416 ns from the transistors, 2.368 ns from the model: 2.0 % under | `signoff sim slowest` and `signoff sim model`, fs_cold (goal model_slowest_error_pct) | extracted macro; model |
+| own: wiring at cap high (stand-in for the crossings tool row) | at most 5 ns read access at 1.5 V, ss, -20 C | 3.33 ns on the slowest read, both ports from word 8 to 7, with every extracted capacitor x1.19 (the kit's sw_fox_cap at cap high) | `signoff sim wirecap`, ss_cold | extracted macro, scaled |
 | own: macro alone | 0 bit errors at every corner | 0 of 224 bits at tt, ss_cold, ss_hot, ff_hot and fs_cold, 128 of 128 storage nodes found | `signoff sim signoff/tonlatch_macro.toml macro`, five corners | extracted macro |
 | own: write hold (R1) | 0 bit errors, WBL held at least 3 ns after WWL falls | 0 bit errors, WBL held 9.7 ns | `signoff sim writehold`, tt | extracted macro |
 | own: disabled port (R3) | 0 bit errors, clamped read lines at most 100 mV | 0 bit errors, read lines at most 17.5 mV | `signoff sim disabled`, tt | extracted macro |
 | own: a stored 0 held at ground (R5) | -1 to 50 mV under a high WBL, nominal cell, ss_cold and ss_hot | 0.00002 mV (ss_cold), 0.00014 mV (ss_hot) | `signoff sim hold`, nominal | schematic |
 | own: model sigma (R24) | the model's threshold sigma of each device kind and size within 3 standard errors of the kit's spread | 0 of 14 sizes outside, largest ratio 1.10 | `signoff sim sigmas`, tt | the kit's mismatch, 200 instances a size |
 | own: standby for the macro (R26) | at most 0.3 uA at 1.95 V, ff, 85 C | 0.183 uA | `signoff sim standby`, ff_hot | extracted macro |
-| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 2e-06 ppm, the floor (beta 7.30 and 11.57 sigma; the write of 1 sampled 8.0e-08 +- 2.9e-08 ppm, the write of 0 over 9 sigma, not sampled) | `signoff sim model`, ss_cold | model, at its boundary, the extracted row's bit 0 |
-| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1e-06 ppm, the floor (beta 16.44 sigma, over 9 sigma, not sampled) | `signoff sim model`, fs_cold | model, at its boundary |
+| own: model write failure | at most 0.001 ppm a cell at 1.5 V, ss, -20 C | 2e-06 ppm, the floor (beta 7.30 and 11.57 sigma; the write of 1 sampled 8.0e-08 +- 2.9e-08 ppm by `make characterise`, the write of 0 over 9 sigma, not sampled) | `signoff sim failure`, ss_cold | model, at its boundary, the extracted row's bit 0 |
+| own: model read failure | at most 0.001 ppm a cell at 1.5 V, fs, -20 C | 1e-06 ppm, the floor (beta 16.44 sigma, over 9 sigma, not sampled) | `signoff sim failure`, fs_cold | model, at its boundary |
 
 The rows marked "own" are the project's checks of its design review findings, of the
 drawn row and the drawn macro alone and of the model, and the two stretch rows gate
@@ -141,17 +141,20 @@ nothing. Every figure above is from `.ci/run` on clean clones of commits 8fe84e7
 444efa6 and cc3f49c, which printed the same figures (wirecap from cc3f49c, which added
 it), but read access and the slowest read, which are from the clean-clone run of
 11c906e, where the access benches took steps of at most 0.1 ns and timed the slowest
-read, and model read access and wirecap, which are from the clean-clone run of
-3014631, where both time the slowest read (its other figures as 11c906e's). In
+read, and model read access, the slowest read and wirecap, which are from the
+clean-clone run of 85746b2, where all three time the slowest read from word 8 held
+since the start and the model's slice is fitted at three supplies (its other figures
+as 11c906e's). In
 the macro's runs signoff's table labels the netlist "schematic", because the output
 loads (sky130_fd_sc_hd__inv_1) are, while the macro it simulated (cells.spice in each
 run folder) is Magic's flat extraction. DRC, LVS and the LEF of the drawn macro are in
 [Drawn macro](#drawn-macro), those of the drawn row in [Drawn row](#drawn-row).
 Against the plan's budgets for the drawn macro, read access at ss_cold (3.02 ns
 against 2.6 ns) and supply current (157.3 uA against 150 uA) miss, while standby
-(0.183 uA against 0.5 uA) and a pattern run (393 s at its slowest against 8 minutes)
+(0.183 uA against 0.5 uA) and a pattern run (470 s at its slowest in the run of 85746b2, against 8 minutes)
 meet them; the two misses are rows of signoff/pending (design notes, notes 26 and
-29).
+29). So is the nominal write's settle at ss_cold, 1.05 ns against the plan's 1.0 ns
+(note 23), though all 200 samples flip within the 2 ns pulse.
 
 Each model row sits at its worst corner: the write row at ss_cold, where the write is
 slowest on the ss section (nominal settle 1.05 ns on the drawn row), and the read row at fs_cold, where the slow nMOS read
@@ -161,8 +164,8 @@ five corners lies at fs_cold, 6.17 sigma, inside the bound; see "Failure probabi
 part of 128 cells at about 0.13 ppm. Both are taken at their boundary (section
 "Failure probability" below). The write row is the one that moves: a write pass at
 minimum width, the circuit slip that the project plants as a test fault, moves the
-write's boundary to 1.15 sigma and the row to 125,600 ppm (`signoff sim model`, ss_cold,
-on a patched copy).
+write's boundary to 1.15 sigma and the row to 125,600 ppm (`signoff sim failure`,
+ss_cold, on a patched copy).
 
 ### Read access against supply
 
@@ -247,18 +250,25 @@ failure probability of a cell against supply at each corner. The bench
 fits the model, prints its figures at the corner's supply and writes them to model.json
 in the run folder. It makes every number it compares in its own runs, up to three
 ngspice processes at once where they do not depend on each other, and the points of a
-search or a sampling share one process. It runs in two ways:
+search or a sampling share one process. It runs in three ways:
 
-- `signoff sim signoff/tonlatch.toml model --corner CORNER`, in CI, computes only what
-  its rows read: the read slice and the whole macro's slowest read at every corner, the
-  write's boundaries and sampling at ss_cold (152 runs), the read's at fs_cold (27
-  runs).
+- `signoff sim signoff/tonlatch.toml model --corner CORNER`, in CI at every corner,
+  computes read access alone: the read slice at 1.4, 1.65 and 1.95 V and the whole
+  macro's slowest read at the corner's supply (4 runs).
+- `signoff sim signoff/tonlatch.toml failure --corner CORNER` (run_model.py
+  --failure), in CI at each failure row's corner, finds that row's failure figures at
+  their boundaries: the write's at ss_cold (82 runs), the read's at fs_cold (21 runs).
+  It samples no boundary, since no row reads the sampling.
 - `make characterise` runs `signoff sim model/characterise.toml characterise` at the
-  five corners into build/characterise: the curves against supply, every corner's
-  boundaries, the hold margin and sigma, and the comparison with 200 samples (115 to
-  288 runs a corner). The tables and plots of this section come from that run.
+  five corners into build/characterise: the read slice at all five supplies, the
+  curves against supply, every corner's boundaries with their importance sampling, the
+  hold margin and sigma, and the comparison with 200 samples (115 to 288 runs a
+  corner). The tables and plots of this section come from that run.
 
-- the read slice (model/read_slice.sp) at 1.4, 1.5, 1.65, 1.8 and 1.95 V: the
+It simulates:
+
+- the read slice (model/read_slice.sp) at 1.4, 1.65 and 1.95 V in CI, and at 1.4,
+  1.5, 1.65, 1.8 and 1.95 V when characterised: the
   access bench's slowest read, both ports from word 8 to 7 with words 8 and 7 holding
   0x87 and 0x78. It holds one address driver a port, the extracted rows 7 and 8 with
   the other words' decoders, and two facing read lines of port B, one rising and one
@@ -272,17 +282,18 @@ search or a sampling share one process. It runs in two ways:
   the read, in steps of at most 50 ps (each stage within 5 ps of 10 ps steps).
 - the write bench and the read-line bench: the nominal point and one shifted run a
   device at the corner's supply, the boundary searches, and at a failure row's corner
-  (and, when characterised, wherever a boundary lies within 9 sigma) the refinement,
-  then 64 importance samples where the refined boundary lies within 9 sigma; when
-  characterised, a line search at each other supply.
+  (and, when characterised, wherever a boundary lies within 9 sigma) the refinement;
+  when characterised, 64 importance samples where the refined boundary lies within 9
+  sigma and a line search at each other supply.
 - when characterised, the hold bench at the corner's supply, nominal and once more
   with the threshold of each device that moves it raised by 10 mV.
 - the whole macro's slowest read at the corner's supply, the figure the model is
-  compared with: bench slowest's deck, both ports from word 7 to 8 and back, the
-  access bench's worst edge at every corner and the read the slice models (extracted
-  macro, its probes renamed to the flat extraction's names as signoff renames a
-  deck's). Before commit 3014631 the model timed the access bench's deck, whose worst
-  edge is the same read: 3.0227 ns at ss_cold against 3.0230 ns on the slowest deck.
+  compared with: bench slowest's deck, both ports from word 8 to 7 after a cycle on
+  word 8 from the operating point, the access bench's worst edge at every corner and
+  the read the slice models (extracted macro, its probes renamed to the flat
+  extraction's names as signoff renames a deck's). It reads 3.0307 ns at ss_cold,
+  where the access bench, which reads word 8 for one cycle after word 7, reads the
+  same edge in 3.0227 ns: the read lines and receivers start fully settled on word 8.
 
 ### Read access
 
@@ -297,8 +308,10 @@ Here t_line runs from the address pin to the last address line, t_dec from there
 the read wordline, t_rise and t_fall from the wordline to the read line crossing the
 receiver's trip, and t_rx from there to the receiver's output. You read Vt_i as an
 effective threshold of the whole stage, not of one device. Each law is fitted by least
-squares on log t to the five slice runs of the corner. The fitted k_i (ns V^(alpha-1)) /
-Vt_i (V) / alpha_i are below, as `python3 doc/plots.py --model FOLDER` prints them from
+squares on log t to the slice runs of the corner: in CI three, at 1.4, 1.65 and 1.95 V,
+which the law's three constants meet exactly, so the corner's own supply (but for
+ff_hot's 1.95 V) lies between fit points; when characterised five. The characterised
+fit's k_i (ns V^(alpha-1)) / Vt_i (V) / alpha_i are below, as `python3 doc/plots.py --model FOLDER` prints them from
 each corner's model.json (FOLDER/CORNER/model.json), as is the table of the model's
 figures further on.
 
@@ -315,9 +328,13 @@ The slice holds rows 7 and 8 extracted. The other 14 rows are their decoders and
 cells from the schematic, and the wiring the slice leaves out is the whole macro's
 extraction less its two rows, including the couplings between neighbouring address
 lines and between the facing read lines of mirrored columns, which move oppositely in
-this read. The model reads 2.0 to 5.0 % over the whole macro: the slice's receivers
-are schematic cells, whose unshared drains load each output with about twice the
-junction that the drawn fingers do (design notes, note 31).
+this read. Characterised, the model reads 2.0 to 5.0 % over the whole macro: the
+slice's receivers are schematic cells, whose unshared drains load each output with
+about twice the junction that the drawn fingers do (design notes, note 31). In CI, on
+the three-supply fit, it reads 3.3 % (tt), 1.7 % (ss_cold), 2.9 % (ss_hot) and 4.5 %
+(ff_hot) over and 2.0 % under (fs_cold) the slowest read (run of 85746b2): between
+its fit points the law reads up to 2.3 % under the slice at 1.5 V (ss_cold), so the
+two errors partly cancel.
 
 At each corner's own supply a read of 0 after a 1 (a falling read line) is the slower
 direction at tt, ss_hot and ff_hot, and a read of 1 (rising) at ss_cold and fs_cold.
@@ -366,15 +383,15 @@ which e(u) reaches 0:
    The search is repeated along u' until beta moves by less than 0.05 sigma, or, after
    one update, lies 2 sigma past the floor of 7 sigma, where the row prints the floor
    however far the boundary is.
-4. There, where beta lies within 2 sigma past the floor (9 sigma), 64 mean-shifted
-   samples x_i = u* + z_i (z_i standard normal in every coordinate, fixed seeds in
+4. When characterised, where beta lies within 2 sigma past the floor (9 sigma), 64
+   mean-shifted samples x_i = u* + z_i (z_i standard normal in every coordinate, fixed seeds in
    model/run_model.py) confirm the probability:
 
        P_is = (1/N) sum_i I(x_i) w_i,   w_i = exp(-u* . x_i + |u*|^2 / 2)
        SE   = std(I w) / sqrt(N)
 
    A boundary past 9 sigma is not sampled: its row prints the floor whatever the
-   samples say.
+   samples say. CI samples no boundary, since no row reads the sampling.
 
 Then P = Q(beta), Q(z) = erfc(z / sqrt 2) / 2, a beta for each write direction, the two
 added. Beyond 7 sigma a probability prints as the floor 1e-12, an upper bound, and is
@@ -384,12 +401,13 @@ corner's final direction at each supply, to 0.1 sigma.
 
 | figure | space | runs |
 |---|---|---|
-| write, 1 over 0 and 0 over 1 | bit 0 of the extracted row (12), its write decoder and driver (14), the row's WWLB driver (2) and the write-data driver (12), 40 in all | 152 in CI at ss_cold, the whole bench |
-| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's four pull-down fingers and its pull-up | 27 in CI at fs_cold, the whole bench |
+| write, 1 over 0 and 0 over 1 | bit 0 of the extracted row (12), its write decoder and driver (14), the row's WWLB driver (2) and the write-data driver (12), 40 in all | 82 in CI at ss_cold, bench failure |
+| read-line margin | the cell's read pass A (XMRA) and read-buffer pull-up (XMP3), the receiver's four pull-down fingers and its pull-up | 21 in CI at fs_cold, bench failure |
 | hold margin (characterised, not a failure row) | the cell's 12 devices, linear: sigma = sqrt(sum (S_n sigma_Vt,n)^2) | 13 at the corner's supply |
 
-The failure figures at the rows' corners, from `signoff sim model --corner
-ss_cold,fs_cold` (the write's space on the extracted row's bit 0):
+The failure figures at the rows' corners, from `signoff sim failure --corner
+ss_cold,fs_cold` (the write's space on the extracted row's bit 0), and the sampling
+from `make characterise`, which finds the same boundaries:
 
 | boundary | corner | linear (sigma) | on the sensitivity direction (sigma) | refined (sigma) | Q(beta) a cell | importance sampling, 64 samples |
 |---|---|---|---|---|---|---|

@@ -674,7 +674,7 @@ name the run that made them (bench, corner, schematic or extracted).
   | four runs at once against eight, or ten on eight cores | no less CPU a run (145 to 152 s, 143 to 148 s, 137 to 146 s) |
   | the pattern deck with steps of at most 1 or 2 ns | no saving on an 8-cycle cut (107.4 and 102.7 s against 102.0 s), and the storage split moved (350.3 and 353.2 mV against 348.7 mV) |
   | the read slice's .ic on S alone | 13.5 s against 14.1 s |
-- Result: three clean-clone runs of .ci/run, every configuration SIGNOFF PASS with the
+- Result: four clean-clone runs of .ci/run, every configuration SIGNOFF PASS with the
   same figures but model_read_access (3.7 % tt, 3.3 % ss_cold, 3.5 % ss_hot, 4.7 %
   ff_hot, 2.0 % fs_cold) and wirecap (3.3218 ns): 3014631 took 204.8 core-minutes,
   e72f10e 178.3, 06f793e 189.4 and e638b47 (documents only) 192.9, each over the
@@ -682,3 +682,58 @@ name the run that made them (bench, corner, schematic or extracted).
   by about a fifth, but the machine's pace moves a run by a quarter: the write bench's
   400 unchanged samples took 1321 core-seconds in e72f10e's run and 1724 in
   06f793e's. The budget line still fails CI at this pace.
+
+## 35. CI over its CPU budget on the run of record
+
+- Symptom: the clean-clone run of .ci/run on 83f08fa took 196.9 core-minutes against
+  the plan's 170 (tonlatch 181.5, tonlatch_macro 9.0, tonlatch_row 6.0), every
+  configuration SIGNOFF PASS, and CI failed on its budget line alone.
+- Cause: work that no row reads, and steps that no figure needs:
+  - the model sampled the write of 1's boundary at ss_cold (64 runs), which no row
+    reads, and fitted the read slice at five supplies at every corner, where its law
+    has three constants;
+  - the write-pass fault reran the whole model at ss_cold, the read slice and the
+    whole macro's slowest read among it, to fail the write row alone;
+  - pattern, macro and row stepped at most 0.5 ns through the quiet 15 ns of every
+    cycle;
+  - the slowest deck also timed both ports from word 7 to 8, a cycle that only the
+    access bench needs, which times it at the read access rows' corners;
+  - the write bench held S, SB and F of 23 cells by .ic.
+- Fix:
+  - Bench failure (run_model.py --failure) finds each failure figure at its boundary
+    at its row's corner; bench model times read access alone. The fault runs failure
+    at ss_cold: 210 core-seconds against 538.
+  - Importance sampling at a boundary runs under `make characterise` only.
+  - CI fits the read slice at 1.4, 1.65 and 1.95 V, where the law's three constants
+    meet it exactly; `make characterise` keeps five supplies. At ss_cold the law then
+    reads 3.081 ns at 1.5 V, against 3.154 ns from the slice run there and 3.122 ns
+    from the five-supply fit.
+  - pattern, macro and row take steps of at most 2 ns. The full pattern deck at tt
+    took 17,480 iterations against 19,524 (442 against 507 CPU-s side by side), with
+    0 of 1088 bit errors and Q within 1 uV at every sampling.
+  - The slowest deck reads word 8 for a cycle from the operating point, then word 7:
+    3.0307 ns at ss_cold (3.0230 ns after a cycle from word 7 to 8) and 2.4159 ns at
+    fs_cold (2.405 ns). The read lines and receivers start fully settled on word 8,
+    so the edge reads a little slower.
+  - The write bench holds each cell's S, and the operating point sets SB and F: two
+    samples at ss_cold printed the same figures to the last digit.
+- Tried and not taken, each on a copy of a run's deck beside the original:
+
+  | change | result |
+  |---|---|
+  | .nodeset for .ic on the slowest deck (S alone, or S, SB and F) | 64 of its checks failed: the operating point lost stored states |
+  | trtol 20, or reltol 2e-3 (an 8-cycle cut of the pattern deck) | 24 % and 19 % fewer iterations, but the cut's end split moved from 348.7 to 372.0 and 357.4 mV: a looser truncation error |
+  | Gear of order 3 or 4; vntol 1e-5 | the same 1014 timepoints; 4357 against 4404 iterations |
+  | the pattern deck with steps of at most 5 ns | 3905 against 3939 iterations at 2 ns |
+  | power with steps of at most 2 ns | 156.375 against 157.322 uA: the average moves, so power keeps 0.5 ns |
+  | disabled and writehold with steps of at most 2 ns | the clamp's peak 17.35 against 17.47 mV; writehold 44.6 against 46.4 CPU-s with the same figure: both keep 0.5 ns |
+  | the write bench with steps of 200 or 500 ps for its 50 ps | half the iterations, but the write of 1 settled in 968 and 1023 ps against 1019 ps, and the pulses moved 17 ps |
+  | the read-line bench with steps of 200 or 500 ps | 0.2 to 0.4 s saved of about 2 s a sample, the margin moved 0.05 to 0.4 mV |
+- Result: clean-clone runs of .ci/run, every configuration SIGNOFF PASS: 21c3278 took
+  158.3 core-minutes (tonlatch 144.7), 85746b2 151.4 (tonlatch 136.8, tonlatch_macro
+  8.4, tonlatch_row 5.9; 1483 s on 8 cores). Row model_read_access reads 3.3 %
+  (tt), 1.7 % (ss_cold), 2.9 % (ss_hot), 4.5 % (ff_hot) over and 2.0 % under
+  (fs_cold); wirecap 3.33 ns; every other figure as before. The unchanged benches
+  took about the same in both runs as in the run of record (pattern's nine runs
+  3840 and 3878 core-seconds against 4554 at 0.5 ns steps), so the saving is the
+  benches' own.
