@@ -246,7 +246,11 @@ gives the failing case, its severity, the fix, and the test or run that covers i
        the budget (design notes, note 20); 115.6 core-minutes and 1114 s after R27, and
        the run now fails over 170. With the whole macro drawn, the same work took 145.6
        to 233.5 core-minutes by the machine's pace; after note 34's savings 178.3 and
-       189.4, over the budget. Open.
+       189.4, over the budget; the run on record of 83f08fa 196.9. After note 35's
+       (failure figures a bench of their own, no sampling in CI, the slice at three
+       supplies, 2 ns steps where no figure moves, the slowest read's one edge, a
+       search's points in one session): 158.3 (21c3278) and 151.4 (85746b2),
+       every configuration SIGNOFF PASS. Closed.
    * - R22
      - The boundary method did not fit its budget or its space: only the cell's seven
        devices, one write direction, a write that never flips clamped to the pulse.

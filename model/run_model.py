@@ -33,7 +33,7 @@ SAMPLES = 64                  # importance samples a boundary
 SEEDS = {"write_1": 1101, "write_0": 1102, "read": 1103}
 
 # Processes
-WORKERS = 3                   # ngspice processes at once
+WORKERS = 1                   # ngspice processes at once: signoff fills the cores (R21)
 CHUNK = 4                     # fewest points that get a process of their own
 
 # The corners of the rows model_write_fail and model_read_fail

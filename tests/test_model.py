@@ -399,7 +399,8 @@ def test_a_session_runs_its_points_in_one_process(tmp_path, monkeypatch):
     assert runner.processes == 1 and runner.count == 2
     log = (tmp_path / "runs" / "write" / "0001" / "run.log").read_text()
     assert "model point 2" in log and log.count("model point end") == 2
-    assert runner.slots.acquire(blocking=False) and runner.slots.acquire(blocking=False)
+    # its slot is free again
+    assert runner.slots.acquire(blocking=False)
 
 
 def test_a_session_point_that_quits_fails_and_the_next_starts_afresh(tmp_path, monkeypatch):

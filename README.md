@@ -187,8 +187,9 @@ The behavioural model at one corner: `make sim BENCH=model CORNER=ss_cold` (read
 the read slice fitted at three supplies against the whole macro's slowest read) and
 `make sim BENCH=failure CORNER=ss_cold` (each failure probability at its boundary, at
 its row's corner: 82 runs at ss_cold, 21 at fs_cold). In CI each computes only what its
-rows read, up to three ngspice processes at once. Each prints its figures and writes
-model.json in its run folder. The model's characterisation, the
+rows read, one ngspice process at a time, since signoff already fills the cores; a
+search's points share one process. Each prints its figures and writes model.json in
+its run folder. The model's characterisation, the
 curves against supply, every corner's boundaries with importance sampling, the read
 slice at five supplies, the hold margin and sigma, runs outside CI:
 

@@ -248,9 +248,9 @@ The model (model/tonlatch_model.py) predicts read access and the read and write
 failure probability of a cell against supply at each corner. The bench
 (model/run_model.py) simulates the blocks on the same netlists as every other bench,
 fits the model, prints its figures at the corner's supply and writes them to model.json
-in the run folder. It makes every number it compares in its own runs, up to three
-ngspice processes at once where they do not depend on each other, and the points of a
-search or a sampling share one process. It runs in three ways:
+in the run folder. It makes every number it compares in its own runs, one ngspice
+process at a time, since signoff already fills the cores, and the points of a search
+or a sampling share one process. It runs in three ways:
 
 - `signoff sim signoff/tonlatch.toml model --corner CORNER`, in CI at every corner,
   computes read access alone: the read slice at 1.4, 1.65 and 1.95 V and the whole

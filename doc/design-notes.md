@@ -698,7 +698,9 @@ name the run that made them (bench, corner, schematic or extracted).
     cycle;
   - the slowest deck also timed both ports from word 7 to 8, a cycle that only the
     access bench needs, which times it at the read access rows' corners;
-  - the write bench held S, SB and F of 23 cells by .ic.
+  - the write bench held S, SB and F of 23 cells by .ic;
+  - each point of a line search ran as a process of its own, reading the kit and the
+    netlist again: 25 of the failure bench's 33 processes at ss_cold.
 - Fix:
   - Bench failure (run_model.py --failure) finds each failure figure at its boundary
     at its row's corner; bench model times read access alone. The fault runs failure
@@ -717,6 +719,16 @@ name the run that made them (bench, corner, schematic or extracted).
     so the edge reads a little slower.
   - The write bench holds each cell's S, and the operating point sets SB and F: two
     samples at ss_cold printed the same figures to the last digit.
+  - A line search runs its points in one ngspice session (pipe mode, each point's
+    commands sent when the last has ended; a point that quits ends the process and
+    the next starts another): bench failure took 82 points in 11 processes at ss_cold
+    against 32, 234.8 against 283.4 CPU-s, with the same figures.
+  - The model runs one ngspice process at a time, as the plan's section 3 has it. In
+    the run of 867459c its five corners started together with three processes each,
+    up to 15 runs of 0.8 to 1.7 GB beside signoff's own on 8 cores, and the read
+    slice took 50 to 132 s a run against 16 to 23 CPU-s alone. One at a time, bench
+    failure took 213.2 CPU-s at ss_cold in 7 processes, and bench model 136.1 CPU-s at
+    tt, with the same figures.
 - Tried and not taken, each on a copy of a run's deck beside the original:
 
   | change | result |
