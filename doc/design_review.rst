@@ -249,8 +249,9 @@ gives the failing case, its severity, the fix, and the test or run that covers i
        189.4, over the budget; the run on record of 83f08fa 196.9. After note 35's
        (failure figures a bench of their own, no sampling in CI, the slice at three
        supplies, 2 ns steps where no figure moves, the slowest read's one edge, a
-       search's points in one session): 158.3 (21c3278) and 151.4 (85746b2),
-       every configuration SIGNOFF PASS. Closed.
+       search's points in one session, the model one process at a time): 158.3
+       (21c3278), 151.4 (85746b2), 166.0 (867459c, three model processes a corner)
+       and 141.5 (2de2325), every configuration SIGNOFF PASS. Closed.
    * - R22
      - The boundary method did not fit its budget or its space: only the cell's seven
        devices, one write direction, a write that never flips clamped to the pulse.

@@ -163,15 +163,16 @@ core time, since every run is one thread), the CPU of each `signoff run`, and th
 whole run's CPU in core-minutes, measured over every child process; the run fails
 over the budget of 170 core-minutes. Like the Makefile, it puts ngspice's heap on
 transparent huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1), which saves about 6 %
-of a whole-macro deck's CPU. On a clean clone of 85746b2 it took 151.4 core-minutes and
-1483 s on 8 cores, within the budget, the three configurations SIGNOFF PASS (tonlatch
-136.8, tonlatch_macro 8.4, tonlatch_row 5.9). By bench, in core-seconds: pattern 3878
-(its longest run 470 s), write 1346, model 1227, readline 475, access 457, macro 454,
-hold 374, power 333, failure 323, row 288, the fault write_pass_minimum 210, standby
-127, wirecap 69, slowest 52. The run of 21c3278, before the slowest read lost its
-first edge, took 158.3; the CI run on record of 83f08fa 196.9, over the budget, and
-the machine's pace moves such a figure by up to a quarter from one run to the next
-(design notes, notes 34 and 35).
+of a whole-macro deck's CPU. On a clean clone of 2de2325 it took 141.5 core-minutes and
+1434 s on 8 cores, within the budget, the three configurations SIGNOFF PASS (tonlatch
+128.0, tonlatch_macro 7.9, tonlatch_row 5.3). By bench, in core-seconds: pattern 3574
+(its longest run 446 s), write 1290, model 561, readline 480, macro 435, access 414,
+hold 375, row 296, power 271, failure 240, the fault write_pass_minimum 159, standby
+63, wirecap 59, slowest 47. Earlier clean-clone runs on the way, with the same
+figures: 21c3278 158.3, 85746b2 151.4, and 867459c 166.0, where the model still ran
+three processes a corner; the CI run on record of 83f08fa took 196.9, over the
+budget. The machine's pace moves such a figure by up to a quarter from one run to the
+next (design notes, notes 34 and 35).
 
 One bench at one corner while designing: `make sim BENCH=access CORNER=ss_cold`
 (`SAMPLES=20` for a mismatch run). The drawn row alone: `make layout`, then

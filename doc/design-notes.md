@@ -700,7 +700,9 @@ name the run that made them (bench, corner, schematic or extracted).
     access bench needs, which times it at the read access rows' corners;
   - the write bench held S, SB and F of 23 cells by .ic;
   - each point of a line search ran as a process of its own, reading the kit and the
-    netlist again: 25 of the failure bench's 33 processes at ss_cold.
+    netlist again: 25 of the failure bench's 33 processes at ss_cold;
+  - the model ran up to three processes a corner beside signoff's own jobs, so its
+    five corners shared 8 cores with up to 15 runs of their own.
 - Fix:
   - Bench failure (run_model.py --failure) finds each failure figure at its boundary
     at its row's corner; bench model times read access alone. The fault runs failure
@@ -742,10 +744,15 @@ name the run that made them (bench, corner, schematic or extracted).
   | the write bench with steps of 200 or 500 ps for its 50 ps | half the iterations, but the write of 1 settled in 968 and 1023 ps against 1019 ps, and the pulses moved 17 ps |
   | the read-line bench with steps of 200 or 500 ps | 0.2 to 0.4 s saved of about 2 s a sample, the margin moved 0.05 to 0.4 mV |
 - Result: clean-clone runs of .ci/run, every configuration SIGNOFF PASS: 21c3278 took
-  158.3 core-minutes (tonlatch 144.7), 85746b2 151.4 (tonlatch 136.8, tonlatch_macro
-  8.4, tonlatch_row 5.9; 1483 s on 8 cores). Row model_read_access reads 3.3 %
+  158.3 core-minutes (tonlatch 144.7), 85746b2 151.4 (tonlatch 136.8), 867459c 166.0
+  (tonlatch 150.9, bench model 1821 core-seconds) and 2de2325 141.5 (tonlatch 128.0,
+  tonlatch_macro 7.9, tonlatch_row 5.3; 1434 s on 8 cores; bench model 561
+  core-seconds). Row model_read_access reads 3.3 %
   (tt), 1.7 % (ss_cold), 2.9 % (ss_hot), 4.5 % (ff_hot) over and 2.0 % under
-  (fs_cold); wirecap 3.33 ns; every other figure as before. The unchanged benches
-  took about the same in both runs as in the run of record (pattern's nine runs
-  3840 and 3878 core-seconds against 4554 at 0.5 ns steps), so the saving is the
-  benches' own.
+  (fs_cold); wirecap 3.33 ns; every other figure as before, and each figure the same
+  in all four runs. The benches that did not change
+  (readline, hold, access, power, standby, disabled, writehold) took 2,297
+  core-seconds in the run of record, 2,074 and 1,909 in the first two runs here, 2,138
+  in 867459c's and 1,728 in 2de2325's: part of the fall is the machine's pace, and
+  part, in the last run, the cores no longer shared with the model's extra
+  processes.
