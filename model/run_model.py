@@ -552,8 +552,8 @@ class Runner:
         os.makedirs(folder, exist_ok=True)
         return folder
 
-    def session(self, bench, vdd, space, what):
-        return Session(self, bench, vdd, space, what)
+    def session(self, bench, vdd, space):
+        return Session(self, bench, vdd, space)
 
 
 class Session:
@@ -562,8 +562,8 @@ class Session:
     kit and the netlist are read once. A point that quits ends the process, and the
     next point starts another. It holds one of the Runner's slots while it lives."""
 
-    def __init__(self, runner, bench, vdd, space, what):
-        self.runner, self.bench, self.vdd, self.space, self.what = runner, bench, vdd, space, what
+    def __init__(self, runner, bench, vdd, space):
+        self.runner, self.bench, self.vdd, self.space = runner, bench, vdd, space
         circuit, self.control = bench_parts(BENCHES[bench], vdd, runner.env, runner.listed, runner.flat)
         self.circuit = with_wire(circuit, runner.wire) if bench == "slice" else circuit
         self.process = self.log = None
@@ -739,7 +739,7 @@ def line_search(figure, vdd, direction, nominal, guess, tolerance):
     """beta along a unit direction from a first guess, the passing end of the final
     bracket as the boundary point, and the bracket's middle as the sampling shift. The
     search's points run in one session, each after the last."""
-    with figure.runner.session(figure.bench, vdd, figure.space, figure.name) as session:
+    with figure.runner.session(figure.bench, vdd, figure.space) as session:
         def excess(t):
             point = [t * d for d in direction]
             return figure.excess(session.run(figure.space.volts(point), "%s at %.3f sigma" % (figure.name, t)))
@@ -944,7 +944,7 @@ def main(argv=None):
         raise model.ModelError("the corner's supply %.3f V is not a model supply" % vdd)
     timed = not args.failure
     supplies = SUPPLIES if args.characterise else FIT_SUPPLIES
-    keys = wanted(corner, args.characterise) if not timed or args.characterise else []
+    keys = wanted(corner, args.characterise) if args.failure or args.characterise else []
     if args.failure and not keys:
         raise model.ModelError("no failure row lies at corner %s" % corner)
     cells = read_cells(env["SIGNOFF_NETLIST"])
@@ -958,7 +958,8 @@ def main(argv=None):
         doing = "failure figures of its rows: %s" % ", ".join(k.replace("_", " ") for k in keys)
     else:
         doing = "read access fitted at %s V" % ", ".join("%g" % v for v in supplies)
-    say("corner %s at %.2f V, %s; up to %d processes at once" % (corner, vdd, doing, WORKERS))
+    say("corner %s at %.2f V, %s; %d ngspice process%s at a time"
+        % (corner, vdd, doing, WORKERS, "" if WORKERS == 1 else "es"))
 
     # Set up each failure figure on its space
     spaces, figures = {}, {}

@@ -393,7 +393,7 @@ def session_runner(tmp_path, monkeypatch, control):
 
 def test_a_session_runs_its_points_in_one_process(tmp_path, monkeypatch):
     runner = session_runner(tmp_path, monkeypatch, ['echo "settle_1_ps = 1000"'])
-    with runner.session("write", 1.5, None, "test") as session:
+    with runner.session("write", 1.5, None) as session:
         assert session.run([], "a") == {"settle_1_ps": 1000.0}
         assert session.run([], "b") == {"settle_1_ps": 1000.0}
     assert runner.processes == 1 and runner.count == 2
@@ -405,7 +405,7 @@ def test_a_session_runs_its_points_in_one_process(tmp_path, monkeypatch):
 
 def test_a_session_point_that_quits_fails_and_the_next_starts_afresh(tmp_path, monkeypatch):
     runner = session_runner(tmp_path, monkeypatch, ['echo "write: WWL made no two pulses"', "quit 1"])
-    with runner.session("write", 1.5, None, "test") as session:
+    with runner.session("write", 1.5, None) as session:
         for what in ("a", "b"):
             with pytest.raises(model.ModelError, match="quit: write: WWL made no two pulses"):
                 session.run([], what)
@@ -414,7 +414,7 @@ def test_a_session_point_that_quits_fails_and_the_next_starts_afresh(tmp_path, m
 
 def test_a_session_point_that_ends_its_process_cleanly_keeps_its_figures(tmp_path, monkeypatch):
     runner = session_runner(tmp_path, monkeypatch, ['echo "flipped = 0"', "quit"])
-    with runner.session("write", 1.5, None, "test") as session:
+    with runner.session("write", 1.5, None) as session:
         assert session.run([], "a") == {"flipped": 0.0}
         assert session.run([], "b") == {"flipped": 0.0}
     assert runner.processes == 2
@@ -424,7 +424,7 @@ def test_a_session_that_dies_before_its_first_point_fails(tmp_path, monkeypatch)
     runner = session_runner(tmp_path, monkeypatch, [])
     monkeypatch.setattr(run_model, "session_text", lambda *args: ".control\necho \"Error: no such device\"\nquit 1\n.endc\n")
     with pytest.raises(model.ModelError, match="before its first point: Error: no such device"):
-        with runner.session("write", 1.5, None, "test") as session:
+        with runner.session("write", 1.5, None) as session:
             session.run([], "a")
 
 

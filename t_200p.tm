@@ -1,2 +1,0 @@
-Command exited with non-zero status 1
-0.00 user 0.00 wall

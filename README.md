@@ -127,14 +127,16 @@ stored 0 no longer held at ground in hold at ss_cold), a write pass at minimum w
 out of the row and one row of the macro tapping a wrong address line (LVS fails in
 both). A planted bit cell whose lvtn reaches only 0.14 um past its gates makes the
 front-end check fail on the drawn row (128 lvtn.4b breaks; `tests/test_front_end.py`
-applies the patch to a copy). `signoff/pending` holds four rows: a tool row (signoff extracts at one wiring
+applies the patch to a copy). `signoff/pending` holds nine rows: a tool row (signoff extracts at one wiring
 capacitance whatever the corner's cap: crossings, "tool:"; its stand-in, bench wirecap,
 scales the extracted macro's capacitors by the kit's sw_fox_cap of the corner's cap
 section and reads 3.33 ns on the slowest read at ss_cold with the wiring x1.19, row
 wirecap_access, against 5 ns) and three of the plan's budgets that the drawn macro
 misses, read access at ss_cold (3.02 ns against 2.6 ns), supply current (157.3 uA
 against 150 uA) and the nominal write's settle at ss_cold (1.05 ns against 1.0 ns),
-each with the attempts made (design notes, notes 26, 29 and 23).
+each with the attempts made (design notes, notes 26, 29 and 23). Five rows without a
+colon name the plan's views and modes (its section 7) that are not built yet: input
+timing, the Verilog view, write-through, retention and the march self-test.
 
 ## Commands
 

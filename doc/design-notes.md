@@ -724,7 +724,11 @@ name the run that made them (bench, corner, schematic or extracted).
   - A line search runs its points in one ngspice session (pipe mode, each point's
     commands sent when the last has ended; a point that quits ends the process and
     the next starts another): bench failure took 82 points in 11 processes at ss_cold
-    against 32, 234.8 against 283.4 CPU-s, with the same figures.
+    against 32, 234.8 against 283.4 CPU-s, with the same figures. Its first cut failed
+    at fs_cold: the read-line body's save list continues on "+" lines, which a deck
+    joins and ngspice's input does not, so the cells' nodes went unsaved and the bench
+    printed no margin (a storage node within VDD/4 of mid-rail). The session now joins
+    each continuation to its line.
   - The model runs one ngspice process at a time, as the plan's section 3 has it. In
     the run of 867459c its five corners started together with three processes each,
     up to 15 runs of 0.8 to 1.7 GB beside signoff's own on 8 cores, and the read
